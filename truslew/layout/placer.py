@@ -1,0 +1,95 @@
+"""Common-centroid placement of two matched devices in rows with end dummies."""
+
+from dataclasses import dataclass
+
+DUMMY = "D"
+
+
+class PlacementError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Slot:
+    device: str
+    row: int
+    column: int
+    x: float
+    y: float
+
+
+def pattern(count_a, count_b, rows=1):
+    """Rows of 'A', 'B' and 'D' for count_a and count_b fingers.
+
+    Every row holds ABBA groups and a dummy at each end, and all rows are alike,
+    so a column carries one device from bottom to top and its gate can be
+    strapped to one track.
+    """
+    if rows < 1:
+        raise PlacementError(f"rows must be 1 or more, got {rows}")
+    if count_a != count_b:
+        raise PlacementError(f"unequal finger counts {count_a} and {count_b} have no common centroid")
+    if count_a < 1:
+        raise PlacementError(f"finger count must be 1 or more, got {count_a}")
+    if count_a % rows:
+        raise PlacementError(f"{count_a} fingers do not split into {rows} equal rows")
+    per_row = count_a // rows
+    if per_row % 2:
+        raise PlacementError(f"{per_row} fingers per row cannot form ABBA groups")
+    row = DUMMY + "ABBA" * (per_row // 2) + DUMMY
+    return [row] * rows
+
+
+def place(rows, pitch_x, pitch_y):
+    """Slots of a pattern with the array's centre at the origin."""
+    check(rows)
+    width = len(rows[0])
+    slots = []
+    for row_index, row in enumerate(rows):
+        for column, device in enumerate(row):
+            x = (column - (width - 1) / 2) * pitch_x
+            y = (row_index - (len(rows) - 1) / 2) * pitch_y
+            slots.append(Slot(device, row_index, column, x, y))
+    return slots
+
+
+def centroids(slots):
+    sums = {}
+    for slot in slots:
+        if slot.device == DUMMY:
+            continue
+        total = sums.setdefault(slot.device, [0.0, 0.0, 0])
+        total[0] += slot.x
+        total[1] += slot.y
+        total[2] += 1
+    return {device: (x / count, y / count) for device, (x, y, count) in sums.items()}
+
+
+def check(rows):
+    if not rows:
+        raise PlacementError("empty pattern")
+    widths = {len(row) for row in rows}
+    if len(widths) != 1:
+        raise PlacementError(f"rows of unequal length {sorted(widths)}")
+    for index, row in enumerate(rows):
+        if set(row) - {"A", "B", DUMMY}:
+            raise PlacementError(f"row {index} holds unknown devices: {row!r}")
+        if len(row) < 3 or row[0] != DUMMY or row[-1] != DUMMY:
+            raise PlacementError(f"row {index} does not end in a dummy at each side: {row!r}")
+    counts = {device: sum(row.count(device) for row in rows) for device in "AB"}
+    if counts["A"] != counts["B"] or counts["A"] == 0:
+        raise PlacementError(f"unequal device counts A={counts['A']} B={counts['B']}")
+    found = centroids(place_unchecked(rows))
+    ax, ay = found["A"]
+    bx, by = found["B"]
+    if abs(ax - bx) > 1e-9 or abs(ay - by) > 1e-9:
+        raise PlacementError(f"centroids differ: A at ({ax:g}, {ay:g}), B at ({bx:g}, {by:g}) in pitches")
+
+
+def place_unchecked(rows):
+    width = len(rows[0])
+    return [
+        Slot(device, row_index, column, column - (width - 1) / 2, row_index - (len(rows) - 1) / 2)
+        for row_index, row in enumerate(rows)
+        for column, device in enumerate(row)
+    ]
