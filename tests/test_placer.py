@@ -1,0 +1,94 @@
+from collections import Counter
+
+import pytest
+
+from truslew.layout import placer
+from truslew.layout.placer import PlacementError
+
+# valid pattern whose rows are not palindromes
+SKEWED = ["DABD", "DBAD"]
+
+
+# generated patterns
+@pytest.mark.parametrize("count, rows", [(2, 1), (4, 1), (28, 2), (12, 3)])
+def test_pattern_centroids_coincide(count, rows):
+    found = placer.centroids(placer.place(placer.pattern(count, count, rows), 1.0, 1.0))
+    (ax, ay), (bx, by) = found["A"], found["B"]
+    assert abs(ax - bx) < 1e-9
+    assert abs(ay - by) < 1e-9
+
+
+@pytest.mark.parametrize("count, rows", [(2, 1), (4, 1), (28, 2), (12, 3)])
+def test_pattern_rows_have_end_dummies_and_full_counts(count, rows):
+    found = placer.pattern(count, count, rows)
+    assert len(found) == rows
+    for row in found:
+        assert row[0] == row[-1] == placer.DUMMY
+    letters = Counter("".join(found))
+    assert letters["A"] == letters["B"] == count
+
+
+@pytest.mark.parametrize("count_a, count_b", [(4, 2), (2, 4)])
+def test_pattern_refuses_unequal_counts(count_a, count_b):
+    with pytest.raises(PlacementError, match="unequal"):
+        placer.pattern(count_a, count_b)
+
+
+def test_pattern_refuses_count_that_does_not_split_into_rows():
+    with pytest.raises(PlacementError, match="equal rows"):
+        placer.pattern(5, 5, 2)
+
+
+def test_pattern_refuses_odd_count_per_row():
+    with pytest.raises(PlacementError, match="3 fingers per row"):
+        placer.pattern(6, 6, 2)
+
+
+# pattern check
+@pytest.mark.parametrize(
+    "rows, message",
+    [
+        (["DAABBD"], "centroids differ"),
+        (["ABBA"], "dummy"),
+        (["DABBAD", "DABBAABBAD"], "unequal length"),
+        (["DABXBAD"], "unknown"),
+    ],
+)
+def test_check_refuses_bad_pattern(rows, message):
+    with pytest.raises(PlacementError, match=message):
+        placer.check(rows)
+
+
+def test_check_accepts_skewed_pattern():
+    placer.check(SKEWED)
+    assert [row[::-1] for row in SKEWED] != SKEWED
+
+
+# placement
+def test_reversed_pattern_places_mirror_image():
+    forward = placer.place(SKEWED, 1.0, 1.0)
+    backward = placer.place([row[::-1] for row in SKEWED], 1.0, 1.0)
+    assert Counter((slot.row, slot.device, -slot.x, slot.y) for slot in forward) == Counter(
+        (slot.row, slot.device, slot.x, slot.y) for slot in backward
+    )
+
+
+@pytest.mark.parametrize("pitch_x, pitch_y", [(1.0, 2.0), (2.0, 1.0)])
+def test_place_scales_by_pitch(pitch_x, pitch_y):
+    slots = placer.place(SKEWED, pitch_x, pitch_y)
+    expected = [
+        (device, row, column, (column - 1.5) * pitch_x, (row - 0.5) * pitch_y)
+        for row, line in enumerate(SKEWED)
+        for column, device in enumerate(line)
+    ]
+    assert [(s.device, s.row, s.column, s.x, s.y) for s in slots] == expected
+
+
+def test_place_centres_array_on_origin():
+    slots = placer.place(placer.pattern(12, 12, 3), 1.3, 4.7)
+    xs = [slot.x for slot in slots]
+    ys = [slot.y for slot in slots]
+    assert abs(min(xs) + max(xs)) < 1e-9
+    assert abs(min(ys) + max(ys)) < 1e-9
+    assert abs(sum(xs)) < 1e-9
+    assert abs(sum(ys)) < 1e-9
