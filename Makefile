@@ -16,7 +16,7 @@ $(STAMP): pyproject.toml
 	touch $@
 
 test: $(STAMP)
-	$(BIN)/python -m pytest -q
+	$(BIN)/python -m pytest -v
 
 netlist: $(STAMP)
 	$(BIN)/python -m truslew.render --out build/ota

@@ -3,6 +3,7 @@
 import sys
 
 COMMANDS = {
+    "equations": "truslew.equations",
     "netlist": "truslew.render",
     "layout": "truslew.layout.cells",
 }

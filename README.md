@@ -36,3 +36,4 @@ The specification is signoff/ota.limits.toml, a copy of the locked file, and sig
 | document | contents |
 |---|---|
 | doc/design_review.rst | the findings of the design review, their fixes and what covers each |
+| doc/analysis.rst | the reverse-direction analysis of the input pair and the column's figures, printed by `truslew equations` |
