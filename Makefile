@@ -6,9 +6,13 @@ VENV := .venv
 BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
 
-.PHONY: all test netlist layout signoff clean
+.PHONY: all test tables netlist layout signoff clean
 
-all: netlist layout signoff
+JOBS ?= $(shell nproc)
+TABLE_RUNS := $(foreach device,sg13_hv_nmos sg13_hv_pmos,$(foreach corner,tt ss ff sf fs,$(device)_$(corner)))
+TABLES := $(TABLE_RUNS:%=build/tables/%/table.dat)
+
+all: tables netlist layout signoff
 
 $(STAMP): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -17,6 +21,12 @@ $(STAMP): pyproject.toml
 
 test: $(STAMP)
 	$(BIN)/python -m pytest -v
+
+tables:
+	@start=$$(date +%s); $(MAKE) --no-print-directory -j $(JOBS) $(TABLES) && echo "tables: $$(( $$(date +%s) - start )) s"
+
+build/tables/%/table.dat: tables/sweep.sp tables/run.sh
+	bash tables/run.sh $*
 
 netlist: $(STAMP)
 	$(BIN)/python -m truslew.render --out build/ota

@@ -1,0 +1,34 @@
+#!/usr/bin/env bash
+# One gm/ID sweep: tables/run.sh DEVICE_CORNER (e.g. sg13_hv_nmos_tt), run in build/tables/DEVICE_CORNER.
+set -euo pipefail
+name=$1
+device=${name%_*}
+corner=${name##*_}
+case $device in
+    sg13_hv_nmos) polarity=1; lengths="0.45u 0.6u 0.8u 1u 1.5u 2u 3u 5u 10u" ;;
+    sg13_hv_pmos) polarity=-1; lengths="0.4u 0.6u 0.8u 1u 1.5u 2u 3u 5u 10u" ;;
+    *) echo "unknown device $device" >&2; exit 1 ;;
+esac
+case $corner in
+    tt|ss|ff|sf|fs) ;;
+    *) echo "unknown corner $corner" >&2; exit 1 ;;
+esac
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+folder=build/tables/$name
+rm -rf "$folder"
+mkdir -p "$folder"
+cd "$folder"
+cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" .
+sed -e "s/DEVICE/$device/g; s/CORNER/$corner/; s/POLARITY/$polarity/; s/LENGTHS/$lengths/" \
+    "$root/tables/sweep.sp" > sweep.sp
+
+OMP_NUM_THREADS=1 PDK=ihp-sg13g2 timeout 600 ngspice -b sweep.sp > sweep.out 2>&1
+
+# ngspice exits 0 after most errors, so its log is read too
+if grep -qiE '^(error|fatal)|no such|invalid|singular|timestep too small' sweep.out; then
+    grep -iE '^(error|fatal)|no such|invalid|singular|timestep too small' sweep.out | head -5 >&2
+    exit 1
+fi
+[ -s table.txt ] || { echo "$folder: no table written" >&2; exit 1; }
+mv table.txt table.dat
