@@ -19,7 +19,7 @@ $(STAMP): pyproject.toml
 	$(BIN)/pip install --quiet -e '.[test]'
 	touch $@
 
-test: $(STAMP)
+test: $(STAMP) tables
 	$(BIN)/python -m pytest -v
 
 tables:

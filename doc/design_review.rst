@@ -86,7 +86,7 @@ after extraction.
      - gm/ID lookups fail at 125 C
      - A 3 um sg13_hv_pmos tops out at gm/ID of 17.7 at ss, 125 C
      - Look up other corners at fixed ID/W, error outside the table
-     - Not covered yet (gm/ID tables, ``truslew.gmid`` tests)
+     - ``truslew.gmid`` tests (lookups just past each edge fail) and ``truslew tables-check``
    * - `DR7`_
      - medium
      - DC gain budget too optimistic
@@ -240,9 +240,12 @@ A device of fixed size and current keeps its current density, so the sizer
 evaluates it at every corner at the same ID/W. A lookup outside the table is
 an error and is not extrapolated.
 
-Not covered yet. It will be covered by the gm/ID tables and the tests of
-their loader ``truslew.gmid``. One lookup just past the table edge must fail,
-and one density lookup must match a direct operating point.
+Covered by the tests of the loader ``truslew.gmid``, where a lookup one step
+past each edge of the swept range fails and a density lookup moves gm/ID with
+temperature the right way, and by ``truslew tables-check`` in CI, which holds
+the table against a direct operating point at one point per device. Our own
+tables give a largest gm/ID of 17.79 for a 3 um sg13_hv_pmos at ss, 125 C
+(the gm/ID tables document, section on the loader).
 
 .. _DR7:
 

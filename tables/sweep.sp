@@ -1,5 +1,5 @@
 * gm/ID sweep of one sg13_hv device at one process corner
-* tables/Makefile fills in DEVICE, CORNER, POLARITY and LENGTHS for each run
+* tables/run.sh fills in DEVICE, CORNER, POLARITY and LENGTHS for each run
 
 .lib cornerMOShv.lib mos_CORNER
 .param length=1u

@@ -6,6 +6,7 @@ COMMANDS = {
     "equations": "truslew.equations",
     "netlist": "truslew.render",
     "layout": "truslew.layout.cells",
+    "tables-check": "truslew.pointcheck",
 }
 
 

@@ -162,7 +162,7 @@ class Table:
     def _bracket(self, name, value, grid, log=False, unit=""):
         low, high = float(grid[0]), float(grid[-1])
         if not low - TOLERANCE * max(1.0, abs(low)) <= value <= high + TOLERANCE * max(1.0, abs(high)):
-            raise TableError(f"{self.path}: {name} = {value:g}{unit} is outside the swept range {low:g} to {high:g}{unit}")
+            raise TableError(f"{self.path}: {name} = {value:.7g}{unit} is outside the swept range {low:g} to {high:g}{unit}")
         if len(grid) == 1:
             return [(0, 1.0)]
         position = np.log(grid) if log else grid
@@ -173,7 +173,7 @@ class Table:
         return [(index, 1.0 - weight), (index + 1, weight)]
 
     def curve(self, temp, l_um, vds, vsb=0.0):
-        matches = np.flatnonzero(np.isclose(self.grid["temp"], temp, atol=1e-6))
+        matches = np.flatnonzero(np.isclose(self.grid["temp"], temp, rtol=0, atol=1e-6))
         if len(matches) != 1:
             swept = ", ".join(f"{value:g}" for value in self.grid["temp"])
             raise TableError(f"{self.path}: temperature {temp:g} C is not one of the swept temperatures {swept}")

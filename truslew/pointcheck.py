@@ -1,0 +1,367 @@
+"""Second simulation of the gm/ID tables at one operating point per device."""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+from truslew import gmid
+
+KIT = "ihp-sg13g2"
+POLARITY = {"sg13_hv_nmos": 1, "sg13_hv_pmos": -1}
+QUANTITIES = ("id_w", "gm_gds", "ft")
+TOLERANCE = 0.01
+
+# the checked point
+CORNER = "tt"
+TEMP = 27.0
+LENGTH_UM = 1.0
+VDS = 1.0
+VSB = 0.0
+GM_ID = 12.0
+CASES = ((5.0, 2), (20.0, 2))
+
+# sweep limits
+STEP = 0.001
+WINDOW = 0.25
+VGS_MAX = 3.6
+MAX_POINTS = 4001
+TIMEOUT_S = 300
+OP_GM_ID_TOLERANCE = 0.002
+
+# ngspice exits 0 after most errors, so its log is searched as well
+LOG_ERROR = re.compile(r"^\s*(error|fatal)|no such|invalid|singular|timestep too small", re.IGNORECASE)
+
+DECK = """\
+* {title}
+.lib cornerMOShv.lib mos_{corner}
+.temp {temp:g}
+
+vd d 0 {vd:.4f}
+vg g 0 {vg}
+vs s 0 0
+vb b 0 0
+xm d g s b {device} w={width:g}u l={length:g}u ng={fingers}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+{analysis}
+quit
+.endc
+.end
+"""
+
+
+class PointCheckError(RuntimeError):
+    pass
+
+
+class Row(NamedTuple):
+    quantity: str
+    table: float
+    simulated: float
+    error: float
+    passed: bool
+
+
+def table_point(table, gm_id, temp, l_um, vds, vsb):
+    curve = table.curve(temp, l_um, vds, vsb)
+    return {name: curve.by_gm_id(gm_id, name) for name in ("vgs", *QUANTITIES)}
+
+
+# ngspice runs
+
+def _spiceinit():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise PointCheckError("PDK_ROOT is not set")
+    path = Path(root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    if not path.is_file():
+        raise PointCheckError(f"{path}: not found")
+    return path
+
+
+def check_log(text, where):
+    for line in text.splitlines():
+        if LOG_ERROR.search(line):
+            raise PointCheckError(f"{where}: ngspice reports {line.strip()!r}")
+
+
+def run_deck(folder, name, text):
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    shutil.copy(_spiceinit(), folder / ".spiceinit")
+    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", deck.name],
+            cwd=folder,
+            env=environment,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT,
+            text=True,
+            errors="replace",
+            timeout=TIMEOUT_S,
+        )
+    except FileNotFoundError:
+        raise PointCheckError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise PointCheckError(f"{deck}: ngspice did not finish within {TIMEOUT_S} s") from None
+    (folder / f"{name}.out").write_text(result.stdout)
+    check_log(result.stdout, deck)
+    if result.returncode != 0:
+        raise PointCheckError(f"{deck}: ngspice exited with status {result.returncode}")
+
+
+def read_columns(path, names, rows=None):
+    """Named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    try:
+        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    except FileNotFoundError:
+        raise PointCheckError(f"{path}: ngspice wrote no output") from None
+    if not lines:
+        raise PointCheckError(f"{path}: empty output")
+    header, body = lines[0], lines[1:]
+    missing = [name for name in names if header.count(name) != 1]
+    if missing:
+        raise PointCheckError(f"{path}: column {', '.join(missing)} missing from the header {' '.join(header)!r}")
+    if rows is not None and len(body) != rows:
+        raise PointCheckError(f"{path}: {len(body)} data rows where {rows} were expected")
+    if not body:
+        raise PointCheckError(f"{path}: no data rows")
+    values = []
+    for number, fields in enumerate(body, 2):
+        if len(fields) != len(header):
+            raise PointCheckError(f"{path}:{number}: {len(fields)} fields under a header of {len(header)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise PointCheckError(f"{path}:{number}: not a number in {' '.join(fields)!r}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise PointCheckError(f"{path}:{number}: a value is not finite")
+        values.append(row)
+    data = np.array(values)
+    return {name: data[:, header.index(name)] for name in names}
+
+
+def find_crossing(vgs, gm_id, target):
+    """VGS where gm/ID falls through the target, above the peak of gm/ID."""
+    vgs = np.asarray(vgs, dtype=float)
+    gm_id = np.asarray(gm_id, dtype=float)
+    peak = int(np.argmax(gm_id))
+    if gm_id[peak] < target:
+        raise PointCheckError(f"gm/ID peaks at {gm_id[peak]:.4g} in the window, below the target {target:g}")
+    below = np.flatnonzero(gm_id[peak:] <= target)
+    if not len(below):
+        raise PointCheckError(
+            f"gm/ID = {target:g} is not crossed between VGS = {vgs[peak]:.3f} V and {vgs[-1]:.3f} V"
+        )
+    index = peak + int(below[0])
+    if index == peak:
+        return float(vgs[index])
+    high, low = gm_id[index - 1], gm_id[index]
+    fraction = (high - target) / (high - low)
+    return float(vgs[index - 1] + fraction * (vgs[index] - vgs[index - 1]))
+
+
+def _deck(title, device, corner, temp, width, fingers, length, vds, vgs, analysis):
+    polarity = POLARITY[device]
+    return DECK.format(
+        title=title,
+        corner=corner,
+        temp=temp,
+        vd=polarity * vds,
+        vg=f"{polarity * vgs:.7f}" if vgs else "0",
+        device=device,
+        width=width,
+        length=length,
+        fingers=fingers,
+        analysis=analysis,
+    )
+
+
+def simulate_point(device, corner, w_um, fingers, l_um, vds, gm_id, folder, temp=27, expected_vgs=None):
+    if device not in POLARITY:
+        raise PointCheckError(f"unknown device {device!r}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in ("sweep.txt", "op.txt"):
+        (folder / name).unlink(missing_ok=True)
+    polarity = POLARITY[device]
+    instance = f"@n.xm.n{device}"
+
+    # sweep window on the 1 mV grid
+    if expected_vgs is None:
+        start, stop = 0.0, VGS_MAX
+    else:
+        start = max(0.0, round((expected_vgs - WINDOW) / STEP) * STEP)
+        stop = round((expected_vgs + WINDOW) / STEP) * STEP
+    points = int(round((stop - start) / STEP)) + 1
+    if points > MAX_POINTS:
+        raise PointCheckError(f"a sweep of {points} points exceeds the limit of {MAX_POINTS}")
+
+    # VGS sweep
+    sweep = "\n".join(
+        [
+            f"save {instance}[ids] {instance}[gm] v(g)",
+            f"dc vg {polarity * start:.4f} {polarity * stop:.4f} {polarity * STEP:.4f}",
+            f"let vgs = {polarity} * v(g)",
+            f"let ids = {instance}[ids]",
+            f"let gm = {instance}[gm]",
+            "wrdata sweep.txt vgs ids gm",
+        ]
+    )
+    title = f"VGS sweep of {device} at {corner}, W = {w_um:g} um in {fingers} fingers"
+    run_deck(folder, "sweep", _deck(title, device, corner, temp, w_um, fingers, l_um, vds, 0.0, sweep))
+    swept = read_columns(folder / "sweep.txt", ("vgs", "ids", "gm"), rows=points)
+    conducting = (swept["ids"] > 0) & (swept["gm"] > 0)
+    if not conducting.any():
+        raise PointCheckError(f"{folder / 'sweep.txt'}: the device does not conduct in the window")
+    vgs = find_crossing(swept["vgs"][conducting], swept["gm"][conducting] / swept["ids"][conducting], gm_id)
+
+    # operating point
+    names = ("vgs", "ids", "gm", "gds", "cgg")
+    point = "\n".join(
+        [
+            "op",
+            f"let vgs = {polarity} * v(g)",
+            *(f"let {name} = {instance}[{name}]" for name in names[1:]),
+            f"wrdata op.txt {' '.join(names)}",
+        ]
+    )
+    title = f"operating point of {device} at {corner}, W = {w_um:g} um in {fingers} fingers"
+    run_deck(folder, "op", _deck(title, device, corner, temp, w_um, fingers, l_um, vds, vgs, point))
+    values = {name: float(column[0]) for name, column in read_columns(folder / "op.txt", names, rows=1).items()}
+    for name in names[1:]:
+        if values[name] <= 0:
+            raise PointCheckError(f"{folder / 'op.txt'}: {name} = {values[name]:g} is not positive")
+
+    # The sweep and the op must land on the same point, or the interpolation went astray.
+    simulated_gm_id = values["gm"] / values["ids"]
+    if abs(simulated_gm_id / gm_id - 1) > OP_GM_ID_TOLERANCE:
+        raise PointCheckError(
+            f"{folder / 'op.txt'}: gm/ID = {simulated_gm_id:.5g} at VGS = {vgs:.5f} V, the sweep gave {gm_id:g}"
+        )
+
+    return {
+        "vgs": values["vgs"],
+        "id_w": values["ids"] / w_um,
+        "gm_id": simulated_gm_id,
+        "gm_gds": values["gm"] / values["gds"],
+        "ft": values["gm"] / (2 * math.pi * values["cgg"]),
+    }
+
+
+# comparison
+
+def compare(table_values, simulated, tolerance=TOLERANCE):
+    rows = []
+    for name in QUANTITIES:
+        reference, value = float(table_values[name]), float(simulated[name])
+        if not (math.isfinite(reference) and math.isfinite(value)) or reference == 0:
+            raise PointCheckError(f"{name}: cannot compare {value:g} with a table value of {reference:g}")
+        error = abs(value - reference) / abs(reference)
+        rows.append(Row(name, reference, value, error, error <= tolerance))
+    return rows
+
+
+def worst(rows):
+    if not rows:
+        raise PointCheckError("no rows to compare")
+    return max(rows, key=lambda row: row.error)
+
+
+# pending list
+
+def miss_key(case):
+    return f"truslew:miss/{case}"
+
+
+def pending_keys(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise PointCheckError(f"{path}: pending list not found") from None
+    return {line.split()[0] for line in text.splitlines() if line.split()}
+
+
+def is_listed(keys, case):
+    return miss_key(case) in keys
+
+
+# command
+
+def case_name(device, w_um, fingers):
+    return f"tables-point-{device}-w{w_um:g}-ng{fingers}"
+
+
+def run_cases(tables, out):
+    results = []
+    for device in POLARITY:
+        table = gmid.load(tables, device, CORNER)
+        expected = table_point(table, GM_ID, TEMP, LENGTH_UM, VDS, VSB)
+        for width, fingers in CASES:
+            name = case_name(device, width, fingers)
+            simulated = simulate_point(
+                device, CORNER, width, fingers, LENGTH_UM, VDS, GM_ID, Path(out) / name, temp=TEMP,
+                expected_vgs=expected["vgs"],
+            )
+            results.append((name, device, width, fingers, compare(expected, simulated)))
+    return results
+
+
+def _format(results, keys):
+    lines = [f"{'device':<14}{'W/um':>6}{'ng':>4}  {'quantity':<8}{'table':>13}{'simulated':>13}{'error':>9}  result"]
+    for _, device, width, fingers, rows in results:
+        for row in rows:
+            lines.append(
+                f"{device:<14}{width:>6g}{fingers:>4}  {row.quantity:<8}{row.table:>13.5g}{row.simulated:>13.5g}"
+                f"{100 * row.error:>8.2f}%  {'pass' if row.passed else 'miss'}"
+            )
+    lines.append("")
+    for name, _, _, _, rows in results:
+        largest = worst(rows)
+        if largest.passed:
+            status = "pass"
+        elif is_listed(keys, name):
+            status = "listed miss"
+        else:
+            status = "miss"
+        lines.append(f"{name:<36}{status:<13}worst {largest.quantity} {100 * largest.error:.2f}%")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="truslew tables-check")
+    parser.add_argument("--tables", default="build/tables")
+    parser.add_argument("--out", default="build/tables/check")
+    parser.add_argument("--pending", default="signoff/pending")
+    args = parser.parse_args(argv)
+
+    try:
+        keys = pending_keys(args.pending)
+        results = run_cases(args.tables, args.out)
+    except (PointCheckError, gmid.TableError) as error:
+        print(f"truslew tables-check: {error}", file=sys.stderr)
+        return 2
+
+    print(_format(results, keys))
+    unlisted = [name for name, *_, rows in results if not worst(rows).passed and not is_listed(keys, name)]
+    return 1 if unlisted else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

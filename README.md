@@ -8,7 +8,8 @@ The first cells are the OTA's input pair (`ota_pair`) and mirror load (`ota_mirr
 
 | command | what it does |
 |---|---|
-| `make` | renders the netlists, builds the layouts under build/ and runs `signoff run signoff/ota.toml` |
+| `make` | sweeps the gm/ID tables, renders the netlists, builds the layouts under build/ and runs `signoff run signoff/ota.toml` |
+| `make tables` | sweeps the gm/ID tables into build/tables, ten ngspice runs in parallel |
 | `make test` | runs the tests with pytest |
 
 Both create their own virtual environment (.venv) from pyproject.toml on a fresh machine, with Python 3.11. `make netlist` and `make layout` build the two parts on their own. CI runs `.ci/run`, which calls `make test`, builds everything from source, runs sign-off and prints signoff/pending.
@@ -36,4 +37,5 @@ The specification is signoff/ota.limits.toml, a copy of the locked file, and sig
 | document | contents |
 |---|---|
 | doc/design_review.rst | the findings of the design review, their fixes and what covers each |
+| doc/tables.rst | the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, their grid and loader, and the second simulation |
 | doc/analysis.rst | the reverse-direction analysis of the input pair and the column's figures, printed by `truslew equations` |
