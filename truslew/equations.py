@@ -66,6 +66,15 @@ def _modulation(x):
     return x
 
 
+def _operating_point(gain, e, ratio, scale, scale_name):
+    return (
+        _positive("G", gain),
+        _positive("E", e),
+        _positive("w/w1", ratio),
+        _positive(scale_name, scale),
+    )
+
+
 # symbolic derivations
 
 @lru_cache(maxsize=None)
@@ -136,19 +145,13 @@ def bipolar_unity_gain(i_tail, cc, vt):
 
 def bipolar_hd3(gain, e, ratio, vt):
     """HD3 = G (1/48) (E/VT)^2 (w/w1)^3, the column's equation (19)."""
-    gain = _positive("G", gain)
-    e = _positive("E", e)
-    ratio = _positive("w/w1", ratio)
-    vt = _positive("VT", vt)
+    gain, e, ratio, vt = _operating_point(gain, e, ratio, vt, "VT")
     return gain / 48.0 * (e / vt) ** 2 * ratio**3
 
 
 def bipolar_excess_phase(gain, e, ratio, vt):
     """Phase of the input against the output in degrees, the column's equation (17)."""
-    gain = _positive("G", gain)
-    e = _positive("E", e)
-    ratio = _positive("w/w1", ratio)
-    vt = _positive("VT", vt)
+    gain, e, ratio, vt = _operating_point(gain, e, ratio, vt, "VT")
     return math.degrees(math.atan(gain * ratio * (1.0 + (ratio * e / vt) ** 2 / 16.0)))
 
 
@@ -207,18 +210,12 @@ def mos_unity_gain(i_tail, cc, vov):
 
 def mos_hd3(gain, e, ratio, vov):
     """HD3 = G (1/32) (E/Vov)^2 (w/w1)^3."""
-    gain = _positive("G", gain)
-    e = _positive("E", e)
-    ratio = _positive("w/w1", ratio)
-    vov = _positive("Vov", vov)
+    gain, e, ratio, vov = _operating_point(gain, e, ratio, vov, "Vov")
     return gain / 32.0 * (e / vov) ** 2 * ratio**3
 
 
 def mos_excess_phase(gain, e, ratio, vov):
-    gain = _positive("G", gain)
-    e = _positive("E", e)
-    ratio = _positive("w/w1", ratio)
-    vov = _positive("Vov", vov)
+    gain, e, ratio, vov = _operating_point(gain, e, ratio, vov, "Vov")
     return math.degrees(math.atan(gain * ratio * (1.0 + 3.0 / 32.0 * (ratio * e / vov) ** 2)))
 
 
