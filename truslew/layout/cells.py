@@ -6,7 +6,6 @@ tracks and closed in a guard ring of their group's tap.
 """
 
 import argparse
-import math
 import os
 import shutil
 import subprocess
