@@ -326,7 +326,7 @@ def assemble(layout, cell, unit, rows):
     track_right = right_end + 0.5
 
     for index, row in enumerate(rows):
-        trans, sense = origins[index]
+        trans, _ = origins[index]
         strap = trans * unit.drain
         start = strap.bottom + VIA_END
         for number, net in enumerate(row_nets):

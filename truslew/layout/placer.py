@@ -43,14 +43,10 @@ def pattern(count_a, count_b, rows=1):
 def place(rows, pitch_x, pitch_y):
     """Slots of a pattern with the array's centre at the origin."""
     check(rows)
-    width = len(rows[0])
-    slots = []
-    for row_index, row in enumerate(rows):
-        for column, device in enumerate(row):
-            x = (column - (width - 1) / 2) * pitch_x
-            y = (row_index - (len(rows) - 1) / 2) * pitch_y
-            slots.append(Slot(device, row_index, column, x, y))
-    return slots
+    return [
+        Slot(slot.device, slot.row, slot.column, slot.x * pitch_x, slot.y * pitch_y)
+        for slot in place_unchecked(rows)
+    ]
 
 
 def centroids(slots):
@@ -87,6 +83,7 @@ def check(rows):
 
 
 def place_unchecked(rows):
+    """Slots in units of one pitch, centred on the origin."""
     width = len(rows[0])
     return [
         Slot(device, row_index, column, column - (width - 1) / 2, row_index - (len(rows) - 1) / 2)
