@@ -2,17 +2,13 @@
 
 import argparse
 import math
-import os
-import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
 
-from truslew import gmid
+from truslew import gmid, spice
 
 KIT = "ihp-sg13g2"
 POLARITY = {"sg13_hv_nmos": 1, "sg13_hv_pmos": -1}
@@ -33,11 +29,7 @@ STEP = 0.001
 WINDOW = 0.25
 VGS_MAX = 3.6
 MAX_POINTS = 4001
-TIMEOUT_S = 300
 OP_GM_ID_TOLERANCE = 0.002
-
-# ngspice exits 0 after most errors, so its log is searched as well
-LOG_ERROR = re.compile(r"^\s*(error|fatal)|no such|invalid|singular|timestep too small", re.IGNORECASE)
 
 DECK = """\
 * {title}
@@ -62,8 +54,7 @@ quit
 """
 
 
-class PointCheckError(RuntimeError):
-    pass
+PointCheckError = spice.SpiceError
 
 
 class Row(NamedTuple):
@@ -81,79 +72,9 @@ def table_point(table, gm_id, temp, l_um, vds, vsb):
 
 # ngspice runs
 
-def _spiceinit():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise PointCheckError("PDK_ROOT is not set")
-    path = Path(root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    if not path.is_file():
-        raise PointCheckError(f"{path}: not found")
-    return path
-
-
-def check_log(text, where):
-    for line in text.splitlines():
-        if LOG_ERROR.search(line):
-            raise PointCheckError(f"{where}: ngspice reports {line.strip()!r}")
-
-
-def run_deck(folder, name, text):
-    folder = Path(folder)
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    shutil.copy(_spiceinit(), folder / ".spiceinit")
-    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(
-            ["ngspice", "-b", deck.name],
-            cwd=folder,
-            env=environment,
-            stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT,
-            text=True,
-            errors="replace",
-            timeout=TIMEOUT_S,
-        )
-    except FileNotFoundError:
-        raise PointCheckError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise PointCheckError(f"{deck}: ngspice did not finish within {TIMEOUT_S} s") from None
-    (folder / f"{name}.out").write_text(result.stdout)
-    check_log(result.stdout, deck)
-    if result.returncode != 0:
-        raise PointCheckError(f"{deck}: ngspice exited with status {result.returncode}")
-
-
-def read_columns(path, names, rows=None):
-    """Named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    try:
-        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    except FileNotFoundError:
-        raise PointCheckError(f"{path}: ngspice wrote no output") from None
-    if not lines:
-        raise PointCheckError(f"{path}: empty output")
-    header, body = lines[0], lines[1:]
-    missing = [name for name in names if header.count(name) != 1]
-    if missing:
-        raise PointCheckError(f"{path}: column {', '.join(missing)} missing from the header {' '.join(header)!r}")
-    if rows is not None and len(body) != rows:
-        raise PointCheckError(f"{path}: {len(body)} data rows where {rows} were expected")
-    if not body:
-        raise PointCheckError(f"{path}: no data rows")
-    values = []
-    for number, fields in enumerate(body, 2):
-        if len(fields) != len(header):
-            raise PointCheckError(f"{path}:{number}: {len(fields)} fields under a header of {len(header)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise PointCheckError(f"{path}:{number}: not a number in {' '.join(fields)!r}") from None
-        if not all(math.isfinite(value) for value in row):
-            raise PointCheckError(f"{path}:{number}: a value is not finite")
-        values.append(row)
-    data = np.array(values)
-    return {name: data[:, header.index(name)] for name in names}
+check_log = spice.check_log
+run_deck = spice.run_deck
+read_columns = spice.read_columns
 
 
 def find_crossing(vgs, gm_id, target):

@@ -1,0 +1,109 @@
+"""The one ngspice runner: a run folder with the kit's .spiceinit, one thread, and a log scan."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+KIT = "ihp-sg13g2"
+TIMEOUT_S = 300
+
+# ngspice exits 0 after most errors, so its log is searched as well
+LOG_ERROR = re.compile(r"^\s*(error|fatal)|no such|invalid|singular|timestep too small", re.IGNORECASE)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    path = Path(root) / KIT
+    if not path.is_dir():
+        raise SpiceError(f"{path}: kit not found")
+    return path
+
+
+def spiceinit():
+    path = kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
+    if not path.is_file():
+        raise SpiceError(f"{path}: not found")
+    return path
+
+
+def models_folder():
+    return kit_root() / "libs.tech" / "ngspice" / "models"
+
+
+def check_log(text, where):
+    for line in text.splitlines():
+        if LOG_ERROR.search(line):
+            raise SpiceError(f"{where}: ngspice reports {line.strip()!r}")
+
+
+def run_deck(folder, name, text, timeout=TIMEOUT_S):
+    """Write NAME.sp into folder, run it in batch and return the log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    shutil.copy(spiceinit(), folder / ".spiceinit")
+    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", deck.name],
+            cwd=folder,
+            env=environment,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT,
+            text=True,
+            errors="replace",
+            timeout=timeout,
+        )
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"{deck}: ngspice did not finish within {timeout} s") from None
+    (folder / f"{name}.out").write_text(result.stdout)
+    check_log(result.stdout, deck)
+    if result.returncode != 0:
+        raise SpiceError(f"{deck}: ngspice exited with status {result.returncode}")
+    return result.stdout
+
+
+def read_columns(path, names, rows=None):
+    """Named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    try:
+        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    except FileNotFoundError:
+        raise SpiceError(f"{path}: ngspice wrote no output") from None
+    if not lines:
+        raise SpiceError(f"{path}: empty output")
+    header, body = lines[0], lines[1:]
+    missing = [name for name in names if header.count(name) != 1]
+    if missing:
+        raise SpiceError(f"{path}: column {', '.join(missing)} missing from the header {' '.join(header)!r}")
+    if rows is not None and len(body) != rows:
+        raise SpiceError(f"{path}: {len(body)} data rows where {rows} were expected")
+    if not body:
+        raise SpiceError(f"{path}: no data rows")
+    values = []
+    for number, fields in enumerate(body, 2):
+        if len(fields) != len(header):
+            raise SpiceError(f"{path}:{number}: {len(fields)} fields under a header of {len(header)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise SpiceError(f"{path}:{number}: not a number in {' '.join(fields)!r}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise SpiceError(f"{path}:{number}: a value is not finite")
+        values.append(row)
+    data = np.array(values)
+    return {name: data[:, header.index(name)] for name in names}
