@@ -10,7 +10,7 @@ STAMP := $(VENV)/.installed
 
 JOBS ?= $(shell nproc)
 TABLE_RUNS := $(foreach device,sg13_hv_nmos sg13_hv_pmos,$(foreach corner,tt ss ff sf fs,$(device)_$(corner)))
-TABLES := $(TABLE_RUNS:%=build/tables/%/table.dat)
+TABLES := $(TABLE_RUNS:%=build/tables/%/table.npy)
 
 all: tables netlist layout signoff
 
@@ -19,14 +19,20 @@ $(STAMP): pyproject.toml
 	$(BIN)/pip install --quiet -e '.[test]'
 	touch $@
 
-test: $(STAMP) tables
+test: $(STAMP) tables passives
 	$(BIN)/python -m pytest -v
 
 tables:
 	@start=$$(date +%s); $(MAKE) --no-print-directory -j $(JOBS) $(TABLES) && echo "tables: $$(( $$(date +%s) - start )) s"
 
-build/tables/%/table.dat: tables/sweep.sp tables/run.sh
+build/tables/%/table.npy: tables/sweep.sp tables/run.sh | $(STAMP)
 	bash tables/run.sh $*
+
+.PHONY: passives
+passives: build/passives/fit.txt
+
+build/passives/fit.txt: tables/passives.sp truslew/passives.py | $(STAMP)
+	@start=$$(date +%s); $(BIN)/python -m truslew.passives --out build/passives && echo "passives: $$(( $$(date +%s) - start )) s"
 
 netlist: $(STAMP)
 	$(BIN)/python -m truslew.render --out build/ota

@@ -21,6 +21,7 @@ CORNER = "tt"
 TEMPERATURE = 27
 VDS = 1.0
 VSB = 0.0
+FINGER_UM = 10.0
 LENGTHS = (None, 1.0, 2.0, 5.0)
 COLORS = ("tab:blue", "tab:orange", "tab:green", "tab:red")
 STYLES = {"sg13_hv_nmos": "-", "sg13_hv_pmos": "--"}
@@ -36,7 +37,7 @@ def main():
         table = gmid.load(ROOT / "build" / "tables", device, CORNER)
         minimum[device] = float(table.lengths_um[0])
         for length, color in zip(LENGTHS, COLORS):
-            curve = table.curve(TEMPERATURE, length or minimum[device], VDS, VSB)
+            curve = table.curve(TEMPERATURE, length or minimum[device], VDS, VSB, FINGER_UM)
             gm_id = curve.quantity("gm_id")
             density = curve.quantity("id_w")
 

@@ -15,6 +15,7 @@ case $corner in
 esac
 
 root=$(cd "$(dirname "$0")/.." && pwd)
+python=${TABLES_PYTHON:-$root/.venv/bin/python}
 folder=build/tables/$name
 rm -rf "$folder"
 mkdir -p "$folder"
@@ -30,5 +31,8 @@ if grep -qiE '^(error|fatal)|no such|invalid|singular|timestep too small' sweep.
     grep -iE '^(error|fatal)|no such|invalid|singular|timestep too small' sweep.out | head -5 >&2
     exit 1
 fi
-[ -s table.txt ] || { echo "$folder: no table written" >&2; exit 1; }
-mv table.txt table.dat
+[ -s table.raw ] || { echo "$folder: no table written" >&2; exit 1; }
+
+# the packed table only gets its name after a clean run, so a broken run is repeated
+"$python" -m truslew.gmid pack table.raw table.npy grid.json "$device" "$corner"
+rm table.raw

@@ -11,7 +11,7 @@ EXCERPT = "tests/cases/gmid_excerpt"
 SHORTEST_UM = {"sg13_hv_nmos": 0.45, "sg13_hv_pmos": 0.4}
 
 # between the excerpt's grid lines in L, VDS and VSB
-POINT = {"temp": 27, "l_um": 1.4, "vds": 0.6, "vsb": 0.5}
+POINT = {"temp": 27, "l_um": 1.4, "vds": 0.6, "vsb": 0.5, "finger_um": 10.0}
 
 # Steps past an edge are far above the loader's tolerance of 1e-9 and far below any grid spacing.
 STEP = 1e-6
@@ -51,6 +51,7 @@ def write_table(folder, lines):
 def test_excerpt_holds_its_grid(table, device):
     assert table.device == device
     assert table.corner == "tt"
+    assert table.widths_um == pytest.approx([2.5, 10])
     assert table.grid["temp"].tolist() == [27, 125]
     assert table.lengths_um == pytest.approx([SHORTEST_UM[device], 1, 2])
     assert table.grid["vds"] == pytest.approx([0.3, 1.0])
@@ -59,7 +60,7 @@ def test_excerpt_holds_its_grid(table, device):
 
 
 def test_excerpt_values_fill_the_grid(table):
-    assert table.values["id"].shape == (2, 3, 2, 2, 91)
+    assert table.values["id"].shape == (2, 2, 3, 2, 2, 91)
     assert np.all(table.values["id"] > 0)
 
 
@@ -77,8 +78,8 @@ def test_density_lookup_between_grid_points(table):
 
 def test_density_lookup_at_grid_vgs_returns_the_table_row(table):
     # L, VDS and VSB on grid lines, so the curve is one row of the table
-    row = table.values["id"][1, 1, 0, 1, 40] / gmid.WIDTH_UM
-    vgs = table.by_density(row, "vgs", temp=125, l_um=1, vds=0.3, vsb=1)
+    row = table.values["id"][1, 1, 1, 0, 1, 40] / 10
+    vgs = table.by_density(row, "vgs", temp=125, l_um=1, vds=0.3, vsb=1, finger_um=10)
     assert vgs == pytest.approx(0.8, abs=1e-9)
 
 
@@ -110,18 +111,18 @@ def test_lookup_at_grid_edge_passes(table, axis, side):
 
 def test_excerpt_top_length_is_2_um(table):
     with pytest.raises(TableError, match="L = 2.1 um"):
-        table.curve(27, 2.1, 0.6)
+        table.curve(27, 2.1, 0.6, 0, 10)
 
 
 @pytest.mark.parametrize("temp", [26, 27.001, 27.5, -40, 124, 124.999, 125.001])
 def test_unswept_temperature_fails(table, temp):
     with pytest.raises(TableError, match=rf"temperature {temp:g} C is not one of the swept temperatures 27, 125"):
-        table.curve(temp, 1.4, 0.6)
+        table.curve(temp, 1.4, 0.6, 0, 10)
 
 
 @pytest.mark.parametrize("temp", [27, 125])
 def test_swept_temperature_passes(table, temp):
-    assert table.max_gm_id(temp, 1.4, 0.6) > 0
+    assert table.max_gm_id(temp, 1.4, 0.6, 0, 10) > 0
 
 
 def test_gm_id_above_the_peak_fails(curve):
@@ -135,9 +136,12 @@ def test_gm_id_below_the_strong_branch_fails(curve):
         curve.by_gm_id(lowest * (1 - STEP), "vgs")
 
 
+def clean_gm_id(curve):
+    return np.where(curve.clean, curve.quantity("gm_id"), -np.inf)
+
+
 def test_gm_id_at_the_peak_passes(curve):
-    gm_id = curve.quantity("gm_id")
-    peak = int(np.argmax(gm_id))
+    peak = int(np.argmax(clean_gm_id(curve)))
     assert curve.by_gm_id(curve.max_gm_id(), "vgs") == pytest.approx(curve.values["vgs"][peak])
 
 
@@ -152,15 +156,23 @@ def test_density_above_the_sweep_fails(curve):
 
 
 def test_density_below_the_sweep_fails(curve):
-    lowest = float(curve.quantity("id_w")[0])
+    lowest = float(curve.quantity("id_w")[curve.clean][0])
     with pytest.raises(TableError, match=r"ID/W = \S+ A/um is outside the swept range"):
         curve.by_density(lowest * (1 - STEP), "vgs")
 
 
-@pytest.mark.parametrize("index, vgs", [(0, 0.0), (-1, 1.8)])
-def test_density_at_the_sweep_ends_passes(curve, index, vgs):
+@pytest.mark.parametrize("end", ["bottom", "top"])
+def test_density_at_the_sweep_ends_passes(curve, end):
+    index = int(np.flatnonzero(curve.clean)[0 if end == "bottom" else -1])
     density = float(curve.quantity("id_w")[index])
-    assert curve.by_density(density, "vgs") == pytest.approx(vgs, abs=1e-9)
+    assert curve.by_density(density, "vgs") == pytest.approx(curve.values["vgs"][index], abs=1e-9)
+
+
+def test_leakage_below_the_clean_part_is_left_out(curve):
+    # the clean part starts at VGS = 0 for the NMOS and a few steps up for the PMOS
+    first = int(np.flatnonzero(curve.clean)[0])
+    assert np.all(curve.clean[first:])
+    assert curve.values["vgs"][first] < 0.1
 
 
 @pytest.mark.parametrize("value", [0.0, -1e-7, math.nan])
@@ -197,7 +209,7 @@ def test_largest_refuses_empty_or_non_finite(values):
 
 def test_max_gm_id_is_the_largest_on_the_strong_branch(curve):
     gm_id = curve.quantity("gm_id")
-    peak = int(np.argmax(gm_id))
+    peak = int(np.argmax(clean_gm_id(curve)))
     assert curve.max_gm_id() == pytest.approx(float(np.max(gm_id[peak:])))
     assert np.all(np.diff(gm_id[peak:]) < 0)
 
@@ -218,8 +230,10 @@ def synthetic_rows():
                     for step, (vgs, gm_id) in enumerate(zip(SYNTHETIC_VGS, SYNTHETIC_GM_ID)):
                         current = 1e-9 * 10**step * 1e-6 / length
                         gm = scale * gm_id * current
-                        measured = [current, gm, 1e-3 * gm, 0.2 * gm, 1e-14, 7e-15, 3e-15, 2e-15, 0.5, 0.1]
-                        rows.append(" ".join(f"{value:.8g}" for value in [vgs, vgs, temp, length, vds, vsb, *measured]))
+                        measured = [current, gm, 1e-3 * gm, 0.2 * gm, 1e-14, 7e-15, 3e-15, 2e-15, 1e-15,
+                                    4e-16, 4e-16, 2e-15, 2e-15, 0.5, 0.1]
+                        grid = [vgs, vgs, 10e-6, temp, length, vds, vsb]
+                        rows.append(" ".join(f"{value:.8g}" for value in [*grid, *measured]))
     return rows
 
 
@@ -235,16 +249,16 @@ def synthetic(tmp_path, request):
 
 @pytest.mark.parametrize("temp, peak", list(zip(SYNTHETIC_SCALE, (25, 20))))
 def test_synthetic_max_gm_id_in_either_row_order(synthetic, temp, peak):
-    assert synthetic.max_gm_id(temp, 1.5, 0.5, 0.5) == pytest.approx(peak)
+    assert synthetic.max_gm_id(temp, 1.5, 0.5, 0.5, 10) == pytest.approx(peak)
 
 
 def test_synthetic_peak_vgs_in_either_row_order(synthetic):
-    assert synthetic.by_gm_id(25, "vgs", 27, 1, 0.3, 0) == pytest.approx(0.6)
+    assert synthetic.by_gm_id(25, "vgs", 27, 1, 0.3, 0, 10) == pytest.approx(0.6)
 
 
 def test_synthetic_lookup_stays_on_the_strong_branch(synthetic):
     # 20 S/A is reached at 0.4 V in weak inversion and at 0.7 V on the strong side
-    assert synthetic.by_gm_id(20, "vgs", 27, 1, 0.3, 0) == pytest.approx(0.7)
+    assert synthetic.by_gm_id(20, "vgs", 27, 1, 0.3, 0, 10) == pytest.approx(0.7)
 
 
 # broken tables
@@ -300,7 +314,7 @@ def test_comment_lines_are_skipped(root, tmp_path):
     lines = excerpt_lines(root, "sg13_hv_nmos")
     lines.insert(data_indices(lines)[10], "#no space after the mark 1 2 3")
     table = gmid.read(write_table(tmp_path, lines))
-    assert table.values["id"].size == 2 * 3 * 2 * 2 * 91
+    assert table.values["id"].size == 2 * 2 * 3 * 2 * 2 * 91
 
 
 @pytest.mark.parametrize("device, corner, message", [
@@ -317,3 +331,133 @@ def test_unknown_quantity_fails(table, lookup):
     value = 10 if lookup == "by_gm_id" else 1e-7
     with pytest.raises(TableError, match="unknown quantity 'gain'"):
         getattr(table, lookup)(value, "gain", **POINT)
+
+
+# finger widths
+def test_each_width_is_its_own_curve(table):
+    narrow = table.by_gm_id(12, "id_w", **{**POINT, "finger_um": 2.5})
+    wide = table.by_gm_id(12, "id_w", **POINT)
+    assert narrow != pytest.approx(wide, rel=1e-3)
+
+
+@pytest.mark.parametrize("finger_um", [5.0, 2.4, 10.001, 20.0])
+def test_unswept_finger_width_fails(table, finger_um):
+    with pytest.raises(TableError, match=rf"finger width {finger_um:g} um is not one of the swept finger widths 2.5, 10 um"):
+        table.curve(27, 1.4, 0.6, 0, finger_um)
+
+
+# interpolation weights
+def test_lagrange_weights_are_exact_on_a_grid_line():
+    grid = np.array([0.1, 0.2, 0.4, 0.8, 1.6])
+    nodes, weights = gmid.lagrange_weights(grid, 0.4)
+    assert weights[list(nodes).index(2)] == pytest.approx(1.0)
+    assert np.sum(np.abs(weights)) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("value", [0.15, 0.5, 1.5])
+def test_lagrange_weights_follow_a_cubic(value):
+    grid = np.array([0.1, 0.2, 0.4, 0.8, 1.6])
+    nodes, weights = gmid.lagrange_weights(grid, value)
+    cubic = lambda x: 2 - x + 3 * x**2 - 0.5 * x**3  # noqa: E731
+    assert len(nodes) == 4
+    assert np.dot(weights, cubic(grid[nodes])) == pytest.approx(cubic(value))
+
+
+def test_two_grid_lines_interpolate_linearly():
+    nodes, weights = gmid.lagrange_weights(np.array([0.3, 1.0]), 0.65)
+    assert list(nodes) == [0, 1]
+    assert weights == pytest.approx([0.5, 0.5])
+
+
+# packed tables
+def raw_plot(names, rows):
+    header = [
+        "Title: * test",
+        "Plotname: DC transfer characteristic",
+        "Flags: real",
+        f"No. Variables: {len(names)}",
+        f"No. Points: {len(rows)}",
+        "Variables:",
+        *(f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)),
+        "Binary:",
+    ]
+    return ("\n".join(header) + "\n").encode() + np.array(rows, dtype="<f8").tobytes()
+
+
+def synthetic_raw(rows):
+    names = ["v(v-sweep)", *(f"v({name})" for name in gmid.COLUMNS)]
+    plots = []
+    for index in range(0, len(rows), len(SYNTHETIC_VGS)):
+        block = [[float(value) for value in row.split()] for row in rows[index:index + len(SYNTHETIC_VGS)]]
+        plots.append(raw_plot(names, block))
+    return b"".join(plots)
+
+
+def test_pack_round_trip(tmp_path):
+    raw = tmp_path / "table.raw"
+    raw.write_bytes(synthetic_raw(synthetic_rows()))
+    folder = tmp_path / "sg13_hv_nmos_tt"
+    folder.mkdir()
+    gmid.pack(raw, folder / "table.npy", folder / "grid.json", "sg13_hv_nmos", "tt")
+    table = gmid.load(tmp_path, "sg13_hv_nmos", "tt")
+    assert table.data.shape == (1, 2, 2, 2, 2, 6, len(gmid.MEASURED))
+    assert table.max_gm_id(125, 1.5, 0.5, 0.5, 10) == pytest.approx(20)
+
+
+def test_cut_rawfile_fails(tmp_path):
+    raw = tmp_path / "table.raw"
+    raw.write_bytes(synthetic_raw(synthetic_rows())[:-8])
+    with pytest.raises(TableError, match="cut short"):
+        gmid.read_raw(raw)
+
+
+def test_rawfile_with_other_columns_fails(tmp_path):
+    raw = tmp_path / "table.raw"
+    raw.write_bytes(raw_plot(["v(v-sweep)", "v(vgs)", "i(id)"], [[0, 0, 1e-9]]))
+    with pytest.raises(TableError, match="expected vgs w temp"):
+        gmid.pack(raw, tmp_path / "table.npy", tmp_path / "grid.json", "sg13_hv_nmos", "tt")
+
+
+def test_missing_rawfile_fails(tmp_path):
+    with pytest.raises(TableError, match="rawfile not found"):
+        gmid.read_raw(tmp_path / "table.raw")
+
+
+@pytest.fixture
+def packed(tmp_path):
+    raw = tmp_path / "table.raw"
+    raw.write_bytes(synthetic_raw(synthetic_rows()))
+    folder = tmp_path / "sg13_hv_nmos_tt"
+    folder.mkdir()
+    gmid.pack(raw, folder / "table.npy", folder / "grid.json", "sg13_hv_nmos", "tt")
+    return folder
+
+
+def test_packed_table_without_its_grid_fails(tmp_path, packed):
+    (packed / "grid.json").unlink()
+    with pytest.raises(TableError, match="grid not found"):
+        gmid.load(tmp_path, "sg13_hv_nmos", "tt")
+
+
+def test_packed_table_of_another_device_fails(tmp_path, packed):
+    packed.rename(tmp_path / "sg13_hv_pmos_tt")
+    with pytest.raises(TableError, match="holds sg13_hv_nmos tt, expected sg13_hv_pmos tt"):
+        gmid.load(tmp_path, "sg13_hv_pmos", "tt")
+
+
+def test_packed_table_of_the_wrong_shape_fails(tmp_path, packed):
+    np.save(packed / "table.npy", np.zeros((1, 2, 3)))
+    with pytest.raises(TableError, match="does not match the grid"):
+        gmid.load(tmp_path, "sg13_hv_nmos", "tt")
+
+
+# the tables of make tables
+@pytest.mark.parametrize("device", gmid.DEVICES)
+def test_swept_tables_cover_the_ota_at_3v6(root, device):
+    if not gmid.table_path("build/tables", device, "tt").is_file():
+        pytest.fail("build/tables is missing, run `make tables` before `make test`")
+    table = gmid.load("build/tables", device, "tt")
+    assert table.widths_um.tolist() == [2.5, 5, 10]
+    assert table.grid["vds"][0] <= 0.05 and table.grid["vds"][-1] >= 3.6
+    assert len(table.grid["vds"]) >= 20
+    assert table.values["cgsol"].min() > 0 and table.values["cgdol"].min() > 0

@@ -1,10 +1,11 @@
+import numpy as np
 import pytest
 
 from truslew import gmid, pointcheck
 from truslew.pointcheck import PointCheckError, Row
 
 TABLE = {"id_w": 1.0, "gm_gds": 1.0, "ft": 1.0}
-NMOS_TABLE = "build/tables/sg13_hv_nmos_tt/table.dat"
+NMOS_TABLE = "build/tables/sg13_hv_nmos_tt/table.npy"
 CASE = "tables-point-sg13_hv_nmos-w5-ng2"
 
 
@@ -19,6 +20,37 @@ def test_compare_at_one_percent(value, passed):
     assert [row.quantity for row in rows] == ["id_w", "gm_gds", "ft"]
     assert all(row.passed is passed for row in rows)
     assert rows[0].error == pytest.approx(abs(value - 1.0))
+
+
+def test_tolerance_per_quantity():
+    rows = pointcheck.compare(TABLE, {"id_w": 1.0, "gm_gds": 1.015, "ft": 1.0}, {"id_w": 0.01, "gm_gds": 0.02, "ft": 0.01})
+    assert all(row.passed for row in rows)
+    rows = pointcheck.compare(TABLE, {"id_w": 1.0, "gm_gds": 1.015, "ft": 1.0})
+    assert [row.passed for row in rows] == [True, False, True]
+
+
+@pytest.mark.parametrize("vds, gds_tolerance", [(1.0, 0.01), (0.9, 0.02), (3.6, 0.01)])
+def test_gm_gds_gets_two_percent_between_vds_grid_lines(root, vds, gds_tolerance):
+    table = gmid.load("tests/cases/gmid_excerpt", "sg13_hv_nmos", "tt")
+    table.grid["vds"] = np.array([0.3, 1.0, 3.6])
+    limits = pointcheck.tolerances(table, pointcheck.Case(20.0, 2, 1.0, vds))
+    assert limits == {"id_w": 0.01, "gm_gds": gds_tolerance, "ft": 0.01}
+
+
+@pytest.mark.parametrize(
+    "case, name",
+    [
+        (pointcheck.Case(5.0, 2, 1.0, 1.0), "tables-point-sg13_hv_nmos-w5-ng2"),
+        (pointcheck.Case(20.0, 2, 1.0, 0.9), "tables-point-sg13_hv_nmos-w20-ng2-vds0.9"),
+        (pointcheck.Case(20.0, 2, 2.5, 1.0), "tables-point-sg13_hv_nmos-w20-ng2-l2.5"),
+    ],
+)
+def test_case_names(case, name):
+    assert pointcheck.case_name("sg13_hv_nmos", case) == name
+
+
+def test_every_finger_width_of_the_tables_is_checked():
+    assert {case.finger_um for case in pointcheck.CASES} == {2.5, 5.0, 10.0}
 
 
 def test_compare_refuses_a_zero_table_value():
@@ -112,7 +144,7 @@ def test_simulated_point_needs_tables_and_matches_at_20_um(root, tmp_path):
     if not (root / NMOS_TABLE).is_file():
         pytest.fail(f"{NMOS_TABLE} is missing, run `make tables` before `make test`")
     table = gmid.load("build/tables", "sg13_hv_nmos", "tt")
-    expected = pointcheck.table_point(table, 12.0, 27, 1.0, 1.0, 0.0)
+    expected = pointcheck.table_point(table, 12.0, 27, 1.0, 1.0, 0.0, 10.0)
     simulated = pointcheck.simulate_point(
         "sg13_hv_nmos", "tt", 20.0, 2, 1.0, 1.0, 12.0, tmp_path / "run", temp=27, expected_vgs=expected["vgs"]
     )

@@ -10,19 +10,42 @@ import numpy as np
 
 from truslew import gmid, spice
 
-KIT = "ihp-sg13g2"
 POLARITY = {"sg13_hv_nmos": 1, "sg13_hv_pmos": -1}
 QUANTITIES = ("id_w", "gm_gds", "ft")
 TOLERANCE = 0.01
+# gm/gds between VDS grid lines rests on the cubic in VDS
+OFF_GRID_GDS_TOLERANCE = 0.02
 
-# the checked point
+# the checked points, all at tt, 27 C and gm/ID = 12
 CORNER = "tt"
 TEMP = 27.0
-LENGTH_UM = 1.0
-VDS = 1.0
 VSB = 0.0
 GM_ID = 12.0
-CASES = ((5.0, 2), (20.0, 2))
+
+
+class Case(NamedTuple):
+    w_um: float
+    fingers: int
+    l_um: float
+    vds: float
+
+    @property
+    def finger_um(self):
+        return self.w_um / self.fingers
+
+
+# one case at each finger width, then VDS and L between grid lines
+CASES = (
+    Case(5.0, 2, 1.0, 1.0),
+    Case(10.0, 2, 1.0, 1.0),
+    Case(20.0, 2, 1.0, 1.0),
+    Case(20.0, 2, 1.0, 0.45),
+    Case(20.0, 2, 1.0, 0.9),
+    Case(20.0, 2, 1.0, 2.6),
+    Case(20.0, 2, 1.25, 1.0),
+    Case(20.0, 2, 2.5, 1.0),
+)
+
 
 # sweep limits
 STEP = 0.001
@@ -65,8 +88,8 @@ class Row(NamedTuple):
     passed: bool
 
 
-def table_point(table, gm_id, temp, l_um, vds, vsb):
-    curve = table.curve(temp, l_um, vds, vsb)
+def table_point(table, gm_id, temp, l_um, vds, vsb, finger_um):
+    curve = table.curve(temp, l_um, vds, vsb, finger_um)
     return {name: curve.by_gm_id(gm_id, name) for name in ("vgs", *QUANTITIES)}
 
 
@@ -187,14 +210,24 @@ def simulate_point(device, corner, w_um, fingers, l_um, vds, gm_id, folder, temp
 
 # comparison
 
+def tolerances(table, case):
+    """1 % everywhere, and 2 % on gm/gds where VDS lies between grid lines."""
+    on_grid = np.any(np.isclose(table.grid["vds"], case.vds, rtol=0, atol=1e-9))
+    limits = dict.fromkeys(QUANTITIES, TOLERANCE)
+    if not on_grid:
+        limits["gm_gds"] = OFF_GRID_GDS_TOLERANCE
+    return limits
+
+
 def compare(table_values, simulated, tolerance=TOLERANCE):
     rows = []
     for name in QUANTITIES:
+        limit = tolerance[name] if isinstance(tolerance, dict) else tolerance
         reference, value = float(table_values[name]), float(simulated[name])
         if not (math.isfinite(reference) and math.isfinite(value)) or reference == 0:
             raise PointCheckError(f"{name}: cannot compare {value:g} with a table value of {reference:g}")
         error = abs(value - reference) / abs(reference)
-        rows.append(Row(name, reference, value, error, error <= tolerance))
+        rows.append(Row(name, reference, value, error, error <= limit))
     return rows
 
 
@@ -225,43 +258,52 @@ def is_listed(keys, case):
 
 # command
 
-def case_name(device, w_um, fingers):
-    return f"tables-point-{device}-w{w_um:g}-ng{fingers}"
+def case_name(device, case):
+    name = f"tables-point-{device}-w{case.w_um:g}-ng{case.fingers}"
+    if case.l_um != 1.0:
+        name += f"-l{case.l_um:g}"
+    if case.vds != 1.0:
+        name += f"-vds{case.vds:g}"
+    return name
 
 
-def run_cases(tables, out):
+def run_cases(tables, out, cases=CASES):
     results = []
     for device in POLARITY:
         table = gmid.load(tables, device, CORNER)
-        expected = table_point(table, GM_ID, TEMP, LENGTH_UM, VDS, VSB)
-        for width, fingers in CASES:
-            name = case_name(device, width, fingers)
+        for case in cases:
+            name = case_name(device, case)
+            expected = table_point(table, GM_ID, TEMP, case.l_um, case.vds, VSB, case.finger_um)
             simulated = simulate_point(
-                device, CORNER, width, fingers, LENGTH_UM, VDS, GM_ID, Path(out) / name, temp=TEMP,
+                device, CORNER, case.w_um, case.fingers, case.l_um, case.vds, GM_ID, Path(out) / name, temp=TEMP,
                 expected_vgs=expected["vgs"],
             )
-            results.append((name, device, width, fingers, compare(expected, simulated)))
+            results.append((name, device, case, compare(expected, simulated, tolerances(table, case))))
     return results
 
 
 def _format(results, keys):
-    lines = [f"{'device':<14}{'W/um':>6}{'ng':>4}  {'quantity':<8}{'table':>13}{'simulated':>13}{'error':>9}  result"]
-    for _, device, width, fingers, rows in results:
+    lines = [
+        f"{'device':<14}{'W/um':>6}{'ng':>4}{'L/um':>6}{'VDS/V':>7}  {'quantity':<8}{'table':>13}{'simulated':>13}"
+        f"{'error':>9}  result"
+    ]
+    for _, device, case, rows in results:
         for row in rows:
             lines.append(
-                f"{device:<14}{width:>6g}{fingers:>4}  {row.quantity:<8}{row.table:>13.5g}{row.simulated:>13.5g}"
-                f"{100 * row.error:>8.2f}%  {'pass' if row.passed else 'miss'}"
+                f"{device:<14}{case.w_um:>6g}{case.fingers:>4}{case.l_um:>6g}{case.vds:>7g}  {row.quantity:<8}"
+                f"{row.table:>13.5g}{row.simulated:>13.5g}{100 * row.error:>8.2f}%  {'pass' if row.passed else 'miss'}"
             )
     lines.append("")
-    for name, _, _, _, rows in results:
+    for name, _, _, rows in results:
+        failed = [row for row in rows if not row.passed]
         largest = worst(rows)
-        if largest.passed:
+        if not failed:
             status = "pass"
         elif is_listed(keys, name):
             status = "listed miss"
         else:
             status = "miss"
-        lines.append(f"{name:<36}{status:<13}worst {largest.quantity} {100 * largest.error:.2f}%")
+        lines.append(f"{name:<48}{status:<13}worst {largest.quantity} {100 * largest.error:.2f}%")
     return "\n".join(lines)
 
 
@@ -280,7 +322,9 @@ def main(argv=None):
         return 2
 
     print(_format(results, keys))
-    unlisted = [name for name, *_, rows in results if not worst(rows).passed and not is_listed(keys, name)]
+    unlisted = [
+        name for name, *_, rows in results if not all(row.passed for row in rows) and not is_listed(keys, name)
+    ]
     return 1 if unlisted else 0
 
 
