@@ -34,7 +34,8 @@ def no_magic(monkeypatch):
 # real design
 def test_real_pair_plan(design):
     found = cells.plan(design, "ota_pair")
-    assert found.rows == ["D" + "ABBA" * 7 + "D"] * 2
+    assert found.rows == ["D" + "ABBA" * 7 + "D"] * 4
+    assert (found.finger_w, found.l) == (10.0, 2.0)
 
 
 def test_real_mirror_plan(design):
@@ -42,15 +43,15 @@ def test_real_mirror_plan(design):
 
 
 # refusals ahead of Magic
-@pytest.mark.parametrize("fingers_m1, fingers_m2", [(3, 3), (4, 2), (2, 4)])
+@pytest.mark.parametrize("fingers_m1, fingers_m2", [(3, 3), (4, 2), (2, 4), (28, 28)])
 def test_unplaceable_fingers_refused_before_magic(design, tmp_path, monkeypatch, fingers_m1, fingers_m2):
-    # Scale w with the finger count to keep the 20 um finger of the real pair.
+    # Scale w with the finger count to keep the 10 um finger of the real pair.
     variant = resized(
         design,
-        M1={"fingers": fingers_m1, "w": 20.0 * fingers_m1},
-        M2={"fingers": fingers_m2, "w": 20.0 * fingers_m2},
+        M1={"fingers": fingers_m1, "w": 10.0 * fingers_m1},
+        M2={"fingers": fingers_m2, "w": 10.0 * fingers_m2},
     )
-    assert variant.devices["M1"].finger_w == variant.devices["M2"].finger_w == 20.0
+    assert variant.devices["M1"].finger_w == variant.devices["M2"].finger_w == 10.0
 
     def unreachable(*args, **kwargs):
         pytest.fail("generate_units ran before the pattern was refused")
@@ -68,7 +69,7 @@ def test_pair_mismatch_refused(design, field, value):
 
 
 def test_narrow_finger_refused(design):
-    narrow = 28 * (cells.MIN_FINGER_W - 0.1)
+    narrow = 56 * (cells.MIN_FINGER_W - 0.1)
     variant = resized(design, M1={"w": narrow}, M2={"w": narrow})
     assert variant.devices["M1"].finger_w < cells.MIN_FINGER_W
     with pytest.raises(LayoutError, match="below"):
@@ -76,7 +77,7 @@ def test_narrow_finger_refused(design):
 
 
 def test_finger_at_minimum_width_placed(design):
-    edge = 28 * cells.MIN_FINGER_W
+    edge = 56 * cells.MIN_FINGER_W
     variant = resized(design, M1={"w": edge}, M2={"w": edge})
     assert cells.plan(variant, "ota_pair").finger_w == cells.MIN_FINGER_W
 

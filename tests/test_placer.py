@@ -10,15 +10,15 @@ SKEWED = ["DABD", "DBAD"]
 
 
 # generated patterns
-@pytest.mark.parametrize("count, rows", [(2, 1), (4, 1), (28, 2), (12, 3)])
+@pytest.mark.parametrize("count, rows", [(2, 1), (4, 1), (28, 2), (12, 3), (56, 4)])
 def test_pattern_centroids_coincide(count, rows):
-    found = placer.centroids(placer.place(placer.pattern(count, count, rows), 1.0, 1.0))
+    found = placer.centroids(placer.slots(placer.pattern(count, count, rows)))
     (ax, ay), (bx, by) = found["A"], found["B"]
     assert abs(ax - bx) < 1e-9
     assert abs(ay - by) < 1e-9
 
 
-@pytest.mark.parametrize("count, rows", [(2, 1), (4, 1), (28, 2), (12, 3)])
+@pytest.mark.parametrize("count, rows", [(2, 1), (4, 1), (28, 2), (12, 3), (56, 4)])
 def test_pattern_rows_have_end_dummies_and_full_counts(count, rows):
     found = placer.pattern(count, count, rows)
     assert len(found) == rows
@@ -39,9 +39,10 @@ def test_pattern_refuses_count_that_does_not_split_into_rows():
         placer.pattern(5, 5, 2)
 
 
-def test_pattern_refuses_odd_count_per_row():
-    with pytest.raises(PlacementError, match="3 fingers per row"):
-        placer.pattern(6, 6, 2)
+@pytest.mark.parametrize("count, rows, per_row", [(6, 2, 3), (28, 4, 7)])
+def test_pattern_refuses_odd_count_per_row(count, rows, per_row):
+    with pytest.raises(PlacementError, match=f"{per_row} fingers per row"):
+        placer.pattern(count, count, rows)
 
 
 # pattern check
@@ -49,6 +50,7 @@ def test_pattern_refuses_odd_count_per_row():
     "rows, message",
     [
         (["DAABBD"], "centroids differ"),
+        (["DBBAAD"], "centroids differ"),
         (["ABBA"], "dummy"),
         (["DABBAD", "DABBAABBAD"], "unequal length"),
         (["DABXBAD"], "unknown"),
@@ -64,28 +66,26 @@ def test_check_accepts_skewed_pattern():
     assert [row[::-1] for row in SKEWED] != SKEWED
 
 
-# placement
-def test_reversed_pattern_places_mirror_image():
-    forward = placer.place(SKEWED, 1.0, 1.0)
-    backward = placer.place([row[::-1] for row in SKEWED], 1.0, 1.0)
+# slots
+def test_reversed_pattern_gives_mirror_image():
+    forward = placer.slots(SKEWED)
+    backward = placer.slots([row[::-1] for row in SKEWED])
     assert Counter((slot.row, slot.device, -slot.x, slot.y) for slot in forward) == Counter(
         (slot.row, slot.device, slot.x, slot.y) for slot in backward
     )
 
 
-@pytest.mark.parametrize("pitch_x, pitch_y", [(1.0, 2.0), (2.0, 1.0)])
-def test_place_scales_by_pitch(pitch_x, pitch_y):
-    slots = placer.place(SKEWED, pitch_x, pitch_y)
+def test_slots_are_in_pitches():
     expected = [
-        (device, row, column, (column - 1.5) * pitch_x, (row - 0.5) * pitch_y)
+        (device, row, column, column - 1.5, row - 0.5)
         for row, line in enumerate(SKEWED)
         for column, device in enumerate(line)
     ]
-    assert [(s.device, s.row, s.column, s.x, s.y) for s in slots] == expected
+    assert [(s.device, s.row, s.column, s.x, s.y) for s in placer.slots(SKEWED)] == expected
 
 
-def test_place_centres_array_on_origin():
-    slots = placer.place(placer.pattern(12, 12, 3), 1.3, 4.7)
+def test_slots_centre_array_on_origin():
+    slots = placer.slots(placer.pattern(12, 12, 3))
     xs = [slot.x for slot in slots]
     ys = [slot.y for slot in slots]
     assert abs(min(xs) + max(xs)) < 1e-9

@@ -57,7 +57,7 @@ MIN_FINGER_W = 2.5
 CELLS = {
     "ota_pair": {
         "devices": ("M1", "M2"),
-        "rows": 2,
+        "rows": 4,
         "ring": "ntap",
         "rail": "TAIL",
         "nets": {

@@ -37,21 +37,14 @@ def pattern(count_a, count_b, rows=1):
     if per_row % 2:
         raise PlacementError(f"{per_row} fingers per row cannot form ABBA groups")
     row = DUMMY + "ABBA" * (per_row // 2) + DUMMY
-    return [row] * rows
+    found = [row] * rows
+    check(found)
+    return found
 
 
-def place(rows, pitch_x, pitch_y):
-    """Slots of a pattern with the array's centre at the origin."""
-    check(rows)
-    return [
-        Slot(slot.device, slot.row, slot.column, slot.x * pitch_x, slot.y * pitch_y)
-        for slot in place_unchecked(rows)
-    ]
-
-
-def centroids(slots):
+def centroids(placed):
     sums = {}
-    for slot in slots:
+    for slot in placed:
         if slot.device == DUMMY:
             continue
         total = sums.setdefault(slot.device, [0.0, 0.0, 0])
@@ -75,14 +68,14 @@ def check(rows):
     counts = {device: sum(row.count(device) for row in rows) for device in "AB"}
     if counts["A"] != counts["B"] or counts["A"] == 0:
         raise PlacementError(f"unequal device counts A={counts['A']} B={counts['B']}")
-    found = centroids(place_unchecked(rows))
+    found = centroids(slots(rows))
     ax, ay = found["A"]
     bx, by = found["B"]
     if abs(ax - bx) > 1e-9 or abs(ay - by) > 1e-9:
         raise PlacementError(f"centroids differ: A at ({ax:g}, {ay:g}), B at ({bx:g}, {by:g}) in pitches")
 
 
-def place_unchecked(rows):
+def slots(rows):
     """Slots in units of one pitch, centred on the origin."""
     width = len(rows[0])
     return [
