@@ -1,4 +1,5 @@
 import dataclasses
+import itertools
 import re
 
 import pytest
@@ -9,6 +10,17 @@ SMALL = "tests/cases/sizing_small.toml"
 PORTS = {
     "ota_pair": "ota_pair INP INN N1 N2 TAIL",
     "ota_mirror": "ota_mirror N1 N2 VSS",
+    "ota": "ota INP INN OUT IBIAS VDD VSS",
+}
+OTA_NETS = {
+    "M1": ["n2", "INN", "tail", "tail"],
+    "M2": ["n1", "INP", "tail", "tail"],
+    "M3": ["n2", "n2", "VSS", "VSS"],
+    "M4": ["n1", "n2", "VSS", "VSS"],
+    "M5": ["tail", "IBIAS", "VDD", "VDD"],
+    "M6": ["OUT", "n1", "VSS", "VSS"],
+    "M7": ["OUT", "IBIAS", "VDD", "VDD"],
+    "M8": ["IBIAS", "IBIAS", "VDD", "VDD"],
 }
 
 
@@ -48,6 +60,7 @@ def test_subckt_port_order(design, cell):
         ("ota_pair", "M1", ["N2", "INN", "TAIL", "TAIL"]),
         ("ota_mirror", "M3", ["N2", "N2", "VSS", "VSS"]),
         ("ota_mirror", "M4", ["N1", "N2", "VSS", "VSS"]),
+        *(("ota", device, nodes) for device, nodes in OTA_NETS.items()),
     ],
 )
 def test_polarity(design, cell, device, nodes):
@@ -61,7 +74,10 @@ def test_no_multiplier(design, cell):
     assert not re.search(r"\bm=", render.render_cell(design, cell))
 
 
-@pytest.mark.parametrize("cell, device", [("ota_pair", "M1"), ("ota_pair", "M2"), ("ota_mirror", "M3"), ("ota_mirror", "M4")])
+@pytest.mark.parametrize(
+    "cell, device",
+    [("ota_pair", "M1"), ("ota_pair", "M2"), ("ota_mirror", "M3"), ("ota_mirror", "M4"), *(("ota", device) for device in OTA_NETS)],
+)
 def test_one_instance_per_finger(design, cell, device):
     mos = design.devices[device]
     instances = _instances(render.render_cell(design, cell), device)
@@ -78,3 +94,42 @@ def test_unequal_pair_fingers(design, m1, m2):
 def test_unknown_cell_raises(design):
     with pytest.raises(KeyError, match="ota_out"):
         render.render_cell(design, "ota_out")
+
+
+# whole OTA
+PINS = {"sg13_hv_nmos": 4, "sg13_hv_pmos": 4, "rppd": 3, "cap_cmim": 2}
+
+
+def _ota_instances(design):
+    """Name, nets and model of every instance, the model found by its pin count."""
+    instances = []
+    for line in render.render_cell(design, "ota").splitlines():
+        if line.startswith("X"):
+            fields = line.split()
+            model = next(field for field in fields[1:] if field in PINS)
+            pins = fields.index(model) - 1
+            assert pins == PINS[model], line
+            instances.append((fields[0], fields[1 : pins + 1], model))
+    return instances
+
+
+def test_ota_passives(design):
+    lines = render.render_cell(design, "ota").splitlines()
+    assert "XRZ n1 nz VSS rppd w=1u l=4u b=0" in lines
+    assert "XCC nz OUT cap_cmim w=25u l=25u" in lines
+
+
+def test_ota_is_flat_and_in_device_order(design):
+    names = [name.split("_")[0] for name, _, _ in _ota_instances(design)]
+    assert [name for name, _ in itertools.groupby(names)] == [f"X{device}" for device in sizing.DEVICE_NAMES] + ["XRZ", "XCC"]
+
+
+def test_ota_inner_nets(design):
+    nets = {net for _, pins, _ in _ota_instances(design) for net in pins}
+    assert nets - set(PORTS["ota"].split()[1:]) == {"n1", "n2", "tail", "nz"}
+
+
+@pytest.mark.parametrize("m6, m7", [(5, 2), (2, 5)])
+def test_unequal_output_fingers(design, m6, m7):
+    netlist = render.render_cell(_with_fingers(design, M6=m6, M7=m7), "ota")
+    assert (len(_instances(netlist, "M6")), len(_instances(netlist, "M7"))) == (m6, m7)

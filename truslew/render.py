@@ -11,6 +11,7 @@ TEMPLATES = Path(__file__).parent / "templates"
 CELLS = {
     "ota_pair": ("M1", "M2"),
     "ota_mirror": ("M3", "M4"),
+    "ota": tuple(sizing.DEVICE_NAMES),
 }
 
 
@@ -33,7 +34,7 @@ def render_cell(design, cell):
         raise KeyError(f"no template for cell {cell!r}")
     names = {name.lower(): design.devices[name] for name in CELLS[cell]}
     template = _environment().get_template(f"{cell}.spice.j2")
-    return template.render(source=Path(design.path).as_posix(), **names)
+    return template.render(source=Path(design.path).as_posix(), rz=design.rz, cc=design.cc, **names)
 
 
 def write(design, folder, cells=None):
