@@ -7,6 +7,8 @@ COMMANDS = {
     "netlist": "truslew.render",
     "layout": "truslew.layout.cells",
     "tables-check": "truslew.pointcheck",
+    "predict": "truslew.predict",
+    "predict-check": "truslew.crosscheck",
 }
 
 

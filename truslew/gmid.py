@@ -285,6 +285,38 @@ class Curve:
             raise TableError(f"{self.where}: ID/W = {id_w:g} A/um is outside the swept range {low:.4g} to {high:.4g} A/um")
         return float(np.interp(math.log(id_w), axis, self.quantity(name)[conducting]))
 
+    def smooth_vgs(self, densities, margin=3, order=5):
+        """VGS at each current density from a polynomial fit of log ID/W over the grid lines around them.
+
+        The density lookup is piecewise linear in VGS, and its kinks would show as false
+        harmonics in a distortion estimate, so that estimate inverts this smooth fit instead.
+        """
+        densities = np.asarray(densities, dtype=float)
+        density, conducting, axis = self._density_axis()
+        low, high = float(density[conducting][0]), float(density[conducting][-1])
+        if not (np.all(densities > 0) and densities.min() >= low and densities.max() <= high):
+            raise TableError(f"{self.where}: ID/W from {densities.min():g} to {densities.max():g} A/um"
+                             f" is outside the swept range {low:.4g} to {high:.4g} A/um")
+        gates = self.values["vgs"][conducting]
+        first = max(int(np.searchsorted(axis, math.log(densities.min()))) - 1 - margin, 0)
+        last = min(int(np.searchsorted(axis, math.log(densities.max()))) + margin, len(axis) - 1)
+        if last - first < 2:
+            raise TableError(f"{self.where}: too few points near ID/W = {densities.mean():g} A/um for a smooth fit")
+        centre = gates[first:last + 1].mean()
+        fit = np.polynomial.Polynomial.fit(gates[first:last + 1] - centre, axis[first:last + 1],
+                                           min(order, last - first))
+        slope = fit.deriv()
+        targets = np.log(densities)
+        vgs = np.interp(targets, axis, gates) - centre
+        for _ in range(20):
+            step = (fit(vgs) - targets) / slope(vgs)
+            vgs = vgs - step
+            if np.max(np.abs(step)) < 1e-12:
+                break
+        else:
+            raise TableError(f"{self.where}: the smooth fit did not invert in 20 steps")
+        return vgs + centre
+
     def at_vgs(self, vgs, name):
         """A quantity at a gate voltage inside the sweep, interpolated linearly in VGS."""
         axis = self.values["vgs"]
@@ -325,6 +357,11 @@ class Table:
         self.widths_um = grid["w"] * 1e6
         self.lengths_um = grid["l"] * 1e6
         self.log_columns = np.array([name not in LINEAR for name in MEASURED])
+        self.log_lengths = np.log(self.lengths_um)
+        self.vgs_axis = np.asarray(grid["vgs"], dtype=float)
+        self.id_column = MEASURED.index("id")
+        self.gm_column = MEASURED.index("gm")
+        self._slabs = {}
 
     @property
     def values(self):
@@ -347,38 +384,54 @@ class Table:
         return np.array([index, index + 1]), np.array([1.0 - weight, weight])
 
     def _exact(self, name, value, grid, unit):
-        matches = np.flatnonzero(np.isclose(grid, value, rtol=0, atol=1e-6))
+        matches = [index for index, item in enumerate(grid) if abs(item - value) <= 1e-6]
         if len(matches) != 1:
             swept = ", ".join(f"{item:g}" for item in grid)
             raise TableError(f"{self.path}: {name} {value:g}{unit} is not one of the swept {name}s {swept}{unit}")
-        return int(matches[0])
+        return matches[0]
+
+    def _slab(self, width_index, temp_index):
+        """One width and temperature in memory, with the log of its positive values."""
+        key = (width_index, temp_index)
+        if key not in self._slabs:
+            values = np.array(self.data[width_index, temp_index], dtype=float)
+            positive = values > 0
+            logs = np.log(np.where(positive, values, 1.0))
+            self._slabs[key] = (values, logs, positive)
+        return self._slabs[key]
 
     def curve(self, temp, l_um, vds, vsb, finger_um):
         width_index = self._exact("finger width", finger_um, self.widths_um, " um")
         temp_index = self._exact("temperature", temp, self.grid["temp"], " C")
         self._check_range("L", l_um, self.lengths_um, " um")
-        l_nodes, l_weights = lagrange_weights(np.log(self.lengths_um), math.log(l_um))
+        l_nodes, l_weights = lagrange_weights(self.log_lengths, math.log(l_um))
         self._check_range("VDS", vds, self.grid["vds"], " V")
         d_nodes, d_weights = lagrange_weights(self.grid["vds"], vds)
         b_nodes, b_weights = self._linear("VSB", vsb, self.grid["vsb"], unit=" V")
 
-        # block of (L, VDS, VSB, VGS, quantity) around the point
-        block = np.asarray(self.data[width_index, temp_index][l_nodes][:, d_nodes][:, :, b_nodes], dtype=float)
-        weights = np.einsum("l,v,b->lvb", l_weights, d_weights, b_weights)
-        mixed = np.einsum("lvbgq,lvb->gq", block, weights)
+        # block of (L, VDS, VSB, VGS, quantity) around the point, grid lines of zero weight left out
+        weights = l_weights[:, None, None] * d_weights[None, :, None] * b_weights[None, None, :]
+        used = [np.flatnonzero(np.any(weights != 0, axis=other)) for other in ((1, 2), (0, 2), (0, 1))]
+        weights = weights[np.ix_(*used)]
+        pick = np.ix_(l_nodes[used[0]], d_nodes[used[1]], b_nodes[used[2]])
+        values, logs, positive = self._slab(width_index, temp_index)
+        block, logged, sign = values[pick], logs[pick], positive[pick]
+        flat = weights.reshape(-1)
+        count = flat.size
+        mixed = flat @ block.reshape(count, -1)
 
         # log scale wherever the whole block is positive
-        positive = self.log_columns & np.all(block > 0, axis=(0, 1, 2))
-        if positive.any():
-            logged = np.einsum("lvbgq,lvb->gq", np.log(np.where(block > 0, block, 1.0)), weights)
-            mixed = np.where(positive, np.exp(logged), mixed)
+        inside = self.log_columns & np.all(sign.reshape(count, *sign.shape[3:]), axis=0)
+        mixed = mixed.reshape(block.shape[3:])
+        if inside.any():
+            mixed = np.where(inside, np.exp((flat @ logged.reshape(count, -1)).reshape(block.shape[3:])), mixed)
 
         # Leakage at the bottom of the sweep changes sign between grid lines, and a
         # linear mix of values decades apart there would show a false gm/ID peak.
-        clean = positive[:, MEASURED.index("id")] & positive[:, MEASURED.index("gm")]
+        clean = inside[:, self.id_column] & inside[:, self.gm_column]
 
         values = {name: mixed[:, index] for index, name in enumerate(MEASURED)}
-        values["vgs"] = np.asarray(self.grid["vgs"], dtype=float)
+        values["vgs"] = self.vgs_axis
         where = (
             f"{self.path} at {temp:g} C, W = {finger_um:g} um per finger, L = {l_um:g} um,"
             f" VDS = {vds:g} V, VSB = {vsb:g} V"

@@ -1,0 +1,772 @@
+"""Predictions of every binding row for a sizing, at every corner, from the gm/ID tables.
+
+The operating point of the follower at VCM is solved from the tables, every
+device is linearised there with its own gm, gds and capacitances, and a nodal
+model of the whole amplifier gives the loop gain in unity feedback (Tian's
+double injection at the OUT to INN wire), the open loop of the second
+simulation and the closed loop of gain 10. Slew, HD3 and supply current follow
+from the same operating point. Nothing here runs SPICE.
+"""
+
+import argparse
+import dataclasses
+import math
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from truslew import gmid, limits, passives, sizing
+
+# bench facts: load, bias, gain-of-10 network and the HD3 point
+LOAD_OHM = 10e3
+LOAD_F = 10e-12
+FEEDBACK_OHM = 90e3
+GROUND_OHM = 10e3
+HD3_HZ = 100e3
+HD3_AMPLITUDE = 1.0
+INPUT_SPAN = 0.5
+OUTPUT_SPAN = 1.0
+SATURATION_MARGIN = 0.05
+SLEW_LEVELS = (0.2, 0.8)
+
+# solver limits, by count
+OP_ITERATIONS = 40
+DIODE_ITERATIONS = 20
+SPLIT_ITERATIONS = 30
+# 10 uV, well above the ripple that the 0.1 mV drain rounding of the curves leaves
+OP_TOLERANCE = 1e-5
+HD3_SAMPLES = 64
+FREQUENCIES = np.logspace(0, 9, 9 * 40 + 1)
+LOW_PHASE_LIMIT = 20.0
+
+ROWS = ("dc_gain", "ugf", "phase_margin", "slew_rise", "slew_fall", "hd3", "iq")
+
+# drain, gate, source of each device; every bulk is tied to its source
+CONNECTIONS = {
+    "M1": ("n2", "INN", "tail"),
+    "M2": ("n1", "INP", "tail"),
+    "M3": ("n2", "n2", "VSS"),
+    "M4": ("n1", "n2", "VSS"),
+    "M5": ("tail", "IBIAS", "VDD"),
+    "M6": ("OUT", "n1", "VSS"),
+    "M7": ("OUT", "IBIAS", "VDD"),
+    "M8": ("IBIAS", "IBIAS", "VDD"),
+}
+RAILS = ("VDD", "VSS", "VCM")
+
+
+class PredictError(ValueError):
+    pass
+
+
+# devices at one corner
+
+@dataclass
+class Point:
+    """One device linearised at its operating point, totals over its fingers."""
+
+    name: str
+    vgs: float
+    vds: float
+    current: float
+    vdsat: float
+    gm: float
+    gds: float
+    cgg: float
+    cgd: float
+    cdg: float
+    cdd: float
+    cgsol: float
+    cgdol: float
+    cjd: float
+
+    @property
+    def headroom(self):
+        return self.vds - self.vdsat
+
+
+class Device:
+    def __init__(self, mos, table, temp):
+        self.mos = mos
+        self.table = table
+        self.temp = temp
+        self._curves = {}
+
+    def curve(self, vds):
+        # VDS is taken to 0.1 mV, so the solver's many nearby drains share one curve
+        key = round(vds, 4)
+        if key not in self._curves:
+            try:
+                self._curves[key] = self.table.curve(self.temp, self.mos.l, key, 0.0, self.mos.finger_w)
+            except gmid.TableError as error:
+                raise PredictError(f"{self.mos.name}: {error}") from None
+        return self._curves[key]
+
+    def vgs(self, current, vds):
+        if not current > 0:
+            raise PredictError(f"{self.mos.name}: drain current {current:g} A is not positive")
+        try:
+            return self.curve(vds).by_density(current / self.mos.w, "vgs")
+        except gmid.TableError as error:
+            raise PredictError(f"{self.mos.name}: {error}") from None
+
+    def current(self, vgs, vds):
+        try:
+            return self.curve(vds).at_vgs(vgs, "id") * self.mos.fingers
+        except gmid.TableError as error:
+            raise PredictError(f"{self.mos.name}: {error}") from None
+
+    def diode(self, current):
+        vgs = self.vgs(current, 1.0)
+        for _ in range(DIODE_ITERATIONS):
+            updated = self.vgs(current, vgs)
+            if abs(updated - vgs) < OP_TOLERANCE:
+                return updated
+            vgs = updated
+        raise PredictError(f"{self.mos.name}: diode voltage did not settle in {DIODE_ITERATIONS} steps")
+
+    def point(self, vgs, vds):
+        curve = self.curve(vds)
+        values = {}
+        for name in ("id", "gm", "gds", "cgg", "cgd", "cdg", "cdd", "cgsol", "cgdol", "cjd"):
+            values[name] = curve.at_vgs(vgs, name) * self.mos.fingers
+        return Point(
+            self.mos.name, vgs, vds, values["id"], curve.at_vgs(vgs, "vdsat"), values["gm"], values["gds"],
+            values["cgg"], values["cgd"], values["cdg"], values["cdd"], values["cgsol"], values["cgdol"],
+            values["cjd"],
+        )
+
+
+@dataclass
+class Models:
+    """Tables and passive values, loaded once for many predictions."""
+
+    tables: dict
+    passives: object
+
+    @classmethod
+    def load(cls, tables="build/tables", passive_folder="build/passives", processes=("tt", "ss", "ff")):
+        loaded = {}
+        try:
+            for model in gmid.DEVICES:
+                for process in processes:
+                    loaded[model, process] = gmid.load(tables, model, process)
+            values = passives.load(passive_folder)
+        except gmid.TableError as error:
+            raise PredictError(str(error)) from None
+        except passives.PassiveError as error:
+            raise PredictError(str(error)) from None
+        return cls(loaded, values)
+
+    def table(self, model, process):
+        if (model, process) not in self.tables:
+            raise PredictError(f"no table of {model} at process {process!r}")
+        return self.tables[model, process]
+
+
+# operating point
+
+@dataclass
+class OperatingPoint:
+    vin: float
+    i_tail: float
+    i_out: float
+    ibias: float
+    nodes: dict
+    points: dict
+
+    def margins(self):
+        return {name: point.headroom for name, point in self.points.items()}
+
+
+def _split(devices, i_tail, n1):
+    """Current of M1 such that M1 and the mirror output M4 together carry the tail current."""
+    m3, m4 = devices["M3"], devices["M4"]
+
+    def excess(i1):
+        return i1 + m4.current(m3.diode(i1), n1) - i_tail
+
+    low, high = 0.3 * i_tail, 0.7 * i_tail
+    f_low, f_high = excess(low), excess(high)
+    if f_low > 0 or f_high < 0:
+        raise PredictError(f"the mirror cannot share a tail current of {i_tail * 1e6:.4g} uA")
+    for _ in range(SPLIT_ITERATIONS):
+        middle = low - f_low * (high - low) / (f_high - f_low)
+        f_middle = excess(middle)
+        if abs(f_middle) < 1e-6 * i_tail:
+            return middle
+        if f_middle < 0:
+            low, f_low = middle, f_middle
+        else:
+            high, f_high = middle, f_middle
+    raise PredictError(f"the split of the tail current did not settle in {SPLIT_ITERATIONS} steps")
+
+
+def operating_point(devices, vdd, vin, ibias, vcm, load_ohm=LOAD_OHM, out=None):
+    """The follower with INP at vin, or OUT held at out with the loop opened (swing check)."""
+    vsg8 = devices["M8"].diode(ibias)
+    follower = out is None
+    out_voltage = vin if follower else out
+    tail = vin + 0.8
+    for _ in range(OP_ITERATIONS):
+        i_tail = devices["M5"].current(vsg8, vdd - tail)
+        i_out = devices["M7"].current(vsg8, vdd - out_voltage)
+        i_sink = i_out - (out_voltage - vcm) / load_ohm
+        n1 = devices["M6"].vgs(i_sink, out_voltage)
+        i1 = _split(devices, i_tail, n1)
+        i2 = i_tail - i1
+        n2 = devices["M3"].diode(i1)
+        new_tail = vin + devices["M2"].vgs(i2, tail - n1)
+        new_out = new_tail - devices["M1"].vgs(i1, new_tail - n2) if follower else out_voltage
+        change = max(abs(new_tail - tail), abs(new_out - out_voltage))
+        tail, out_voltage = new_tail, new_out
+        if change < OP_TOLERANCE:
+            break
+    else:
+        raise PredictError(f"operating point at VIN = {vin:.3f} V did not settle in {OP_ITERATIONS} steps")
+
+    nodes = {"VDD": vdd, "VSS": 0.0, "INP": vin, "INN": out_voltage, "OUT": out_voltage,
+             "tail": tail, "n1": n1, "n2": n2, "IBIAS": vdd - vsg8}
+    nodes["nz"] = n1
+    points = {}
+    for name, (drain, gate, source) in CONNECTIONS.items():
+        polarity = 1 if devices[name].mos.model == "sg13_hv_nmos" else -1
+        vgs = polarity * (nodes[gate] - nodes[source])
+        vds = polarity * (nodes[drain] - nodes[source])
+        points[name] = devices[name].point(vgs, vds)
+    return OperatingPoint(vin, i_tail, i_out, ibias, nodes, points)
+
+
+# nodal model
+
+class Network:
+    """Admittance matrices G + sC over the named nodes; rails are AC ground."""
+
+    def __init__(self, nodes):
+        self.index = {name: number for number, name in enumerate(nodes)}
+        size = len(nodes)
+        self.g = np.zeros((size, size))
+        self.c = np.zeros((size, size))
+
+    def _at(self, node):
+        return None if node in RAILS else self.index[node]
+
+    def _stamp(self, matrix, row, column, value):
+        r, c = self._at(row), self._at(column)
+        if r is not None and c is not None:
+            matrix[r, c] += value
+
+    def conductance(self, a, b, value, matrix=None):
+        matrix = self.g if matrix is None else matrix
+        self._stamp(matrix, a, a, value)
+        self._stamp(matrix, b, b, value)
+        self._stamp(matrix, a, b, -value)
+        self._stamp(matrix, b, a, -value)
+
+    def capacitance(self, a, b, value):
+        self.conductance(a, b, value, self.c)
+
+    def transconductance(self, out_plus, out_minus, in_plus, in_minus, value, matrix=None):
+        """Current value * (v(in_plus) - v(in_minus)) flowing from out_plus through the element to out_minus."""
+        matrix = self.g if matrix is None else matrix
+        self._stamp(matrix, out_plus, in_plus, value)
+        self._stamp(matrix, out_plus, in_minus, -value)
+        self._stamp(matrix, out_minus, in_plus, -value)
+        self._stamp(matrix, out_minus, in_minus, value)
+
+    def device(self, point, drain, gate, source):
+        self.transconductance(drain, source, gate, source, point.gm)
+        self.conductance(drain, source, point.gds)
+
+        # intrinsic charges of a device with its bulk on the source: dQg/dVd = -cgd, dQd/dVg = -cdg
+        self.transconductance(gate, source, gate, source, point.cgg, self.c)
+        self.transconductance(gate, source, drain, source, -point.cgd, self.c)
+        self.transconductance(drain, source, gate, source, -point.cdg, self.c)
+        self.transconductance(drain, source, drain, source, point.cdd, self.c)
+
+        self.capacitance(gate, source, point.cgsol)
+        self.capacitance(gate, drain, point.cgdol)
+        self.capacitance(drain, source, point.cjd)
+
+    def solve(self, frequencies, currents, extra=None):
+        """Node voltages for injected currents at each frequency; extra adds voltage-source rows."""
+        size = len(self.index)
+        g, c = self.g, self.c
+        rhs = np.zeros(size, dtype=complex)
+        for node, value in currents.items():
+            rhs[self.index[node]] += value
+        if extra:
+            rows = []
+            for plus, minus, volts in extra:
+                column = np.zeros(size)
+                if plus is not None:
+                    column[self.index[plus]] += 1
+                if minus is not None:
+                    column[self.index[minus]] -= 1
+                rows.append((column, volts))
+            count = len(rows)
+            g = np.pad(g, ((0, count), (0, count)))
+            c = np.pad(c, ((0, count), (0, count)))
+            rhs = np.concatenate([rhs, np.array([volts for _, volts in rows], dtype=complex)])
+            for number, (column, _) in enumerate(rows):
+                g[:size, size + number] = column
+                g[size + number, :size] = column
+        s = 2j * math.pi * np.asarray(frequencies, dtype=float)
+        matrices = g[None, :, :] + s[:, None, None] * c[None, :, :]
+        try:
+            return np.linalg.solve(matrices, np.broadcast_to(rhs, (len(s), len(rhs)))[..., None])[..., 0]
+        except np.linalg.LinAlgError:
+            raise PredictError("the small-signal network is singular") from None
+
+
+def build_network(op, rz_ohm, cc_farad, config, connections=CONNECTIONS):
+    """config: 'loop' (INN apart from OUT for the probe), 'open' (INN at AC ground), 'gain' (gain of 10)."""
+    nodes = ["n1", "n2", "tail", "nz", "OUT", "IBIAS"]
+    if config in ("loop", "gain"):
+        nodes.append("INN")
+    if config in ("open", "gain"):
+        nodes.append("INP")
+    network = Network(nodes)
+
+    def node(name):
+        if name == "INN" and config == "open":
+            return "VCM"
+        if name == "INP" and config == "loop":
+            return "VCM"
+        return name
+
+    for name, (drain, gate, source) in connections.items():
+        network.device(op.points[name], node(drain), node(gate), node(source))
+    network.conductance("n1", "nz", 1 / rz_ohm)
+    network.capacitance("nz", "OUT", cc_farad)
+    network.conductance("OUT", "VCM", 1 / LOAD_OHM)
+    network.capacitance("OUT", "VSS", LOAD_F)
+    if config == "gain":
+        network.conductance("OUT", "INN", 1 / FEEDBACK_OHM)
+        network.conductance("INN", "VCM", 1 / GROUND_OHM)
+    return network
+
+
+def tian_loop(network, frequencies):
+    """Loop gain at the OUT to INN wire from a voltage and a current injection."""
+    # voltage injection: v(INN) - v(OUT) = 1
+    voltage = network.solve(frequencies, {}, extra=[("INN", "OUT", 1.0)])
+    out, inn = network.index["OUT"], network.index["INN"]
+    t_voltage = -voltage[:, out] / voltage[:, inn]
+
+    # current injection into INN with the probe at 0 V; the probe's branch current leaves INN toward OUT
+    current = network.solve(frequencies, {"INN": 1.0}, extra=[("INN", "OUT", 0.0)])
+    toward_out = current[:, -1]
+    t_current = toward_out / (1.0 - toward_out)
+    return (t_voltage * t_current - 1) / (t_voltage + t_current + 2)
+
+
+@dataclass
+class Loop:
+    dc_gain: float
+    ugf: float
+    phase_margin: float
+    low_phase: float
+
+
+def loop_figures(frequencies, gain, what="loop"):
+    """DC gain (dB), first 0 dB crossing (MHz) and 180 plus the unwrapped phase there (deg)."""
+    gain = np.asarray(gain)
+    magnitude = np.abs(gain)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    low_phase = float(phase[0])
+    if abs(low_phase) > LOW_PHASE_LIMIT:
+        raise PredictError(
+            f"{what} phase at {frequencies[0]:g} Hz is {low_phase:.1f} degrees, not near 0"
+            " (inverted input polarity or an open compensation path)"
+        )
+    below = np.flatnonzero(magnitude < 1.0)
+    if not len(below) or below[0] == 0:
+        raise PredictError(f"{what} gain does not cross 0 dB between {frequencies[0]:g} and {frequencies[-1]:g} Hz")
+    index = int(below[0])
+    x0, x1 = math.log10(frequencies[index - 1]), math.log10(frequencies[index])
+    y0, y1 = math.log10(magnitude[index - 1]), math.log10(magnitude[index])
+    fraction = y0 / (y0 - y1)
+    crossing = 10 ** (x0 + fraction * (x1 - x0))
+    phase_at = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+    return Loop(20 * math.log10(magnitude[0]), crossing / 1e6, 180.0 + float(phase_at), low_phase)
+
+
+# slew
+
+def tail_capacitance(devices, op):
+    """Capacitance that the tail current charges as tail follows a rising input with M2 off."""
+    m1, m2 = op.points["M1"], op.points["M2"]
+    vsg_on = devices["M1"].vgs(op.i_tail, m1.vds)
+    low, high = SLEW_LEVELS
+    span = 2 * INPUT_SPAN
+    curve = devices["M2"].curve(m2.vds)
+    gate = []
+    for vsg in np.linspace(vsg_on - (1 - low) * span, vsg_on - (1 - high) * span, 7):
+        vsg = max(vsg, 0.0)
+        gate.append((curve.at_vgs(vsg, "cgg") - curve.at_vgs(vsg, "cgd") + curve.at_vgs(vsg, "cgsol")) * devices["M2"].mos.fingers)
+    m5 = op.points["M5"]
+    return float(np.mean(gate)) + m1.cjd + m2.cjd + m5.cjd + m5.cgdol + max(m5.cgd, 0.0)
+
+
+def slew_rates(devices, op, cc_farad):
+    c_tail = tail_capacitance(devices, op)
+    load_current = (SLEW_LEVELS[1] - 0.5) * 2 * INPUT_SPAN / LOAD_OHM
+    rise_law = op.i_tail / (cc_farad + c_tail)
+    rise_bound = (op.i_out - load_current) / (LOAD_F + cc_farad)
+    fall_law = op.i_tail / cc_farad
+
+    # M6 can pull down with n1 up to one saturation voltage below the tail of the falling step
+    m2 = devices["M2"]
+    vin_low = op.vin - INPUT_SPAN
+    tail_low = vin_low + m2.vgs(op.i_tail, max(op.nodes["tail"] - op.nodes["n1"], 0.3))
+    n1_top = tail_low - op.points["M2"].vdsat
+    sink = devices["M6"].current(n1_top, op.nodes["OUT"])
+    fall_bound = (sink - op.i_out - load_current) / (LOAD_F + cc_farad)
+    return {
+        "c_tail": c_tail,
+        "slew_rise": min(rise_law, rise_bound) / 1e6,
+        "slew_fall": min(fall_law, fall_bound) / 1e6,
+        "rise_law": rise_law / 1e6,
+        "rise_bound": rise_bound / 1e6,
+        "fall_law": fall_law / 1e6,
+        "fall_bound": fall_bound / 1e6,
+    }
+
+
+# distortion
+
+def third_harmonic(samples):
+    spectrum = np.fft.rfft(samples) / len(samples)
+    return 2 * abs(spectrum[3])
+
+
+def hd3_terms(devices, op, rz_ohm, cc_farad, vdd, vcm):
+    """Pair and second-stage third harmonic at the output of the gain-of-10 stage, as fractions of E."""
+    network = build_network(op, rz_ohm, cc_farad, "gain")
+    frequencies = np.array([HD3_HZ, 3 * HD3_HZ])
+    drive = network.solve(frequencies, {}, extra=[("INP", None, 1.0)])
+    out, inn, inp = network.index["OUT"], network.index["INN"], network.index["INP"]
+    gain = drive[:, out]
+    scale = HD3_AMPLITUDE / abs(gain[0])
+    differential = abs(drive[0, inp] - drive[0, inn]) * scale
+
+    theta = 2 * math.pi * np.arange(HD3_SAMPLES) / HD3_SAMPLES
+
+    # pair: each side's VSG for its share of the tail current, from the tables
+    pair = devices["M1"]
+    x = op.points["M1"].gm * differential / op.i_tail
+    if x >= 0.99:
+        raise PredictError(f"the pair is driven to X = {x:.3f} of its tail current at the HD3 point")
+    vsd = op.points["M1"].vds
+    share = op.i_tail / 2 / pair.mos.w
+    modulation = x * np.cos(theta)
+    try:
+        curve = pair.curve(vsd)
+        swing = curve.smooth_vgs(share * (1 + modulation)) - curve.smooth_vgs(share * (1 - modulation))
+    except gmid.TableError as error:
+        raise PredictError(f"M1: {error}") from None
+    pair_term = third_harmonic(swing) * abs(gain[1]) / HD3_AMPLITUDE
+
+    # second stage: M6 carries M7's current less the load, the load capacitor and C_C
+    omega = 2 * math.pi * HD3_HZ
+    load = 1 / (1 / LOAD_OHM + 1 / (FEEDBACK_OHM + GROUND_OHM))
+    m6, m7 = devices["M6"], devices["M7"]
+    vsg7 = op.points["M7"].vgs
+    gate = []
+    for t in theta:
+        vout = op.nodes["OUT"] + HD3_AMPLITUDE * math.sin(t)
+        source = m7.current(vsg7, vdd - vout)
+        sink = source - (vout - vcm) / load - (LOAD_F + cc_farad) * omega * HD3_AMPLITUDE * math.cos(t)
+        try:
+            gate.append(m6.curve(vout).smooth_vgs([sink / m6.mos.w])[0])
+        except gmid.TableError as error:
+            raise PredictError(f"M6: {error}") from None
+    error = third_harmonic(np.array(gate))
+
+    # the error in series with M6's gate reaches OUT through the closed loop at 3f
+    injection = network.solve(frequencies[1:], {"OUT": op.points["M6"].gm}, extra=[("INP", None, 0.0)])
+    stage_term = error * abs(injection[0, out]) / HD3_AMPLITUDE
+    return {"pair": pair_term, "stage": stage_term, "x": x}
+
+
+# one corner
+
+@dataclass
+class Prediction:
+    corner: str
+    rows: dict
+    op: OperatingPoint
+    loop: Loop
+    open_loop: Loop
+    slew: dict
+    hd3: dict
+    rz_ohm: float
+    cc_farad: float
+    headroom: dict = field(default_factory=dict)
+    faults: dict = field(default_factory=dict)
+
+
+def corner_devices(design, models, corner):
+    devices = {}
+    for name, mos in design.devices.items():
+        devices[name] = Device(mos, models.table(mos.model, corner.process), corner.temp)
+    return devices
+
+
+def passive_values(design, models, corner):
+    try:
+        rz = models.passives.resistance(corner.res, corner.temp, design.rz.w, design.rz.l)
+        cc = models.passives.capacitance(corner.cap, corner.temp, design.cc.w, design.cc.l)
+    except passives.PassiveError as error:
+        raise PredictError(str(error)) from None
+    return rz, cc
+
+
+def headroom(devices, design, corner, vcm):
+    """Least VDS beyond VDSAT per device, over the input range of the follower and the output swing."""
+    worst = {}
+
+    def keep(name, margin):
+        worst[name] = min(worst.get(name, math.inf), margin)
+
+    for vin in (vcm - INPUT_SPAN, vcm + INPUT_SPAN):
+        try:
+            margins = operating_point(devices, corner.vdd, vin, design.ibias_ua * 1e-6, vcm).margins()
+        except PredictError:
+            # a device pushed below the lowest VDS of the tables is far out of saturation
+            margins = dict.fromkeys(CONNECTIONS, -math.inf)
+        for name, margin in margins.items():
+            if name not in ("M3", "M8"):
+                keep(name, margin)
+
+    # OUT at either end of 2 Vpp into the load and the gain-of-10 network
+    load = 1 / (1 / LOAD_OHM + 1 / (FEEDBACK_OHM + GROUND_OHM))
+    vsg = devices["M8"].diode(design.ibias_ua * 1e-6)
+    for out in (vcm - OUTPUT_SPAN, vcm + OUTPUT_SPAN):
+        try:
+            m7 = devices["M7"].point(vsg, corner.vdd - out)
+            sink = m7.current - (out - vcm) / load
+            m6 = devices["M6"].point(devices["M6"].vgs(sink, out), out)
+            keep("M6", m6.headroom)
+            keep("M7", m7.headroom)
+        except PredictError:
+            keep("M6", -math.inf)
+            keep("M7", -math.inf)
+    return worst
+
+
+def predict_corner(design, models, corner, faults=True):
+    devices = corner_devices(design, models, corner)
+    vcm = corner.vdd / 2
+    rz, cc = passive_values(design, models, corner)
+    op = operating_point(devices, corner.vdd, vcm, design.ibias_ua * 1e-6, vcm)
+
+    loop = loop_figures(FREQUENCIES, tian_loop(build_network(op, rz, cc, "loop"), FREQUENCIES))
+    opened = build_network(op, rz, cc, "open")
+    response = opened.solve(FREQUENCIES, {}, extra=[("INP", None, 1.0)])
+    open_loop = loop_figures(FREQUENCIES, response[:, opened.index["OUT"]], "open-loop")
+    slew = slew_rates(devices, op, cc)
+    hd3 = hd3_terms(devices, op, rz, cc, corner.vdd, vcm)
+    total = hd3["pair"] + hd3["stage"]
+    hd3["total"] = total
+    iq = (op.i_tail + op.i_out + op.ibias) * 1e6
+
+    rows = {
+        "dc_gain": loop.dc_gain,
+        "ugf": loop.ugf,
+        "phase_margin": loop.phase_margin,
+        "slew_rise": slew["slew_rise"],
+        "slew_fall": slew["slew_fall"],
+        "hd3": 20 * math.log10(total) if total > 0 else -math.inf,
+        "iq": iq,
+    }
+    prediction = Prediction(corner.name, rows, op, loop, open_loop, slew, hd3, rz, cc)
+    prediction.headroom = headroom(devices, design, corner, vcm)
+    return prediction
+
+
+# faults
+
+def halved_tail(design):
+    m5 = design.devices["M5"]
+    if m5.fingers % 2:
+        raise PredictError(f"M5 has {m5.fingers} fingers, which do not halve")
+    devices = dict(design.devices)
+    devices["M5"] = dataclasses.replace(m5, w=m5.w / 2, fingers=m5.fingers // 2)
+    return dataclasses.replace(design, devices=devices)
+
+
+def cut_compensation(design):
+    cc = dataclasses.replace(design.cc, w=design.cc.w / 3, value=design.cc.value / 3)
+    return dataclasses.replace(design, cc=cc)
+
+
+def fault_margins(design, models, spec):
+    """Slew and UGF with the tail halved at the ss corners, phase margin with C_C cut to a third at ff, -40 C."""
+    results = []
+    halved = halved_tail(design)
+    for corner in spec.corners:
+        if corner.process == "ss":
+            prediction = predict_corner(halved, models, corner)
+            for row in ("slew_rise", "slew_fall", "ugf"):
+                results.append(("tail halved", corner.name, row, prediction.rows[row]))
+    cut = cut_compensation(design)
+    for corner in spec.corners:
+        if corner.process == "ff" and corner.vdd == min(c.vdd for c in spec.corners) and corner.temp == min(c.temp for c in spec.corners):
+            try:
+                value = predict_corner(cut, models, corner).rows["phase_margin"]
+            except PredictError:
+                value = -math.inf
+            results.append(("C_C cut to a third", corner.name, "phase_margin", value))
+    return results
+
+
+# all corners
+
+@dataclass
+class Report:
+    design: object
+    spec: object
+    predictions: list
+    faults: list
+
+
+def check_rows(spec):
+    for row in spec.rows:
+        if row.name not in ROWS:
+            raise PredictError(f"{spec.path}: binding row {row.name!r} has no prediction")
+
+
+def evaluate(design, spec, models, corners=None, faults=True):
+    check_rows(spec)
+    chosen = spec.corners if corners is None else [spec.corner(name) for name in corners]
+    predictions = [predict_corner(design, models, corner) for corner in chosen]
+    return Report(design, spec, predictions, fault_margins(design, models, spec) if faults else [])
+
+
+def predict(sizing_path="design/ota/sizing.toml", limits_path="signoff/ota.limits.toml", corners=None,
+            tables="build/tables", passive_folder="build/passives", models=None):
+    """{corner: {row: value}} of the binding rows."""
+    design, spec = _inputs(sizing_path, limits_path)
+    models = models or Models.load(tables, passive_folder)
+    report = evaluate(design, spec, models, corners, faults=False)
+    return {prediction.corner: dict(prediction.rows) for prediction in report.predictions}
+
+
+def second_simulation(sizing_path="design/ota/sizing.toml", limits_path="signoff/ota.limits.toml", corners=None,
+                      tables="build/tables", passive_folder="build/passives", models=None):
+    """The rows as the second simulation's testbenches see them.
+
+    Its loop testbench breaks the loop with an inductor, so M1's gate hangs on an AC
+    ground there and not on OUT, and the loop rows are taken from the open loop.
+    """
+    design, spec = _inputs(sizing_path, limits_path)
+    models = models or Models.load(tables, passive_folder)
+    report = evaluate(design, spec, models, corners, faults=False)
+    figures = {}
+    for prediction in report.predictions:
+        values = dict(prediction.rows)
+        values["dc_gain"] = prediction.open_loop.dc_gain
+        values["ugf"] = prediction.open_loop.ugf
+        values["phase_margin"] = prediction.open_loop.phase_margin
+        figures[prediction.corner] = values
+    return figures
+
+
+def _inputs(sizing_path, limits_path):
+    try:
+        design = sizing.load(sizing_path)
+    except sizing.SizingError as error:
+        raise PredictError(str(error)) from None
+    try:
+        spec = limits.load(limits_path)
+    except limits.LimitsError as error:
+        raise PredictError(str(error)) from None
+    return design, spec
+
+
+# report
+
+def worst(spec, predictions, row):
+    """Corner with the least margin to the row's limit, and that margin."""
+    limit = spec.row(row)
+    if not predictions:
+        raise PredictError("no corners to compare")
+    margins = [limit.margin(prediction.rows[row]) for prediction in predictions]
+    index = min(range(len(margins)), key=lambda position: margins[position])
+    return predictions[index], margins[index]
+
+
+def format_report(report):
+    spec = report.spec
+    names = [row.name for row in spec.rows]
+    width = 13
+    lines = [f"{'corner':<14}" + "".join(f"{name:>{width}}" for name in names) + f"{'headroom':>{width}}"]
+    lines.append(f"{'':<14}" + "".join(f"{spec.row(name).unit:>{width}}" for name in names) + f"{'mV':>{width}}")
+    for prediction in report.predictions:
+        cells = []
+        for name in names:
+            value = prediction.rows[name]
+            mark = "" if spec.row(name).meets(value) else "*"
+            cells.append(f"{value:.4g}{mark}".rjust(width))
+        room = min(prediction.headroom.values()) - SATURATION_MARGIN
+        cells.append(f"{1e3 * (room + SATURATION_MARGIN):.0f}{'' if room >= 0 else '*'}".rjust(width))
+        lines.append(f"{prediction.corner:<14}" + "".join(cells))
+
+    lines += ["", f"{'row':<14}{'limit':>12}  {'worst corner':<14}{'value':>11}{'margin':>11}"]
+    for name in names:
+        row = spec.row(name)
+        prediction, margin = worst(spec, report.predictions, name)
+        bound = f">= {row.minimum:g}" if row.minimum is not None else f"<= {row.maximum:g}"
+        mark = "" if margin >= 0 else "  unmet"
+        lines.append(f"{name:<14}{bound:>12}  {prediction.corner:<14}{prediction.rows[name]:>11.4g}{margin:>11.4g}{mark}")
+    room = [(min(p.headroom.values()), p.corner, min(p.headroom, key=p.headroom.get)) for p in report.predictions]
+    least, corner, device = min(room)
+    mark = "" if least >= SATURATION_MARGIN else "  unmet"
+    lines.append(f"{'headroom':<14}{'>= 50 mV':>12}  {corner:<14}{1e3 * least:>9.0f}mV  {device} over the input range and swing{mark}")
+
+    lines += ["", f"{'corner':<14}{'I_T uA':>9}{'I6 uA':>9}{'R_Z Ohm':>9}{'C_C pF':>8}{'C_tail fF':>10}"
+              f"{'HD3 pair':>10}{'HD3 M6':>9}{'OL gain':>9}{'OL UGF':>8}{'OL PM':>7}"]
+    for prediction in report.predictions:
+        op, hd3, opened = prediction.op, prediction.hd3, prediction.open_loop
+        lines.append(
+            f"{prediction.corner:<14}{op.i_tail * 1e6:>9.2f}{op.i_out * 1e6:>9.1f}{prediction.rz_ohm:>9.0f}"
+            f"{prediction.cc_farad * 1e12:>8.3f}{prediction.slew['c_tail'] * 1e15:>10.0f}"
+            f"{_db(hd3['pair']):>10.1f}{_db(hd3['stage']):>9.1f}{opened.dc_gain:>9.2f}{opened.ugf:>8.2f}{opened.phase_margin:>7.1f}"
+        )
+    if report.faults:
+        lines += ["", f"{'fault':<20}{'corner':<14}{'row':<14}{'value':>9}  caught"]
+        for fault, corner, row, value in report.faults:
+            caught = "yes" if not spec.row(row).meets(value) else "no"
+            lines.append(f"{fault:<20}{corner:<14}{row:<14}{value:>9.4g}  {caught}")
+    return "\n".join(lines)
+
+
+def _db(value):
+    return 20 * math.log10(value) if value > 0 else -math.inf
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="truslew predict")
+    parser.add_argument("sizing", nargs="?", default="design/ota/sizing.toml")
+    parser.add_argument("--limits", default="signoff/ota.limits.toml")
+    parser.add_argument("--tables", default="build/tables")
+    parser.add_argument("--passives", default="build/passives")
+    parser.add_argument("--no-faults", action="store_true", help="leave out the fault margins")
+    args = parser.parse_args(argv)
+    try:
+        design, spec = _inputs(args.sizing, args.limits)
+        models = Models.load(args.tables, args.passives)
+        report = evaluate(design, spec, models, faults=not args.no_faults)
+    except PredictError as error:
+        print(f"truslew predict: {error}", file=sys.stderr)
+        return 2
+    print(format_report(report))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
