@@ -428,3 +428,12 @@ def test_simulate_at_tt(kit, corners, tmp_path):
     columns = spice.read_columns(tmp_path / "loop" / "loop.txt", ("out_re", "out_im"))
     phase = crosscheck.unwrapped_phase(columns["out_re"], columns["out_im"])
     assert abs(phase[0]) < 1.0
+
+
+# The second simulation of the predictions at its three corners, about 30 s on 2 cores.
+def test_second_simulation_of_the_predictions(kit, root, tmp_path, capsys):
+    code = crosscheck.main(["--out", str(tmp_path / "crosscheck")])
+    output = capsys.readouterr()
+    print(output.out)
+    assert code == 0, output.out + output.err
+    assert output.out.count("\n") >= 3 * len(crosscheck.FIGURES)

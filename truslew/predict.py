@@ -321,7 +321,7 @@ class Network:
             raise PredictError("the small-signal network is singular") from None
 
 
-def build_network(op, rz_ohm, cc_farad, config, connections=CONNECTIONS):
+def build_network(op, rz_ohm, cc_farad, config, connections=None):
     """config: 'loop' (INN apart from OUT for the probe), 'open' (INN at AC ground), 'gain' (gain of 10)."""
     nodes = ["n1", "n2", "tail", "nz", "OUT", "IBIAS"]
     if config in ("loop", "gain"):
@@ -337,7 +337,7 @@ def build_network(op, rz_ohm, cc_farad, config, connections=CONNECTIONS):
             return "VCM"
         return name
 
-    for name, (drain, gate, source) in connections.items():
+    for name, (drain, gate, source) in (connections or CONNECTIONS).items():
         network.device(op.points[name], node(drain), node(gate), node(source))
     network.conductance("n1", "nz", 1 / rz_ohm)
     network.capacitance("nz", "OUT", cc_farad)
@@ -690,6 +690,15 @@ def _inputs(sizing_path, limits_path):
 
 # report
 
+def unmet(spec, rows):
+    """Names of the binding rows whose predicted value misses its limit."""
+    return [row.name for row in spec.rows if not row.meets(rows[row.name])]
+
+
+def headroom_met(margins):
+    return min(margins.values()) >= SATURATION_MARGIN
+
+
 def worst(spec, predictions, row):
     """Corner with the least margin to the row's limit, and that margin."""
     limit = spec.row(row)
@@ -707,13 +716,10 @@ def format_report(report):
     lines = [f"{'corner':<14}" + "".join(f"{name:>{width}}" for name in names) + f"{'headroom':>{width}}"]
     lines.append(f"{'':<14}" + "".join(f"{spec.row(name).unit:>{width}}" for name in names) + f"{'mV':>{width}}")
     for prediction in report.predictions:
-        cells = []
-        for name in names:
-            value = prediction.rows[name]
-            mark = "" if spec.row(name).meets(value) else "*"
-            cells.append(f"{value:.4g}{mark}".rjust(width))
-        room = min(prediction.headroom.values()) - SATURATION_MARGIN
-        cells.append(f"{1e3 * (room + SATURATION_MARGIN):.0f}{'' if room >= 0 else '*'}".rjust(width))
+        missed = unmet(spec, prediction.rows)
+        cells = [f"{prediction.rows[name]:.4g}{'*' if name in missed else ''}".rjust(width) for name in names]
+        room = min(prediction.headroom.values())
+        cells.append(f"{1e3 * room:.0f}{'' if headroom_met(prediction.headroom) else '*'}".rjust(width))
         lines.append(f"{prediction.corner:<14}" + "".join(cells))
 
     lines += ["", f"{'row':<14}{'limit':>12}  {'worst corner':<14}{'value':>11}{'margin':>11}"]

@@ -1,0 +1,334 @@
+import dataclasses
+import math
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from truslew import limits, predict, sizing
+from truslew.predict import PredictError
+
+REAL = "design/ota/sizing.toml"
+LIMITS = "signoff/ota.limits.toml"
+
+
+@pytest.fixture(scope="module")
+def models():
+    try:
+        return predict.Models.load()
+    except PredictError as error:
+        pytest.fail(f"{error}; run `make tables passives` before `make test`")
+
+
+@pytest.fixture
+def design(root):
+    return sizing.load(REAL)
+
+
+@pytest.fixture
+def spec(root):
+    return limits.load(LIMITS)
+
+
+def resized(design, **changes):
+    devices = dict(design.devices)
+    for name, fields in changes.items():
+        devices[name] = dataclasses.replace(devices[name], **fields)
+    return dataclasses.replace(design, devices=devices)
+
+
+def long_pair(design):
+    """The design review's 800/3 um pair with I6 near 300 uA."""
+    pair = {"w": 800.0, "l": 3.0, "fingers": 80}
+    return resized(design, M1=pair, M2=pair, M7={"w": 300.0, "fingers": 60})
+
+
+# limits of every binding row
+EDGES = {"dc_gain": 70, "ugf": 10, "phase_margin": 60, "slew_rise": 5, "slew_fall": 5, "hd3": -60, "iq": 800}
+
+
+@pytest.mark.parametrize("row", sorted(EDGES))
+def test_just_past_each_limit_is_unmet(spec, row):
+    limit = spec.row(row)
+    assert limit.minimum == EDGES[row] or limit.maximum == EDGES[row]
+    step = 1e-3
+    inside = EDGES[row] + (step if limit.minimum is not None else -step)
+    outside = EDGES[row] - (step if limit.minimum is not None else -step)
+    rows = {name: EDGES[name] + (1 if spec.row(name).minimum is not None else -1) for name in EDGES}
+    assert predict.unmet(spec, {**rows, row: inside}) == []
+    assert predict.unmet(spec, {**rows, row: outside}) == [row]
+
+
+def test_a_value_that_is_not_finite_is_unmet(spec):
+    rows = {name: EDGES[name] + (1 if spec.row(name).minimum is not None else -1) for name in EDGES}
+    assert predict.unmet(spec, {**rows, "ugf": math.nan}) == ["ugf"]
+
+
+@pytest.mark.parametrize("margin, met", [(0.0499, False), (0.0501, True)])
+def test_headroom_just_past_50_mv_is_unmet(margin, met):
+    assert predict.headroom_met({"M5": margin, "M1": 0.3}) is met
+
+
+# worst corner
+def fake(corner, **rows):
+    return SimpleNamespace(corner=corner, rows=rows)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["low_first", "high_first"])
+def test_worst_of_a_lower_bound_is_the_least(spec, order):
+    predictions = [fake("tt", ugf=14.0), fake("ss_3v0_125c", ugf=9.5)][::order]
+    worst, margin = predict.worst(spec, predictions, "ugf")
+    assert worst.corner == "ss_3v0_125c"
+    assert margin == pytest.approx(-0.5)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["low_first", "high_first"])
+def test_worst_of_an_upper_bound_is_the_greatest(spec, order):
+    predictions = [fake("tt", hd3=-80.0), fake("ss_3v0_125c", hd3=-70.0)][::order]
+    worst, margin = predict.worst(spec, predictions, "hd3")
+    assert worst.corner == "ss_3v0_125c"
+    assert margin == pytest.approx(10.0)
+
+
+def test_worst_of_no_corners_fails(spec):
+    with pytest.raises(PredictError, match="no corners"):
+        predict.worst(spec, [], "ugf")
+
+
+# loop figures
+FREQUENCIES = np.logspace(0, 9, 361)
+
+
+def two_pole(gain, first, second, sign=1.0):
+    s = 1j * FREQUENCIES
+    return sign * gain / ((1 + s / first) * (1 + s / second))
+
+
+def test_two_pole_loop_reads_its_crossing_and_margin():
+    loop = predict.loop_figures(FREQUENCIES, two_pole(1e4, 1e3, 2e7))
+    # |T| = 1 where f^2 (1 + f^2 / f2^2) = (A f1)^2, phase -90 - atan(f / f2)
+    crossing = 2e7 * math.sqrt((math.sqrt(1 + 4 * (1e7 / 2e7) ** 2) - 1) / 2)
+    assert loop.dc_gain == pytest.approx(80, abs=1e-4)
+    assert loop.ugf == pytest.approx(crossing / 1e6, rel=2e-3)
+    assert loop.phase_margin == pytest.approx(90 - math.degrees(math.atan(crossing / 2e7)), abs=0.2)
+
+
+def test_loop_past_180_degrees_at_crossover_reads_negative():
+    # DR5: three poles take the phase past -180 degrees before 0 dB
+    s = 1j * FREQUENCIES
+    gain = 1e4 / ((1 + s / 1e3) * (1 + s / 1e6) * (1 + s / 2e6))
+    loop = predict.loop_figures(FREQUENCIES, gain)
+    assert loop.phase_margin < 0
+
+
+def test_inverted_loop_is_refused():
+    with pytest.raises(PredictError, match="not near 0"):
+        predict.loop_figures(FREQUENCIES, two_pole(1e4, 1e3, 2e7, sign=-1.0))
+
+
+def test_loop_without_a_crossing_fails():
+    with pytest.raises(PredictError, match="does not cross 0 dB"):
+        predict.loop_figures(FREQUENCIES, two_pole(1e9, 1e3, 1e12))
+
+
+def test_tian_loop_of_a_loaded_transconductor():
+    # gm from INN to OUT into Go, with Ci hanging on INN: T = gm / (Go + s Ci)
+    network = predict.Network(["OUT", "INN"])
+    network.transconductance("OUT", "VSS", "INN", "VSS", 1e-3)
+    network.conductance("OUT", "VSS", 1e-6)
+    network.capacitance("INN", "VSS", 1e-12)
+    frequencies = np.array([1.0, 1e3, 1e6])
+    expected = 1e-3 / (1e-6 + 2j * math.pi * frequencies * 1e-12)
+    assert predict.tian_loop(network, frequencies) == pytest.approx(expected, rel=1e-9)
+
+
+# the first cut at every corner
+@pytest.fixture(scope="module")
+def report(models):
+    from pathlib import Path
+
+    root = Path(__file__).resolve().parents[1]
+    design = sizing.load(root / REAL)
+    spec = limits.load(root / LIMITS)
+    return predict.evaluate(design, spec, models)
+
+
+def test_every_corner_and_row_is_predicted(report, spec):
+    assert [prediction.corner for prediction in report.predictions] == [corner.name for corner in spec.corners]
+    for prediction in report.predictions:
+        assert set(prediction.rows) == {row.name for row in spec.rows}
+        assert all(math.isfinite(value) for value in prediction.rows.values())
+
+
+def test_hand_calculation_of_ugf_and_slew_at_tt(report):
+    # UGF = gm1 / (2 pi C_C) and slew = I_T / C_C, by hand from the operating point
+    tt = report.predictions[0]
+    gm1 = tt.op.points["M1"].gm
+    assert tt.open_loop.ugf == pytest.approx(gm1 / (2 * math.pi * tt.cc_farad) / 1e6, rel=0.15)
+    assert tt.slew["fall_law"] == pytest.approx(tt.op.i_tail / tt.cc_farad / 1e6, rel=1e-9)
+
+
+def test_supply_current_is_tail_second_stage_and_bias(report):
+    for prediction in report.predictions:
+        op = prediction.op
+        assert prediction.rows["iq"] == pytest.approx((op.i_tail + op.i_out + 10e-6) * 1e6)
+
+
+def test_follower_offset_is_small(report):
+    # DR1 in the model: the loop settles OUT at VCM
+    for prediction in report.predictions:
+        assert abs(prediction.op.nodes["OUT"] - prediction.op.vin) < 5e-3
+
+
+def test_second_stage_sets_hd3_at_the_specification_point(report):
+    # DR8: the M6 term is the larger one at tt and ss_3v0_125c
+    for prediction in report.predictions[:3]:
+        assert prediction.hd3["stage"] > prediction.hd3["pair"]
+
+
+def test_fault_margins_are_predicted(report):
+    faults = {(fault, corner, row): value for fault, corner, row, value in report.faults}
+    assert faults["tail halved", "ss_3v0_125c", "slew_fall"] < 5
+    assert faults["C_C cut to a third", "ff_3v0_m40c", "phase_margin"] < 60
+
+
+def test_report_prints_every_corner_and_marks_unmet(report):
+    text = predict.format_report(report)
+    for prediction in report.predictions:
+        assert any(line.startswith(prediction.corner) for line in text.splitlines())
+    assert "unmet" in text
+
+
+# design review findings
+def test_dr1_inverted_input_pair_is_refused(design, spec, models, monkeypatch):
+    swapped = dict(predict.CONNECTIONS, M1=("n2", "INP", "tail"), M2=("n1", "INN", "tail"))
+    monkeypatch.setattr(predict, "CONNECTIONS", swapped)
+    with pytest.raises(PredictError, match="not near 0"):
+        predict.predict_corner(design, models, spec.corner("tt"))
+
+
+def test_dr2_long_pair_misses_phase_margin_at_ff_cold(design, spec, models):
+    prediction = predict.predict_corner(long_pair(design), models, spec.corner("ff_3v0_m40c"))
+    assert prediction.op.i_out == pytest.approx(300e-6, rel=0.05)
+    assert prediction.rows["phase_margin"] < 60
+
+
+def test_dr3_long_pair_slows_the_rising_edge_by_the_tail_ratio(design, spec, models):
+    prediction = predict.predict_corner(long_pair(design), models, spec.corner("tt"))
+    slew = prediction.slew
+    ratio = prediction.cc_farad / (prediction.cc_farad + slew["c_tail"])
+    assert slew["c_tail"] > 1e-12
+    assert slew["slew_rise"] == pytest.approx(slew["fall_law"] * ratio, rel=1e-9)
+    assert slew["slew_rise"] < 0.6 * slew["fall_law"]
+
+
+def test_dr6_corners_are_evaluated_at_fixed_density(design, spec, models):
+    densities, gm_id = [], []
+    for name in ("tt", "ss_3v0_125c", "ff_3v0_m40c"):
+        point = predict.predict_corner(design, models, spec.corner(name)).op.points["M1"]
+        densities.append(point.current / design.devices["M1"].w)
+        gm_id.append(point.gm / point.current)
+    assert max(densities) / min(densities) < 1.02
+    assert gm_id[1] < gm_id[0] < gm_id[2]
+
+
+@pytest.mark.parametrize("mirror, above", [((5.0, 1.0, 1), False), ((10.0, 2.0, 2), True)], ids=["5-1", "10-2"])
+def test_dr7_mirror_length_sets_the_dc_gain(design, spec, models, own_case, mirror, above):
+    w, l, fingers = mirror
+    shape = {"w": w, "l": l, "fingers": fingers}
+    prediction = predict.predict_corner(resized(design, M3=shape, M4=shape), models, spec.corner("ss_3v0_125c"))
+    gain = prediction.rows["dc_gain"]
+    side = "above" if above else "below"
+    own_case(f"dr7-mirror-{w:g}-{l:g}", (gain > 70) is above,
+             f"a {w:g}/{l:g} um mirror predicts {gain:.2f} dB at ss_3v0_125c, expected {side} 70 dB")
+
+
+def test_dr9_m5_headroom_at_ss_cold_is_unmet(design, spec, models):
+    prediction = predict.predict_corner(design, models, spec.corner("ss_3v0_m40c"))
+    assert prediction.headroom["M5"] < predict.SATURATION_MARGIN
+    assert not predict.headroom_met(prediction.headroom)
+
+
+def test_dr9_m5_headroom_is_met_at_tt(design, spec, models):
+    prediction = predict.predict_corner(design, models, spec.corner("tt"))
+    assert prediction.headroom["M5"] > predict.SATURATION_MARGIN
+
+
+# command
+def run(capsys, *argv):
+    code = predict.main(list(argv))
+    return code, capsys.readouterr()
+
+
+def test_command_prints_every_corner(root, capsys):
+    code, output = run(capsys, "--no-faults")
+    assert code == 0
+    assert "ss_3v0_125c" in output.out and "worst corner" in output.out
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        (None, "file not found"),
+        ("kit = \n", "not valid TOML"),
+    ],
+    ids=["missing", "garbled"],
+)
+def test_bad_sizing_fails_in_one_line(root, tmp_path, capsys, text, message):
+    path = tmp_path / "sizing.toml"
+    if text is not None:
+        path.write_text(text)
+    code, output = run(capsys, str(path))
+    assert code == 2
+    assert message in output.err
+    assert len(output.err.strip().splitlines()) == 1
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        (('model = "sg13_hv_nmos"', 'model = "sg13_lv_nmos"'), "unknown device model 'sg13_lv_nmos'"),
+        (('kit = "ihp-sg13g2"', 'kit = "nokit"'), "unknown kit 'nokit'"),
+    ],
+    ids=["model", "kit"],
+)
+def test_unknown_model_or_kit_fails_in_one_line(root, tmp_path, capsys, change, message):
+    path = tmp_path / "sizing.toml"
+    path.write_text((root / REAL).read_text().replace(*change, 1))
+    code, output = run(capsys, str(path))
+    assert code == 2
+    assert message in output.err
+    assert len(output.err.strip().splitlines()) == 1
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        (None, "file not found"),
+        (("[[spec]]", "[[spec]"), "not valid TOML"),
+        (('name = "iq"', 'name = "noise"'), "binding row 'noise' has no prediction"),
+        (('kit = "ihp-sg13g2"', 'kit = "nokit"'), "unknown kit 'nokit'"),
+    ],
+    ids=["missing", "garbled", "unknown_row", "kit"],
+)
+def test_bad_limits_fail_in_one_line(root, tmp_path, capsys, change, message):
+    path = tmp_path / "ota.limits.toml"
+    if change is not None:
+        path.write_text((root / LIMITS).read_text().replace(*change, 1))
+    code, output = run(capsys, "--limits", str(path), "--no-faults")
+    assert code == 2
+    assert message in output.err
+    assert len(output.err.strip().splitlines()) == 1
+
+
+def test_missing_tables_fail_in_one_line(root, tmp_path, capsys):
+    code, output = run(capsys, "--tables", str(tmp_path))
+    assert code == 2
+    assert "table not found" in output.err
+    assert len(output.err.strip().splitlines()) == 1
+
+
+def test_finger_width_outside_the_tables_fails(design, spec, models):
+    odd = resized(design, M6={"w": 140.0, "fingers": 20})
+    with pytest.raises(PredictError, match="finger width 7 um is not one of the swept finger widths"):
+        predict.predict_corner(odd, models, spec.corner("tt"))
