@@ -1,6 +1,7 @@
 """Second simulation of the predictor: the whole OTA in ngspice against truslew.predict."""
 
 import argparse
+import importlib
 import math
 import os
 import sys
@@ -325,7 +326,7 @@ def status(keys, corner, row):
 
 def _predictor():
     try:
-        from truslew import predict
+        predict = importlib.import_module("truslew.predict")
     except ImportError as error:
         raise CrosscheckError(f"truslew.predict cannot be imported ({error})") from None
 
