@@ -11,7 +11,11 @@ from truslew.crosscheck import CrosscheckError
 NETLIST = "design/ota/ota.spice"
 LIMITS = "signoff/ota.limits.toml"
 FOLLOWER_TOLERANCE_V = 5e-3
-SIMULATED = {"dc_gain": 80.0, "ugf": 10.0, "phase_margin": 65.0, "slew_rise": 8.0, "slew_fall": 9.0, "iq": 450.0}
+SIMULATED = {
+    "dc_gain": 80.0, "ugf": 10.0, "phase_margin": 65.0,
+    "loop_dc_gain": 79.0, "loop_ugf": 12.0, "loop_phase_margin": 62.0,
+    "slew_rise": 8.0, "slew_fall": 9.0, "iq": 450.0,
+}
 
 
 @pytest.fixture
@@ -116,6 +120,19 @@ def _ramp(start, end, slope, delay=100e-9):
     step = end - start
     travelled = np.clip(slope * (TIME - delay), 0, abs(step))
     return start + math.copysign(1, step) * travelled
+
+
+def test_tian_gain_of_a_loaded_transconductor():
+    # gm from INN to OUT into Go, with Ci on INN: T = gm / (Go + s Ci), probe solved by hand
+    s = 2j * math.pi * np.array([1.0, 1e3, 1e6])
+    gm, go, ci = 1e-3, 1e-6, 1e-12
+    expected = gm / (go + s * ci)
+    # voltage injection: v(inn) - v(out) = 1, and the probe current s ci v(inn) leaves OUT
+    inn = 1 / (1 + (gm + s * ci) / go)
+    voltage = {"out": inn - 1, "inn": inn}
+    # current injection into inn: the current toward OUT through the probe is (go + gm)/(go + gm + s ci)
+    current = (go + gm) / (go + gm + s * ci)
+    assert crosscheck.tian_gain(voltage, current) == pytest.approx(expected, rel=1e-9)
 
 
 @pytest.mark.parametrize("start, end", [(1.0, 2.0), (2.0, 1.0)], ids=["rising", "falling"])
@@ -274,6 +291,9 @@ EDGES = [
     ("dc_gain", 80.0, 1.49, 1.51),
     ("ugf", 10.0, 0.99, 1.01),
     ("phase_margin", 65.0, 4.99, 5.01),
+    ("loop_dc_gain", 79.0, 1.49, 1.51),
+    ("loop_ugf", 12.0, 1.19, 1.21),
+    ("loop_phase_margin", 62.0, 4.99, 5.01),
     ("slew_rise", 8.0, 0.79, 0.81),
     ("slew_fall", 9.0, 0.89, 0.91),
     ("iq", 450.0, 44.9, 45.1),

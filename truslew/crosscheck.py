@@ -22,6 +22,9 @@ FIGURES = {
     "dc_gain": ("dB", 1.5, False),
     "ugf": ("MHz", 0.10, True),
     "phase_margin": ("deg", 5.0, False),
+    "loop_dc_gain": ("dB", 1.5, False),
+    "loop_ugf": ("MHz", 0.10, True),
+    "loop_phase_margin": ("deg", 5.0, False),
     "slew_rise": ("V/us", 0.10, True),
     "slew_fall": ("V/us", 0.10, True),
     "iq": ("uA", 0.10, True),
@@ -223,6 +226,41 @@ def simulate_loop(netlist, corner, folder):
     return read_loop(_run(folder, "loop", text, "loop.txt"))
 
 
+def tian_gain(voltage, current):
+    """Loop gain from the voltage and current injections of the probe (Middlebrook's formula)."""
+    t_voltage = -voltage["out"] / voltage["inn"]
+    t_current = current / (1 - current)
+    return (t_voltage * t_current - 1) / (t_voltage + t_current + 2)
+
+
+def read_probe(folder):
+    folder = Path(folder)
+    voltage = spice.read_columns(folder / "voltage.txt", ("frequency", "out_re", "out_im", "inn_re", "inn_im"),
+                                 rows=AC_ROWS)
+    current = spice.read_columns(folder / "current.txt", ("frequency", "probe_re", "probe_im"), rows=AC_ROWS)
+    if not np.allclose(voltage["frequency"], current["frequency"], rtol=1e-9):
+        raise CrosscheckError(f"{folder}: the two injections were swept at different frequencies")
+    sides = {name: voltage[f"{name}_re"] + 1j * voltage[f"{name}_im"] for name in ("out", "inn")}
+    if np.any(sides["inn"] == 0):
+        raise CrosscheckError(f"{folder / 'voltage.txt'}: v(inn) is zero, so the voltage injection has no ratio")
+    gain = tian_gain(sides, current["probe_re"] + 1j * current["probe_im"])
+    try:
+        figures = loop_figures(voltage["frequency"], gain.real, gain.imag)
+    except CrosscheckError as error:
+        raise CrosscheckError(f"{folder}: {error}") from None
+    return {f"loop_{name}": value for name, value in figures.items()}
+
+
+def simulate_probe(netlist, corner, folder):
+    text = deck("probe", netlist, corner, points=AC_POINTS_PER_DECADE, start=f"{AC_START_HZ:g}", stop=f"{AC_STOP_HZ:g}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for output in ("voltage.txt", "current.txt"):
+        (folder / output).unlink(missing_ok=True)
+    spice.run_deck(folder, "probe", text)
+    return read_probe(folder)
+
+
 def read_slew(path, vcm):
     columns = spice.read_columns(path, ("time", "vout"))
     time, vout = columns["time"], columns["vout"]
@@ -275,6 +313,7 @@ def simulate(netlist_path, corner, folder):
     folder = Path(folder)
     figures = {}
     figures.update(simulate_loop(netlist_path, corner, folder / "loop"))
+    figures.update(simulate_probe(netlist_path, corner, folder / "probe"))
     figures.update(simulate_slew(netlist_path, corner, folder / "slew"))
     figures.update(simulate_supply(netlist_path, corner, folder / "supply"))
     return {name: figures[name] for name in FIGURES}
@@ -284,7 +323,7 @@ def simulate(netlist_path, corner, folder):
 
 def check_units(specification):
     for name, (unit, _, _) in FIGURES.items():
-        row = specification.row(name)
+        row = specification.row(name.removeprefix("loop_"))
         if row.unit != unit:
             raise CrosscheckError(f"{specification.path}: {name} is in {row.unit!r}, the testbenches measure {unit}")
 
@@ -350,13 +389,13 @@ def _predictions(predictor, sizing_path, limits_path, corners):
 
 
 def _format(results, keys):
-    lines = [f"{'corner':<14}{'row':<14}{'predicted':>11}{'simulated':>11}{'difference':>14}  result"]
+    lines = [f"{'corner':<14}{'row':<19}{'predicted':>11}{'simulated':>11}{'difference':>14}  result"]
     for corner, rows in results:
         for row in rows:
             unit = "%" if row.relative else FIGURES[row.name][0]
             shown = 100 * row.difference / abs(row.simulated) if row.relative else row.difference
             lines.append(
-                f"{corner:<14}{row.name:<14}{row.predicted:>11.4g}{row.simulated:>11.4g}"
+                f"{corner:<14}{row.name:<19}{row.predicted:>11.4g}{row.simulated:>11.4g}"
                 f"{shown:>+9.2f} {unit:<4}  {status(keys, corner, row)}"
             )
     return "\n".join(lines)

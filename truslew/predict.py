@@ -660,8 +660,9 @@ def second_simulation(sizing_path="design/ota/sizing.toml", limits_path="signoff
                       tables="build/tables", passive_folder="build/passives", models=None):
     """The rows as the second simulation's testbenches see them.
 
-    Its loop testbench breaks the loop with an inductor, so M1's gate hangs on an AC
-    ground there and not on OUT, and the loop rows are taken from the open loop.
+    Its open-loop testbench breaks the loop with an inductor, so M1's gate hangs on an
+    AC ground there and not on OUT, and dc_gain, ugf and phase_margin are taken from the
+    open loop. The loop_ figures are the rows themselves, held to a probe testbench.
     """
     design, spec = _inputs(sizing_path, limits_path)
     models = models or Models.load(tables, passive_folder)
@@ -669,6 +670,8 @@ def second_simulation(sizing_path="design/ota/sizing.toml", limits_path="signoff
     figures = {}
     for prediction in report.predictions:
         values = dict(prediction.rows)
+        for name in ("dc_gain", "ugf", "phase_margin"):
+            values[f"loop_{name}"] = prediction.rows[name]
         values["dc_gain"] = prediction.open_loop.dc_gain
         values["ugf"] = prediction.open_loop.ugf
         values["phase_margin"] = prediction.open_loop.phase_margin
