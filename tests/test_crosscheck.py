@@ -369,7 +369,8 @@ def command(root, tmp_path, monkeypatch):
 
 def test_command_passes(command, capsys):
     assert command(_predictor()) == 0
-    assert command.calls == list(crosscheck.DEFAULT_CORNERS)
+    # corners run in parallel, so they may finish in any order
+    assert sorted(command.calls) == sorted(crosscheck.DEFAULT_CORNERS)
     assert (command.out / "ota.spice").is_file()
     output = capsys.readouterr().out
     assert output.count("pass") == 3 * len(crosscheck.FIGURES)
