@@ -393,12 +393,17 @@ def synthetic_raw(rows):
     return b"".join(plots)
 
 
-def test_pack_round_trip(tmp_path):
+@pytest.fixture
+def packed(tmp_path):
     raw = tmp_path / "table.raw"
     raw.write_bytes(synthetic_raw(synthetic_rows()))
     folder = tmp_path / "sg13_hv_nmos_tt"
     folder.mkdir()
     gmid.pack(raw, folder / "table.npy", folder / "grid.json", "sg13_hv_nmos", "tt")
+    return folder
+
+
+def test_pack_round_trip(tmp_path, packed):
     table = gmid.load(tmp_path, "sg13_hv_nmos", "tt")
     assert table.data.shape == (1, 2, 2, 2, 2, 6, len(gmid.MEASURED))
     assert table.max_gm_id(125, 1.5, 0.5, 0.5, 10) == pytest.approx(20)
@@ -421,16 +426,6 @@ def test_rawfile_with_other_columns_fails(tmp_path):
 def test_missing_rawfile_fails(tmp_path):
     with pytest.raises(TableError, match="rawfile not found"):
         gmid.read_raw(tmp_path / "table.raw")
-
-
-@pytest.fixture
-def packed(tmp_path):
-    raw = tmp_path / "table.raw"
-    raw.write_bytes(synthetic_raw(synthetic_rows()))
-    folder = tmp_path / "sg13_hv_nmos_tt"
-    folder.mkdir()
-    gmid.pack(raw, folder / "table.npy", folder / "grid.json", "sg13_hv_nmos", "tt")
-    return folder
 
 
 def test_packed_table_without_its_grid_fails(tmp_path, packed):

@@ -372,15 +372,12 @@ class Table:
         if not low - TOLERANCE * max(1.0, abs(low)) <= value <= high + TOLERANCE * max(1.0, abs(high)):
             raise TableError(f"{self.path}: {name} = {value:.7g}{unit} is outside the swept range {low:g} to {high:g}{unit}")
 
-    def _linear(self, name, value, grid, log=False, unit=""):
+    def _linear(self, name, value, grid, unit=""):
         self._check_range(name, value, grid, unit)
         if len(grid) == 1:
             return np.array([0]), np.array([1.0])
-        position = np.log(grid) if log else grid
-        target = math.log(value) if log else value
-        index = int(np.clip(np.searchsorted(position, target) - 1, 0, len(grid) - 2))
-        span = position[index + 1] - position[index]
-        weight = float(np.clip((target - position[index]) / span, 0.0, 1.0))
+        index = int(np.clip(np.searchsorted(grid, value) - 1, 0, len(grid) - 2))
+        weight = float(np.clip((value - grid[index]) / (grid[index + 1] - grid[index]), 0.0, 1.0))
         return np.array([index, index + 1]), np.array([1.0 - weight, weight])
 
     def _exact(self, name, value, grid, unit):
