@@ -2,12 +2,12 @@
 gm/ID tables
 ============
 
-The sizer does not solve device equations. It reads every small-signal figure
-of sg13_hv_nmos and sg13_hv_pmos from tables that ngspice writes with the
-kit's PSP models. A table holds one device at one process corner of
-cornerMOShv (tt, ss, ff, sf or fs), swept over temperature, L, VDS, VSB and
-VGS for a single device of W = 10 um with one finger. The tables are build
-products under ``build/tables`` and are not committed.
+The sizer and the predictor do not solve device equations. They read every
+small-signal figure of sg13_hv_nmos and sg13_hv_pmos from tables that ngspice writes with the
+kit's PSP models. A table holds one finger of one device at one process corner
+of cornerMOShv (tt, ss, ff, sf or fs), swept over finger width, temperature,
+L, VDS, VSB and VGS. The tables are build products under ``build/tables`` and
+are not committed.
 
 The grid
 --------
@@ -22,6 +22,10 @@ Every table has the same axes, apart from the shortest L.
      - Column
      - Values
      - Unit
+   * - Finger width
+     - ``w``
+     - 2.5, 5, 10
+     - um (stored in m)
    * - Temperature
      - ``temp``
      - -40, 27, 125
@@ -36,7 +40,8 @@ Every table has the same axes, apart from the shortest L.
      - um (stored in m)
    * - VDS
      - ``vds``
-     - 0.3, 1.0, 1.8
+     - 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0, 1.2,
+       1.4, 1.6, 1.8, 2.0, 2.25, 2.5, 2.75, 3.0, 3.2, 3.4, 3.6
      - V
    * - VSB
      - ``vsb``
@@ -44,17 +49,27 @@ Every table has the same axes, apart from the shortest L.
      - V
    * - VGS
      - ``vgs``
-     - 0 to 3.6 in steps of 10 mV (361 points)
+     - 0 to 3.6 in steps of 20 mV (181 points)
      - V
 
-That makes 58,482 rows and about 14 MB for each of the ten tables.
+Each finger width is swept as a device of one finger, so the model's
+narrow-width terms are held in the table. At gm/ID = 12 (tt, 27 C, L = 1 um,
+VDS = 1.0 V) a 2.5 um finger of sg13_hv_nmos carries 9 % more current per um
+than a 10 um finger. The widest finger is 10 um because that is the top of
+the model's valid finger width (0.3 to 10 um), and the L values span the
+model's valid range of each device. VDS is dense below 0.8 V, where gds
+changes fast near the edge of saturation, and reaches 3.6 V, the top of the
+supply.
+
+That makes 703,728 grid points per table. With 15 measured columns stored as
+8-byte floats, each table takes about 84 MB, and the ten tables about 845 MB.
 
 The columns
 -----------
 
-Each grid point stores the ten operating-point values below. Those marked as
-per W = 10 um belong to the whole 10 um device, and the loader divides them by
-10 when a value per um is asked for.
+Each grid point stores the operating-point values below. All but ``vth`` and
+``vdsat`` belong to the whole finger of the swept width, and the loader
+divides them by the finger width when a value per um is asked for.
 
 .. list-table::
    :header-rows: 1
@@ -63,7 +78,7 @@ per W = 10 um belong to the whole 10 um device, and the loader divides them by
    * - Column
      - Meaning
      - Unit
-     - Per W = 10 um
+     - Per finger
    * - ``id``
      - Drain current
      - A
@@ -81,19 +96,39 @@ per W = 10 um belong to the whole 10 um device, and the loader divides them by
      - S
      - yes
    * - ``cgg``
-     - Total gate capacitance
+     - Intrinsic gate capacitance, dQg/dVg
      - F
      - yes
    * - ``cgs``
-     - Gate-source capacitance
+     - Intrinsic gate-source capacitance, -dQg/dVs
      - F
      - yes
    * - ``cgd``
-     - Gate-drain capacitance
+     - Intrinsic gate-drain capacitance, -dQg/dVd
      - F
      - yes
    * - ``cdd``
-     - Drain capacitance
+     - Intrinsic drain capacitance, dQd/dVd
+     - F
+     - yes
+   * - ``cdg``
+     - Intrinsic drain-gate transcapacitance, -dQd/dVg
+     - F
+     - yes
+   * - ``cgsol``
+     - Gate-source overlap capacitance
+     - F
+     - yes
+   * - ``cgdol``
+     - Gate-drain overlap capacitance
+     - F
+     - yes
+   * - ``cjd``
+     - Drain junction capacitance
+     - F
+     - yes
+   * - ``cjs``
+     - Source junction capacitance
      - F
      - yes
    * - ``vth``
@@ -105,6 +140,12 @@ per W = 10 um belong to the whole 10 um device, and the loader divides them by
      - V
      - no
 
+PSP reports the overlaps and the junctions apart from the intrinsic
+capacitances, so a circuit model must add them itself. For example, a 10 um
+finger of sg13_hv_nmos 1 um long at VGS = 0 (tt, 27 C, VDS = 1.0 V) shows
+``cgs`` and ``cgd`` below 0.1 fF, while ``cgsol`` is 3.9 fF. The predictor
+adds ``cgsol``, ``cgdol`` and ``cjd`` to its nodal model in this way.
+
 The PMOS tables hold positive magnitudes throughout. The deck applies VGS,
 VDS and VSB with the sign of the device and writes their magnitudes, and PSP
 reports ``ids``, ``vth`` and ``vdss`` of a PMOS as positive values already, so
@@ -114,37 +155,105 @@ Running the sweep
 -----------------
 
 ``make tables`` starts one ngspice run per device and corner, ten in all, and
-runs them in parallel (``-j`` defaults to the number of cores). Each run uses
+runs them in parallel (``JOBS`` defaults to the number of cores). Each run uses
 one ngspice thread and its own folder ``build/tables/DEVICE_CORNER``, where
 ``tables/run.sh`` fills in the deck ``tables/sweep.sp`` and copies the kit's
 ``.spiceinit``. A run loads the models once and loops over the grid inside
-the ngspice control block. The folder then holds the filled-in deck, the
-ngspice log ``sweep.out`` and the table ``table.dat``.
+the ngspice control block. For each finger width and L it alters the device
+and resets the circuit, and at each temperature, VDS and VSB it runs a DC
+sweep of VGS, 3,888 sweeps in all. Every sweep is appended to one binary
+rawfile.
 
-We measured the whole sweep by running ``rm -rf build/tables`` followed by
-``make tables`` on this machine's 8 cores. Over three such runs it took 2.86
-to 2.94 s of wall clock for all ten tables. The target prints its own time
-in whole seconds and showed 2 s. A second ``make tables`` with nothing
-changed does nothing.
+When ngspice is done, ``run.sh`` calls ``python -m truslew.gmid pack``, which
+reads the rawfile, checks that it fills the grid, and writes two files:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 60
+
+   * - File
+     - Contents
+   * - ``table.npy``
+     - The measured columns as one array of 8-byte floats, indexed by finger
+       width, temperature, L, VDS, VSB, VGS and column (shape 3 x 3 x 9 x 24
+       x 2 x 181 x 15)
+   * - ``grid.json``
+     - The device, the corner, the values of each axis and the names of the
+       measured columns
+
+The rawfile is then removed, and the folder keeps the filled-in deck, the
+ngspice log ``sweep.out`` and the two files above.
+
+A full sweep took 56 s of wall clock with ``make tables JOBS=6`` on a machine
+with 8 cores, and 154 s in ``.ci/run`` on a fresh clone of commit 414f580
+held to two cores with ``taskset -c 0,1``, both as printed by the target
+itself. A second ``make tables`` with nothing changed does nothing.
 
 Note that ngspice exits with status 0 after most errors, so ``run.sh`` also
-searches the log and fails the run on an error line. The table only gets its
-final name ``table.dat`` after a clean run, so a failed or interrupted run is
-repeated by the next ``make tables``. Make only watches ``tables/sweep.sp``
-and ``tables/run.sh``, so after a PDK update we remove ``build/tables`` to
-force a new sweep.
+searches the log and fails the run on an error line. The packed table is
+written under a temporary name and only gets its final name ``table.npy``
+after a clean run, so a failed or interrupted run is repeated by the next
+``make tables``. Make only watches ``tables/sweep.sp`` and ``tables/run.sh``,
+so after a PDK update or a change to the packed format we remove
+``build/tables`` to force a new sweep.
 
 Using the tables
 ----------------
 
 ``truslew.gmid`` loads one table with ``gmid.load("build/tables", device,
-corner)``. ``Table.curve(temp, l_um, vds, vsb)`` returns the curve along VGS
-at one bias point. The temperature must be one of the swept values, while L
-is interpolated on a log scale and VDS and VSB linearly. A curve gives its
-values by gm/ID with ``by_gm_id(gm_id, quantity)`` and by current density
-with ``by_density(id_w, quantity)``, and ``max_gm_id()`` returns the largest
-gm/ID it reaches. The quantities are the columns above and the following
-derived ones.
+corner)``. It reads ``grid.json``, checks that it names the device, the corner
+and the measured columns and that the array has the shape of the grid, and
+memory-maps ``table.npy``. Only the finger width and temperature that a lookup
+uses are read into memory.
+
+``Table.curve(temp, l_um, vds, vsb, finger_um)`` returns the curve along VGS
+of one finger at one bias point. The axes are treated as follows:
+
+- The finger width and the temperature must be swept values exactly. Any
+  other value is an error that names the swept values, and widths are never
+  interpolated.
+- L is interpolated by a cubic through the four nearest grid lines on a
+  log-L scale.
+- VDS is interpolated by a cubic through the four nearest grid lines.
+- VSB is interpolated linearly.
+
+In L, VDS and VSB every column except ``vth`` and ``vdsat`` is interpolated
+on a log scale wherever the neighbouring grid values are all positive, and
+linearly elsewhere. On a grid line the curve equals that line of the table. At the
+bottom of the sweep the leakage current or gm of a neighbouring grid line can
+change sign, and a linear mix there would show a false gm/ID peak. Those VGS
+points are marked as not clean (``Curve.clean``) and are left out of the
+lookups by gm/ID and by density.
+
+A curve gives its values in these ways:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 60
+
+   * - Method
+     - What it returns
+   * - ``by_gm_id(gm_id, quantity)``
+     - Finds the VGS at which gm/ID takes the value, then reads the quantity
+       there, log-linearly between the two neighbouring VGS points (linearly
+       for ``vgs``, ``vth`` and ``vdsat``)
+   * - ``by_density(id_w, quantity)``
+     - The quantity at a current density ID/W, interpolated linearly against
+       log ID/W
+   * - ``at_vgs(vgs, quantity)``
+     - The quantity at a gate voltage inside the sweep
+   * - ``max_gm_id()``
+     - The largest gm/ID of the curve
+   * - ``smooth_vgs(densities)``
+     - VGS at each density from a polynomial fit of log ID/W, for the
+       distortion estimate
+
+The density lookup is piecewise linear in VGS, and its kinks would show as
+false harmonics in a distortion estimate. ``smooth_vgs`` therefore fits a
+polynomial of degree 5 in VGS to log ID/W over the sweep points around the
+densities (three more on each side) and inverts it by Newton steps.
+
+The quantities are the columns above and the following derived ones.
 
 .. list-table::
    :header-rows: 1
@@ -166,11 +275,16 @@ derived ones.
      - Intrinsic gain gm/gds
      - 1
    * - ``ft``
-     - Transit frequency gm/(2 pi cgg)
+     - Transit frequency gm/(2 pi cgg), from the intrinsic ``cgg``
      - Hz
    * - ``gm_w`` and the like
-     - A column divided by W
+     - A column divided by the finger width
      - unit of the column per um
+
+A device of several fingers is looked up at its finger width, and its totals
+are the values of one finger times the number of fingers. The input pair of
+the first cut (560 um in 56 fingers) is therefore looked up at
+``finger_um = 10``.
 
 We size at the design corner by gm/ID, which fixes ID/W. A device of fixed
 size and current keeps its density at every other corner while its gm/ID
@@ -183,91 +297,269 @@ finding DR6). For a PMOS pair 2 um long at gm/ID = 19 this gives:
    from truslew import gmid
 
    tt = gmid.load("build/tables", "sg13_hv_pmos", "tt")
-   pair = tt.curve(27, 2, 1.0)
-   density = pair.by_gm_id(19, "id_w")          # 2.494e-08 A/um
+   pair = tt.curve(27, 2, 1.0, 0, 10)
+   density = pair.by_gm_id(19, "id_w")          # 2.481e-08 A/um
    pair.by_gm_id(19, "vgs")                     # 0.650 V
 
    ss = gmid.load("build/tables", "sg13_hv_pmos", "ss")
-   ss.curve(125, 2, 1.0).by_density(density, "gm_id")   # 14.38
+   ss.curve(125, 2, 1.0, 0, 10).by_density(density, "gm_id")   # 14.39
 
-At ff, -40 C the same density gives a gm/ID of 23.76.
+At ff, -40 C the same density gives a gm/ID of 23.77.
 
 A lookup outside the swept range raises ``gmid.TableError`` and is never
-extrapolated. This applies to L, VDS and VSB, to a temperature that was not
-swept, and to a gm/ID or ID/W beyond the ends of the curve. It matters most
-for lookups by gm/ID away from the design corner. At ss, 125 C a PMOS 3 um
-long tops out at gm/ID = 17.79 in our tables (the design review's probe
-found 17.7), so the lookup below is refused:
+extrapolated. This applies to L, VDS and VSB, to a finger width or
+temperature that was not swept, and to a gm/ID or ID/W beyond the ends of the
+curve. It matters most for lookups by gm/ID away from the design corner. At
+ss, 125 C a PMOS finger of 10 um and 3 um long tops out at gm/ID = 17.79 in
+our tables (the design review's probe found 17.7), so the lookup below is
+refused:
 
 .. code-block:: python
 
-   ss.curve(125, 3, 1.0).by_gm_id(20, "id_w")
-   # TableError: ... at 125 C, L = 3 um, VDS = 1 V, VSB = 0 V:
+   ss.curve(125, 3, 1.0, 0, 10).by_gm_id(20, "id_w")
+   # TableError: ... at 125 C, W = 10 um per finger, L = 3 um, VDS = 1 V, VSB = 0 V:
    # gm/ID = 20 is outside the swept range 0.3282 to 17.79
+
+   tt.curve(27, 2, 1.0, 0, 7)
+   # TableError: ...: finger width 7 um is not one of the swept finger widths 2.5, 5, 10 um
 
 Lookups by gm/ID only use the part of a curve from the peak of gm/ID towards
 higher VGS. gm/ID first rises in weak inversion and then falls, so values
 just below the peak occur twice along VGS.
 
+The predictor reads the tables in this way for each device at each corner
+(the sizing document, :doc:`sizing`).
+
+Test excerpt
+------------
+
+The loader tests in ``tests/test_gmid.py`` run on a text excerpt of the tt
+tables of both devices in ``tests/cases/gmid_excerpt`` and need no sweep,
+apart from one test that checks the finger widths, the VDS range and the
+overlap capacitances of the tables of ``make tables``. When no ``table.npy`` is present, ``gmid.load`` reads the text table
+``table.dat`` in the same folder. The excerpt holds the points below, with the
+measured columns rounded to five significant digits (about 830 kB per
+device).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50
+
+   * - Axis
+     - Values
+   * - Finger width
+     - 2.5 and 10 um
+   * - Temperature
+     - 27 and 125 C
+   * - L
+     - the shortest L, 1 and 2 um
+   * - VDS
+     - 0.3 and 1.0 V
+   * - VSB
+     - 0 and 1 V
+   * - VGS
+     - 0 to 1.8 V
+
+It is cut from the tables of ``make tables`` by ``python tables/excerpt.py
+build/tables tests/cases`` and must be cut again whenever the sweep changes.
+
 Largest gm/ID
 -------------
 
 The tables below give the largest gm/ID of each device at tt, VDS = 1.0 V and
-VSB = 0. They were written by ``python tables/summary.py`` from the tables of
-``make tables``.
+VSB = 0 for a 10 um finger. They were written by ``python tables/summary.py``
+from the tables of ``make tables``. The values are the same, to the digit
+shown, as those of the earlier tables, which swept VGS in 10 mV steps.
 
 .. include:: tables_max_gmid.rst
 
 The figure shows both devices at tt, 27 C, VDS = 1.0 V and VSB = 0 for the
 shortest L and for 1, 2 and 5 um. It was drawn by ``python tables/plot.py``
-from the tables of ``make tables``.
+from the earlier tables (one 10 um finger, VDS of 0.3, 1.0 and 1.8 V, VGS in
+10 mV steps) and committed with 7426193. It has not been redrawn from the
+present tables, because matplotlib is not installed in the virtual
+environment (it is in the ``doc`` extra of ``pyproject.toml``).
 
 .. figure:: tables_gmid.png
    :alt: gm/ID against ID/W, fT and gm/gds against gm/ID for both devices
 
    gm/ID against ID/W, fT against gm/ID and gm/gds against gm/ID at tt,
    27 C, VDS = 1.0 V, VSB = 0 (solid sg13_hv_nmos, dashed sg13_hv_pmos),
-   from ``python tables/plot.py``.
+   from ``python tables/plot.py`` on the earlier tables of commit 7426193,
+   not redrawn since.
 
-Both scripts need numpy and matplotlib and must run again whenever the
-tables change.
+Both scripts must run again whenever the tables change.
 
 Second simulation
 -----------------
 
-The check at tt, 27 C, L = 1 um, VDS = 1.0 V and gm/ID = 12 against a direct
-operating point is run by ``truslew tables-check`` in CI. For each device the
-command finds the VGS at which gm/ID is 12 in a 1 mV DC sweep of the simulated
-device, runs an ``op`` there and compares ID/W, gm/gds and fT with the table
-within 1 %.
+``truslew tables-check`` holds the tables against direct operating points of
+the kit's models and runs in CI. Every case is a device of two fingers at tt,
+27 C, VSB = 0 and gm/ID = 12. Three cases take one swept finger width each
+(fingers of 2.5, 5 and 10 um in W = 5, 10 and 20 um) at L = 1 um and
+VDS = 1.0 V. Five more, with 10 um
+fingers, place VDS between grid lines (0.45, 0.9 and 2.6 V at L = 1 um) or L
+between grid lines (1.25 and 2.5 um at VDS = 1.0 V).
 
-The specified device is W = 5 um in 2 fingers. Its 2.5 um fingers are
-narrower than the table's 10 um finger, and the model's narrow-width terms
-move it by more than 1 %, so both devices miss. The misses stay in the
-pending list under ``truslew:miss/tables-point-*``. A second case with
-W = 20 um in 2 fingers, whose fingers equal the table's, agrees within
-0.21 %. The table and its lookup are therefore right, and the difference is
-the finger width. The sizer will have to look a device up at its own finger
-width, or keep fingers near 10 um.
+For each case the command looks the point up in the table, then sweeps VGS of
+the simulated device in 1 mV steps over 0.25 V either side of the table's VGS
+to find where gm/ID is 12. It runs an ``op`` there, whose gm/ID must lie
+within 0.2 % of 12, and compares ID/W, gm/gds and fT with the table. The
+tolerance is 1 %, and 2 % on gm/gds where VDS lies between grid lines,
+because gm/gds there rests on the cubic in VDS. A case that misses fails the
+command unless it is listed in ``signoff/pending`` as
+``truslew:miss/tables-point-DEVICE-wW-ngN``, with ``-lL`` or ``-vdsV`` added
+for the cases off L = 1 um or VDS = 1.0 V.
 
-The figures below were printed by ``truslew tables-check`` on the tables of
-``make tables``.
+Narrow fingers are swept now, and the check passes at every finger width. The
+earlier tables held one 10 um finger only, and a device of 2.5 um fingers
+missed them by up to 10.7 % (fT of sg13_hv_nmos), because the model's
+narrow-width terms move it. Those two misses have left the pending list.
 
-.. table:: Second simulation at tt, 27 C, L = 1 um, VDS = 1.0 V, gm/ID = 12, two fingers
+The figures below were printed by ``truslew tables-check --out /tmp/docs_tc``
+at commit f7393dd (``git rev-parse --short HEAD``) on the tables of ``make
+tables``. The command also prints the table and simulated values behind each
+error.
 
-   ============  ======  ===========  ==========  ==========  =======
-   device        W (um)  quantity     table       op          error
-   ============  ======  ===========  ==========  ==========  =======
-   sg13_hv_nmos  5       ID/W (A/um)  9.297e-07   1.012e-06   8.90 %
-   sg13_hv_nmos  5       gm/gds       112.89      104.96      7.02 %
-   sg13_hv_nmos  5       fT (Hz)      7.228e+08   8.003e+08   10.72 %
-   sg13_hv_nmos  20      ID/W (A/um)  9.297e-07   9.277e-07   0.21 %
-   sg13_hv_nmos  20      gm/gds       112.89      112.89      0.00 %
-   sg13_hv_nmos  20      fT (Hz)      7.228e+08   7.223e+08   0.07 %
-   sg13_hv_pmos  5       ID/W (A/um)  2.675e-07   2.760e-07   3.21 %
-   sg13_hv_pmos  5       gm/gds       874.66      825.77      5.59 %
-   sg13_hv_pmos  5       fT (Hz)      1.878e+08   1.922e+08   2.34 %
-   sg13_hv_pmos  20      ID/W (A/um)  2.675e-07   2.669e-07   0.20 %
-   sg13_hv_pmos  20      gm/gds       874.66      874.78      0.01 %
-   sg13_hv_pmos  20      fT (Hz)      1.878e+08   1.877e+08   0.06 %
-   ============  ======  ===========  ==========  ==========  =======
+.. list-table:: Second simulation at tt, 27 C, VSB = 0, gm/ID = 12, two fingers
+   :header-rows: 1
+   :widths: 16 8 8 8 10 10 10 8
+
+   * - Device
+     - W (um)
+     - L (um)
+     - VDS (V)
+     - ID/W error
+     - gm/gds error
+     - fT error
+     - Result
+   * - sg13_hv_nmos
+     - 5
+     - 1
+     - 1.0
+     - 0.17 %
+     - 0.01 %
+     - 0.09 %
+     - pass
+   * - sg13_hv_nmos
+     - 10
+     - 1
+     - 1.0
+     - 0.16 %
+     - 0.01 %
+     - 0.09 %
+     - pass
+   * - sg13_hv_nmos
+     - 20
+     - 1
+     - 1.0
+     - 0.15 %
+     - 0.01 %
+     - 0.08 %
+     - pass
+   * - sg13_hv_nmos
+     - 20
+     - 1
+     - 0.45
+     - 0.10 %
+     - 0.17 %
+     - 0.07 %
+     - pass
+   * - sg13_hv_nmos
+     - 20
+     - 1
+     - 0.9
+     - 0.14 %
+     - 0.02 %
+     - 0.08 %
+     - pass
+   * - sg13_hv_nmos
+     - 20
+     - 1
+     - 2.6
+     - 0.12 %
+     - 0.02 %
+     - 0.07 %
+     - pass
+   * - sg13_hv_nmos
+     - 20
+     - 1.25
+     - 1.0
+     - 0.05 %
+     - 0.05 %
+     - 0.01 %
+     - pass
+   * - sg13_hv_nmos
+     - 20
+     - 2.5
+     - 1.0
+     - 0.12 %
+     - 0.03 %
+     - 0.06 %
+     - pass
+   * - sg13_hv_pmos
+     - 5
+     - 1
+     - 1.0
+     - 0.08 %
+     - 0.06 %
+     - 0.03 %
+     - pass
+   * - sg13_hv_pmos
+     - 10
+     - 1
+     - 1.0
+     - 0.09 %
+     - 0.07 %
+     - 0.03 %
+     - pass
+   * - sg13_hv_pmos
+     - 20
+     - 1
+     - 1.0
+     - 0.09 %
+     - 0.07 %
+     - 0.03 %
+     - pass
+   * - sg13_hv_pmos
+     - 20
+     - 1
+     - 0.45
+     - 0.09 %
+     - 0.23 %
+     - 0.04 %
+     - pass
+   * - sg13_hv_pmos
+     - 20
+     - 1
+     - 0.9
+     - 0.09 %
+     - 0.03 %
+     - 0.03 %
+     - pass
+   * - sg13_hv_pmos
+     - 20
+     - 1
+     - 2.6
+     - 0.08 %
+     - 0.01 %
+     - 0.03 %
+     - pass
+   * - sg13_hv_pmos
+     - 20
+     - 1.25
+     - 1.0
+     - 0.11 %
+     - 0.11 %
+     - 0.05 %
+     - pass
+   * - sg13_hv_pmos
+     - 20
+     - 2.5
+     - 1.0
+     - 0.04 %
+     - 0.02 %
+     - 0.02 %
+     - pass
+
+The largest error is 0.23 %, on gm/gds of sg13_hv_pmos at VDS = 0.45 V.

@@ -2,7 +2,7 @@
 
 Truslew is a Python sizing tool for the amplifiers inside 3.3 V references on IHP SG13G2. It sizes a PMOS-input two-stage Miller OTA from the specification, writes its netlists and draws its layout. We prove it by signing off the amplifier it sized and by holding its predictions against ngspice.
 
-The first cells are the OTA's input pair (`ota_pair`) and mirror load (`ota_mirror`). Their netlists are rendered from `design/ota/sizing.toml`, and their layouts are assembled from unit devices drawn by Magic's SG13G2 generators, placed common-centroid with end dummies inside guard rings.
+The first cells are the OTA's input pair (`ota_pair`) and mirror load (`ota_mirror`). Their netlists and the netlist of the whole OTA (`ota`) are rendered from `design/ota/sizing.toml`. The layouts of the two cells are assembled from unit devices drawn by Magic's SG13G2 generators, placed common-centroid with end dummies inside guard rings. The whole OTA has no layout yet.
 
 ## Commands
 
@@ -10,9 +10,13 @@ The first cells are the OTA's input pair (`ota_pair`) and mirror load (`ota_mirr
 |---|---|
 | `make` | sweeps the gm/ID tables, renders the netlists, builds the layouts under build/ and runs `signoff run signoff/ota.toml` |
 | `make tables` | sweeps the gm/ID tables into build/tables, ten ngspice runs in parallel |
-| `make test` | runs the tests with pytest |
+| `make passives` | measures rppd and cap_cmim in ngspice at the three passive corners and fits them into build/passives |
+| `make test` | builds the tables and passive values when they are missing or out of date and runs the tests with pytest |
+| `truslew tables-check` | holds the gm/ID tables against direct operating points in ngspice |
+| `truslew predict` | predicts each binding row of the sizing at all corners from the tables and passive values, with the fault margins |
+| `truslew predict-check` | runs the whole-OTA netlist in ngspice at tt, ss_3v0_125c and ff_3v0_m40c and compares it with the prediction |
 
-Both create their own virtual environment (.venv) from pyproject.toml on a fresh machine, with Python 3.11. `make netlist` and `make layout` build the two parts on their own. CI runs `.ci/run`, which calls `make test`, builds everything from source, runs sign-off and prints signoff/pending.
+The make targets create their own virtual environment (.venv) from pyproject.toml on a fresh machine, with Python 3.11, and the `truslew` commands are found in .venv/bin. `make netlist` and `make layout` build the two parts on their own. CI runs `.ci/run`, which calls `make test` and the `truslew` commands, builds everything from source, runs sign-off and prints signoff/pending.
 
 ## Tools
 
@@ -38,4 +42,6 @@ The specification is signoff/ota.limits.toml, a copy of the locked file, and sig
 |---|---|
 | doc/design_review.rst | the findings of the design review, their fixes and what covers each |
 | doc/tables.rst | the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, their grid and loader, and the second simulation |
+| doc/passives.rst | the values of rppd and cap_cmim at each corner, measured in ngspice and fitted |
+| doc/sizing.rst | how a prediction is made |
 | doc/analysis.rst | the reverse-direction analysis of the input pair and the column's figures, printed by `truslew equations` |
