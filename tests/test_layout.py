@@ -106,3 +106,9 @@ def test_generate_units_needs_magic_on_path(design, tmp_path, monkeypatch, no_ma
     monkeypatch.setenv("PATH", str(empty))
     with pytest.raises(LayoutError, match="magic not found"):
         cells.generate_units([cells.plan(design, "ota_mirror")], tmp_path / "units")
+
+
+def test_odd_row_count_above_one_is_refused(design, no_magic, monkeypatch):
+    monkeypatch.setitem(cells.CELLS, "ota_pair", {**cells.CELLS["ota_pair"], "rows": 7})
+    with pytest.raises(LayoutError, match="7 rows leave the last row without a facing row"):
+        cells.plan(resized(design, M1={"fingers": 56}, M2={"fingers": 56}), "ota_pair")

@@ -117,6 +117,9 @@ def plan(design, cell):
         raise LayoutError(f"{cell}: {first.name} and {second.name} differ in model, finger width or length")
     if first.finger_w < MIN_FINGER_W:
         raise LayoutError(f"{cell}: finger width {first.finger_w:g} um is below {MIN_FINGER_W} um, too short for three tracks")
+    # rows face each other in pairs around a gate channel, so a lone last row would have none
+    if spec["rows"] > 1 and spec["rows"] % 2:
+        raise LayoutError(f"{cell}: {spec['rows']} rows leave the last row without a facing row")
     try:
         rows = placer.pattern(first.fingers, second.fingers, spec["rows"])
     except placer.PlacementError as error:
