@@ -56,9 +56,9 @@ sign-off's benches.
 The layout of ``ota_pair`` places the 112 fingers of M1 and M2, each 10 um
 wide, in four common-centroid rows with end dummies, in 6202 um2 (106.0 by
 58.5 um). ``ota_mirror`` places the four fingers of M3 and M4 in one row, in
-336 um2. The last
-sign-off report under ``build/signoff`` shows DRC, LVS and extraction passing
-on both cells. Sign-off was not run again for this document.
+336 um2. In the CI run of
+``.ci/run`` on a fresh clone of commit 84ffc00, sign-off passed drc, lvs, pex
+and rebuilt on both cells.
 
 There is no sizer search (``truslew size``) yet, and there are no sign-off
 benches (loop, slew, hd3, supply, psrr, offset), no whole-OTA layout, no
