@@ -374,19 +374,16 @@ shown, as those of the earlier tables, which swept VGS in 10 mV steps.
 .. include:: tables_max_gmid.rst
 
 The figure shows both devices at tt, 27 C, VDS = 1.0 V and VSB = 0 for the
-shortest L and for 1, 2 and 5 um. It was drawn by ``python tables/plot.py``
-from the earlier tables (one 10 um finger, VDS of 0.3, 1.0 and 1.8 V, VGS in
-10 mV steps) and committed with 7426193. It has not been redrawn from the
-present tables, because matplotlib is not installed in the virtual
-environment (it is in the ``doc`` extra of ``pyproject.toml``).
+shortest L and for 1, 2 and 5 um, each with a 10 um finger. It was drawn by
+``python tables/plot.py`` from the present tables, at commit 74bfa11, after
+``pip install -e '.[doc]'`` added matplotlib to the virtual environment.
 
 .. figure:: tables_gmid.png
    :alt: gm/ID against ID/W, fT and gm/gds against gm/ID for both devices
 
    gm/ID against ID/W, fT against gm/ID and gm/gds against gm/ID at tt,
    27 C, VDS = 1.0 V, VSB = 0 (solid sg13_hv_nmos, dashed sg13_hv_pmos),
-   from ``python tables/plot.py`` on the earlier tables of commit 7426193,
-   not redrawn since.
+   from ``python tables/plot.py``.
 
 Both scripts must run again whenever the tables change.
 
