@@ -204,32 +204,30 @@ def _split(devices, i_tail, n1):
     raise PredictError(f"the split of the tail current did not settle in {SPLIT_ITERATIONS} steps")
 
 
-def operating_point(devices, vdd, vin, ibias, vcm, load_ohm=LOAD_OHM, out=None):
-    """The follower with INP at vin, or OUT held at out with the loop opened (swing check)."""
+def operating_point(devices, vdd, vin, ibias, vcm):
+    """The follower with INP at vin and the load returned to VCM."""
     vsg8 = devices["M8"].diode(ibias)
-    follower = out is None
-    out_voltage = vin if follower else out
+    out = vin
+    # first guess of one VSG above the input
     tail = vin + 0.8
     for _ in range(OP_ITERATIONS):
         i_tail = devices["M5"].current(vsg8, vdd - tail)
-        i_out = devices["M7"].current(vsg8, vdd - out_voltage)
-        i_sink = i_out - (out_voltage - vcm) / load_ohm
-        n1 = devices["M6"].vgs(i_sink, out_voltage)
+        i_out = devices["M7"].current(vsg8, vdd - out)
+        n1 = devices["M6"].vgs(i_out - (out - vcm) / LOAD_OHM, out)
         i1 = _split(devices, i_tail, n1)
         i2 = i_tail - i1
         n2 = devices["M3"].diode(i1)
         new_tail = vin + devices["M2"].vgs(i2, tail - n1)
-        new_out = new_tail - devices["M1"].vgs(i1, new_tail - n2) if follower else out_voltage
-        change = max(abs(new_tail - tail), abs(new_out - out_voltage))
-        tail, out_voltage = new_tail, new_out
+        new_out = new_tail - devices["M1"].vgs(i1, new_tail - n2)
+        change = max(abs(new_tail - tail), abs(new_out - out))
+        tail, out = new_tail, new_out
         if change < OP_TOLERANCE:
             break
     else:
         raise PredictError(f"operating point at VIN = {vin:.3f} V did not settle in {OP_ITERATIONS} steps")
 
-    nodes = {"VDD": vdd, "VSS": 0.0, "INP": vin, "INN": out_voltage, "OUT": out_voltage,
-             "tail": tail, "n1": n1, "n2": n2, "IBIAS": vdd - vsg8}
-    nodes["nz"] = n1
+    nodes = {"VDD": vdd, "VSS": 0.0, "INP": vin, "INN": out, "OUT": out,
+             "tail": tail, "n1": n1, "n2": n2, "nz": n1, "IBIAS": vdd - vsg8}
     points = {}
     for name, (drain, gate, source) in CONNECTIONS.items():
         polarity = 1 if devices[name].mos.model == "sg13_hv_nmos" else -1
