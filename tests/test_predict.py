@@ -266,19 +266,8 @@ def test_command_prints_every_corner(root, capsys):
     assert "ss_3v0_125c" in output.out and "worst corner" in output.out
 
 
-@pytest.mark.parametrize(
-    "text, message",
-    [
-        (None, "file not found"),
-        ("kit = \n", "not valid TOML"),
-    ],
-    ids=["missing", "garbled"],
-)
-def test_bad_sizing_fails_in_one_line(root, tmp_path, capsys, text, message):
-    path = tmp_path / "sizing.toml"
-    if text is not None:
-        path.write_text(text)
-    code, output = run(capsys, str(path))
+def fails_in_one_line(capsys, argv, message):
+    code, output = run(capsys, *argv)
     assert code == 2
     assert message in output.err
     assert len(output.err.strip().splitlines()) == 1
@@ -287,18 +276,18 @@ def test_bad_sizing_fails_in_one_line(root, tmp_path, capsys, text, message):
 @pytest.mark.parametrize(
     "change, message",
     [
+        (None, "file not found"),
+        (("kit = ", "kit == "), "not valid TOML"),
         (('model = "sg13_hv_nmos"', 'model = "sg13_lv_nmos"'), "unknown device model 'sg13_lv_nmos'"),
         (('kit = "ihp-sg13g2"', 'kit = "nokit"'), "unknown kit 'nokit'"),
     ],
-    ids=["model", "kit"],
+    ids=["missing", "garbled", "model", "kit"],
 )
-def test_unknown_model_or_kit_fails_in_one_line(root, tmp_path, capsys, change, message):
+def test_bad_sizing_fails_in_one_line(root, tmp_path, capsys, change, message):
     path = tmp_path / "sizing.toml"
-    path.write_text((root / REAL).read_text().replace(*change, 1))
-    code, output = run(capsys, str(path))
-    assert code == 2
-    assert message in output.err
-    assert len(output.err.strip().splitlines()) == 1
+    if change is not None:
+        path.write_text((root / REAL).read_text().replace(*change, 1))
+    fails_in_one_line(capsys, [str(path)], message)
 
 
 @pytest.mark.parametrize(
@@ -315,17 +304,11 @@ def test_bad_limits_fail_in_one_line(root, tmp_path, capsys, change, message):
     path = tmp_path / "ota.limits.toml"
     if change is not None:
         path.write_text((root / LIMITS).read_text().replace(*change, 1))
-    code, output = run(capsys, "--limits", str(path), "--no-faults")
-    assert code == 2
-    assert message in output.err
-    assert len(output.err.strip().splitlines()) == 1
+    fails_in_one_line(capsys, ["--limits", str(path), "--no-faults"], message)
 
 
 def test_missing_tables_fail_in_one_line(root, tmp_path, capsys):
-    code, output = run(capsys, "--tables", str(tmp_path))
-    assert code == 2
-    assert "table not found" in output.err
-    assert len(output.err.strip().splitlines()) == 1
+    fails_in_one_line(capsys, ["--tables", str(tmp_path)], "table not found")
 
 
 def test_finger_width_outside_the_tables_fails(design, spec, models):
