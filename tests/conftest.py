@@ -2,6 +2,8 @@ from pathlib import Path
 
 import pytest
 
+from truslew import pointcheck
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -12,17 +14,13 @@ def root(monkeypatch):
     return ROOT
 
 
-def pending_keys():
-    return {line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines() if line.split()}
-
-
 @pytest.fixture
 def own_case():
     """Judge one own case: a failure listed in signoff/pending as truslew:miss/NAME is shown, not failed."""
 
     def judge(name, passed, message):
-        key = f"truslew:miss/{name}"
-        listed = key in pending_keys()
+        key = pointcheck.miss_key(name)
+        listed = pointcheck.is_listed(pointcheck.pending_keys(ROOT / "signoff" / "pending"), name)
         if passed and listed:
             pytest.fail(f"{name} passes, so the row {key} must leave signoff/pending")
         if not passed:
