@@ -40,6 +40,8 @@ OP_TOLERANCE = 1e-5
 HD3_SAMPLES = 64
 FREQUENCIES = np.logspace(0, 9, 9 * 40 + 1)
 LOW_PHASE_LIMIT = 20.0
+# a search first solves every fourth frequency (10 per decade)
+COARSE_STEP = 4
 
 ROWS = ("dc_gain", "ugf", "phase_margin", "slew_rise", "slew_fall", "hd3", "iq")
 
@@ -288,13 +290,26 @@ class Network:
         self.capacitance(gate, drain, point.cgdol)
         self.capacitance(drain, source, point.cjd)
 
-    def solve(self, frequencies, currents, extra=None):
-        """Node voltages for injected currents at each frequency; extra adds voltage-source rows."""
+    def pattern(self, a, b):
+        """Stamp of a unit conductance between a and b, as a matrix of its own."""
+        matrix = np.zeros_like(self.g)
+        self.conductance(a, b, 1.0, matrix)
+        return matrix
+
+    def solve(self, frequencies, currents, extra=None, added=None):
+        """Node voltages for injected currents at each frequency; extra adds voltage-source rows.
+
+        added is a pair of (batch, size, size) arrays added to G and C, one system per batch
+        entry, so many passive values share one solve; the result then gains a leading axis.
+        """
         size = len(self.index)
         g, c = self.g, self.c
         rhs = np.zeros(size, dtype=complex)
         for node, value in currents.items():
             rhs[self.index[node]] += value
+        if added is not None:
+            g = g[None, :, :] + added[0]
+            c = c[None, :, :] + added[1]
         if extra:
             rows = []
             for plus, minus, volts in extra:
@@ -305,22 +320,30 @@ class Network:
                     column[self.index[minus]] -= 1
                 rows.append((column, volts))
             count = len(rows)
-            g = np.pad(g, ((0, count), (0, count)))
-            c = np.pad(c, ((0, count), (0, count)))
+            padding = [(0, 0)] * (g.ndim - 2) + [(0, count), (0, count)]
+            g = np.pad(g, padding)
+            c = np.pad(c, padding)
             rhs = np.concatenate([rhs, np.array([volts for _, volts in rows], dtype=complex)])
             for number, (column, _) in enumerate(rows):
-                g[:size, size + number] = column
-                g[size + number, :size] = column
+                g[..., :size, size + number] = column
+                g[..., size + number, :size] = column
         s = 2j * math.pi * np.asarray(frequencies, dtype=float)
-        matrices = g[None, :, :] + s[:, None, None] * c[None, :, :]
+        if g.ndim == 3:
+            s = s if s.ndim == 2 else np.broadcast_to(s, (len(g), len(s)))
+            matrices = g[:, None, :, :] + s[:, :, None, None] * c[:, None, :, :]
+        else:
+            matrices = g[None, :, :] + s[:, None, None] * c[None, :, :]
         try:
-            return np.linalg.solve(matrices, np.broadcast_to(rhs, (len(s), len(rhs)))[..., None])[..., 0]
+            return np.linalg.solve(matrices, np.broadcast_to(rhs, matrices.shape[:-1])[..., None])[..., 0]
         except np.linalg.LinAlgError:
             raise PredictError("the small-signal network is singular") from None
 
 
 def build_network(op, rz_ohm, cc_farad, config, connections=None):
-    """config: 'loop' (INN apart from OUT for the probe), 'open' (INN at AC ground), 'gain' (gain of 10)."""
+    """config: 'loop' (INN apart from OUT for the probe), 'open' (INN at AC ground), 'gain' (gain of 10).
+
+    With rz_ohm None the network leaves out R_Z and C_C.
+    """
     nodes = ["n1", "n2", "tail", "nz", "OUT", "IBIAS"]
     if config in ("loop", "gain"):
         nodes.append("INN")
@@ -337,8 +360,10 @@ def build_network(op, rz_ohm, cc_farad, config, connections=None):
 
     for name, (drain, gate, source) in (connections or CONNECTIONS).items():
         network.device(op.points[name], node(drain), node(gate), node(source))
-    network.conductance("n1", "nz", 1 / rz_ohm)
-    network.capacitance("nz", "OUT", cc_farad)
+    # without passives the caller adds R_Z and C_C through Network.solve(added=...)
+    if rz_ohm is not None:
+        network.conductance("n1", "nz", 1 / rz_ohm)
+        network.capacitance("nz", "OUT", cc_farad)
     network.conductance("OUT", "VCM", 1 / LOAD_OHM)
     network.capacitance("OUT", "VSS", LOAD_F)
     if config == "gain":
@@ -347,16 +372,16 @@ def build_network(op, rz_ohm, cc_farad, config, connections=None):
     return network
 
 
-def tian_loop(network, frequencies):
+def tian_loop(network, frequencies, added=None):
     """Loop gain at the OUT to INN wire from a voltage and a current injection."""
     # voltage injection: v(INN) - v(OUT) = 1
-    voltage = network.solve(frequencies, {}, extra=[("INN", "OUT", 1.0)])
+    voltage = network.solve(frequencies, {}, extra=[("INN", "OUT", 1.0)], added=added)
     out, inn = network.index["OUT"], network.index["INN"]
-    t_voltage = -voltage[:, out] / voltage[:, inn]
+    t_voltage = -voltage[..., out] / voltage[..., inn]
 
     # current injection into INN with the probe at 0 V; the probe's branch current leaves INN toward OUT
-    current = network.solve(frequencies, {"INN": 1.0}, extra=[("INN", "OUT", 0.0)])
-    toward_out = current[:, -1]
+    current = network.solve(frequencies, {"INN": 1.0}, extra=[("INN", "OUT", 0.0)], added=added)
+    toward_out = current[..., -1]
     t_current = toward_out / (1.0 - toward_out)
     return (t_voltage * t_current - 1) / (t_voltage + t_current + 2)
 
@@ -410,6 +435,7 @@ def tail_capacitance(devices, op):
 
 
 def slew_rates(devices, op, cc_farad):
+    """Slew of both edges in V/us; cc_farad may be an array, which gives arrays."""
     c_tail = tail_capacitance(devices, op)
     load_current = (SLEW_LEVELS[1] - 0.5) * 2 * INPUT_SPAN / LOAD_OHM
     rise_law = op.i_tail / (cc_farad + c_tail)
@@ -425,8 +451,8 @@ def slew_rates(devices, op, cc_farad):
     fall_bound = (sink - op.i_out - load_current) / (LOAD_F + cc_farad)
     return {
         "c_tail": c_tail,
-        "slew_rise": min(rise_law, rise_bound) / 1e6,
-        "slew_fall": min(fall_law, fall_bound) / 1e6,
+        "slew_rise": np.minimum(rise_law, rise_bound) / 1e6,
+        "slew_fall": np.minimum(fall_law, fall_bound) / 1e6,
         "rise_law": rise_law / 1e6,
         "rise_bound": rise_bound / 1e6,
         "fall_law": fall_law / 1e6,
@@ -556,34 +582,118 @@ def headroom(devices, design, corner, vcm):
     return worst
 
 
-def predict_corner(design, models, corner, faults=True):
-    devices = corner_devices(design, models, corner)
-    vcm = corner.vdd / 2
-    rz, cc = passive_values(design, models, corner)
-    op = operating_point(devices, corner.vdd, vcm, design.ibias_ua * 1e-6, vcm)
+class CornerModel:
+    """One sizing's devices and operating point at one corner, for any R_Z and C_C.
 
-    loop = loop_figures(FREQUENCIES, tian_loop(build_network(op, rz, cc, "loop"), FREQUENCIES))
-    opened = build_network(op, rz, cc, "open")
-    response = opened.solve(FREQUENCIES, {}, extra=[("INP", None, 1.0)])
-    open_loop = loop_figures(FREQUENCIES, response[:, opened.index["OUT"]], "open-loop")
-    slew = slew_rates(devices, op, cc)
-    hd3 = hd3_terms(devices, op, rz, cc, corner.vdd, vcm)
-    total = hd3["pair"] + hd3["stage"]
-    hd3["total"] = total
-    iq = (op.i_tail + op.i_out + op.ibias) * 1e6
+    The operating point does not depend on the passives, so a search solves it once
+    and tries many R_Z and C_C values on it.
+    """
 
-    rows = {
-        "dc_gain": loop.dc_gain,
-        "ugf": loop.ugf,
-        "phase_margin": loop.phase_margin,
-        "slew_rise": slew["slew_rise"],
-        "slew_fall": slew["slew_fall"],
-        "hd3": 20 * math.log10(total) if total > 0 else -math.inf,
-        "iq": iq,
-    }
-    prediction = Prediction(corner.name, rows, op, loop, open_loop, slew, hd3, rz, cc)
-    prediction.headroom = headroom(devices, design, corner, vcm)
-    return prediction
+    def __init__(self, design, models, corner):
+        self.design = design
+        self.models = models
+        self.corner = corner
+        self.vcm = corner.vdd / 2
+        self.devices = corner_devices(design, models, corner)
+        self.op = operating_point(self.devices, corner.vdd, self.vcm, design.ibias_ua * 1e-6, self.vcm)
+        self.iq = (self.op.i_tail + self.op.i_out + self.op.ibias) * 1e6
+        self._headroom = None
+        self._c_tail = None
+
+    def passive_values(self, rz, cc):
+        try:
+            rz_ohm = self.models.passives.resistance(self.corner.res, self.corner.temp, rz.w, rz.l)
+            cc_farad = self.models.passives.capacitance(self.corner.cap, self.corner.temp, cc.w, cc.l)
+        except passives.PassiveError as error:
+            raise PredictError(str(error)) from None
+        return rz_ohm, cc_farad
+
+    @property
+    def headroom(self):
+        if self._headroom is None:
+            self._headroom = headroom(self.devices, self.design, self.corner, self.vcm)
+        return self._headroom
+
+    def dc_gain(self):
+        """Loop gain at the lowest frequency, where C_C is an open circuit."""
+        network = build_network(self.op, 1.0, 0.0, "loop")
+        return 20 * math.log10(abs(tian_loop(network, FREQUENCIES[:1])[0]))
+
+    def loops(self, rz_ohm, cc_farad):
+        """Loop figures for arrays of R_Z and C_C, as arrays; a failed figure reads as NaN.
+
+        The loop is solved on every fourth point of FREQUENCIES and then on the fine
+        points around the coarse crossing, which gives the figures of loop_figures
+        unless the gain dips through 0 dB and back between two coarse points.
+        """
+        rz_ohm, cc_farad = np.atleast_1d(rz_ohm), np.atleast_1d(cc_farad)
+        network = build_network(self.op, None, None, "loop")
+        added = (
+            (1 / rz_ohm)[:, None, None] * network.pattern("n1", "nz"),
+            cc_farad[:, None, None] * network.pattern("nz", "OUT"),
+        )
+        coarse = tian_loop(network, FREQUENCIES[::COARSE_STEP], added)
+        count = len(rz_ohm)
+        figures = np.full((3, count), np.nan)
+        phase = np.degrees(np.unwrap(np.angle(coarse), axis=1))
+        below = np.abs(coarse) < 1.0
+        found = below.any(axis=1) & ~below[:, 0] & (np.abs(phase[:, 0]) <= LOW_PHASE_LIMIT)
+        first = np.argmax(below, axis=1)
+        figures[0] = 20 * np.log10(np.abs(coarse[:, 0]))
+        if not found.any():
+            return figures
+        chosen = np.flatnonzero(found)
+        starts = (first[chosen] - 1) * COARSE_STEP
+        window = starts[:, None] + np.arange(COARSE_STEP + 1)[None, :]
+        subset = tuple(part[chosen] for part in added)
+        fine = tian_loop(network, FREQUENCIES[window], subset)
+        fine_phase = np.degrees(np.angle(fine))
+        anchor = phase[chosen, first[chosen] - 1]
+        fine_phase = fine_phase + 360 * np.round((anchor - fine_phase[:, 0]) / 360)[:, None]
+        fine_phase = np.degrees(np.unwrap(np.radians(fine_phase), axis=1))
+        for row, number in enumerate(chosen):
+            magnitude = np.abs(fine[row])
+            index = int(np.argmax(magnitude < 1.0))
+            x0, x1 = np.log10(FREQUENCIES[window[row, index - 1]]), np.log10(FREQUENCIES[window[row, index]])
+            y0, y1 = np.log10(magnitude[index - 1]), np.log10(magnitude[index])
+            fraction = y0 / (y0 - y1)
+            figures[1, number] = 10 ** (x0 + fraction * (x1 - x0)) / 1e6
+            figures[2, number] = 180.0 + fine_phase[row, index - 1] + fraction * (fine_phase[row, index] - fine_phase[row, index - 1])
+        return figures
+
+    def slew(self, cc_farad):
+        return slew_rates(self.devices, self.op, cc_farad)
+
+    def hd3(self, rz_ohm, cc_farad):
+        terms = hd3_terms(self.devices, self.op, rz_ohm, cc_farad, self.corner.vdd, self.vcm)
+        terms["total"] = terms["pair"] + terms["stage"]
+        return terms
+
+    def prediction(self, rz, cc):
+        rz_ohm, cc_farad = self.passive_values(rz, cc)
+        op = self.op
+        loop = loop_figures(FREQUENCIES, tian_loop(build_network(op, rz_ohm, cc_farad, "loop"), FREQUENCIES))
+        opened = build_network(op, rz_ohm, cc_farad, "open")
+        response = opened.solve(FREQUENCIES, {}, extra=[("INP", None, 1.0)])
+        open_loop = loop_figures(FREQUENCIES, response[:, opened.index["OUT"]], "open-loop")
+        slew = self.slew(cc_farad)
+        hd3 = self.hd3(rz_ohm, cc_farad)
+        rows = {
+            "dc_gain": loop.dc_gain,
+            "ugf": loop.ugf,
+            "phase_margin": loop.phase_margin,
+            "slew_rise": float(slew["slew_rise"]),
+            "slew_fall": float(slew["slew_fall"]),
+            "hd3": _db(hd3["total"]),
+            "iq": self.iq,
+        }
+        prediction = Prediction(self.corner.name, rows, op, loop, open_loop, slew, hd3, rz_ohm, cc_farad)
+        prediction.headroom = self.headroom
+        return prediction
+
+
+def predict_corner(design, models, corner):
+    return CornerModel(design, models, corner).prediction(design.rz, design.cc)
 
 
 # faults
