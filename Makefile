@@ -6,13 +6,13 @@ VENV := .venv
 BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
 
-.PHONY: all test tables netlist layout signoff clean
+.PHONY: all test tables size netlist layout signoff clean
 
 JOBS ?= $(shell nproc)
 TABLE_RUNS := $(foreach device,sg13_hv_nmos sg13_hv_pmos,$(foreach corner,tt ss ff sf fs,$(device)_$(corner)))
 TABLES := $(TABLE_RUNS:%=build/tables/%/table.npy)
 
-all: tables netlist layout signoff
+all: tables size netlist layout signoff
 
 $(STAMP): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -33,6 +33,10 @@ passives: build/passives/fit.txt
 
 build/passives/fit.txt: tables/passives.sp truslew/passives.py | $(STAMP)
 	@start=$$(date +%s); $(BIN)/python -m truslew.passives --out build/passives && echo "passives: $$(( $$(date +%s) - start )) s"
+
+# the search once more, for sign-off to hold build/sizer/sizing.toml equal to the committed one
+size: tables passives
+	$(BIN)/truslew size --out build/sizer
 
 netlist: $(STAMP)
 	$(BIN)/python -m truslew.render --out build/ota

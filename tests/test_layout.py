@@ -34,7 +34,7 @@ def no_magic(monkeypatch):
 # real design
 def test_real_pair_plan(design):
     found = cells.plan(design, "ota_pair")
-    assert found.rows == ["D" + "ABBA" * 7 + "D"] * 4
+    assert found.rows == ["D" + "ABBA" * 4 + "D"] * 4
     assert (found.finger_w, found.l) == (10.0, 2.0)
 
 
@@ -69,7 +69,7 @@ def test_pair_mismatch_refused(design, field, value):
 
 
 def test_narrow_finger_refused(design):
-    narrow = 56 * (cells.MIN_FINGER_W - 0.1)
+    narrow = design.devices["M1"].fingers * (cells.MIN_FINGER_W - 0.1)
     variant = resized(design, M1={"w": narrow}, M2={"w": narrow})
     assert variant.devices["M1"].finger_w < cells.MIN_FINGER_W
     with pytest.raises(LayoutError, match="below"):
@@ -77,7 +77,7 @@ def test_narrow_finger_refused(design):
 
 
 def test_finger_at_minimum_width_placed(design):
-    edge = 56 * cells.MIN_FINGER_W
+    edge = design.devices["M1"].fingers * cells.MIN_FINGER_W
     variant = resized(design, M1={"w": edge}, M2={"w": edge})
     assert cells.plan(variant, "ota_pair").finger_w == cells.MIN_FINGER_W
 

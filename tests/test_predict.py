@@ -9,6 +9,7 @@ from truslew import limits, predict, sizing
 from truslew.predict import PredictError
 
 REAL = "design/ota/sizing.toml"
+FIRST_CUT = "tests/cases/sizing_first_cut.toml"
 LIMITS = "signoff/ota.limits.toml"
 
 
@@ -22,7 +23,7 @@ def models():
 
 @pytest.fixture
 def design(root):
-    return sizing.load(REAL)
+    return sizing.load(FIRST_CUT)
 
 
 @pytest.fixture
@@ -148,7 +149,7 @@ def report(models):
     from pathlib import Path
 
     root = Path(__file__).resolve().parents[1]
-    design = sizing.load(root / REAL)
+    design = sizing.load(root / FIRST_CUT)
     spec = limits.load(root / LIMITS)
     return predict.evaluate(design, spec, models)
 

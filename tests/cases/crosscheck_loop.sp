@@ -20,6 +20,10 @@ cfb inn vcm 1
 rload out vcm 10k
 cload out vcm 10p
 
+* 1 TOhm from every node to ground gives the DC solution a path through the
+* compensation node nz, which ngspice otherwise reports as singular at ss, 125 C.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 set wr_singlescale
