@@ -1,25 +1,208 @@
-======================
+=====================
+Sizing the Miller OTA
+=====================
+
+``truslew size`` chooses every device, I_T, I6, R_Z and C_C of the OTA. It
+reads the specification from ``signoff/ota.limits.toml`` and a short file of
+design choices, ``design/ota/choices.toml``, and keeps the candidate with the
+least supply current that meets every binding row at every corner with our
+margins. Each candidate is judged by the predictor, ``truslew predict``, which
+works from the gm/ID tables and the passive values alone and runs no SPICE.
+
+.. code-block:: console
+
+   $ .venv/bin/truslew size
+   truslew size: 180 uA nominal: 288 of 30240 device sets, 38880 candidates, best none
+   ...
+   truslew size: chose device set 526 with R_Z 5500 Ohm and C_C 1.8 pF, 206.1 uA at its worst corner, from 272160 candidates in 2016 device sets
+
+It writes ``design/ota/sizing.toml`` and renders the netlists, the xschem
+schematic ``ota.sch`` and the symbol ``ota.sym`` beside it. All of them say in
+their first line that they are generated. ``make size`` runs the same search
+into ``build/sizer``, and sign-off holds the fresh ``sizing.toml`` equal to the
+committed one, so a change to the tables, the predictor or the choices that
+moves the sizing shows up in CI.
+
+The search
+----------
+
+The choices fix the grid. A device set is one value of each of the following,
+and the search visits every combination.
+
+.. table:: The grid of ``design/ota/choices.toml``
+
+   =====================  ==========================================  ===========================
+   quantity               values                                      devices
+   =====================  ==========================================  ===========================
+   I_T                    20 to 50 uA in steps of 5 uA                M5
+   I6                     150 to 500 uA in steps of 25 uA             M7
+   pair                   L of 1 or 2 um, 80, 160, 320 or 480 um      M1, M2
+   mirror                 L of 2, 3 or 4 um, 5, 10 or 20 um           M3, M4
+   tail and bias          L of 1 or 2 um                              M5, M7, M8
+   second stage           L of 0.5 or 1 um                            M6
+   C_C                    1.6 to 3.2 pF in steps of 0.2 pF            cap_cmim
+   R_Z                    1 to 8 kOhm in steps of 0.5 kOhm            rppd, 1 um wide
+   =====================  ==========================================  ===========================
+
+The rest follows from these values. M8 takes IBIAS on four fingers of 10 um,
+and M5 and M7 repeat that finger at the same L, so I_T and I6 are whole
+multiples of 2.5 uA and M5 always has an even number of fingers for the
+tail-halved fault. A total width is split into the widest allowed finger
+(2.5, 5 or 10 um) that gives a multiple of eight fingers for the pair, whose
+layout has four rows of ABBA groups, and a multiple of two for the mirror. M6
+is made as wide as gives, at tt and with OUT at VCM, the mirror's gate voltage
+at I6, so ``n1`` rests where ``n2`` does and M4 copies M3 without a systematic
+offset. C_C is a square plate and R_Z a 1 um wide strip, both drawn on the
+5 nm grid for their value at typ and 27 C. A length outside the tables or the
+model's valid range, a width that does not split, an odd number of tail
+fingers or a kit other than ihp-sg13g2 stops the command with a one-line
+message before it searches.
+
+A candidate is a device set with one R_Z and one C_C. It must meet every
+binding row at every corner with the margins below, and every device must
+stay 50 mV beyond its saturation voltage over the input range and the output
+swing (see Headroom).
+
+.. table:: Design margins over the specification's limits
+
+   ============  ===========  ===========================================================
+   row           margin       reason
+   ============  ===========  ===========================================================
+   dc_gain       2 dB         the loss in extraction
+   ugf           0.5 MHz      capacitance from ``n1`` to OUT after extraction adds to C_C
+   phase_margin  3 deg        parasitic capacitance on ``n1`` and OUT after extraction
+   slew_rise     0.5 V/us     the rising-edge law reads 17 to 18 % below ngspice
+   slew_fall     1.5 V/us     the falling-edge law reads 5 to 16 % above ngspice
+   hd3           3 dB         the HD3 prediction has no testbench to hold it yet
+   iq            0 uA         supply current is exact in the second simulation
+   ============  ===========  ===========================================================
+
+A margin is a target of ours. It moves no limit of the specification, and
+``sizing.toml`` reports every margin against the limit itself.
+
+Device sets are visited in order of their nominal current, IBIAS + I_T + I6.
+At each corner one operating point is solved per device set, since it does not
+depend on the passives, and the loop of every R_Z and C_C of the grid is then
+solved at once on every fourth frequency, with the fine points added only
+around the coarse crossing. A candidate leaves at the first row that misses its
+target. The corners where rows bind come first (ss_3v0_125c for DC gain, UGF
+and rising slew, ff_3v0_m40c for phase margin and ss_3v0_m40c for M5's
+headroom), so most device sets are dropped after one or two operating points.
+HD3, the slowest figure, is predicted last, and the survivor is then predicted
+once more in full at every corner before it is kept.
+
+Among the candidates of one device set, which all draw the same current, the
+one with the largest least margin (each row's distance to its target over its
+limit) is tried first. Between device sets the least worst-corner supply
+current wins, then the larger least margin, then the grid order, whichever is
+found first. The search stops when the nominal current of the next device set
+exceeds the best worst-corner current found. This bound holds while no device
+set draws less at its worst corner than its mirror ratios give, which the
+command checks for the chosen one.
+
+If no candidate meets every row, nothing is written. The command exits with
+1 and names each row that no candidate met wherever it was predicted, with
+the best figure reached at its worst corner:
+
+.. code-block:: console
+
+   $ .venv/bin/truslew size --choices tests/cases/choices_small.toml --limits tests/cases/limits_ugf_1000.toml
+   truslew size: 205 uA nominal: 1 of 2 device sets, 4 candidates, best none
+   truslew size: 230 uA nominal: 2 of 2 device sets, 8 candidates, best none
+   truslew size: no candidate meets every row; 8 candidates in 2 device sets
+   truslew size: ugf never met: best 11.35 MHz against a target of 1000.5 MHz
+
+The same choices give the same file byte for byte, whatever the number of
+worker processes (``--jobs``, one per core by default), because the outcomes of
+each current level are merged in grid order.
+
+The chosen sizing
+-----------------
+
+.. table:: The sizing chosen by ``truslew size`` at commit 6542b5d
+
+   ======  ============  ========  =======  =======  ==============================
+   device  model         W (um)    L (um)   fingers  role
+   ======  ============  ========  =======  =======  ==============================
+   M1, M2  sg13_hv_pmos  320       2        32       input pair, gm/ID 18.1 at tt
+   M3, M4  sg13_hv_nmos  20        3        2        mirror load
+   M5      sg13_hv_pmos  80        2        8        tail, I_T = 20 uA
+   M6      sg13_hv_nmos  55        0.5      11       second stage
+   M7      sg13_hv_pmos  700       2        70       second-stage source, I6 = 175 uA
+   M8      sg13_hv_pmos  40        2        4        bias diode on IBIAS
+   R_Z     rppd          1         21.075   1        5.5 kOhm at typ
+   C_C     cap_cmim      34.59     34.59    1        1.8 pF at typ
+   ======  ============  ========  =======  =======  ==============================
+
+The search evaluated 272160 candidates in 2016 of the 30240 device sets. The
+supply current is 206 uA, set by the second stage. HD3 at ss_3v0_125c is what
+stops a leaner one. With I6 at 150 uA, the 2016 device sets mostly miss the
+DC-gain target at ss_3v0_125c, and the 14 that hold every other row reach no
+better than -58.9 dBc against the target of -63 dBc (a search of that grid
+with I6 fixed at 150 uA, on the working tree of commit 6542b5d). I_T sits at the bottom of its range, where the UGF at ss_3v0_125c and
+the rising slew still hold. R_Z is ten times 1/gm6 (510 Ohm at tt), which
+places a left-half-plane zero near the UGF and holds 65.8 degrees of phase
+margin at ff_3v0_m40c. The simple mirror gives the DC-gain margin at every
+corner, so the low-voltage cascode that the amplifier allows was not needed.
+
+.. table:: Predictions of the chosen sizing, from ``truslew predict`` at commit 6542b5d
+
+   ============  =======  =====  =====  =========  =========  ======  =====  ========
+   corner        dc_gain  ugf    pm     slew_rise  slew_fall  hd3     iq     headroom
+   ============  =======  =====  =====  =========  =========  ======  =====  ========
+   (unit)        dB       MHz    deg    V/us       V/us       dBc     uA     mV
+   tt            75.24    16.09  73.44  6.460      11.12      -69.50  205.8  322
+   ss_3v0_m40c   77.15    22.16  74.72  6.167      10.09      -71.09  205.5  67
+   ss_3v0_125c   73.04    10.66  78.10  5.983      10.11      -63.42  205.7  220
+   ss_3v6_m40c   77.28    22.33  74.84  6.196      10.11      -71.99  205.7  367
+   ss_3v6_125c   73.23    10.71  78.32  6.011      10.13      -64.57  205.9  506
+   ff_3v0_m40c   76.48    21.78  65.76  6.916      12.34      -73.31  205.7  174
+   ff_3v0_125c   72.23    11.88  66.14  6.694      12.36      -65.41  205.9  262
+   ff_3v6_m40c   76.59    21.90  65.93  6.946      12.37      -74.22  205.9  474
+   ff_3v6_125c   72.36    11.93  66.33  6.723      12.38      -66.53  206.1  380
+   ============  =======  =====  =====  =========  =========  ======  =====  ========
+
+.. table:: Worst corner of every row for the chosen sizing, same run
+
+   ============  ==========  ============  ===========  =========  ============
+   row           limit       worst corner  value        margin     our target
+   ============  ==========  ============  ===========  =========  ============
+   dc_gain       >= 70 dB    ff_3v0_125c   72.23        2.23       72
+   ugf           >= 10 MHz   ss_3v0_125c   10.66        0.66       10.5
+   phase_margin  >= 60 deg   ff_3v0_m40c   65.76        5.76       63
+   slew_rise     >= 5 V/us   ss_3v0_125c   5.983        0.98       5.5
+   slew_fall     >= 5 V/us   ss_3v0_m40c   10.09        5.09       6.5
+   hd3           <= -60 dBc  ss_3v0_125c   -63.42       3.42       -63
+   iq            <= 800 uA   ff_3v6_125c   206.1        593.9      800
+   headroom      >= 50 mV    ss_3v0_m40c   67 mV (M5)   17 mV      50 mV
+   ============  ==========  ============  ===========  =========  ============
+
+The fault margins come with the sizing. With the tail halved the rising edge
+falls to 3.0 to 3.1 V/us at every ss corner and the UGF to 5.6 MHz at the hot
+ss corners, so both are caught. The falling edge only drops to 5.05 V/us and
+stays above its limit. With C_C cut to a third the phase margin at ff_3v0_m40c
+falls to 15.5 degrees.
+
 Predicting a sizing
-======================
+===================
 
 ``truslew predict`` takes a sizing (``design/ota/sizing.toml`` by default) and
 predicts every binding row of the specification at every corner of
-``signoff/ota.limits.toml``. It reads only the gm/ID tables and the passive
-values that ``make tables`` and ``make passives`` write, and it runs no SPICE.
-The sizer will call it for every candidate, so a prediction must be both fast
-and close to ngspice. The corners, limits and units all come from the limits
-file, and a binding row that the predictor does not know is an error.
+``signoff/ota.limits.toml``. The corners, limits and units all come from the
+limits file, and a binding row that the predictor does not know is an error.
 
 .. code-block:: console
 
    $ .venv/bin/truslew predict
    corner              dc_gain          ugf phase_margin    slew_rise ...
-   tt                    78.91        13.86        64.87        5.963 ...
+   tt                    75.24        16.09        73.44         6.46 ...
 
 The command prints one line per corner and one column per binding row, then
 the worst corner of every row with its margin to the limit, a table of the
 inner figures of each corner and the margins of the planted faults. A value
-that misses its limit is marked with ``*``.
+that misses its limit is marked with ``*``. The sections below use the
+hand-written first cut (``tests/cases/sizing_first_cut.toml``) as their
+example, since the findings of the design review were made on it.
 
 The operating point
 -------------------
@@ -169,11 +352,14 @@ the 2.23 pF of C_tail above.
 The first cut
 -------------
 
-The hand-written first cut meets the DC gain, slew, HD3 and supply current rows
-at every corner. It misses the UGF at the two hot ss corners and the phase
-margin at the two cold ff corners, and M5 is left 41 mV beyond its saturation
-voltage at the top of the input range at ss_3v0_m40c. These are the figures
-that the sizer must improve on.
+The hand-written first cut, taken from the hand budget before the search
+existed, meets the DC gain, slew, HD3 and supply current rows at every corner.
+It misses the UGF at the two hot ss corners and the phase margin at the two
+cold ff corners, and M5 is left 41 mV beyond its saturation voltage at the top
+of the input range at ss_3v0_m40c. The chosen sizing fixes all three with a
+smaller pair, a larger R_Z and half the supply current. The first cut stays in
+``tests/cases/sizing_first_cut.toml`` for the tests of the design review's
+findings.
 
 .. table:: Worst corner of every row for the first cut, from ``truslew predict`` at commit 414f580
 
@@ -226,49 +412,56 @@ figure outside its tolerance is a miss named ``truslew:miss/predict-CORNER-ROW``
 which is listed in the pending list with both values. The same comparison runs
 in ``make test``.
 
-.. table:: Second simulation of the first cut, from ``truslew predict-check`` at commit c0bd498
+Every deck sets ``rshunt`` to 1 TOhm. Without it ngspice reports the
+compensation node ``nz`` as singular at ss_3v0_125c before it finds the
+operating point by gmin stepping, and our runner refuses any log with that
+warning. The shunts move no figure of the table below in its fourth digit.
+
+.. table:: Second simulation of the chosen sizing, from ``truslew predict-check`` at commit 6542b5d
 
    ============  =================  =========  =======  ==========  ===========
    corner        row                predicted  ngspice  difference  result
    ============  =================  =========  =======  ==========  ===========
-   tt            dc_gain            78.91      78.92    -0.01 dB    pass
-   tt            ugf                14.26      14.27    -0.08 %     pass
-   tt            phase_margin       67.20      67.06    +0.15 deg   pass
-   tt            loop_dc_gain       78.91      78.92    -0.01 dB    pass
-   tt            loop_ugf           13.86      13.87    -0.07 %     pass
-   tt            loop_phase_margin  64.87      64.73    +0.14 deg   pass
-   tt            slew_rise          5.963      7.679    -22.3 %     listed miss
-   tt            slew_fall          10.70      9.325    +14.8 %     listed miss
-   tt            iq                 443.1      443.1    0.00 %      pass
-   ss_3v0_125c   dc_gain            76.33      76.33    0.00 dB     pass
-   ss_3v0_125c   ugf                9.770      9.767    +0.03 %     pass
-   ss_3v0_125c   phase_margin       70.65      70.56    +0.10 deg   pass
-   ss_3v0_125c   loop_dc_gain       76.33      76.33    0.00 dB     pass
-   ss_3v0_125c   loop_ugf           9.567      9.564    +0.03 %     pass
-   ss_3v0_125c   loop_phase_margin  68.64      68.55    +0.09 deg   pass
-   ss_3v0_125c   slew_rise          5.528      6.884    -19.7 %     listed miss
-   ss_3v0_125c   slew_fall          9.726      8.218    +18.4 %     listed miss
-   ss_3v0_125c   iq                 442.6      442.6    0.00 %      pass
-   ff_3v0_m40c   dc_gain            80.36      80.36    0.00 dB     pass
-   ff_3v0_m40c   ugf                19.54      19.52    +0.09 %     pass
-   ff_3v0_m40c   phase_margin       60.71      60.59    +0.12 deg   pass
-   ff_3v0_m40c   loop_dc_gain       80.36      80.36    0.00 dB     pass
-   ff_3v0_m40c   loop_ugf           18.77      18.75    +0.09 %     pass
-   ff_3v0_m40c   loop_phase_margin  58.11      58.00    +0.12 deg   pass
-   ff_3v0_m40c   slew_rise          6.366      8.550    -25.6 %     listed miss
-   ff_3v0_m40c   slew_fall          11.87      10.65    +11.5 %     listed miss
-   ff_3v0_m40c   iq                 442.8      442.8    0.00 %      pass
+   tt            dc_gain            75.24      75.26    -0.02 dB    pass
+   tt            ugf                16.97      16.93    +0.25 %     pass
+   tt            phase_margin       75.20      75.03    +0.17 deg   pass
+   tt            loop_dc_gain       75.24      75.26    -0.02 dB    pass
+   tt            loop_ugf           16.09      16.06    +0.23 %     pass
+   tt            loop_phase_margin  73.44      73.28    +0.16 deg   pass
+   tt            slew_rise          6.460      7.872    -17.9 %     listed miss
+   tt            slew_fall          11.12      10.09    +10.2 %     listed miss
+   tt            iq                 205.8      205.8    0.00 %      pass
+   ss_3v0_125c   dc_gain            73.04      73.06    -0.01 dB    pass
+   ss_3v0_125c   ugf                11.03      11.01    +0.17 %     pass
+   ss_3v0_125c   phase_margin       79.91      79.73    +0.19 deg   pass
+   ss_3v0_125c   loop_dc_gain       73.04      73.06    -0.01 dB    pass
+   ss_3v0_125c   loop_ugf           10.66      10.64    +0.16 %     pass
+   ss_3v0_125c   loop_phase_margin  78.10      77.91    +0.19 deg   pass
+   ss_3v0_125c   slew_rise          5.983      7.186    -16.7 %     listed miss
+   ss_3v0_125c   slew_fall          10.11      8.693    +16.3 %     listed miss
+   ss_3v0_125c   iq                 205.7      205.7    0.00 %      pass
+   ff_3v0_m40c   dc_gain            76.48      76.52    -0.04 dB    pass
+   ff_3v0_m40c   ugf                23.39      23.38    +0.05 %     pass
+   ff_3v0_m40c   phase_margin       67.23      67.02    +0.21 deg   pass
+   ff_3v0_m40c   loop_dc_gain       76.48      76.52    -0.04 dB    pass
+   ff_3v0_m40c   loop_ugf           21.78      21.77    +0.04 %     pass
+   ff_3v0_m40c   loop_phase_margin  65.76      65.56    +0.20 deg   pass
+   ff_3v0_m40c   slew_rise          6.916      8.423    -17.9 %     listed miss
+   ff_3v0_m40c   slew_fall          12.34      11.71    +5.4 %      pass
+   ff_3v0_m40c   iq                 205.7      205.7    0.00 %      pass
    ============  =================  =========  =======  ==========  ===========
 
 The small-signal model agrees with ngspice to a fraction of a percent in both
 configurations, and the supply current exactly. The probe testbench also
-confirms the phase margin of 58.0 degrees at ff_3v0_m40c, where the first cut
-misses its limit. HD3 is not compared yet, since the hd3 testbench does
-not exist.
+confirms the phase margin of 65.6 degrees at ff_3v0_m40c, the corner where it
+binds. HD3 is not compared yet, since the hd3 testbench does not exist. On the
+first cut, at commit c0bd498, the loop rows agreed as closely (within 0.1 % on
+UGF and 0.15 degrees on phase margin), the rising edge read 20 to 26 % below
+ngspice and the falling edge 11 to 18 % above it.
 
-The slew laws miss on both edges, for reasons that the follower's waveform at
-tt shows. On the rising edge the 1 V step at INP pushes charge through M2's
-gate-to-tail capacitance, M1 passes it to the mirror, and OUT jumps by about
+The slew laws miss on both edges, for reasons that the follower's waveform of
+the first cut at tt shows. On the rising edge the 1 V step at INP pushes
+charge through M2's gate-to-tail capacitance, M1 passes it to the mirror, and OUT jumps by about
 0.43 V in the first 20 ns. The slope that follows is 5.6 to 5.7 V/us, close
 to the law's 5.96 V/us, but the 20 % level is crossed inside the jump, so the
 measured figure reads high. On the falling edge ``tail`` drops with INP and its
@@ -278,5 +471,7 @@ because OUT, and with it M1's gate, moves against a ``tail`` that now stands
 still, so I_T also charges M1's gate capacitance. The law for the falling edge
 leaves that capacitance out, and the law for either edge leaves out the jump.
 The rising-edge prediction is therefore cautious by 20 to 26 %, and the
-falling-edge prediction is optimistic by 11 to 18 %, which the sizer's margin
-on slew_fall has to cover until the laws carry both effects.
+falling-edge prediction is optimistic by 11 to 18 %. The search's margin of
+1.5 V/us on slew_fall covers that until the laws carry both effects, and
+ngspice reads the falling edge of the chosen sizing at 8.7 V/us or more at the
+three corners.

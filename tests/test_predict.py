@@ -316,3 +316,29 @@ def test_finger_width_outside_the_tables_fails(design, spec, models):
     odd = resized(design, M6={"w": 140.0, "fingers": 20})
     with pytest.raises(PredictError, match="finger width 7 um is not one of the swept finger widths"):
         predict.predict_corner(odd, models, spec.corner("tt"))
+
+
+# the search's screen
+@pytest.mark.parametrize("corner", ["tt", "ff_3v0_m40c", "ss_3v0_125c"])
+def test_screen_gives_the_figures_of_the_full_sweep(design, spec, models, corner):
+    model = predict.CornerModel(design, models, spec.corner(corner))
+    rz = np.array([1e3, 2e3, 4e3, 6e3, 2e4])
+    cc = np.array([1.5e-12, 2e-12, 3e-12, 2e-12, 1e-12])
+    screened = model.loops(rz, cc)
+    for number in range(len(rz)):
+        network = predict.build_network(model.op, rz[number], cc[number], "loop")
+        full = predict.loop_figures(predict.FREQUENCIES, predict.tian_loop(network, predict.FREQUENCIES))
+        assert screened[:, number] == pytest.approx([full.dc_gain, full.ugf, full.phase_margin], rel=1e-9)
+
+
+def test_screen_marks_a_loop_without_crossing(design, spec, models):
+    model = predict.CornerModel(design, models, spec.corner("tt"))
+    # 10 nF of C_C puts the crossing below the 1 Hz start of the sweep
+    screened = model.loops(np.array([1e3, 1e3]), np.array([2e-12, 1e-2]))
+    assert np.isfinite(screened[:, 0]).all()
+    assert np.isnan(screened[1:, 1]).all()
+
+
+def test_screen_dc_gain_is_the_loop_gain_at_the_first_frequency(design, spec, models):
+    model = predict.CornerModel(design, models, spec.corner("ss_3v0_125c"))
+    assert model.dc_gain() == pytest.approx(predict.predict_corner(design, models, spec.corner("ss_3v0_125c")).rows["dc_gain"], abs=1e-4)

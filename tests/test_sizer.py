@@ -290,3 +290,11 @@ def test_committed_sizing_meets_every_target(root, spec, models):
         for name, value in prediction.rows.items():
             assert goals[name].meets(value), (prediction.corner, name, value)
         assert goals[sizer.HEADROOM].meets(1e3 * min(prediction.headroom.values()))
+
+
+def test_hd3_out_of_reach_is_named(root, tmp_path, capsys):
+    path = _edited(tmp_path, root / SMALL, "hd3 = 3.0", "hd3 = 40.0")
+    assert sizer.main(["--choices", str(path), "--out", str(tmp_path / "ota"), "--jobs", "1"]) == 1
+    error = capsys.readouterr().err
+    assert "hd3 never met: best -6" in error and "target of -100.0 dBc" in error
+    assert not (tmp_path / "ota").exists()

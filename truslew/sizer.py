@@ -41,6 +41,11 @@ SCREENED = ("dc_gain", "ugf", "phase_margin", "slew_rise", "slew_fall", "iq")
 # this by more than the slack below is an error.
 NOMINAL_SLACK = 0.02
 
+# M6 is balanced against the mirror at tt with OUT at VCM of 3.3 V, and the
+# passives are drawn for their typical values, both at 27 C
+NOMINAL_TEMP = 27.0
+BALANCE_VDS = 1.65
+
 # the layout's row rules: the pair's fingers fill its rows in ABBA groups, the mirror is one row
 PAIR_STEP = 2 * cells.CELLS["ota_pair"]["rows"]
 MIRROR_STEP = 2 * cells.CELLS["ota_mirror"]["rows"]
@@ -258,8 +263,8 @@ def device_sets(choices):
 
 def passive_grid(choices, models):
     """(R_Z, C_C) of every grid point, drawn to the 5 nm grid from the typical values at 27 C."""
-    resistor = models.passives.resistor("typ", 27.0)
-    capacitor = models.passives.capacitor("typ", 27.0)
+    resistor = models.passives.resistor("typ", NOMINAL_TEMP)
+    capacitor = models.passives.capacitor("typ", NOMINAL_TEMP)
     found = []
     for rz_kohm, cc_pf in itertools.product(choices.rz_kohm, choices.cc_pf):
         width = choices.rz_width
@@ -302,13 +307,13 @@ def build_design(choices, chosen, models, passives):
     }
 
     # M6 fingers for the mirror's gate voltage at the stage current, with OUT at VCM
-    tt = predict.Device(devices["M3"], models.table("sg13_hv_nmos", "tt"), 27.0)
+    tt = predict.Device(devices["M3"], models.table("sg13_hv_nmos", "tt"), NOMINAL_TEMP)
     vgs = tt.diode(chosen.i_tail / 2 * 1e-6)
     best = None
     for width in sorted(widths, reverse=True):
-        probe = predict.Device(sizing.Mos("M6", "sg13_hv_nmos", width, chosen.stage_l, 1), models.table("sg13_hv_nmos", "tt"), 27.0)
-        count = max(1, round(chosen.i_out * 1e-6 / probe.current(vgs, TT_VCM)))
-        error = abs(count * probe.current(vgs, TT_VCM) - chosen.i_out * 1e-6)
+        probe = predict.Device(sizing.Mos("M6", "sg13_hv_nmos", width, chosen.stage_l, 1), models.table("sg13_hv_nmos", "tt"), NOMINAL_TEMP)
+        count = max(1, round(chosen.i_out * 1e-6 / probe.current(vgs, BALANCE_VDS)))
+        error = abs(count * probe.current(vgs, BALANCE_VDS) - chosen.i_out * 1e-6)
         if best is None or error < best[0] - 1e-12:
             best = (error, count, width)
     _, count, width = best
@@ -320,8 +325,6 @@ def build_design(choices, chosen, models, passives):
         {name: devices[name] for name in sizing.DEVICE_NAMES}, rz, cc,
     )
 
-
-TT_VCM = 1.65
 
 
 # targets
@@ -503,10 +506,13 @@ def evaluate(chosen, choices, spec, models, grid, goals):
     for position in order:
         number = int(index[position])
         candidate = replace(design, rz=grid[number][0], cc=grid[number][1])
+        hd3 = []
         try:
-            predictions = full_predictions(candidate, models_at, goals)
+            predictions = full_predictions(candidate, models_at, goals, hd3)
         except predict.PredictError:
             predictions = None
+        for value in hd3:
+            record("hd3", value, np.arange(count) == number)
         if predictions is None:
             continue
         outcome.design = candidate
@@ -514,19 +520,20 @@ def evaluate(chosen, choices, spec, models, grid, goals):
         outcome.iq = max(prediction.rows["iq"] for prediction in predictions)
         outcome.least = float(least[position])
         outcome.passive = number
-        for prediction in predictions:
-            record("hd3", prediction.rows["hd3"], np.arange(count) == number)
         return close("")
     return close("hd3")
 
 
-def full_predictions(design, models_at, goals):
-    """The predictor's own figures at every corner, or None at the first row that misses."""
+def full_predictions(design, models_at, goals, hd3):
+    """The predictor's own figures at every corner, or None at the first row that misses.
+
+    HD3 comes first, corner by corner, and each value is appended to hd3 for the report.
+    """
     found = []
     for model in models_at:
         rz_ohm, cc_farad = model.passive_values(design.rz, design.cc)
-        hd3 = model.hd3(rz_ohm, cc_farad)
-        if not goals["hd3"].meets(predict._db(hd3["total"])):
+        hd3.append(predict._db(model.hd3(rz_ohm, cc_farad)["total"]))
+        if not goals["hd3"].meets(hd3[-1]):
             return None
     for model in models_at:
         prediction = model.prediction(design.rz, design.cc)
@@ -578,7 +585,7 @@ def search(choices, spec, models, jobs=1, progress=None):
         if pool:
             pool.close()
             pool.join()
-            _shared.clear()
+        _shared.clear()
     if best is not None and best.iq < best.device_set.nominal(choices) * (1 - NOMINAL_SLACK):
         raise SizerError(
             f"the chosen sizing draws {best.iq:.1f} uA at its worst corner, below its nominal"
@@ -612,7 +619,8 @@ def _number(value):
     return f"{value:.{digits}f}"
 
 
-def _length(value):
+def _plain(value):
+    """Up to three decimals, and always a decimal point, so TOML reads a float."""
     return f"{value:.3f}".rstrip("0").rstrip(".") if value != int(value) else f"{value:.1f}"
 
 
@@ -620,17 +628,17 @@ def sizing_text(result, spec, choices, faults):
     best = result.best
     design = best.design
     lines = [HEADER, f'kit = "{design.kit}"', f'cell = "{design.cell}"', ""]
-    lines += ["[bias]", f"ibias_ua = {_length(design.ibias_ua)}", f"i_tail_ua = {_length(design.i_tail_ua)}",
-              f"i_out_ua = {_length(design.i_out_ua)}", ""]
+    lines += ["[bias]", f"ibias_ua = {_plain(design.ibias_ua)}", f"i_tail_ua = {_plain(design.i_tail_ua)}",
+              f"i_out_ua = {_plain(design.i_out_ua)}", ""]
     lines.append("# widths and lengths in um, total width over equal fingers")
     for name in sizing.DEVICE_NAMES:
         mos = design.devices[name]
-        lines += [f"[device.{name}]", f'model = "{mos.model}"', f"w = {_length(mos.w)}", f"l = {_length(mos.l)}",
+        lines += [f"[device.{name}]", f'model = "{mos.model}"', f"w = {_plain(mos.w)}", f"l = {_plain(mos.l)}",
                   f"fingers = {mos.fingers}", ""]
-    lines += ["[rz]", f'model = "{design.rz.model}"', f"ohm = {_length(design.rz.value)}",
-              f"w = {_length(design.rz.w)}", f"l = {_length(design.rz.l)}", ""]
-    lines += ["[cc]", f'model = "{design.cc.model}"', f"pf = {_length(design.cc.value)}",
-              f"w = {_length(design.cc.w)}", f"l = {_length(design.cc.l)}", ""]
+    lines += ["[rz]", f'model = "{design.rz.model}"', f"ohm = {_plain(design.rz.value)}",
+              f"w = {_plain(design.rz.w)}", f"l = {_plain(design.rz.l)}", ""]
+    lines += ["[cc]", f'model = "{design.cc.model}"', f"pf = {_plain(design.cc.value)}",
+              f"w = {_plain(design.cc.w)}", f"l = {_plain(design.cc.l)}", ""]
     lines += ["[search]", f"device_sets = {result.sets}", f"candidates = {result.candidates}", ""]
 
     lines.append("# predicted value and margin over the specification's limit, in the row's unit")
@@ -644,23 +652,14 @@ def sizing_text(result, spec, choices, faults):
         lines.append("")
 
     lines.append("# the tail halved at the ss corners and C_C cut to a third at ff, -40 C")
+    tables = {}
     for fault, corner, row, value in faults:
         key = fault.replace(" ", "_").replace("C_C", "cc")
-        lines.append(f"[fault.{key}.{corner}]")
-        lines.append(f"{row} = {{ value = {_number(value)}, margin = {_number(spec.row(row).margin(value))} }}")
-    return "\n".join(_merge_fault_tables(lines)).rstrip("\n") + "\n"
-
-
-def _merge_fault_tables(lines):
-    """One header per fault table, which TOML requires."""
-    merged, seen = [], set()
-    for line in lines:
-        if line.startswith("[fault.") and line in seen:
-            continue
-        if line.startswith("[fault."):
-            seen.add(line)
-        merged.append(line)
-    return merged
+        tables.setdefault(f"[fault.{key}.{corner}]", []).append(
+            f"{row} = {{ value = {_number(value)}, margin = {_number(spec.row(row).margin(value))} }}")
+    for header, rows in tables.items():
+        lines += [header] + rows + [""]
+    return "\n".join(lines).rstrip("\n") + "\n"
 
 
 def write(result, spec, choices, models, out):
@@ -691,7 +690,7 @@ def main(argv=None):
     parser.add_argument("--tables", default="build/tables")
     parser.add_argument("--passives", default="build/passives")
     parser.add_argument("--out", default=OUT)
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     args = parser.parse_args(argv)
 
     def say(message):

@@ -2,17 +2,18 @@
 
 Truslew is a Python sizing tool for the amplifiers inside 3.3 V references on IHP SG13G2. It sizes a PMOS-input two-stage Miller OTA from the specification, writes its netlists and draws its layout. We prove it by signing off the amplifier it sized and by holding its predictions against ngspice.
 
-The first cells are the OTA's input pair (`ota_pair`) and mirror load (`ota_mirror`). Their netlists and the netlist of the whole OTA (`ota`) are rendered from `design/ota/sizing.toml`. The layouts of the two cells are assembled from unit devices drawn by Magic's SG13G2 generators, placed common-centroid with end dummies inside guard rings. The whole OTA has no layout yet.
+The first cells are the OTA's input pair (`ota_pair`) and mirror load (`ota_mirror`). `truslew size` chooses the sizing, `design/ota/sizing.toml`, from the specification and a short file of design choices. The netlists of the cells and of the whole OTA (`ota`), its xschem schematic and its symbol are rendered from that sizing. The layouts of the two cells are assembled from unit devices drawn by Magic's SG13G2 generators, placed common-centroid with end dummies inside guard rings. The whole OTA has no layout yet.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | sweeps the gm/ID tables, renders the netlists, builds the layouts under build/ and runs `signoff run signoff/ota.toml` |
+| `make` | sweeps the gm/ID tables, runs the sizer into build/sizer, renders the netlists, builds the layouts under build/ and runs `signoff run signoff/ota.toml` |
 | `make tables` | sweeps the gm/ID tables into build/tables, ten ngspice runs in parallel |
 | `make passives` | measures rppd and cap_cmim in ngspice at the three passive corners and fits them into build/passives |
 | `make test` | builds the tables and passive values when they are missing or out of date and runs the tests with pytest |
 | `truslew tables-check` | holds the gm/ID tables against direct operating points in ngspice |
+| `truslew size` | searches design/ota/choices.toml for the sizing with the least supply current that meets every binding row with our margins, and writes design/ota/sizing.toml, the netlists, ota.sch and ota.sym (`make size` writes them into build/sizer instead) |
 | `truslew predict` | predicts each binding row of the sizing at all corners from the tables and passive values, with the fault margins |
 | `truslew predict-check` | runs the whole-OTA netlist in ngspice at tt, ss_3v0_125c and ff_3v0_m40c and compares it with the prediction |
 
@@ -26,7 +27,7 @@ The make targets create their own virtual environment (.venv) from pyproject.tom
 | ngspice | on PATH, with the kit's .spiceinit beside each deck |
 | Magic | on PATH, run in batch with the kit's magicrc |
 | KLayout | on PATH, and the `klayout` Python module in the virtual environment |
-| xschem | on PATH, for the benches |
+| xschem | on PATH, for the schematic test and the benches |
 | netgen | on PATH, used by sign-off for LVS |
 | signoff | on PATH, the project's sign-off |
 
@@ -43,5 +44,5 @@ The specification is signoff/ota.limits.toml, a copy of the locked file, and sig
 | doc/design_review.rst | the findings of the design review, their fixes and what covers each |
 | doc/tables.rst | the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, their grid and loader, and the second simulation |
 | doc/passives.rst | the values of rppd and cap_cmim at each corner, measured in ngspice and fitted |
-| doc/sizing.rst | how a prediction is made |
+| doc/sizing.rst | the search of `truslew size`, the chosen sizing and its predictions, and how a prediction is made |
 | doc/analysis.rst | the reverse-direction analysis of the input pair and the column's figures, printed by `truslew equations` |
