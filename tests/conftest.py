@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from truslew import pointcheck
+from truslew import pointcheck, predict
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -12,6 +12,15 @@ ROOT = Path(__file__).resolve().parents[1]
 def root(monkeypatch):
     monkeypatch.chdir(ROOT)
     return ROOT
+
+
+# Tables and passive values, loaded once for every test that predicts.
+@pytest.fixture(scope="session")
+def models():
+    try:
+        return predict.Models.load(ROOT / "build" / "tables", ROOT / "build" / "passives")
+    except predict.PredictError as error:
+        pytest.fail(f"{error}; run `make tables passives` before `make test`")
 
 
 @pytest.fixture

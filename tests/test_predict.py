@@ -13,14 +13,6 @@ FIRST_CUT = "tests/cases/sizing_first_cut.toml"
 LIMITS = "signoff/ota.limits.toml"
 
 
-@pytest.fixture(scope="module")
-def models():
-    try:
-        return predict.Models.load()
-    except PredictError as error:
-        pytest.fail(f"{error}; run `make tables passives` before `make test`")
-
-
 @pytest.fixture
 def design(root):
     return sizing.load(FIRST_CUT)

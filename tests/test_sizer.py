@@ -1,24 +1,18 @@
 import dataclasses
 import hashlib
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from truslew import limits, predict, sizer, sizing
 
+ROOT = Path(__file__).resolve().parents[1]
 CHOICES = "design/ota/choices.toml"
 SMALL = "tests/cases/choices_small.toml"
 LIMITS = "signoff/ota.limits.toml"
 OUT_OF_REACH = "tests/cases/limits_ugf_1000.toml"
-
-
-@pytest.fixture(scope="module")
-def models():
-    try:
-        return predict.Models.load()
-    except predict.PredictError as error:
-        pytest.fail(f"{error}; run `make tables passives` before `make test`")
 
 
 @pytest.fixture
@@ -33,8 +27,6 @@ def small(root, spec):
 
 @pytest.fixture(scope="module")
 def small_search(models):
-    from tests.conftest import ROOT
-
     spec = limits.load(ROOT / LIMITS)
     choices = sizer.load_choices(ROOT / SMALL, spec)
     return spec, choices, sizer.search(choices, spec, models)
