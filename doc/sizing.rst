@@ -114,7 +114,10 @@ the best figure reached at its worst corner:
 
 The same choices give the same file byte for byte, whatever the number of
 worker processes (``--jobs``, one per core by default), because the outcomes of
-each current level are merged in grid order.
+each current level are merged in grid order. On two cores the whole search
+takes a median of 48.2 s (three runs of the whole process at commit 6542b5d,
+wall time), and in the CI run on a fresh clone of commit 0aba9df ``make size``
+took 49 s.
 
 The chosen sizing
 -----------------
