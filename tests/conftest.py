@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from truslew import pointcheck, predict
+from truslew import limits, pointcheck, predict
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -12,6 +12,11 @@ ROOT = Path(__file__).resolve().parents[1]
 def root(monkeypatch):
     monkeypatch.chdir(ROOT)
     return ROOT
+
+
+@pytest.fixture
+def spec(root):
+    return limits.load("signoff/ota.limits.toml")
 
 
 # Tables and passive values, loaded once for every test that predicts.

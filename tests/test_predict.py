@@ -18,11 +18,6 @@ def design(root):
     return sizing.load(FIRST_CUT)
 
 
-@pytest.fixture
-def spec(root):
-    return limits.load(LIMITS)
-
-
 def resized(design, **changes):
     devices = dict(design.devices)
     for name, fields in changes.items():
@@ -334,3 +329,15 @@ def test_screen_marks_a_loop_without_crossing(design, spec, models):
 def test_screen_dc_gain_is_the_loop_gain_at_the_first_frequency(design, spec, models):
     model = predict.CornerModel(design, models, spec.corner("ss_3v0_125c"))
     assert model.dc_gain() == pytest.approx(predict.predict_corner(design, models, spec.corner("ss_3v0_125c")).rows["dc_gain"], abs=1e-4)
+
+
+def test_hd3_is_worked_once_per_passive_pair(design, spec, models, monkeypatch):
+    model = predict.CornerModel(design, models, spec.corner("tt"))
+    calls = []
+    original = predict.hd3_terms
+    monkeypatch.setattr(predict, "hd3_terms", lambda *args: calls.append(args) or original(*args))
+    first = model.hd3(2e3, 2e-12)
+    first["total"] = 0.0
+    assert model.hd3(2e3, 2e-12)["total"] > 0
+    model.hd3(3e3, 2e-12)
+    assert len(calls) == 2

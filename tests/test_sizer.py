@@ -16,11 +16,6 @@ OUT_OF_REACH = "tests/cases/limits_ugf_1000.toml"
 
 
 @pytest.fixture
-def spec(root):
-    return limits.load(LIMITS)
-
-
-@pytest.fixture
 def small(root, spec):
     return sizer.load_choices(SMALL, spec)
 

@@ -598,7 +598,7 @@ class CornerModel:
         self.op = operating_point(self.devices, corner.vdd, self.vcm, design.ibias_ua * 1e-6, self.vcm)
         self.iq = (self.op.i_tail + self.op.i_out + self.op.ibias) * 1e6
         self._headroom = None
-        self._c_tail = None
+        self._hd3 = {}
 
     def passive_values(self, rz, cc):
         try:
@@ -665,9 +665,13 @@ class CornerModel:
         return slew_rates(self.devices, self.op, cc_farad)
 
     def hd3(self, rz_ohm, cc_farad):
-        terms = hd3_terms(self.devices, self.op, rz_ohm, cc_farad, self.corner.vdd, self.vcm)
-        terms["total"] = terms["pair"] + terms["stage"]
-        return terms
+        # kept per R_Z and C_C, since a search asks for HD3 before the full prediction does
+        key = (rz_ohm, cc_farad)
+        if key not in self._hd3:
+            terms = hd3_terms(self.devices, self.op, rz_ohm, cc_farad, self.corner.vdd, self.vcm)
+            terms["total"] = terms["pair"] + terms["stage"]
+            self._hd3[key] = terms
+        return dict(self._hd3[key])
 
     def prediction(self, rz, cc):
         rz_ohm, cc_farad = self.passive_values(rz, cc)
