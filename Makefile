@@ -6,20 +6,21 @@ VENV := .venv
 BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
 
-.PHONY: all test tables size netlist layout signoff clean
+.PHONY: all test tables size netlist layout benches signoff clean
 
 JOBS ?= $(shell nproc)
 TABLE_RUNS := $(foreach device,sg13_hv_nmos sg13_hv_pmos,$(foreach corner,tt ss ff sf fs,$(device)_$(corner)))
 TABLES := $(TABLE_RUNS:%=build/tables/%/table.npy)
+BENCHES := $(patsubst benches/%.sch,build/benches/%.spice,$(wildcard benches/*.sch))
 
-all: tables size netlist layout signoff
+all: tables size netlist layout benches signoff
 
 $(STAMP): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(BIN)/pip install --quiet -e '.[test]'
 	touch $@
 
-test: $(STAMP) tables passives
+test: $(STAMP) tables passives benches
 	$(BIN)/python -m pytest -v
 
 tables:
@@ -44,7 +45,12 @@ netlist: $(STAMP)
 layout: $(STAMP)
 	$(BIN)/python -m truslew.layout.cells --out build/ota
 
-signoff: netlist layout
+benches: $(BENCHES)
+
+build/benches/%.spice: benches/%.sch design/ota/ota.sym | $(STAMP)
+	$(BIN)/python -m truslew.schematic $< --symbols design/ota --out $@
+
+signoff: netlist layout benches
 	signoff run signoff/ota.toml
 
 clean:

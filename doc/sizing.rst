@@ -411,7 +411,7 @@ The inductor holds M1's gate at AC ground instead of on OUT, so the open-loop
 rows are compared with the predictor's open loop of the same circuit, while the
 ``loop_`` rows hold the predicted rows themselves. The tolerances are 1.5 dB on
 gain, 10 % on UGF, slew and supply current and 5 degrees on phase margin. A
-figure outside its tolerance is a miss named ``truslew:miss/predict-CORNER-ROW``,
+figure outside its tolerance is a miss named ``truslew:miss/crosscheck-CORNER-ROW``,
 which is listed in the pending list with both values. The same comparison runs
 in ``make test``.
 

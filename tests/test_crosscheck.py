@@ -388,13 +388,13 @@ def test_unlisted_miss_exits_1(command, capsys):
 
 
 def test_listed_miss_exits_0(command, capsys):
-    command.pending.write_text("truslew:miss/predict-tt-ugf   predictor misses the mirror pole\n")
+    command.pending.write_text("truslew:miss/crosscheck-tt-ugf   predictor misses the mirror pole\n")
     assert command(_predictor({"ugf": 12.0}), "--corners", "tt") == 0
     assert _result(capsys.readouterr().out, "tt", "ugf") == "listed miss"
 
 
 def test_miss_listed_for_another_corner_exits_1(command):
-    command.pending.write_text("truslew:miss/predict-tt-ugf   predictor misses the mirror pole\n")
+    command.pending.write_text("truslew:miss/crosscheck-tt-ugf   predictor misses the mirror pole\n")
     assert command(_predictor({"ugf": 12.0}), "--corners", "tt", "ff_3v0_m40c") == 1
 
 

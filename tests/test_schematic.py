@@ -1,17 +1,15 @@
 import math
-import os
 import re
-import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
 
 from truslew import render, sizing
+from truslew import schematic as schematic_runner
+from truslew.schematic import NetlistError
 
 SMALL = "tests/cases/sizing_small.toml"
-TIMEOUT_S = 60
 PORTS = ("INP", "INN", "OUT", "IBIAS", "VDD", "VSS")
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
@@ -20,15 +18,8 @@ NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?"
 # xschem adds m=1 to every instance, which is the simulator's default
 DEFAULTS = {"m": 1.0}
 
-# xschem exits 0 after a missing symbol and reports it only in its log and as a comment in the netlist
-LOG_TROUBLE = re.compile(r"error|warning|not found|unable|missing", re.IGNORECASE)
-
 # pin box of a symbol on layer 5, with its name and direction
 PIN = re.compile(r"B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+) dir=(\w+)")
-
-
-class NetlistError(ValueError):
-    pass
 
 
 @dataclass(frozen=True)
@@ -148,52 +139,8 @@ def differences(left, right):
     return found
 
 
-# xschem runner
 def xschem_netlist(schematic, folder):
-    """Netlist a schematic as a .subckt with xschem in batch and return the netlist's path."""
-    program = shutil.which("xschem")
-    if program is None:
-        raise NetlistError("xschem is not on PATH")
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise NetlistError("PDK_ROOT is not set")
-    rcfile = Path(root) / sizing.KIT / "libs.tech" / "xschem" / "xschemrc"
-    if not rcfile.is_file():
-        raise NetlistError(f"{rcfile}: not found")
-    schematic = Path(schematic).resolve()
-    if not schematic.is_file():
-        raise NetlistError(f"{schematic}: not found")
-
-    folder = Path(folder)
-    home = folder / "home"
-    (home / ".xschem").mkdir(parents=True, exist_ok=True)
-    output = folder / "netlist"
-    output.mkdir(parents=True, exist_ok=True)
-    netlist = output / f"{schematic.stem}.spice"
-    netlist.unlink(missing_ok=True)
-    command = [program, "-n", "-s", "-q", "-x", "-r", "--rcfile", str(rcfile), "--tcl", "set undo_type memory; set top_is_subckt 1"]
-    command += ["--netlist_path", str(output), "--netlist_filename", netlist.name, str(schematic)]
-
-    # The kit's xschemrc reads PWD, so it is set to the run folder along with the private HOME.
-    environment = dict(os.environ, HOME=str(home), PDK=sizing.KIT, PWD=str(folder))
-    try:
-        result = subprocess.run(
-            command, cwd=folder, env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=TIMEOUT_S
-        )
-    except subprocess.TimeoutExpired:
-        raise NetlistError(f"xschem took longer than {TIMEOUT_S} s on {schematic}") from None
-    log = result.stdout + result.stderr
-    if result.returncode:
-        raise NetlistError(f"xschem exited with {result.returncode} on {schematic}:\n{log}")
-    trouble = [line for line in log.splitlines() if LOG_TROUBLE.search(line)]
-    if trouble:
-        raise NetlistError(f"xschem reports on {schematic}:\n" + "\n".join(trouble))
-    if not netlist.is_file():
-        raise NetlistError(f"xschem wrote no {netlist.name} for {schematic}")
-    missing = [line for line in netlist.read_text().splitlines() if "IS MISSING" in line]
-    if missing:
-        raise NetlistError(f"{netlist}: " + "\n".join(missing))
-    return netlist
+    return schematic_runner.netlist(schematic, folder, subckt=True)
 
 
 def compare(schematic, rendered, folder):

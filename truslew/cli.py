@@ -9,6 +9,7 @@ COMMANDS = {
     "tables-check": "truslew.pointcheck",
     "predict": "truslew.predict",
     "predict-check": "truslew.crosscheck",
+    "bench-check": "truslew.benchcheck",
     "size": "truslew.sizer",
 }
 

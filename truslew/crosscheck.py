@@ -321,16 +321,16 @@ def simulate(netlist_path, corner, folder):
 
 # comparison
 
-def check_units(specification):
-    for name, (unit, _, _) in FIGURES.items():
+def check_units(specification, figures=FIGURES):
+    for name, (unit, _, _) in figures.items():
         row = specification.row(name.removeprefix("loop_"))
         if row.unit != unit:
             raise CrosscheckError(f"{specification.path}: {name} is in {row.unit!r}, the testbenches measure {unit}")
 
 
-def compare(predicted, simulated):
+def compare(predicted, simulated, figures=FIGURES):
     rows = []
-    for name, (_, tolerance, relative) in FIGURES.items():
+    for name, (_, tolerance, relative) in figures.items():
         for source, values in (("predicted", predicted), ("simulated", simulated)):
             if name not in values:
                 raise CrosscheckError(f"{name}: no {source} value")
@@ -347,18 +347,20 @@ def compare(predicted, simulated):
             error = abs(difference) / abs(value)
         else:
             error = abs(difference)
-        rows.append(Row(name, guess, value, difference, error, tolerance, relative, error <= tolerance))
+        # A difference of exactly the tolerance must pass, also after rounding in the last bit.
+        passed = error <= tolerance * (1 + 1e-12)
+        rows.append(Row(name, guess, value, difference, error, tolerance, relative, passed))
     return rows
 
 
-def case_name(corner, row):
-    return f"predict-{corner}-{row}"
+def case_name(corner, row, check="crosscheck"):
+    return f"{check}-{corner}-{row}"
 
 
-def status(keys, corner, row):
+def status(keys, corner, row, check="crosscheck"):
     if row.passed:
         return "pass"
-    return "listed miss" if pointcheck.is_listed(keys, case_name(corner, row.name)) else "miss"
+    return "listed miss" if pointcheck.is_listed(keys, case_name(corner, row.name, check)) else "miss"
 
 
 # command
@@ -388,15 +390,21 @@ def _predictions(predictor, sizing_path, limits_path, corners):
     return predicted
 
 
-def _format(results, keys):
-    lines = [f"{'corner':<14}{'row':<19}{'predicted':>11}{'simulated':>11}{'difference':>14}  result"]
+def shown_difference(row, figures=FIGURES):
+    """Difference in % of the simulated value for a relative row, else in the row's unit."""
+    if row.relative:
+        return 100 * row.difference / abs(row.simulated), "%"
+    return row.difference, figures[row.name][0]
+
+
+def _format(results, keys, figures=FIGURES, check="crosscheck", measured="simulated"):
+    lines = [f"{'corner':<14}{'row':<19}{'predicted':>11}{measured:>11}{'difference':>14}  result"]
     for corner, rows in results:
         for row in rows:
-            unit = "%" if row.relative else FIGURES[row.name][0]
-            shown = 100 * row.difference / abs(row.simulated) if row.relative else row.difference
+            shown, unit = shown_difference(row, figures)
             lines.append(
                 f"{corner:<14}{row.name:<19}{row.predicted:>11.4g}{row.simulated:>11.4g}"
-                f"{shown:>+9.2f} {unit:<4}  {status(keys, corner, row)}"
+                f"{shown:>+9.2f} {unit:<4}  {status(keys, corner, row, check)}"
             )
     return "\n".join(lines)
 

@@ -16,6 +16,7 @@ The first cells are the OTA's input pair (`ota_pair`) and mirror load (`ota_mirr
 | `truslew size` | searches design/ota/choices.toml for the sizing with the least supply current that meets every binding row with our margins, and writes design/ota/sizing.toml, the netlists, ota.sch and ota.sym (`make size` writes them into build/sizer instead) |
 | `truslew predict` | predicts each binding row of the sizing at all corners from the tables and passive values, with the fault margins |
 | `truslew predict-check` | runs the whole-OTA netlist in ngspice at tt, ss_3v0_125c and ff_3v0_m40c and compares it with the prediction |
+| `truslew bench-check` | compares the prediction at all nine corners with the figures that sign-off measured with our benches on the schematic (build/signoff/ota/spec/values.csv), and with `--out` writes the table for the sizing document |
 
 The make targets create their own virtual environment (.venv) from pyproject.toml on a fresh machine, with Python 3.11, and the `truslew` commands are found in .venv/bin. `make netlist` and `make layout` build the two parts on their own. CI runs `.ci/run`, which calls `make test` and the `truslew` commands, builds everything from source, runs sign-off and prints signoff/pending.
 
