@@ -57,16 +57,23 @@ let fall_from = out_high - 0.2*(out_high - out_end)
 let fall_to = out_high - 0.8*(out_high - out_end)
 
 * The falling edge can dip early and come back, so each slope runs from the
-* first crossing of its 20 % level to the last crossing of its 80 % level
-* and can only read low.
-meas tran rise_start when v(out)=$&rise_from rise=1 td=0.5u
-meas tran rise_end when v(out)=$&rise_to rise=last
-meas tran fall_start when v(out)=$&fall_from fall=1 td=1.5u
-meas tran fall_end when v(out)=$&fall_to fall=last
+* first crossing of its 20 % level to the last crossing of its 80 % level,
+* each searched within its own edge's microsecond.
+meas tran rise_start when v(out)=$&rise_from rise=1 from=0.5u to=1.5u
+meas tran rise_end when v(out)=$&rise_to rise=last from=0.5u to=1.5u
+meas tran fall_start when v(out)=$&fall_from fall=1 from=1.5u to=2.5u
+meas tran fall_end when v(out)=$&fall_to fall=last from=1.5u to=2.5u
 
-let sr_rise_vus = 0.6*(out_high - out_low)/(rise_end - rise_start)/1e6
-let sr_fall_vus = 0.6*(out_high - out_end)/(fall_end - fall_start)/1e6
-echo sr_rise_vus = $&sr_rise_vus
-echo sr_fall_vus = $&sr_fall_vus
+* An output that does not follow the 1 V step prints no figures, so the rows fail.
+let rise_step = out_high - out_low
+let fall_step = out_high - out_end
+if rise_step > 0.9 & rise_step < 1.1 & fall_step > 0.9 & fall_step < 1.1
+  let sr_rise_vus = 0.6*rise_step/(rise_end - rise_start)/1e6
+  let sr_fall_vus = 0.6*fall_step/(fall_end - fall_start)/1e6
+  echo sr_rise_vus = $&sr_rise_vus
+  echo sr_fall_vus = $&sr_fall_vus
+else
+  echo output steps of $&rise_step V and $&fall_step V do not follow the 1 V input step
+end
 .endc
 "}

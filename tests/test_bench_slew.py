@@ -49,8 +49,8 @@ def test_slope_next_to_the_limit(tmp_path, rise, fall):
     assert (figures["sr_fall_vus"] > LIMIT_VUS) is (fall > LIMIT_VUS)
 
 
-# The Miller OTA's falling edge drops within a few ns (the step couples through
-# C_C) and comes back before it slews. At tt it comes back halfway.
+# The real falling edge drops within a few ns and comes back before it slews.
+# At tt it drops to 1.48 V and comes back to 1.65 V, about halfway.
 def dipped(back_to):
     return wave((0, LOW), (0.5, LOW), (0.75, HIGH), (1.5, HIGH), (1.503, 1.5),
                 (1.515, back_to), (1.515 + (back_to - LOW) / LIMIT_VUS, LOW), (2.5, LOW))
