@@ -174,6 +174,7 @@ def test_probe_against_the_open_loop_at_tt(tmp_path):
     log = benchdeck.spice.run_deck(tmp_path / "open", "open_loop", benchdeck.deck("open_loop", cell, corner, body=benchdeck.case("open_loop.sp")))
     open_loop = benchdeck.figures(log)
     shown = f"probe {probe}, open loop {open_loop}"
+    print(shown)
     assert probe["dc_gain_db"] == pytest.approx(open_loop["open_gain_low"], abs=OPEN_LOOP_GAIN_DB), shown
     assert probe["ugf_mhz"] == pytest.approx(open_loop["open_ugf_hz"] / 1e6, rel=OPEN_LOOP_UGF), shown
     assert probe["pm_deg"] == pytest.approx(180 + open_loop["open_phase_ugf"], abs=OPEN_LOOP_PM_DEG), shown
@@ -184,5 +185,6 @@ def test_rshunt_moves_no_loop_figure(tmp_path):
     cell = benchdeck.ota_cell()
     with_shunt = benchdeck.run(tmp_path / "shunt", "loop", cell, corner)
     without = benchdeck.run(tmp_path / "plain", "loop", cell, corner, options="")
+    print(f"with rshunt {with_shunt}, without {without}")
     for name in ("dc_gain_db", "ugf_mhz", "pm_deg"):
         assert with_shunt[name] == pytest.approx(without[name], rel=1e-3), f"{name}: {with_shunt[name]} against {without[name]}"

@@ -148,6 +148,7 @@ def test_slew_figures_agree_with_the_waveform_at_tt(tmp_path):
     }
     report = ", ".join(f"{name} bench {figures[name]:.3f} waveform 30-70 % {value:.3f} "
                        f"({figures[name] / value - 1:+.1%})" for name, value in waveform.items())
+    print(report)
     for name, value in waveform.items():
         assert figures[name] == pytest.approx(value, rel=CROSSCHECK_TOLERANCE), report
 
@@ -160,5 +161,6 @@ def test_rshunt_moves_no_nominal_figure(tmp_path, bench):
     bare = benchdeck.run(tmp_path / "bare", bench, benchdeck.ota_cell(), tt, options="")
     names = {"slew": ["sr_rise_vus", "sr_fall_vus"], "supply": ["iq_ua"]}[bench]
     report = ", ".join(f"{name} {shunted[name]:g} against {bare[name]:g}" for name in names)
+    print(report)
     for name in names:
         assert shunted[name] == pytest.approx(bare[name], rel=RSHUNT_TOLERANCE), report
