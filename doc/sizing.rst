@@ -478,3 +478,92 @@ falling-edge prediction is optimistic by 11 to 18 %. The search's margin of
 1.5 V/us on slew_fall covers that until the laws carry both effects, and
 ngspice reads the falling edge of the chosen sizing at 8.7 V/us or more at the
 three corners.
+
+Against the benches
+-------------------
+
+``truslew bench-check`` runs in CI after sign-off. It reads the figures that
+sign-off measured on the schematic with the loop, slew and supply benches
+(``build/signoff/ota/spec/values.csv``, see the benches document) and holds the
+prediction against them at all 9 corners. The tolerances are 2 dB on DC gain,
+20 % on UGF, slew and supply current and 5 degrees on phase margin. A figure
+outside its tolerance is a miss named ``truslew:miss/predict-CORNER-ROW``, and
+an unlisted miss fails CI.
+
+.. table:: Predictions against the benches, from ``truslew bench-check`` in the CI run on a fresh clone of f14c191
+
+   ===========  ============  =========  =====  ==========  ======
+   corner       row           predicted  bench  difference  result
+   ===========  ============  =========  =====  ==========  ======
+   tt           dc_gain       75.24      75.26  -0.02 dB    pass
+   tt           ugf           16.09      16.07  +0.17 %     pass
+   tt           phase_margin  73.44      73.26  +0.18 deg   pass
+   tt           slew_rise     6.46       7.872  -17.94 %    pass
+   tt           slew_fall     11.12      10.09  +10.21 %    pass
+   tt           iq            205.8      205.8  -0.00 %     pass
+   ss_3v0_m40c  dc_gain       77.15      77.18  -0.03 dB    pass
+   ss_3v0_m40c  ugf           22.16      22.13  +0.14 %     pass
+   ss_3v0_m40c  phase_margin  74.72      74.5   +0.22 deg   pass
+   ss_3v0_m40c  slew_rise     6.167      7.335  -15.92 %    pass
+   ss_3v0_m40c  slew_fall     10.09      9.431  +6.97 %     pass
+   ss_3v0_m40c  iq            205.5      205.5  -0.00 %     pass
+   ss_3v0_125c  dc_gain       73.04      73.06  -0.01 dB    pass
+   ss_3v0_125c  ugf           10.66      10.66  +0.00 %     pass
+   ss_3v0_125c  phase_margin  78.1       77.87  +0.23 deg   pass
+   ss_3v0_125c  slew_rise     5.983      7.184  -16.71 %    pass
+   ss_3v0_125c  slew_fall     10.11      8.695  +16.26 %    pass
+   ss_3v0_125c  iq            205.7      205.7  -0.00 %     pass
+   ss_3v6_m40c  dc_gain       77.28      77.31  -0.03 dB    pass
+   ss_3v6_m40c  ugf           22.33      22.29  +0.17 %     pass
+   ss_3v6_m40c  phase_margin  74.84      74.63  +0.21 deg   pass
+   ss_3v6_m40c  slew_rise     6.196      7.357  -15.78 %    pass
+   ss_3v6_m40c  slew_fall     10.11      9.431  +7.20 %     pass
+   ss_3v6_m40c  iq            205.7      205.7  -0.00 %     pass
+   ss_3v6_125c  dc_gain       73.23      73.24  -0.01 dB    pass
+   ss_3v6_125c  ugf           10.71      10.71  +0.00 %     pass
+   ss_3v6_125c  phase_margin  78.32      78.09  +0.23 deg   pass
+   ss_3v6_125c  slew_rise     6.011      7.211  -16.64 %    pass
+   ss_3v6_125c  slew_fall     10.13      8.683  +16.61 %    pass
+   ss_3v6_125c  iq            205.9      205.9  -0.00 %     pass
+   ff_3v0_m40c  dc_gain       76.48      76.52  -0.04 dB    pass
+   ff_3v0_m40c  ugf           21.78      21.79  -0.06 %     pass
+   ff_3v0_m40c  phase_margin  65.76      65.53  +0.23 deg   pass
+   ff_3v0_m40c  slew_rise     6.916      8.424  -17.89 %    pass
+   ff_3v0_m40c  slew_fall     12.34      11.71  +5.41 %     pass
+   ff_3v0_m40c  iq            205.7      205.7  -0.00 %     pass
+   ff_3v0_125c  dc_gain       72.23      72.25  -0.02 dB    pass
+   ff_3v0_125c  ugf           11.88      11.88  -0.03 %     pass
+   ff_3v0_125c  phase_margin  66.14      65.94  +0.19 deg   pass
+   ff_3v0_125c  slew_rise     6.694      8.326  -19.60 %    pass
+   ff_3v0_125c  slew_fall     12.36      10.75  +15.04 %    pass
+   ff_3v0_125c  iq            205.9      205.9  -0.00 %     pass
+   ff_3v6_m40c  dc_gain       76.59      76.63  -0.04 dB    pass
+   ff_3v6_m40c  ugf           21.9       21.91  -0.05 %     pass
+   ff_3v6_m40c  phase_margin  65.93      65.7   +0.23 deg   pass
+   ff_3v6_m40c  slew_rise     6.946      8.435  -17.66 %    pass
+   ff_3v6_m40c  slew_fall     12.37      11.7   +5.65 %     pass
+   ff_3v6_m40c  iq            205.9      205.9  -0.00 %     pass
+   ff_3v6_125c  dc_gain       72.36      72.39  -0.02 dB    pass
+   ff_3v6_125c  ugf           11.93      11.93  -0.03 %     pass
+   ff_3v6_125c  phase_margin  66.33      66.14  +0.19 deg   pass
+   ff_3v6_125c  slew_rise     6.723      8.337  -19.36 %    pass
+   ff_3v6_125c  slew_fall     12.38      10.73  +15.38 %    pass
+   ff_3v6_125c  iq            206.1      206.1  -0.00 %     pass
+   ===========  ============  =========  =====  ==========  ======
+
+Every comparison passes. The loop rows agree within 0.2 % and 0.25 degrees,
+because the bench's loop is the circuit that the predictor solves, and the
+supply current agrees exactly. The slew laws are the farthest: the rising edge
+is predicted 15.8 to 19.6 % below the bench and the falling edge 5.4 to 16.6 %
+above it. ff_3v0_125c comes within 0.4 % of the rising edge's tolerance.
+
+Both edges start fast, and the bench reads the 20 to 80 % average of the
+whole edge. In the slew bench's waveform at tt (f14c191) the rising edge first dips to 1.09 V, then climbs at about
+15 V/us to 1.66 V while the step pumps charge through the pair, and only then
+slews at about 5.2 V/us, below the law's 6.46 V/us. The falling edge drops to
+1.475 V within 4 ns and then slews at about 7.2 V/us, below the law's
+11.12 V/us. On the slewing part alone, both laws therefore read high, by
+about 24 % and 54 % at tt, and the rising edge's slewing part is close to the
+5 V/us limit. Since no figure that the specification defines is outside its
+tolerance, the slew laws were not changed in this step. A change to them would
+move the sizer's choice, which CI holds byte for byte.

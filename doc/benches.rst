@@ -1,0 +1,220 @@
+Benches
+=======
+
+The sized OTA is measured by testbenches drawn in xschem around its symbol
+(``design/ota/ota.sym``). ``make benches`` netlists every schematic under
+``benches/`` with xschem into ``build/benches/NAME.spice``, and
+``signoff run signoff/ota.toml`` runs each deck at the 9 corners of the
+specification. Sign-off supplies the models, the temperature, ``.param vdd``
+and the OTA's netlist, and drops the copy of the OTA that xschem expands into
+the deck. Until the whole OTA has a layout, the rows are held on the schematic
+through their ``ROW/schematic`` items.
+
+Every bench has the same surroundings, which belong to the bench and never to
+the cell:
+
+========  ====================================================
+node      source or load
+========  ====================================================
+VDD       ``{vdd}`` of the corner (3.0, 3.3 or 3.6 V)
+VCM       ``{vdd/2}``
+IBIAS     an ideal 10 uA sink to VSS
+VSS       ground
+OUT       10 kOhm in parallel with 10 pF, returned to VCM
+========  ====================================================
+
+The measurements sit in an ngspice control block on each schematic, and every
+figure is printed as ``name = number``.
+
+========  =====================================================  ===============================
+bench     circuit                                                prints
+========  =====================================================  ===============================
+loop      unity feedback through INN, Tian's probe in the loop    dc_gain_db, ugf_mhz, pm_deg
+slew      unity-gain follower, 1 V steps about VCM, 1 ns edges    sr_rise_vus, sr_fall_vus
+supply    follower at VCM, operating point                        iq_ua
+========  =====================================================  ===============================
+
+The loop bench
+--------------
+
+The loop is closed from OUT to INN through a 0 V source, VPROBE, and a current
+source, IPROBE, pushes into INN. The deck runs two AC analyses from 1 Hz to
+1 GHz at 20 points per decade: the first with 1 V on VPROBE, the second with
+1 A on IPROBE. With :math:`T_v = -v_{out}/v_{inn}` from the first run and
+:math:`T_i = i_{probe}/(1 - i_{probe})` from the second, Middlebrook's
+combination gives the loop gain
+
+.. math::
+
+   T = \frac{T_v T_i - 1}{T_v + T_i + 2}
+
+which holds whatever the impedances on either side of the probe. dc_gain_db is
+:math:`|T|` at 1 Hz, ugf_mhz the first 0 dB crossing, and pm_deg is 180 degrees
+plus the phase there. The phase is unwrapped from 1 Hz up (ngspice's ``cph``),
+so a loop that has passed -180 degrees at its crossing reads a negative margin
+and never a large positive one.
+
+Two loops print no figure, so their rows fail. If the phase at 1 Hz is more
+than 20 degrees away from 0, the inputs are swapped or the compensation path
+is open, and the deck prints only that phase. A loop that never crosses 0 dB
+in the sweep fails its measure, which voids the run.
+
+``[spice]`` in ``signoff/ota.toml`` sets ``rshunt = 1e12``. The 1 TOhm from
+every node to ground gives an opened compensation node a DC solution instead
+of a singular matrix. At tt it moves no figure by more than 1e-4 of its value
+(the bench tests of 6949d61, run with ``pytest -s``):
+
+============  ===========  ===========
+figure        with         without
+============  ===========  ===========
+dc_gain_db    75.2555      75.2558
+ugf_mhz       16.0654      16.0655
+pm_deg        73.2633      73.2629
+sr_rise_vus   7.87174      7.87181
+sr_fall_vus   10.0916      10.0916
+iq_ua         205.760      205.755
+============  ===========  ===========
+
+The slew bench
+--------------
+
+VIN on INP steps from VCM - 0.5 V to VCM + 0.5 V at 0.5 us and back at 1.5 us,
+and the transient runs to 2.5 us with a 1 ns maximum step. The output step of
+each edge is taken from the settled output 10 ns before each edge and at the
+end. Each slope runs from the first crossing of the edge's 20 % level to the
+last crossing of its 80 % level, and both crossings are searched within that
+edge's microsecond. If either output step is not between 0.9 and 1.1 V the
+output has not followed the input, and the deck prints no figure.
+
+The falling edge is not monotonic. When VIN drops, the step couples through
+C_C and M6 pulls OUT down within a few nanoseconds. At tt the output drops
+from 2.15 V to 1.475 V in about 4 ns, comes back to 1.654 V, and only then
+slews at about 7.2 V/us. A first-crossing measure of such an edge would read
+hundreds of V/us. Taking the first crossing of the start level and the last of
+the end level can only lengthen the span, but the span still contains the fast
+drop, so the figure (10.09 V/us at tt) lies above the slope of the slewing
+part. A synthetic edge that drops to 1.5 V, comes back to 1.65 V and slews at
+5 V/us reads 8.10 V/us. That case is a listed miss
+(``truslew:miss/bench-slew-dip-halfway-back``). The rising edge has two parts
+as well, a fast start near 15 V/us and about 5.2 V/us from 1.7 to 2.0 V at tt.
+
+The supply bench
+----------------
+
+The follower sits at VCM and the deck prints the operating point's
+``-i(VDD)`` in uA. The 10 uA that IBIAS draws through M8 comes from VDD, so
+the bias branch is included.
+
+Figures on the schematic
+------------------------
+
+The CI run on a fresh clone of f14c191 gave these figures. Every row's
+schematic item passes at all 9 corners. The rows stay open in the pending list
+because the whole OTA has no layout, so nothing is held after extraction yet.
+
+=============  =========  ========  ========  ===========  ===========  ========
+corner         dc_gain    ugf       pm        slew_rise    slew_fall    iq
+               (dB)       (MHz)     (deg)     (V/us)       (V/us)       (uA)
+=============  =========  ========  ========  ===========  ===========  ========
+tt             75.26      16.07     73.26     7.872        10.09        205.76
+ss_3v0_m40c    77.18      22.13     74.50     7.335        9.431        205.49
+ss_3v0_125c    73.06      10.66     77.87     7.184        8.695        205.69
+ss_3v6_m40c    77.31      22.29     74.63     7.357        9.431        205.75
+ss_3v6_125c    73.24      10.71     78.09     7.211        8.683        205.92
+ff_3v0_m40c    76.52      21.79     65.53     8.424        11.71        205.66
+ff_3v0_125c    72.25      11.88     65.94     8.326        10.75        205.86
+ff_3v6_m40c    76.63      21.91     65.70     8.435        11.70        205.91
+ff_3v6_125c    72.39      11.93     66.14     8.337        10.73        206.09
+limit          >= 70      >= 10     >= 60     >= 5         >= 5         <= 800
+=============  =========  ========  ========  ===========  ===========  ========
+
+The UGF at ss, 125 C is the tight figure, 0.66 MHz above its limit.
+
+Second simulations
+------------------
+
+Each kind of figure is compared at tt with a second simulation of the same
+netlist (``tests/test_bench_loop.py`` and ``tests/test_bench_slew.py``, run
+with ``pytest -s`` on a clean clone of 6949d61).
+
+The loop figures are held against an open-loop AC run with the loop broken at
+INN (``tests/cases/open_loop.sp``). A 1 GH inductor closes the loop at DC, INN
+is driven through 1 F, so :math:`T = -v_{out}`, and a second OTA hangs its INN
+on OUT as the closed loop's INN would. A swapped injection or a wrapped phase
+would move these figures far outside the tolerances.
+
+============  ========  =========  ==========  =========
+figure        probe     open loop  difference  tolerance
+============  ========  =========  ==========  =========
+dc_gain_db    75.2555   75.2554    +0.0001 dB  0.5 dB
+ugf_mhz       16.0654   16.0847    -0.12 %     3 %
+pm_deg        73.263    73.166     +0.10 deg   2 deg
+============  ========  =========  ==========  =========
+
+The open loop needs both details. Without the second OTA on OUT it read 2.3 %
+and 1.9 degrees away from the probe, and driven at INP with INN at AC ground
+(the predictor's second simulation) 5.4 % and 1.8 degrees away, because M1's
+gate no longer loads OUT and half the signal skips the mirror.
+
+The slew figures are held against the slope of the same transient between its
+30 % and 70 % levels, read from the waveform in Python. The tolerance is 20 %,
+which still catches swapped edges (the falling figure is 32 % above the rising
+edge's 30 to 70 % slope).
+
+============  =======  ===========  ==========
+figure        bench    30 to 70 %   difference
+============  =======  ===========  ==========
+sr_rise_vus   7.872    7.625        +3.2 %
+sr_fall_vus   10.092   8.796        +14.7 %
+============  =======  ===========  ==========
+
+The falling edge differs most because its fast drop covers most of the 20 %
+to 30 % band, as described above.
+
+Tests of the measurements
+-------------------------
+
+The bench tests run the xschem netlist of each bench, as sign-off assembles
+it, around synthetic OTAs made of ideal elements, and hold the printed figures
+against the exact response.
+
+========================================  ===========================================
+case                                      result
+========================================  ===========================================
+two poles                                 dc gain, UGF and margin of the exact loop
+three poles, past -180 at crossover       -28.1 degrees, as the exact loop
+three crossings, later margin larger      the first crossing (89.8 degrees)
+three crossings, later margin smaller     the first crossing (52.2 degrees)
+loop above 0 dB up to 1 GHz               the measure fails
+loop below 0 dB at 1 Hz                   the measure fails
+inputs swapped                            no figure
+edges of 4 and 9 V/us, both orders        each edge within 1 %
+edges of 4.95 and 5.05 V/us               under and over the limit
+ringing across the 80 % level             reads low
+edge reaching 40 % and coming back        the measure fails
+output that never moves                   the measure fails
+stuck output with 10 mV glitches          no figure
+falling dip back to the top               reads low
+falling dip back halfway                  reads high, listed miss
+========================================  ===========================================
+
+Faults
+------
+
+The sizing faults patch the loader of ``design/ota/sizing.toml``
+(``tests/faults``), and their build is ``make netlist benches``, which never
+runs the sizer. Sign-off simulates the netlists that were just built under
+``build/ota``, and its rebuilt check holds them equal to the committed ones.
+In the CI run on a fresh clone of f14c191 every entry was caught on the
+schematic.
+
+====================  ===========================  ==========================================
+fault                 entry                        caught by
+====================  ===========================  ==========================================
+tail halved           spec:ugf/schematic           5.59 MHz at ss_3v0_125c, 5 corners outside
+tail halved           spec:slew_rise/schematic     3.51 V/us at ss_3v0_125c, all 9 outside
+C_C cut to a third    spec:phase_margin/schematic  15.35 deg at ff_3v0_m40c, all 9 outside
+====================  ===========================  ==========================================
+
+With the tail halved the falling edge was predicted at 5.05 V/us, above its
+limit, so it has no entry.

@@ -8,17 +8,18 @@ The first cells are the OTA's input pair (`ota_pair`) and mirror load (`ota_mirr
 
 | command | what it does |
 |---|---|
-| `make` | sweeps the gm/ID tables, runs the sizer into build/sizer, renders the netlists, builds the layouts under build/ and runs `signoff run signoff/ota.toml` |
+| `make` | sweeps the gm/ID tables, runs the sizer into build/sizer, renders the netlists, builds the layouts and the benches under build/ and runs `signoff run signoff/ota.toml` |
 | `make tables` | sweeps the gm/ID tables into build/tables, ten ngspice runs in parallel |
 | `make passives` | measures rppd and cap_cmim in ngspice at the three passive corners and fits them into build/passives |
-| `make test` | builds the tables and passive values when they are missing or out of date and runs the tests with pytest |
+| `make benches` | netlists every xschem testbench under benches/ into build/benches with xschem |
+| `make test` | builds the tables, passive values and benches when they are missing or out of date and runs the tests with pytest |
 | `truslew tables-check` | holds the gm/ID tables against direct operating points in ngspice |
 | `truslew size` | searches design/ota/choices.toml for the sizing with the least supply current that meets every binding row with our margins, and writes design/ota/sizing.toml, the netlists, ota.sch and ota.sym (`make size` writes them into build/sizer instead) |
 | `truslew predict` | predicts each binding row of the sizing at all corners from the tables and passive values, with the fault margins |
 | `truslew predict-check` | runs the whole-OTA netlist in ngspice at tt, ss_3v0_125c and ff_3v0_m40c and compares it with the prediction |
 | `truslew bench-check` | compares the prediction at all nine corners with the figures that sign-off measured with our benches on the schematic (build/signoff/ota/spec/values.csv), and with `--out` writes the table for the sizing document |
 
-The make targets create their own virtual environment (.venv) from pyproject.toml on a fresh machine, with Python 3.11, and the `truslew` commands are found in .venv/bin. `make netlist` and `make layout` build the two parts on their own. CI runs `.ci/run`, which calls `make test` and the `truslew` commands, builds everything from source, runs sign-off and prints signoff/pending.
+The make targets create their own virtual environment (.venv) from pyproject.toml on a fresh machine, with Python 3.11, and the `truslew` commands are found in .venv/bin. `make netlist`, `make layout` and `make benches` build the three parts on their own. CI runs `.ci/run`, which calls `make test` and the `truslew` commands, builds everything from source, runs sign-off and prints signoff/pending.
 
 ## Tools
 
@@ -45,5 +46,6 @@ The specification is signoff/ota.limits.toml, a copy of the locked file, and sig
 | doc/design_review.rst | the findings of the design review, their fixes and what covers each |
 | doc/tables.rst | the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, their grid and loader, and the second simulation |
 | doc/passives.rst | the values of rppd and cap_cmim at each corner, measured in ngspice and fitted |
+| doc/benches.rst | the loop, slew and supply testbenches, how they measure, their figures at every corner and their second simulations |
 | doc/sizing.rst | the search of `truslew size`, the chosen sizing and its predictions, and how a prediction is made |
 | doc/analysis.rst | the reverse-direction analysis of the input pair and the column's figures, printed by `truslew equations` |
