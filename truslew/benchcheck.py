@@ -157,7 +157,7 @@ def main(argv=None, predictor=None):
         print(f"truslew bench-check: {error}", file=sys.stderr)
         return 2
 
-    print(crosscheck._format(results, keys, FIGURES, CHECK, "bench"))
+    print(crosscheck.format_table(results, keys, FIGURES, CHECK, "bench"))
     return 1 if unlisted(results, keys) else 0
 
 

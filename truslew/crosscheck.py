@@ -397,7 +397,7 @@ def shown_difference(row, figures=FIGURES):
     return row.difference, figures[row.name][0]
 
 
-def _format(results, keys, figures=FIGURES, check="crosscheck", measured="simulated"):
+def format_table(results, keys, figures=FIGURES, check="crosscheck", measured="simulated"):
     lines = [f"{'corner':<14}{'row':<19}{'predicted':>11}{measured:>11}{'difference':>14}  result"]
     for corner, rows in results:
         for row in rows:
@@ -435,7 +435,7 @@ def main(argv=None, predictor=None):
         print(f"truslew predict-check: {error}", file=sys.stderr)
         return 2
 
-    print(_format(results, keys))
+    print(format_table(results, keys))
     unlisted = [row for corner, rows in results for row in rows if status(keys, corner, row) == "miss"]
     return 1 if unlisted else 0
 
