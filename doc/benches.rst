@@ -32,6 +32,9 @@ bench     circuit                                                prints
 loop      unity feedback through INN, Tian's probe in the loop    dc_gain_db, ugf_mhz, pm_deg
 slew      unity-gain follower, 1 V steps about VCM, 1 ns edges    sr_rise_vus, sr_fall_vus
 supply    follower at VCM, operating point                        iq_ua
+hd3       non-inverting gain of 10, 2 Vpp out at 100 kHz          hd3_dbc, hd2_dbc, e_out_v
+psrr      follower at VCM, 1 V of AC on VDD                       psrr_db
+offset    follower at VCM, operating point of a mismatch sample   vos_mv
 ========  =====================================================  ===============================
 
 The loop bench
@@ -104,6 +107,74 @@ The supply bench
 The follower sits at VCM and the deck prints the operating point's
 ``-i(VDD)`` in uA. The 10 uA that IBIAS draws through M8 comes from VDD, so
 the bias branch is included.
+
+The hd3 bench
+-------------
+
+The OTA is a non-inverting amplifier with a gain of 10. RF = 90 kOhm runs from
+OUT to INN and RG = 10 kOhm from INN to VCM, beside the usual load. VIN drives
+INP with a sine about VCM whose amplitude is E RG/(RF + RG), with E = 1 V, so
+OUT swings 2 Vpp at 100 kHz. The tone (``fin``), E (``eout``), RF and RG are
+parameters of the deck, so the same bench can run away from the
+specification's point.
+
+The time step and the settling time follow from the closed loop's bandwidth.
+With a feedback factor of 0.1 that bandwidth is a tenth of the UGF, from
+1.07 MHz at ss_3v0_125c to 2.2 MHz at ss_3v6_m40c, so the loop's time constant
+lies between 72 and 150 ns. The transient starts from the operating point with
+the sine at zero phase and keeps nothing of its first 2 periods (20 us, over
+130 time constants). It then records 8 periods at 512 samples each, with an
+internal step of at most 10 ns (a seventh of the shortest time constant) and
+reltol = 1e-5. ``linearize`` puts the record on the sample grid, and
+``wrdata`` writes it with 15 digits per value to ``hd3.dat`` in the run folder,
+under a first line that gives the tone.
+
+The times are worked out by ``.param`` lines and given to a ``.tran`` line,
+not to a ``tran`` command in the control block, because a number substituted
+into a control command keeps only six digits. A sample step of 19.5313 ns in
+place of 19.53125 ns made the record 8.00002 periods long, and
+``benches/fft.py`` refused it.
+
+Sign-off runs ``benches/fft.py`` after each run of the deck, as the bench's
+post script. The script checks that the samples are evenly spaced, that the
+record holds a whole number of periods to within a thousandth of a sample, and
+that there are at least 32 samples per period. It then takes one FFT of the
+whole record, without a window. Because the sampling is coherent, the
+fundamental falls exactly in bin 8 and its second and third harmonics in bins
+16 and 24, so no harmonic leaks into another. It prints hd3_dbc and hd2_dbc
+against the fundamental, and e_out_v, the fundamental's peak amplitude at OUT.
+A missing, garbled or incoherent record makes the script exit with an error
+and print nothing, so the row fails. hd3_dbc is negative by nature, so
+``signoff/ota.toml`` lists it (with hd2_dbc) under ``as_printed``.
+
+The psrr bench
+--------------
+
+The follower sits at VCM and VDD carries 1 V of AC on top of its DC value,
+while VCM and IBIAS stay still. In a follower OUT/VDD is the supply gain
+:math:`A_{dd}` over :math:`1 + A`, where :math:`A` is the loop gain, so the
+deck prints psrr_db = -20 log10 \|OUT/VDD\| at 1 kHz. A good rejection is a
+large positive number. An OUT that never answers has no AC at all, and the deck
+then prints no figure.
+
+Note that IBIAS is an ideal sink in every bench, so the gates of M5, M7 and M8
+follow VDD exactly and the figure is optimistic. With IBIAS drawn through a
+resistor to ground instead (about 10.7 uA), the same bench read 95.8 dB at tt
+in place of 123.4 dB, still well above the 60 dB of the stretch row.
+
+The offset bench
+----------------
+
+The follower is driven at INP by VIN, which sits at VCM, and the deck prints
+vos_mv = OUT - VCM in mV from the operating point. That is the input offset to
+within 1/A. Sign-off runs the deck 40 times at tt, each run with the kit's
+mismatch libraries (``mos_tt_mismatch`` and the like) and its own seed from 1
+to 40, and the stretch row takes 3 sigma about the mean. Without mismatch the
+deck gives the systematic offset alone (11 uV at tt).
+
+An OTA whose OUT is dead reads as no offset at all, because the load holds OUT
+on VCM. The deck therefore raises VIN by 100 mV for a second operating point
+and prints vos_mv only if OUT follows within 1 %.
 
 Figures on the schematic
 ------------------------

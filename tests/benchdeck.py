@@ -37,23 +37,31 @@ def bench_body(name):
     return "\n".join(lines)
 
 
-def corner_header(corner):
+def corner_header(corner, seed=None):
+    """Model lines of a corner; with a seed, the mismatch libraries and one fixed draw, as sign-off runs a sample."""
     models = spice.models_folder()
-    return "\n".join([
-        f".lib {models / 'cornerMOShv.lib'} mos_{corner.process}",
-        f".lib {models / 'cornerRES.lib'} res_{corner.res}",
-        f".lib {models / 'cornerCAP.lib'} cap_{corner.cap}",
+    mismatch = "" if seed is None else "_mismatch"
+    lines = [
+        f".lib {models / 'cornerMOShv.lib'} mos_{corner.process}{mismatch}",
+        f".lib {models / 'cornerRES.lib'} res_{corner.res}{mismatch}",
+        f".lib {models / 'cornerCAP.lib'} cap_{corner.cap}{mismatch}",
         f".temp {corner.temp:g}",
         f".param vdd={corner.vdd:g}",
-    ])
+    ]
+    if seed is not None:
+        lines.append(f".option seed={seed:d}")
+    return "\n".join(lines)
 
 
-def deck(name, cell, corner=None, vdd=3.3, options=OPTIONS, body=None):
+def deck(name, cell, corner=None, vdd=3.3, options=OPTIONS, body=None, seed=None):
     """The bench NAME around the cell text, at a corner of the specification or with no models.
 
-    body replaces the bench's netlist, for a deck of our own around the same cell.
+    body replaces the bench's netlist, for a deck of our own around the same cell. seed picks
+    one mismatch sample at the corner.
     """
-    header = corner_header(corner) if corner is not None else f".param vdd={vdd:g}"
+    if seed is not None and corner is None:
+        raise ValueError("a mismatch sample needs a corner")
+    header = corner_header(corner, seed) if corner is not None else f".param vdd={vdd:g}"
     option = f".option {options}" if options else ""
     text = bench_body(name) if body is None else body
     return f"* bench {name}\n{header}\n{option}\n{cell}\n{text}\n.end\n"

@@ -153,14 +153,21 @@ def test_slew_figures_agree_with_the_waveform_at_tt(tmp_path):
         assert figures[name] == pytest.approx(value, rel=CROSSCHECK_TOLERANCE), report
 
 
-# rshunt
-@pytest.mark.parametrize("bench", ["slew", "supply"])
+# rshunt, with the systematic offset (about 11 uV) held to 1 uV rather than a fraction of itself
+RSHUNT = {
+    "slew": {"sr_rise_vus": {"rel": RSHUNT_TOLERANCE}, "sr_fall_vus": {"rel": RSHUNT_TOLERANCE}},
+    "supply": {"iq_ua": {"rel": RSHUNT_TOLERANCE}},
+    "psrr": {"psrr_db": {"rel": RSHUNT_TOLERANCE}},
+    "offset": {"vos_mv": {"abs": 1e-3}},
+}
+
+
+@pytest.mark.parametrize("bench", RSHUNT)
 def test_rshunt_moves_no_nominal_figure(tmp_path, bench):
     tt = benchdeck.corner("tt")
     shunted = benchdeck.run(tmp_path / "shunted", bench, benchdeck.ota_cell(), tt)
     bare = benchdeck.run(tmp_path / "bare", bench, benchdeck.ota_cell(), tt, options="")
-    names = {"slew": ["sr_rise_vus", "sr_fall_vus"], "supply": ["iq_ua"]}[bench]
-    report = ", ".join(f"{name} {shunted[name]:g} against {bare[name]:g}" for name in names)
+    report = ", ".join(f"{name} {shunted[name]:g} against {bare[name]:g}" for name in RSHUNT[bench])
     print(report)
-    for name in names:
-        assert shunted[name] == pytest.approx(bare[name], rel=RSHUNT_TOLERANCE), report
+    for name, tolerance in RSHUNT[bench].items():
+        assert shunted[name] == pytest.approx(bare[name], **tolerance), report

@@ -9,7 +9,8 @@ ROOT = Path(__file__).resolve().parents[1]
 LIMITS = "signoff/ota.limits.toml"
 CORNERS = [corner.name for corner in limits.load(ROOT / LIMITS).corners]
 ROWS = list(benchcheck.FIGURES)
-BENCH = {"dc_gain": 75.0, "ugf": 16.0, "phase_margin": 70.0, "slew_rise": 7.0, "slew_fall": 11.0, "iq": 200.0}
+BENCH = {"dc_gain": 75.0, "ugf": 16.0, "phase_margin": 70.0, "slew_rise": 7.0, "slew_fall": 11.0, "hd3": -70.0,
+         "iq": 200.0}
 HEADER = "row,where,value,unit,netlist"
 
 
@@ -22,7 +23,7 @@ def _predictor(changes=None):
 
     def predict(sizing_path, limits_path, tables, passive_folder):
         assert (sizing_path, limits_path, tables, passive_folder) == ("design/ota/sizing.toml", LIMITS, "tables", "passives")
-        figures = {corner: {**BENCH, "hd3": -70.0} for corner in CORNERS}
+        figures = {corner: dict(BENCH) for corner in CORNERS}
         for (corner, row), value in (changes or {}).items():
             figures[corner][row] = value
         return figures
@@ -69,6 +70,7 @@ EDGES = [
     ("phase_margin", 4.99, 5.01),
     ("slew_rise", 1.39, 1.41),
     ("slew_fall", 2.19, 2.21),
+    ("hd3", 2.99, 3.01),
     ("iq", 39.9, 40.1),
 ]
 
@@ -134,7 +136,7 @@ def test_other_rows_corners_and_netlists_are_ignored(command, capsys):
     assert command(_predictor()) == 0
     plain = capsys.readouterr().out
     extra = [
-        "hd3,tt,-70.2,dBc,schematic",
+        "psrr,tt,123.4,dB,schematic",
         "offset,tt,not measured,mV,schematic",
         "dc_gain,nocorner,12,dB,schematic",
         "dc_gain,tt,12,dB,extracted",

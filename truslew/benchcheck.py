@@ -16,6 +16,7 @@ FIGURES = {
     "phase_margin": ("deg", 5.0, False),
     "slew_rise": ("V/us", 0.20, True),
     "slew_fall": ("V/us", 0.20, True),
+    "hd3": ("dBc", 3.0, False),
     "iq": ("uA", 0.20, True),
 }
 COLUMNS = ("row", "where", "value", "unit", "netlist")

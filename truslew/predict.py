@@ -467,14 +467,17 @@ def third_harmonic(samples):
     return 2 * abs(spectrum[3])
 
 
-def hd3_terms(devices, op, rz_ohm, cc_farad, vdd, vcm):
-    """Pair and second-stage third harmonic at the output of the gain-of-10 stage, as fractions of E."""
+def hd3_terms(devices, op, rz_ohm, cc_farad, vdd, vcm, frequency=HD3_HZ, amplitude=HD3_AMPLITUDE):
+    """Pair and second-stage third harmonic at the output of the gain-of-10 stage, as fractions of E.
+
+    E is the output's amplitude; the defaults are the specification's point.
+    """
     network = build_network(op, rz_ohm, cc_farad, "gain")
-    frequencies = np.array([HD3_HZ, 3 * HD3_HZ])
+    frequencies = np.array([frequency, 3 * frequency])
     drive = network.solve(frequencies, {}, extra=[("INP", None, 1.0)])
     out, inn, inp = network.index["OUT"], network.index["INN"], network.index["INP"]
     gain = drive[:, out]
-    scale = HD3_AMPLITUDE / abs(gain[0])
+    scale = amplitude / abs(gain[0])
     differential = abs(drive[0, inp] - drive[0, inn]) * scale
 
     theta = 2 * math.pi * np.arange(HD3_SAMPLES) / HD3_SAMPLES
@@ -492,18 +495,18 @@ def hd3_terms(devices, op, rz_ohm, cc_farad, vdd, vcm):
         swing = curve.smooth_vgs(share * (1 + modulation)) - curve.smooth_vgs(share * (1 - modulation))
     except gmid.TableError as error:
         raise PredictError(f"M1: {error}") from None
-    pair_term = third_harmonic(swing) * abs(gain[1]) / HD3_AMPLITUDE
+    pair_term = third_harmonic(swing) * abs(gain[1]) / amplitude
 
     # second stage: M6 carries M7's current less the load, the load capacitor and C_C
-    omega = 2 * math.pi * HD3_HZ
+    omega = 2 * math.pi * frequency
     load = 1 / (1 / LOAD_OHM + 1 / (FEEDBACK_OHM + GROUND_OHM))
     m6, m7 = devices["M6"], devices["M7"]
     vsg7 = op.points["M7"].vgs
     gate = []
     for t in theta:
-        vout = op.nodes["OUT"] + HD3_AMPLITUDE * math.sin(t)
+        vout = op.nodes["OUT"] + amplitude * math.sin(t)
         source = m7.current(vsg7, vdd - vout)
-        sink = source - (vout - vcm) / load - (LOAD_F + cc_farad) * omega * HD3_AMPLITUDE * math.cos(t)
+        sink = source - (vout - vcm) / load - (LOAD_F + cc_farad) * omega * amplitude * math.cos(t)
         try:
             gate.append(m6.curve(vout).smooth_vgs([sink / m6.mos.w])[0])
         except gmid.TableError as error:
@@ -512,7 +515,7 @@ def hd3_terms(devices, op, rz_ohm, cc_farad, vdd, vcm):
 
     # the error in series with M6's gate reaches OUT through the closed loop at 3f
     injection = network.solve(frequencies[1:], {"OUT": op.points["M6"].gm}, extra=[("INP", None, 0.0)])
-    stage_term = error * abs(injection[0, out]) / HD3_AMPLITUDE
+    stage_term = error * abs(injection[0, out]) / amplitude
     return {"pair": pair_term, "stage": stage_term, "x": x}
 
 

@@ -46,6 +46,6 @@ The specification is signoff/ota.limits.toml, a copy of the locked file, and sig
 | doc/design_review.rst | the findings of the design review, their fixes and what covers each |
 | doc/tables.rst | the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, their grid and loader, and the second simulation |
 | doc/passives.rst | the values of rppd and cap_cmim at each corner, measured in ngspice and fitted |
-| doc/benches.rst | the loop, slew and supply testbenches, how they measure, their figures at every corner and their second simulations |
+| doc/benches.rst | the loop, slew, supply, hd3, psrr and offset testbenches, how they measure, their figures at every corner, their second simulations and their run times |
 | doc/sizing.rst | the search of `truslew size`, the chosen sizing and its predictions, and how a prediction is made |
 | doc/analysis.rst | the reverse-direction analysis of the input pair and the column's figures, printed by `truslew equations` |
