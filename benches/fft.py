@@ -8,7 +8,11 @@ from pathlib import Path
 
 import numpy as np
 
+from truslew import spice
+
 RECORD = "hd3.dat"
+TONE = "hd3_tone.txt"
+OUTPUT = "v(out)"
 
 # An integer number of periods within this fraction of a sample keeps every
 # harmonic in one bin, so no window is needed.
@@ -22,48 +26,37 @@ class RecordError(ValueError):
     pass
 
 
-def read(path):
-    """The fundamental in Hz, the sample times and the output of a record.
-
-    The first line is 'fundamental_hz F', the second the column names that
-    ngspice's wrdata writes, then one 'time value' row per sample.
-    """
+def fundamental_hz(path):
+    """The tone of a record, from the one line 'fundamental_hz F' that the bench writes beside it."""
     path = Path(path)
     try:
-        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+        fields = path.read_text().split()
     except FileNotFoundError:
-        raise RecordError(f"{path}: no record") from None
+        raise RecordError(f"{path}: no tone") from None
     except UnicodeDecodeError:
-        raise RecordError(f"{path}: not a text record") from None
-    if len(lines) < 3:
-        raise RecordError(f"{path}: {len(lines)} lines, too short for a record")
-
-    first = lines[0]
-    if len(first) != 2 or first[0] != "fundamental_hz":
-        raise RecordError(f"{path}:1: expected 'fundamental_hz F', found {' '.join(first)!r}")
+        raise RecordError(f"{path}: not a text file") from None
+    if len(fields) != 2 or fields[0] != "fundamental_hz":
+        raise RecordError(f"{path}: expected 'fundamental_hz F', found {' '.join(fields)!r}")
     try:
-        fundamental = float(first[1])
+        value = float(fields[1])
     except ValueError:
-        raise RecordError(f"{path}:1: fundamental {first[1]!r} is not a number") from None
-    if not (math.isfinite(fundamental) and fundamental > 0):
-        raise RecordError(f"{path}:1: fundamental {first[1]} Hz is not positive")
+        raise RecordError(f"{path}: fundamental {fields[1]!r} is not a number") from None
+    if not (math.isfinite(value) and value > 0):
+        raise RecordError(f"{path}: fundamental {fields[1]} Hz is not positive")
+    return value
 
-    header = lines[1]
-    if len(header) != 2 or header[0] != "time":
-        raise RecordError(f"{path}:2: expected the header 'time NAME', found {' '.join(header)!r}")
-    rows = []
-    for number, fields in enumerate(lines[2:], 3):
-        if len(fields) != 2:
-            raise RecordError(f"{path}:{number}: {len(fields)} fields where 2 were expected")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise RecordError(f"{path}:{number}: not a number in {' '.join(fields)!r}") from None
-        if not all(math.isfinite(value) for value in row):
-            raise RecordError(f"{path}:{number}: a value is not finite")
-        rows.append(row)
-    data = np.array(rows)
-    return fundamental, data[:, 0], data[:, 1]
+
+def read(folder):
+    """The fundamental in Hz, the sample times and the output of the record in a run folder."""
+    folder = Path(folder)
+    fundamental = fundamental_hz(folder / TONE)
+    try:
+        columns = spice.read_columns(folder / RECORD, ["time", OUTPUT])
+    except spice.SpiceError as error:
+        raise RecordError(str(error)) from None
+    except UnicodeDecodeError:
+        raise RecordError(f"{folder / RECORD}: not a text file") from None
+    return fundamental, columns["time"], columns[OUTPUT]
 
 
 def harmonics(fundamental, times, values, orders=(1, 2, 3)):
@@ -88,11 +81,11 @@ def harmonics(fundamental, times, values, orders=(1, 2, 3)):
     return {order: float(spectrum[order * whole]) for order in orders}
 
 
-def figures(path):
-    fundamental, times, values = read(path)
+def figures(folder):
+    fundamental, times, values = read(folder)
     amplitude = harmonics(fundamental, times, values)
     if amplitude[1] <= 0:
-        raise RecordError(f"{path}: no output at the fundamental")
+        raise RecordError(f"{Path(folder) / RECORD}: no output at the fundamental")
     ratio = {order: amplitude[order] / amplitude[1] for order in (2, 3)}
     # a harmonic of exactly zero has no level in dB, so it reads as the floor of double precision
     floor = np.finfo(float).eps
@@ -105,18 +98,15 @@ def figures(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="benches/fft.py")
-    parser.add_argument("record", nargs="?", help=f"default: {RECORD} in $SIGNOFF_DIR")
+    parser.add_argument("folder", nargs="?", help=f"the run folder with {RECORD} and {TONE}; default: $SIGNOFF_DIR")
     args = parser.parse_args(argv)
 
-    path = args.record
-    if path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("fft.py: no record given and SIGNOFF_DIR is not set", file=sys.stderr)
-            return 1
-        path = Path(folder) / RECORD
+    folder = args.folder or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("fft.py: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
     try:
-        found = figures(path)
+        found = figures(folder)
     except RecordError as error:
         print(f"fft.py: {error}", file=sys.stderr)
         return 1

@@ -77,8 +77,7 @@ linearize v(out)
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-set appendwrite
-echo fundamental_hz $&fin > hd3.dat
+echo fundamental_hz $&fin > hd3_tone.txt
 wrdata hd3.dat v(out)
 .endc
 "}

@@ -64,8 +64,10 @@ in the sweep fails its measure, which voids the run.
 
 ``[spice]`` in ``signoff/ota.toml`` sets ``rshunt = 1e12``. The 1 TOhm from
 every node to ground gives an opened compensation node a DC solution instead
-of a singular matrix. At tt it moves no figure by more than 1e-4 of its value
-(the bench tests of 6949d61, run with ``pytest -s``):
+of a singular matrix. At tt it moves no figure by more than 1e-4 of its value,
+except the systematic offset of 11 uV, which moves by 0.05 uV (the bench
+tests of 6949d61 for the first six rows and of ce47c92 for the last three, run
+with ``pytest -s``):
 
 ============  ===========  ===========
 figure        with         without
@@ -76,6 +78,9 @@ pm_deg        73.2633      73.2629
 sr_rise_vus   7.87174      7.87181
 sr_fall_vus   10.0916      10.0916
 iq_ua         205.760      205.755
+hd3_dbc       -70.1046     -70.1042
+psrr_db       123.389      123.396
+vos_mv        0.0109433    0.0108902
 ============  ===========  ===========
 
 The slew bench
@@ -126,8 +131,8 @@ the sine at zero phase and keeps nothing of its first 2 periods (20 us, over
 130 time constants). It then records 8 periods at 512 samples each, with an
 internal step of at most 10 ns (a seventh of the shortest time constant) and
 reltol = 1e-5. ``linearize`` puts the record on the sample grid, and
-``wrdata`` writes it with 15 digits per value to ``hd3.dat`` in the run folder,
-under a first line that gives the tone.
+``wrdata`` writes it with 15 digits per value to ``hd3.dat`` in the run folder.
+The tone goes beside it in ``hd3_tone.txt``.
 
 The times are worked out by ``.param`` lines and given to a ``.tran`` line,
 not to a ``tran`` command in the control block, because a number substituted
@@ -179,7 +184,8 @@ and prints vos_mv only if OUT follows within 1 %.
 Figures on the schematic
 ------------------------
 
-The CI run on a fresh clone of f14c191 gave these figures. Every row's
+The CI run on a fresh clone of ce47c92 gave these figures, the same to the
+last digit as the run of f14c191 for the first six rows. Every binding row's
 schematic item passes at all 9 corners. The rows stay open in the pending list
 because the whole OTA has no layout, so nothing is held after extraction yet.
 
@@ -200,6 +206,33 @@ limit          >= 70      >= 10     >= 60     >= 5         >= 5         <= 800
 =============  =========  ========  ========  ===========  ===========  ========
 
 The UGF at ss, 125 C is the tight figure, 0.66 MHz above its limit.
+
+=============  =========  =========  =========  ========
+corner         hd3        hd2        e_out      psrr
+               (dBc)      (dBc)      (V)        (dB)
+=============  =========  =========  =========  ========
+tt             -70.10     -60.62     0.9961     123.39
+ss_3v0_m40c    -71.98     -62.85     0.9967     120.30
+ss_3v0_125c    -64.13     -55.76     0.9929     120.60
+ss_3v6_m40c    -72.81     -62.58     0.9968     124.63
+ss_3v6_125c    -65.24     -55.36     0.9930     124.33
+ff_3v0_m40c    -73.78     -65.04     0.9974     122.21
+ff_3v0_125c    -65.79     -57.68     0.9946     122.44
+ff_3v6_m40c    -74.55     -64.74     0.9974     126.10
+ff_3v6_125c    -66.82     -57.29     0.9947     125.89
+limit          <= -60     none       none       >= 60
+=============  =========  =========  =========  ========
+
+HD3 is worst at ss_3v0_125c, 4.13 dB inside its limit, and every hot corner
+sits within 7 dB of it. The second harmonic is not a row of the
+specification, but it is the larger one at every corner and reaches -55.4 dBc
+at ss_3v6_125c. The psrr stretch row is met by 60 dB or more at every corner.
+
+The offset stretch row takes the 40 samples at tt. They range from -1.55 to
++1.16 mV with a mean of -0.07 mV and a standard deviation of 0.68 mV, so the
+3-sigma band about the mean runs from -2.11 to +1.97 mV. Sign-off judges the
+upper end, 1.97 mV, against the 5 mV limit. The lower end is within 5 mV in
+magnitude as well.
 
 Second simulations
 ------------------
@@ -242,6 +275,46 @@ sr_fall_vus   10.092   8.796        +14.7 %
 The falling edge differs most because its fast drop covers most of the 20 %
 to 30 % band, as described above.
 
+The figures of the three newer benches are compared at tt in
+``tests/test_bench_hd3.py``, ``tests/test_bench_psrr.py`` and
+``tests/test_bench_offset.py``, run with ``pytest -s`` on a clean clone of
+ce47c92.
+
+============  ===========  ==================================  ==========  =========
+figure        bench        second simulation                   difference  tolerance
+============  ===========  ==================================  ==========  =========
+hd3_dbc       -70.105      -70.105, ngspice's ``fourier``      0.000 dB    1 dB
+psrr_db       123.389      123.388, two open-loop AC runs      +0.001 dB   0.1 dB
+vos_mv        1.05611      1.05611, OUT - VCM of the follower  0.0 uV      1 uV
+vos_mv        1.05611      1.05629, open loop                  -0.017 %    1 %
+============  ===========  ==================================  ==========  =========
+
+ngspice's ``fourier`` reads the last period of the same transient at
+2048 points, against the FFT of 8 periods in ``benches/fft.py``. The record's
+floor, the median of the FFT bins between the first ten harmonics, lies at
+-179 dBc, 109 dB below the third harmonic. Halving the largest step to 5 ns
+moved hd3_dbc from -70.1046 to -70.1044 dBc, doubling the settling time to
+4 periods moved it by less than 0.0001 dB.
+
+The psrr figure is held against the textbook ratio of the differential gain to
+the supply gain. Both come from AC runs of the open loop of
+``tests/cases/psrr_open_loop.sp``, broken at INN like the loop's open loop,
+with 1 V of AC first on the input and then on VDD. At 1 kHz the OTA has a
+differential gain of 74.62 dB and a supply gain of -48.77 dB, so the ratio is
+123.39 dB. The follower reads \|1 + A\| where the ratio has \|A\|, which at
+75 dB of gain differs by 0.002 dB. Both figures are positive, as a good
+rejection must be.
+
+The offset is held on mismatch sample 3 (seed 3), which sign-off also draws.
+Our own follower deck writes OUT and VCM at the operating point and the
+difference is taken in Python, and an open-loop deck
+(``tests/cases/offset_open_loop.sp``) holds INN at VCM and searches INP for the
+point where OUT reaches VCM. The open loop differs from the follower by the
+offset over the gain and by the common-mode shift over the CMRR, each well
+under 0.1 %. Every deck prints the drawn threshold shift of all 161 devices of
+the OTA, and the tests require the same draw in all three, because the draw
+follows the order of the instances in the deck.
+
 Tests of the measurements
 -------------------------
 
@@ -267,7 +340,48 @@ output that never moves                   the measure fails
 stuck output with 10 mV glitches          no figure
 falling dip back to the top               reads low
 falling dip back halfway                  reads high, listed miss
+tone with HD3 of -59.9 and -60.1 dBc      within 0.1 dB, each on its side of the limit
+tone with HD2 alone                       HD3 below -120 dBc
+tone at 500 kHz                           HD3 within 0.1 dB
+psrr of 80 dB, flat or with a pole        within 0.01 dB of the exact follower
+psrr of 59.9 and 60.1 dB                  each on its side of the limit
+supply gain above the loop gain           a negative figure
+OUT floating or stuck                     no psrr figure
+offset of +1.5 and -1.5 mV                read with its sign
+offset of 4.95 and 5.05 mV                under and over the limit
+OUT floating                              no offset figure
 ========================================  ===========================================
+
+``benches/fft.py`` has tests of its own (``tests/test_fft.py``) on synthetic
+records: a third harmonic of -59.9 and -60.1 dBc reads within 0.1 dB of
+each, HD2 and HD3 of -50 and -70 dBc read in their own bins in both orders,
+and a record with only HD2 reads HD3 below -200 dBc. A record of 8.25 periods,
+one cut short by a sample, one whose tone is 1 % off, one with 16 samples per
+period or with uneven samples is refused, and so is a missing, binary or
+garbled record or tone file.
+
+Run times
+---------
+
+Each run of a deck is one ngspice process with one thread. The table gives
+the median processor time in seconds of ``signoff sim signoff/ota.toml BENCH --corner
+CORNER --schematic`` on one core, over three runs after a warm-up, at
+ce47c92. It includes about half a second of sign-off's own work per call.
+
+=======  ========  ============  ============  ===========================
+bench    tt        ss_3v0_125c   ff_3v0_m40c   runs in ``signoff run``
+=======  ========  ============  ============  ===========================
+loop     1.2       1.0           0.8           9
+slew     3.8       4.0           4.0           9
+supply   0.9       1.1           0.9           9
+hd3      15.8      15.1          15.3          9
+psrr     0.9       0.9           0.8           9
+offset   33.3                                  40 samples at tt, one call
+=======  ========  ============  ============  ===========================
+
+The hd3 bench dominates, at about 140 s of processor time over the 9
+corners, and the offset bench's 40 samples take about 0.8 s each. Each fault
+runs the loop or the slew bench again at every corner.
 
 Faults
 ------

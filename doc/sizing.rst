@@ -73,7 +73,7 @@ swing (see Headroom).
    phase_margin  3 deg        parasitic capacitance on ``n1`` and OUT after extraction
    slew_rise     0.5 V/us     the rising-edge law reads 17 to 18 % below ngspice
    slew_fall     1.5 V/us     the falling-edge law reads 5 to 16 % above ngspice
-   hd3           3 dB         the HD3 prediction has no testbench to hold it yet
+   hd3           3 dB         the prediction reads 0.3 to 0.9 dB above the hd3 bench
    iq            0 uA         supply current is exact in the second simulation
    ============  ===========  ===========================================================
 
@@ -457,7 +457,8 @@ warning. The shunts move no figure of the table below in its fourth digit.
 The small-signal model agrees with ngspice to a fraction of a percent in both
 configurations, and the supply current exactly. The probe testbench also
 confirms the phase margin of 65.6 degrees at ff_3v0_m40c, the corner where it
-binds. HD3 is not compared yet, since the hd3 testbench does not exist. On the
+binds. HD3 is not part of this second simulation, because the hd3 bench holds
+it (see Against the benches below). On the
 first cut, at commit c0bd498, the loop rows agreed as closely (within 0.1 % on
 UGF and 0.15 degrees on phase margin), the rising edge read 20 to 26 % below
 ngspice and the falling edge 11 to 18 % above it.
@@ -483,14 +484,15 @@ Against the benches
 -------------------
 
 ``truslew bench-check`` runs in CI after sign-off. It reads the figures that
-sign-off measured on the schematic with the loop, slew and supply benches
+sign-off measured on the schematic with the loop, slew, hd3 and supply benches
 (``build/signoff/ota/spec/values.csv``, see the benches document) and holds the
 prediction against them at all 9 corners. The tolerances are 2 dB on DC gain,
-20 % on UGF, slew and supply current and 5 degrees on phase margin. A figure
+20 % on UGF, slew and supply current, 5 degrees on phase margin and 3 dB on
+HD3. A figure
 outside its tolerance is a miss named ``truslew:miss/predict-CORNER-ROW``, and
 an unlisted miss fails CI.
 
-.. table:: Predictions against the benches, from ``truslew bench-check`` in the CI run on a fresh clone of f14c191
+.. table:: Predictions against the benches, from ``truslew bench-check`` in the CI run on a fresh clone of ce47c92
 
    ===========  ============  =========  =====  ==========  ======
    corner       row           predicted  bench  difference  result
@@ -567,3 +569,49 @@ about 24 % and 54 % at tt, and the rising edge's slewing part is close to the
 5 V/us limit. Since no figure that the specification defines is outside its
 tolerance, the slew laws were not changed in this step. A change to them would
 move the sizer's choice, which CI holds byte for byte.
+
+HD3 against the bench
+---------------------
+
+The HD3 prediction reads 0.29 to 0.89 dB above the hd3 bench at every corner,
+so it errs on the cautious side. At tt and at ss_3v0_125c, where HD3 binds the
+search, the two terms are these (bench figures from the CI run on a fresh clone
+of ce47c92):
+
+.. table:: HD3 at 100 kHz and 2 Vpp, predicted terms against the hd3 bench
+
+   ===========  ==========  ============  ==========  ==========  ==========
+   corner       pair        second stage  predicted   bench       difference
+   ===========  ==========  ============  ==========  ==========  ==========
+   tt           -95.91 dBc  -69.92 dBc    -69.50 dBc  -70.10 dBc  +0.61 dB
+   ss_3v0_125c  -90.50 dBc  -63.81 dBc    -63.42 dBc  -64.13 dBc  +0.71 dB
+   ===========  ==========  ============  ==========  ==========  ==========
+
+The M6 term sets HD3 at the specification's point, and the pair term lies
+26 dB below it. The prediction takes E = 1 V at OUT, while the bench reaches
+0.996 V at tt and 0.993 V at ss_3v0_125c, which lowers a term that grows with
+the square of E by 0.07 and 0.12 dB.
+
+The pair term grows with the cube of the frequency, so above 100 kHz it
+catches up with the M6 term. ``tests/test_bench_hd3.py`` runs the hd3 bench at
+tt at 500 and 700 kHz and holds the laws to it at the amplitude that the bench
+reached. That amplitude falls short of 1 V there, because the closed loop's
+bandwidth at tt is only 1.6 MHz.
+
+.. table:: The laws against the hd3 bench at tt, from ``pytest -s`` on a clean clone of ce47c92
+
+   =========  =======  ==========  ============  ==========  ==========  ==========
+   tone       E        pair        second stage  summed      bench       result
+   =========  =======  ==========  ============  ==========  ==========  ==========
+   500 kHz    0.950 V  -56.93 dBc  -58.64 dBc    -51.72 dBc  -57.17 dBc  pair +0.24 dB, summed +5.55 dB
+   700 kHz    0.907 V  -50.08 dBc  -57.22 dBc    -46.91 dBc  -50.72 dBc  pair +0.64 dB, summed +3.81 dB
+   =========  =======  ==========  ============  ==========  ==========  ==========
+
+The pair law alone lands within 0.7 dB of the bench at both tones. For this
+sizing the pair term reaches -60 dBc near 420 kHz, where the M6 term is about
+as large, so at 500 kHz the pair leads by only 1.7 dB and at 700 kHz by 7 dB.
+The summed prediction adds the two terms in magnitude and reads 5.55 and
+3.81 dB above the bench, which shows that the two harmonics do not add in
+phase. Both are listed misses (``truslew:miss/hd3-total-law-500k`` and
+``-700k``). At 100 kHz, where the pair term is 26 dB down, the sum and the M6
+term alone differ by only 0.4 dB.

@@ -1,5 +1,6 @@
 """Bench decks as the sign-off tool assembles them, run by our own ngspice runner in the tests."""
 
+import importlib.util
 import re
 import shutil
 from pathlib import Path
@@ -95,3 +96,12 @@ def ota_cell():
 
 def corner(name):
     return limits.load(LIMITS).corner(name)
+
+
+def bench_script(name):
+    """A post script of benches/, loaded as a module."""
+    path = ROOT / "benches" / f"{name}.py"
+    specification = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    return module

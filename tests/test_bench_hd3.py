@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import re
 
@@ -8,7 +7,6 @@ import pytest
 import benchdeck
 from truslew import predict, sizing, spice
 
-FFT = benchdeck.ROOT / "benches" / "fft.py"
 FUNDAMENTAL_HZ = 100e3
 LIMIT_DBC = -60.0
 READ_DB = 0.1
@@ -24,14 +22,7 @@ PAIR_LAW_DB = 3.0
 PAIR_HZ = (500e3, 700e3)
 
 
-def load_fft():
-    specification = importlib.util.spec_from_file_location("fft", FFT)
-    module = importlib.util.module_from_spec(specification)
-    specification.loader.exec_module(module)
-    return module
-
-
-fft = load_fft()
+fft = benchdeck.bench_script("fft")
 
 
 def body(fundamental=None, step=None, settling=None, after_run=""):
@@ -55,7 +46,7 @@ def body(fundamental=None, step=None, settling=None, after_run=""):
 def hd3_run(folder, cell, corner=None, options=benchdeck.OPTIONS, **changes):
     """Figures of fft.py on the record of one bench run, and the run's log."""
     log = spice.run_deck(folder, "hd3", benchdeck.deck("hd3", cell, corner, options=options, body=body(**changes)))
-    return fft.figures(folder / "hd3.dat"), log
+    return fft.figures(folder), log
 
 
 # synthetic OTAs whose OUT plays a tone with known harmonics, whatever its inputs do
@@ -111,9 +102,9 @@ def fourier_harmonics(log):
     return found
 
 
-def floor_dbc(path, periods=8):
+def floor_dbc(folder, periods=8):
     """Median level of the record's bins between the harmonics, against the fundamental."""
-    _, _, values = fft.read(path)
+    _, _, values = fft.read(folder)
     spectrum = np.abs(np.fft.rfft(values - values.mean()))
     between = [index for index in range(periods + 1, 10 * periods) if index % periods]
     return 20 * math.log10(np.median(spectrum[between]) / spectrum[periods])
@@ -139,7 +130,7 @@ def test_hd3_agrees_with_ngspice_fourier_at_tt(tt_run):
 
 def test_numerical_floor_lies_far_below_hd3_at_tt(tt_run):
     folder, figures, _ = tt_run
-    floor = floor_dbc(folder / "hd3.dat")
+    floor = floor_dbc(folder)
     print(f"floor {floor:.1f} dBc, hd3_dbc {figures['hd3_dbc']:.2f}")
     assert floor < figures["hd3_dbc"] - FLOOR_BELOW_DB
 
