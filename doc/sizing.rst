@@ -494,68 +494,78 @@ an unlisted miss fails CI.
 
 .. table:: Predictions against the benches, from ``truslew bench-check`` in the CI run on a fresh clone of ce47c92
 
-   ===========  ============  =========  =====  ==========  ======
-   corner       row           predicted  bench  difference  result
-   ===========  ============  =========  =====  ==========  ======
-   tt           dc_gain       75.24      75.26  -0.02 dB    pass
-   tt           ugf           16.09      16.07  +0.17 %     pass
-   tt           phase_margin  73.44      73.26  +0.18 deg   pass
-   tt           slew_rise     6.46       7.872  -17.94 %    pass
-   tt           slew_fall     11.12      10.09  +10.21 %    pass
-   tt           iq            205.8      205.8  -0.00 %     pass
-   ss_3v0_m40c  dc_gain       77.15      77.18  -0.03 dB    pass
-   ss_3v0_m40c  ugf           22.16      22.13  +0.14 %     pass
-   ss_3v0_m40c  phase_margin  74.72      74.5   +0.22 deg   pass
-   ss_3v0_m40c  slew_rise     6.167      7.335  -15.92 %    pass
-   ss_3v0_m40c  slew_fall     10.09      9.431  +6.97 %     pass
-   ss_3v0_m40c  iq            205.5      205.5  -0.00 %     pass
-   ss_3v0_125c  dc_gain       73.04      73.06  -0.01 dB    pass
-   ss_3v0_125c  ugf           10.66      10.66  +0.00 %     pass
-   ss_3v0_125c  phase_margin  78.1       77.87  +0.23 deg   pass
-   ss_3v0_125c  slew_rise     5.983      7.184  -16.71 %    pass
-   ss_3v0_125c  slew_fall     10.11      8.695  +16.26 %    pass
-   ss_3v0_125c  iq            205.7      205.7  -0.00 %     pass
-   ss_3v6_m40c  dc_gain       77.28      77.31  -0.03 dB    pass
-   ss_3v6_m40c  ugf           22.33      22.29  +0.17 %     pass
-   ss_3v6_m40c  phase_margin  74.84      74.63  +0.21 deg   pass
-   ss_3v6_m40c  slew_rise     6.196      7.357  -15.78 %    pass
-   ss_3v6_m40c  slew_fall     10.11      9.431  +7.20 %     pass
-   ss_3v6_m40c  iq            205.7      205.7  -0.00 %     pass
-   ss_3v6_125c  dc_gain       73.23      73.24  -0.01 dB    pass
-   ss_3v6_125c  ugf           10.71      10.71  +0.00 %     pass
-   ss_3v6_125c  phase_margin  78.32      78.09  +0.23 deg   pass
-   ss_3v6_125c  slew_rise     6.011      7.211  -16.64 %    pass
-   ss_3v6_125c  slew_fall     10.13      8.683  +16.61 %    pass
-   ss_3v6_125c  iq            205.9      205.9  -0.00 %     pass
-   ff_3v0_m40c  dc_gain       76.48      76.52  -0.04 dB    pass
-   ff_3v0_m40c  ugf           21.78      21.79  -0.06 %     pass
-   ff_3v0_m40c  phase_margin  65.76      65.53  +0.23 deg   pass
-   ff_3v0_m40c  slew_rise     6.916      8.424  -17.89 %    pass
-   ff_3v0_m40c  slew_fall     12.34      11.71  +5.41 %     pass
-   ff_3v0_m40c  iq            205.7      205.7  -0.00 %     pass
-   ff_3v0_125c  dc_gain       72.23      72.25  -0.02 dB    pass
-   ff_3v0_125c  ugf           11.88      11.88  -0.03 %     pass
-   ff_3v0_125c  phase_margin  66.14      65.94  +0.19 deg   pass
-   ff_3v0_125c  slew_rise     6.694      8.326  -19.60 %    pass
-   ff_3v0_125c  slew_fall     12.36      10.75  +15.04 %    pass
-   ff_3v0_125c  iq            205.9      205.9  -0.00 %     pass
-   ff_3v6_m40c  dc_gain       76.59      76.63  -0.04 dB    pass
-   ff_3v6_m40c  ugf           21.9       21.91  -0.05 %     pass
-   ff_3v6_m40c  phase_margin  65.93      65.7   +0.23 deg   pass
-   ff_3v6_m40c  slew_rise     6.946      8.435  -17.66 %    pass
-   ff_3v6_m40c  slew_fall     12.37      11.7   +5.65 %     pass
-   ff_3v6_m40c  iq            205.9      205.9  -0.00 %     pass
-   ff_3v6_125c  dc_gain       72.36      72.39  -0.02 dB    pass
-   ff_3v6_125c  ugf           11.93      11.93  -0.03 %     pass
-   ff_3v6_125c  phase_margin  66.33      66.14  +0.19 deg   pass
-   ff_3v6_125c  slew_rise     6.723      8.337  -19.36 %    pass
-   ff_3v6_125c  slew_fall     12.38      10.73  +15.38 %    pass
-   ff_3v6_125c  iq            206.1      206.1  -0.00 %     pass
-   ===========  ============  =========  =====  ==========  ======
+   ===========  ============  =========  ======  ==========  ======
+   corner       row           predicted  bench   difference  result
+   ===========  ============  =========  ======  ==========  ======
+   tt           dc_gain       75.24      75.26   -0.02 dB    pass
+   tt           ugf           16.09      16.07   +0.17 %     pass
+   tt           phase_margin  73.44      73.26   +0.18 deg   pass
+   tt           slew_rise     6.46       7.872   -17.94 %    pass
+   tt           slew_fall     11.12      10.09   +10.21 %    pass
+   tt           hd3           -69.5      -70.1   +0.61 dBc   pass
+   tt           iq            205.8      205.8   -0.00 %     pass
+   ss_3v0_m40c  dc_gain       77.15      77.18   -0.03 dB    pass
+   ss_3v0_m40c  ugf           22.16      22.13   +0.14 %     pass
+   ss_3v0_m40c  phase_margin  74.72      74.5    +0.22 deg   pass
+   ss_3v0_m40c  slew_rise     6.167      7.335   -15.92 %    pass
+   ss_3v0_m40c  slew_fall     10.09      9.431   +6.97 %     pass
+   ss_3v0_m40c  hd3           -71.09     -71.98  +0.89 dBc   pass
+   ss_3v0_m40c  iq            205.5      205.5   -0.00 %     pass
+   ss_3v0_125c  dc_gain       73.04      73.06   -0.01 dB    pass
+   ss_3v0_125c  ugf           10.66      10.66   +0.00 %     pass
+   ss_3v0_125c  phase_margin  78.1       77.87   +0.23 deg   pass
+   ss_3v0_125c  slew_rise     5.983      7.184   -16.71 %    pass
+   ss_3v0_125c  slew_fall     10.11      8.695   +16.26 %    pass
+   ss_3v0_125c  hd3           -63.42     -64.13  +0.71 dBc   pass
+   ss_3v0_125c  iq            205.7      205.7   -0.00 %     pass
+   ss_3v6_m40c  dc_gain       77.28      77.31   -0.03 dB    pass
+   ss_3v6_m40c  ugf           22.33      22.29   +0.17 %     pass
+   ss_3v6_m40c  phase_margin  74.84      74.63   +0.21 deg   pass
+   ss_3v6_m40c  slew_rise     6.196      7.357   -15.78 %    pass
+   ss_3v6_m40c  slew_fall     10.11      9.431   +7.20 %     pass
+   ss_3v6_m40c  hd3           -71.99     -72.81  +0.82 dBc   pass
+   ss_3v6_m40c  iq            205.7      205.7   -0.00 %     pass
+   ss_3v6_125c  dc_gain       73.23      73.24   -0.01 dB    pass
+   ss_3v6_125c  ugf           10.71      10.71   +0.00 %     pass
+   ss_3v6_125c  phase_margin  78.32      78.09   +0.23 deg   pass
+   ss_3v6_125c  slew_rise     6.011      7.211   -16.64 %    pass
+   ss_3v6_125c  slew_fall     10.13      8.683   +16.61 %    pass
+   ss_3v6_125c  hd3           -64.57     -65.24  +0.67 dBc   pass
+   ss_3v6_125c  iq            205.9      205.9   -0.00 %     pass
+   ff_3v0_m40c  dc_gain       76.48      76.52   -0.04 dB    pass
+   ff_3v0_m40c  ugf           21.78      21.79   -0.06 %     pass
+   ff_3v0_m40c  phase_margin  65.76      65.53   +0.23 deg   pass
+   ff_3v0_m40c  slew_rise     6.916      8.424   -17.89 %    pass
+   ff_3v0_m40c  slew_fall     12.34      11.71   +5.41 %     pass
+   ff_3v0_m40c  hd3           -73.31     -73.78  +0.47 dBc   pass
+   ff_3v0_m40c  iq            205.7      205.7   -0.00 %     pass
+   ff_3v0_125c  dc_gain       72.23      72.25   -0.02 dB    pass
+   ff_3v0_125c  ugf           11.88      11.88   -0.03 %     pass
+   ff_3v0_125c  phase_margin  66.14      65.94   +0.19 deg   pass
+   ff_3v0_125c  slew_rise     6.694      8.326   -19.60 %    pass
+   ff_3v0_125c  slew_fall     12.36      10.75   +15.04 %    pass
+   ff_3v0_125c  hd3           -65.41     -65.79  +0.38 dBc   pass
+   ff_3v0_125c  iq            205.9      205.9   -0.00 %     pass
+   ff_3v6_m40c  dc_gain       76.59      76.63   -0.04 dB    pass
+   ff_3v6_m40c  ugf           21.9       21.91   -0.05 %     pass
+   ff_3v6_m40c  phase_margin  65.93      65.7    +0.23 deg   pass
+   ff_3v6_m40c  slew_rise     6.946      8.435   -17.66 %    pass
+   ff_3v6_m40c  slew_fall     12.37      11.7    +5.65 %     pass
+   ff_3v6_m40c  hd3           -74.22     -74.55  +0.34 dBc   pass
+   ff_3v6_m40c  iq            205.9      205.9   -0.00 %     pass
+   ff_3v6_125c  dc_gain       72.36      72.39   -0.02 dB    pass
+   ff_3v6_125c  ugf           11.93      11.93   -0.03 %     pass
+   ff_3v6_125c  phase_margin  66.33      66.14   +0.19 deg   pass
+   ff_3v6_125c  slew_rise     6.723      8.337   -19.36 %    pass
+   ff_3v6_125c  slew_fall     12.38      10.73   +15.38 %    pass
+   ff_3v6_125c  hd3           -66.53     -66.82  +0.29 dBc   pass
+   ff_3v6_125c  iq            206.1      206.1   -0.00 %     pass
+   ===========  ============  =========  ======  ==========  ======
 
 Every comparison passes. The loop rows agree within 0.2 % and 0.25 degrees,
-because the bench's loop is the circuit that the predictor solves, and the
-supply current agrees exactly. The slew laws are the farthest: the rising edge
+because the bench's loop is the circuit that the predictor solves, the
+supply current agrees exactly, and HD3 is predicted 0.29 to 0.89 dB above the
+bench (see HD3 against the bench below). The slew laws are the farthest: the rising edge
 is predicted 15.8 to 19.6 % below the bench and the falling edge 5.4 to 16.6 %
 above it. ff_3v0_125c comes within 0.4 % of the rising edge's tolerance.
 

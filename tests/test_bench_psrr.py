@@ -109,3 +109,22 @@ def test_bench_against_the_open_loop_at_tt(tmp_path):
     assert ratio_db > 0, shown
     assert bench > 0, shown
     assert bench == pytest.approx(ratio_db, abs=OPEN_LOOP_DB), shown
+
+
+# The ideal IBIAS sink lets the gates of M5, M7 and M8 follow VDD exactly. A
+# resistor to ground in its place passes VDD's ripple into the bias current.
+BIAS_OHM = 220e3
+
+
+def test_resistor_bias_costs_rejection_at_tt(tmp_path):
+    tt = benchdeck.corner("tt")
+    cell = benchdeck.ota_cell()
+    ideal = psrr(tmp_path / "ideal", cell, tt)
+    body = benchdeck.bench_body("psrr").replace("IBIAS IBIAS 0 10u", f"RBIAS IBIAS 0 {BIAS_OHM:g}")
+    assert "RBIAS" in body, "no IBIAS sink in the psrr bench"
+    text = benchdeck.deck("psrr", cell, tt, body=body)
+    resistor = benchdeck.figures(spice.run_deck(tmp_path / "resistor", "psrr", text))["psrr_db"]
+    shown = f"psrr_db {ideal:.2f} dB with the ideal sink, {resistor:.2f} dB with {BIAS_OHM / 1e3:g} kOhm to ground"
+    print(shown)
+    assert resistor < ideal, shown
+    assert resistor > LIMIT_DB, shown

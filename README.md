@@ -19,7 +19,7 @@ The first cells are the OTA's input pair (`ota_pair`) and mirror load (`ota_mirr
 | `truslew predict-check` | runs the whole-OTA netlist in ngspice at tt, ss_3v0_125c and ff_3v0_m40c and compares it with the prediction |
 | `truslew bench-check` | compares the prediction at all nine corners with the figures that sign-off measured with our benches on the schematic (build/signoff/ota/spec/values.csv), and with `--out` writes the table for the sizing document |
 
-The make targets create their own virtual environment (.venv) from pyproject.toml on a fresh machine, with Python 3.11, and the `truslew` commands are found in .venv/bin. `make netlist`, `make layout` and `make benches` build the three parts on their own. CI runs `.ci/run`, which calls `make test` and the `truslew` commands, builds everything from source, runs sign-off and prints signoff/pending.
+The make targets create their own virtual environment (.venv) from pyproject.toml on a fresh machine, with Python 3.11, and the `truslew` commands are found in .venv/bin. `make netlist`, `make layout` and `make benches` build the three parts on their own. CI runs `.ci/run`, which calls `make test` and the `truslew` commands, builds everything from source, runs sign-off, prints the figures that sign-off measured at every corner (build/signoff/ota/spec/values.csv) and prints signoff/pending.
 
 ## Tools
 
