@@ -163,9 +163,11 @@ large positive number. An OUT that never answers has no AC at all, and the deck
 then prints no figure.
 
 Note that IBIAS is an ideal sink in every bench, so the gates of M5, M7 and M8
-follow VDD exactly and the figure is optimistic. With IBIAS drawn through a
-resistor to ground instead (about 10.7 uA), the same bench read 95.8 dB at tt
-in place of 123.4 dB, still well above the 60 dB of the stretch row.
+follow VDD exactly and the figure is optimistic. With IBIAS drawn through
+220 kOhm to ground instead, the same bench read 95.75 dB at tt in place of
+123.39 dB, still well above the 60 dB of the stretch row
+(``tests/test_bench_psrr.py``, run with ``pytest -s`` on a clean clone of
+fec9a39).
 
 The offset bench
 ----------------
