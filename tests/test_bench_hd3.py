@@ -50,13 +50,13 @@ def hd3_run(folder, cell, corner=None, options=benchdeck.OPTIONS, **changes):
 
 
 # synthetic OTAs whose OUT plays a tone with known harmonics, whatever its inputs do
-def tone(hd2_dbc=None, hd3_dbc=None, amplitude=1.0):
+def tone(hd2_dbc=None, hd3_dbc=None, amplitude=1.0, fundamental=FUNDAMENTAL_HZ):
     lines = [".subckt ota INP INN OUT IBIAS VDD VSS", "RBIAS VDD IBIAS 10k",
-             f"VFUNDAMENTAL OUT second sin(1.65 {amplitude} {FUNDAMENTAL_HZ:g})"]
+             f"VFUNDAMENTAL OUT second sin(1.65 {amplitude} {fundamental:g})"]
     second = f"{amplitude * 10 ** (hd2_dbc / 20):.9g}" if hd2_dbc is not None else "0"
     third = f"{amplitude * 10 ** (hd3_dbc / 20):.9g}" if hd3_dbc is not None else "0"
-    lines += [f"VSECOND second third sin(0 {second} {2 * FUNDAMENTAL_HZ:g})",
-              f"VTHIRD third VSS sin(0 {third} {3 * FUNDAMENTAL_HZ:g})", ".ends"]
+    lines += [f"VSECOND second third sin(0 {second} {2 * fundamental:g})",
+              f"VTHIRD third VSS sin(0 {third} {3 * fundamental:g})", ".ends"]
     return "\n".join(lines)
 
 
@@ -76,9 +76,7 @@ def test_bench_keeps_the_second_harmonic_out_of_the_third(tmp_path):
 
 
 def test_bench_record_holds_whole_periods_at_another_tone(tmp_path):
-    figures, _ = hd3_run(tmp_path, tone(hd3_dbc=-70.0).replace(f"{FUNDAMENTAL_HZ:g}", "500000")
-                         .replace(f"{2 * FUNDAMENTAL_HZ:g}", "1e+06").replace(f"{3 * FUNDAMENTAL_HZ:g}", "1.5e+06"),
-                         fundamental=500e3)
+    figures, _ = hd3_run(tmp_path, tone(hd3_dbc=-70.0, fundamental=500e3), fundamental=500e3)
     assert abs(figures["hd3_dbc"] + 70.0) < READ_DB
 
 
