@@ -26,7 +26,7 @@ test: $(STAMP) tables passives benches
 tables:
 	@start=$$(date +%s); $(MAKE) --no-print-directory -j $(JOBS) $(TABLES) && echo "tables: $$(( $$(date +%s) - start )) s"
 
-build/tables/%/table.npy: tables/sweep.sp tables/run.sh | $(STAMP)
+build/tables/%/table.npy: tables/sweep.sp tables/run.sh truslew/spice.py | $(STAMP)
 	bash tables/run.sh $*
 
 .PHONY: passives

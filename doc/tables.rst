@@ -157,8 +157,9 @@ Running the sweep
 ``make tables`` starts one ngspice run per device and corner, ten in all, and
 runs them in parallel (``JOBS`` defaults to the number of cores). Each run uses
 one ngspice thread and its own folder ``build/tables/DEVICE_CORNER``, where
-``tables/run.sh`` fills in the deck ``tables/sweep.sp`` and copies the kit's
-``.spiceinit``. A run loads the models once and loops over the grid inside
+``tables/run.sh`` fills in the deck ``tables/sweep.sp`` and runs it through
+the project's ngspice runner (``python -m truslew.spice``), which places the
+kit's ``.spiceinit`` beside it. A run loads the models once and loops over the grid inside
 the ngspice control block. For each finger width and L it alters the device
 and resets the circuit, and at each temperature, VDS and VSB it runs a DC
 sweep of VGS, 3,888 sweeps in all. Every sweep is appended to one binary
@@ -189,12 +190,12 @@ with 8 cores, and 154 s in ``.ci/run`` on a fresh clone of commit 414f580
 held to two cores with ``taskset -c 0,1``, both as printed by the target
 itself. A second ``make tables`` with nothing changed does nothing.
 
-Note that ngspice exits with status 0 after most errors, so ``run.sh`` also
+Note that ngspice exits with status 0 after most errors, so the runner also
 searches the log and fails the run on an error line. The packed table is
 written under a temporary name and only gets its final name ``table.npy``
 after a clean run, so a failed or interrupted run is repeated by the next
-``make tables``. Make only watches ``tables/sweep.sp`` and ``tables/run.sh``,
-so after a PDK update or a change to the packed format we remove
+``make tables``. Make only watches ``tables/sweep.sp``, ``tables/run.sh`` and
+the runner, so after a PDK update or a change to the packed format we remove
 ``build/tables`` to force a new sweep.
 
 Using the tables
@@ -215,9 +216,12 @@ of one finger at one bias point. The axes are treated as follows:
 - L is interpolated by a cubic through the four nearest grid lines on a
   log-L scale.
 - VDS is interpolated by a cubic through the four nearest grid lines.
-- VSB is interpolated linearly.
+- VSB must lie on one of its grid lines (0 or 1 V). A VSB between them is an
+  error, because a mix of the two lines at equal VGS blends curves whose
+  thresholds lie about 0.4 V apart. At VSB = 0.2 V a PMOS at gm/ID = 12 would
+  read ID/W 70 % and fT 67 % too low.
 
-In L, VDS and VSB every column except ``vth`` and ``vdsat`` is interpolated
+In L and VDS every column except ``vth`` and ``vdsat`` is interpolated
 on a log scale wherever the neighbouring grid values are all positive, and
 linearly elsewhere. On a grid line the curve equals that line of the table. At the
 bottom of the sweep the leakage current or gm of a neighbouring grid line can
@@ -307,8 +311,8 @@ finding DR6). For a PMOS pair 2 um long at gm/ID = 19 this gives:
 At ff, -40 C the same density gives a gm/ID of 23.77.
 
 A lookup outside the swept range raises ``gmid.TableError`` and is never
-extrapolated. This applies to L, VDS and VSB, to a finger width or
-temperature that was not swept, and to a gm/ID or ID/W beyond the ends of the
+extrapolated. This applies to L, VDS and VSB, to a VSB between its grid
+lines, to a finger width or temperature that was not swept, and to a gm/ID or ID/W beyond the ends of the
 curve. It matters most for lookups by gm/ID away from the design corner. At
 ss, 125 C a PMOS finger of 10 um and 3 um long tops out at gm/ID = 17.79 in
 our tables (the design review's probe found 17.7), so the lookup below is
@@ -322,6 +326,9 @@ refused:
 
    tt.curve(27, 2, 1.0, 0, 7)
    # TableError: ...: finger width 7 um is not one of the swept finger widths 2.5, 5, 10 um
+
+   tt.curve(27, 2, 1.0, 0.2, 10)
+   # TableError: ...: VSB = 0.2 V lies between the grid lines 0 and 1 V, and the tables hold VSB only on their grid lines
 
 Lookups by gm/ID only use the part of a curve from the peak of gm/ID towards
 higher VGS. gm/ID first rises in weak inversion and then falls, so values

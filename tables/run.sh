@@ -20,17 +20,11 @@ folder=build/tables/$name
 rm -rf "$folder"
 mkdir -p "$folder"
 cd "$folder"
-cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" .
 sed -e "s/DEVICE/$device/g; s/CORNER/$corner/; s/POLARITY/$polarity/; s/LENGTHS/$lengths/" \
     "$root/tables/sweep.sp" > sweep.sp
 
-OMP_NUM_THREADS=1 PDK=ihp-sg13g2 timeout 600 ngspice -b sweep.sp > sweep.out 2>&1
-
-# ngspice exits 0 after most errors, so its log is read too
-if grep -qiE '^(error|fatal)|no such|invalid|singular|timestep too small' sweep.out; then
-    grep -iE '^(error|fatal)|no such|invalid|singular|timestep too small' sweep.out | head -5 >&2
-    exit 1
-fi
+# the kit's .spiceinit, one thread and the log scan all come from truslew.spice
+"$python" -m truslew.spice sweep.sp --timeout 600
 [ -s table.raw ] || { echo "$folder: no table written" >&2; exit 1; }
 
 # the packed table only gets its name after a clean run, so a broken run is repeated

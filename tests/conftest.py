@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from truslew import limits, pointcheck, predict
+from truslew import limits, pending, predict
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -33,8 +33,8 @@ def own_case():
     """Judge one own case: a failure listed in signoff/pending as truslew:miss/NAME is shown, not failed."""
 
     def judge(name, passed, message):
-        key = pointcheck.miss_key(name)
-        listed = pointcheck.is_listed(pointcheck.pending_keys(ROOT / "signoff" / "pending"), name)
+        key = pending.miss_key(name)
+        listed = pending.is_listed(pending.keys(ROOT / "signoff" / "pending"), name)
         if passed and listed:
             pytest.fail(f"{name} passes, so the row {key} must leave signoff/pending")
         if not passed:

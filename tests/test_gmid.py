@@ -10,8 +10,8 @@ from truslew.gmid import TableError
 EXCERPT = "tests/cases/gmid_excerpt"
 SHORTEST_UM = {"sg13_hv_nmos": 0.45, "sg13_hv_pmos": 0.4}
 
-# between the excerpt's grid lines in L, VDS and VSB
-POINT = {"temp": 27, "l_um": 1.4, "vds": 0.6, "vsb": 0.5, "finger_um": 10.0}
+# between the excerpt's grid lines in L and VDS, on a grid line of VSB
+POINT = {"temp": 27, "l_um": 1.4, "vds": 0.6, "vsb": 0, "finger_um": 10.0}
 
 # Steps past an edge are far above the loader's tolerance of 1e-9 and far below any grid spacing.
 STEP = 1e-6
@@ -107,6 +107,50 @@ def test_lookup_at_grid_edge_passes(table, axis, side):
     low, high = grid_edges(table, axis)
     value = low if side == "low" else high
     assert table.by_gm_id(10, "id_w", **{**POINT, ARGUMENTS[axis]: value}) > 0
+
+
+# VSB grid lines
+# Values of the excerpt at gm/ID = 12 and POINT, as read before VSB was held to its grid lines
+ON_GRID_LINE = {
+    ("sg13_hv_nmos", 0): {"id_w": 5.956030593952484e-07, "ft": 321225141.2536482, "gm_gds": 94.8575373384198,
+                          "vgs": 0.7228331282815573},
+    ("sg13_hv_nmos", 1): {"id_w": 6.414400953765766e-07, "ft": 351158738.6818035, "gm_gds": 82.14553367556192,
+                          "vgs": 0.9822865369668813},
+    ("sg13_hv_pmos", 0): {"id_w": 1.8565102405399108e-07, "ft": 91840980.11626495, "gm_gds": 659.3992779081539,
+                          "vgs": 0.75360565182517},
+    ("sg13_hv_pmos", 1): {"id_w": 1.8862846288271516e-07, "ft": 94828447.34051394, "gm_gds": 513.8528944202577,
+                          "vgs": 1.1674429861789757},
+}
+
+
+@pytest.mark.parametrize("vsb", [0.2, 0.5, 0.999])
+def test_vsb_between_grid_lines_fails(table, vsb):
+    expected = (f"{table.path}: VSB = {vsb:g} V lies between the grid lines 0 and 1 V,"
+                " and the tables hold VSB only on their grid lines")
+    with pytest.raises(TableError) as error:
+        table.curve(**{**POINT, "vsb": vsb})
+    assert str(error.value) == expected
+
+
+@pytest.mark.parametrize("vsb", [0, 1])
+def test_vsb_on_a_grid_line_reads_as_before(table, device, vsb):
+    curve = table.curve(**{**POINT, "vsb": vsb})
+    for name, value in ON_GRID_LINE[(device, vsb)].items():
+        assert curve.by_gm_id(12, name) == pytest.approx(value, rel=1e-12), name
+
+
+@pytest.mark.parametrize("vsb, line", [(1e-10, 0), (-1e-10, 0), (1 - 1e-10, 1), (1 + 1e-10, 1)])
+def test_vsb_within_tolerance_of_a_grid_line_reads_that_line(table, vsb, line):
+    near = table.curve(**{**POINT, "vsb": vsb})
+    exact = table.curve(**{**POINT, "vsb": line})
+    for name in gmid.MEASURED:
+        assert np.array_equal(near.values[name], exact.values[name]), name
+
+
+@pytest.mark.parametrize("vsb", [-0.2, 1.2])
+def test_vsb_outside_the_grid_fails(table, vsb):
+    with pytest.raises(TableError, match=rf"VSB = {vsb:g} V is outside the swept range 0 to 1 V"):
+        table.curve(**{**POINT, "vsb": vsb})
 
 
 def test_excerpt_top_length_is_2_um(table):
@@ -249,7 +293,7 @@ def synthetic(tmp_path, request):
 
 @pytest.mark.parametrize("temp, peak", list(zip(SYNTHETIC_SCALE, (25, 20))))
 def test_synthetic_max_gm_id_in_either_row_order(synthetic, temp, peak):
-    assert synthetic.max_gm_id(temp, 1.5, 0.5, 0.5, 10) == pytest.approx(peak)
+    assert synthetic.max_gm_id(temp, 1.5, 0.5, 1, 10) == pytest.approx(peak)
 
 
 def test_synthetic_peak_vgs_in_either_row_order(synthetic):
@@ -406,7 +450,7 @@ def packed(tmp_path):
 def test_pack_round_trip(tmp_path, packed):
     table = gmid.load(tmp_path, "sg13_hv_nmos", "tt")
     assert table.data.shape == (1, 2, 2, 2, 2, 6, len(gmid.MEASURED))
-    assert table.max_gm_id(125, 1.5, 0.5, 0.5, 10) == pytest.approx(20)
+    assert table.max_gm_id(125, 1.5, 0.5, 1, 10) == pytest.approx(20)
 
 
 def test_cut_rawfile_fails(tmp_path):

@@ -112,3 +112,25 @@ def test_odd_row_count_above_one_is_refused(design, no_magic, monkeypatch):
     monkeypatch.setitem(cells.CELLS, "ota_pair", {**cells.CELLS["ota_pair"], "rows": 7})
     with pytest.raises(LayoutError, match="7 rows leave the last row without a facing row"):
         cells.plan(resized(design, M1={"fingers": 56}, M2={"fingers": 56}), "ota_pair")
+
+
+# ports of the matched cells
+@pytest.mark.parametrize("cell", sorted(cells.CELLS))
+def test_ports_are_the_cell_nets(cell):
+    spec = cells.CELLS[cell]
+    nets = {net for pins in spec["nets"].values() for net in pins.values()} | {spec["rail"]}
+    assert set(spec["ports"]) == nets
+
+
+# command line
+@pytest.mark.parametrize("text, message", [(None, "file not found"), ("kit = [\n", "not valid TOML")])
+def test_bad_sizing_fails_in_one_line(tmp_path, capsys, no_magic, text, message):
+    path = tmp_path / "sizing.toml"
+    if text is not None:
+        path.write_text(text)
+    assert cells.main(["--sizing", str(path), "--out", str(tmp_path / "ota")]) == 2
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert output.err.startswith(f"truslew layout: {path}: {message}")
+    assert len(output.err.splitlines()) == 1
+    assert not (tmp_path / "ota").exists()

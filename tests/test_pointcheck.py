@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from truslew import gmid, pointcheck
-from truslew.pointcheck import PointCheckError, Row
+from truslew import gmid, pointcheck, spice
+from truslew.pointcheck import Row
+from truslew.spice import SpiceError
 
 TABLE = {"id_w": 1.0, "gm_gds": 1.0, "ft": 1.0}
 NMOS_TABLE = "build/tables/sg13_hv_nmos_tt/table.npy"
@@ -54,7 +55,7 @@ def test_every_finger_width_of_the_tables_is_checked():
 
 
 def test_compare_refuses_a_zero_table_value():
-    with pytest.raises(PointCheckError):
+    with pytest.raises(SpiceError):
         pointcheck.compare({**TABLE, "ft": 0.0}, TABLE)
 
 
@@ -62,24 +63,6 @@ def test_compare_refuses_a_zero_table_value():
 def test_worst_picks_the_largest_error(order):
     rows = [Row("id_w", 1.0, 1.02, 0.02, False), Row("ft", 1.0, 1.09, 0.09, False)][::order]
     assert pointcheck.worst(rows).quantity == "ft"
-
-
-# pending list
-def test_exactly_named_miss_is_listed(tmp_path):
-    pending = tmp_path / "pending"
-    pending.write_text(f"truslew:tables   swept\n\ntruslew:miss/{CASE}   narrow fingers of the model\n")
-    assert pointcheck.is_listed(pointcheck.pending_keys(pending), CASE)
-
-
-def test_wildcard_and_prefix_rows_do_not_list_a_miss(tmp_path):
-    pending = tmp_path / "pending"
-    pending.write_text(f"truslew:miss/*   any own case\ntruslew:miss/{CASE}-old   an older name\n{CASE}   no prefix\n")
-    assert not pointcheck.is_listed(pointcheck.pending_keys(pending), CASE)
-
-
-def test_missing_pending_file_is_an_error(tmp_path):
-    with pytest.raises(PointCheckError, match="pending list not found"):
-        pointcheck.pending_keys(tmp_path / "pending")
 
 
 def test_command_without_tables_exits_2(tmp_path, capsys):
@@ -97,7 +80,7 @@ GOOD = " d              vgs            ids            gm\n-1.0000000e+00  7.4540
 def test_op_output_is_read_by_name(tmp_path):
     path = tmp_path / "op.txt"
     path.write_text(GOOD)
-    values = pointcheck.read_columns(path, ("vgs", "ids", "gm"), rows=1)
+    values = spice.read_columns(path, ("vgs", "ids", "gm"), rows=1)
     assert values["ids"][0] == pytest.approx(1.3800968e-06)
 
 
@@ -118,20 +101,20 @@ def test_bad_output_raises(tmp_path, text, message):
     path = tmp_path / "op.txt"
     if text is not None:
         path.write_text(text)
-    with pytest.raises(PointCheckError, match=message):
-        pointcheck.read_columns(path, ("vgs", "ids", "gm"), rows=1)
+    with pytest.raises(SpiceError, match=message):
+        spice.read_columns(path, ("vgs", "ids", "gm"), rows=1)
 
 
 def test_error_in_the_log_raises():
     log = "Circuit: * op\n\nError: Could not find library file cornerMOShv.lib\nngspice-45 done\n"
-    with pytest.raises(PointCheckError, match="Could not find library"):
-        pointcheck.check_log(log, "op.sp")
+    with pytest.raises(SpiceError, match="Could not find library"):
+        spice.check_log(log, "op.sp")
 
 
 def test_target_outside_the_window_raises():
-    with pytest.raises(PointCheckError, match="not crossed"):
+    with pytest.raises(SpiceError, match="not crossed"):
         pointcheck.find_crossing([0.5, 0.6, 0.7], [20.0, 18.0, 16.0], 12.0)
-    with pytest.raises(PointCheckError, match="below the target"):
+    with pytest.raises(SpiceError, match="below the target"):
         pointcheck.find_crossing([0.8, 0.9, 1.0], [10.0, 9.0, 8.0], 12.0)
 
 

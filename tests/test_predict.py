@@ -5,7 +5,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from truslew import limits, predict, sizing
+from truslew import limits, predict, report, sizing
 from truslew.predict import PredictError
 
 REAL = "design/ota/sizing.toml"
@@ -43,18 +43,18 @@ def test_just_past_each_limit_is_unmet(spec, row):
     inside = EDGES[row] + (step if limit.minimum is not None else -step)
     outside = EDGES[row] - (step if limit.minimum is not None else -step)
     rows = {name: EDGES[name] + (1 if spec.row(name).minimum is not None else -1) for name in EDGES}
-    assert predict.unmet(spec, {**rows, row: inside}) == []
-    assert predict.unmet(spec, {**rows, row: outside}) == [row]
+    assert report.unmet(spec, {**rows, row: inside}) == []
+    assert report.unmet(spec, {**rows, row: outside}) == [row]
 
 
 def test_a_value_that_is_not_finite_is_unmet(spec):
     rows = {name: EDGES[name] + (1 if spec.row(name).minimum is not None else -1) for name in EDGES}
-    assert predict.unmet(spec, {**rows, "ugf": math.nan}) == ["ugf"]
+    assert report.unmet(spec, {**rows, "ugf": math.nan}) == ["ugf"]
 
 
 @pytest.mark.parametrize("margin, met", [(0.0499, False), (0.0501, True)])
 def test_headroom_just_past_50_mv_is_unmet(margin, met):
-    assert predict.headroom_met({"M5": margin, "M1": 0.3}) is met
+    assert report.headroom_met({"M5": margin, "M1": 0.3}) is met
 
 
 # worst corner
@@ -65,7 +65,7 @@ def fake(corner, **rows):
 @pytest.mark.parametrize("order", [1, -1], ids=["low_first", "high_first"])
 def test_worst_of_a_lower_bound_is_the_least(spec, order):
     predictions = [fake("tt", ugf=14.0), fake("ss_3v0_125c", ugf=9.5)][::order]
-    worst, margin = predict.worst(spec, predictions, "ugf")
+    worst, margin = report.worst(spec, predictions, "ugf")
     assert worst.corner == "ss_3v0_125c"
     assert margin == pytest.approx(-0.5)
 
@@ -73,124 +73,77 @@ def test_worst_of_a_lower_bound_is_the_least(spec, order):
 @pytest.mark.parametrize("order", [1, -1], ids=["low_first", "high_first"])
 def test_worst_of_an_upper_bound_is_the_greatest(spec, order):
     predictions = [fake("tt", hd3=-80.0), fake("ss_3v0_125c", hd3=-70.0)][::order]
-    worst, margin = predict.worst(spec, predictions, "hd3")
+    worst, margin = report.worst(spec, predictions, "hd3")
     assert worst.corner == "ss_3v0_125c"
     assert margin == pytest.approx(10.0)
 
 
 def test_worst_of_no_corners_fails(spec):
     with pytest.raises(PredictError, match="no corners"):
-        predict.worst(spec, [], "ugf")
-
-
-# loop figures
-FREQUENCIES = np.logspace(0, 9, 361)
-
-
-def two_pole(gain, first, second, sign=1.0):
-    s = 1j * FREQUENCIES
-    return sign * gain / ((1 + s / first) * (1 + s / second))
-
-
-def test_two_pole_loop_reads_its_crossing_and_margin():
-    loop = predict.loop_figures(FREQUENCIES, two_pole(1e4, 1e3, 2e7))
-    # |T| = 1 where f^2 (1 + f^2 / f2^2) = (A f1)^2, phase -90 - atan(f / f2)
-    crossing = 2e7 * math.sqrt((math.sqrt(1 + 4 * (1e7 / 2e7) ** 2) - 1) / 2)
-    assert loop.dc_gain == pytest.approx(80, abs=1e-4)
-    assert loop.ugf == pytest.approx(crossing / 1e6, rel=2e-3)
-    assert loop.phase_margin == pytest.approx(90 - math.degrees(math.atan(crossing / 2e7)), abs=0.2)
-
-
-def test_loop_past_180_degrees_at_crossover_reads_negative():
-    # DR5: three poles take the phase past -180 degrees before 0 dB
-    s = 1j * FREQUENCIES
-    gain = 1e4 / ((1 + s / 1e3) * (1 + s / 1e6) * (1 + s / 2e6))
-    loop = predict.loop_figures(FREQUENCIES, gain)
-    assert loop.phase_margin < 0
-
-
-def test_inverted_loop_is_refused():
-    with pytest.raises(PredictError, match="not near 0"):
-        predict.loop_figures(FREQUENCIES, two_pole(1e4, 1e3, 2e7, sign=-1.0))
-
-
-def test_loop_without_a_crossing_fails():
-    with pytest.raises(PredictError, match="does not cross 0 dB"):
-        predict.loop_figures(FREQUENCIES, two_pole(1e9, 1e3, 1e12))
-
-
-def test_tian_loop_of_a_loaded_transconductor():
-    # gm from INN to OUT into Go, with Ci hanging on INN: T = gm / (Go + s Ci)
-    network = predict.Network(["OUT", "INN"])
-    network.transconductance("OUT", "VSS", "INN", "VSS", 1e-3)
-    network.conductance("OUT", "VSS", 1e-6)
-    network.capacitance("INN", "VSS", 1e-12)
-    frequencies = np.array([1.0, 1e3, 1e6])
-    expected = 1e-3 / (1e-6 + 2j * math.pi * frequencies * 1e-12)
-    assert predict.tian_loop(network, frequencies) == pytest.approx(expected, rel=1e-9)
+        report.worst(spec, [], "ugf")
 
 
 # the first cut at every corner
 @pytest.fixture(scope="module")
-def report(models):
+def first_cut(models):
     from pathlib import Path
 
     root = Path(__file__).resolve().parents[1]
     design = sizing.load(root / FIRST_CUT)
     spec = limits.load(root / LIMITS)
-    return predict.evaluate(design, spec, models)
+    return report.evaluate(design, spec, models)
 
 
-def test_every_corner_and_row_is_predicted(report, spec):
-    assert [prediction.corner for prediction in report.predictions] == [corner.name for corner in spec.corners]
-    for prediction in report.predictions:
+def test_every_corner_and_row_is_predicted(first_cut, spec):
+    assert [prediction.corner for prediction in first_cut.predictions] == [corner.name for corner in spec.corners]
+    for prediction in first_cut.predictions:
         assert set(prediction.rows) == {row.name for row in spec.rows}
         assert all(math.isfinite(value) for value in prediction.rows.values())
 
 
-def test_hand_calculation_of_ugf_and_slew_at_tt(report):
+def test_hand_calculation_of_ugf_and_slew_at_tt(first_cut):
     # UGF = gm1 / (2 pi C_C) and slew = I_T / C_C, by hand from the operating point
-    tt = report.predictions[0]
+    tt = first_cut.predictions[0]
     gm1 = tt.op.points["M1"].gm
     assert tt.open_loop.ugf == pytest.approx(gm1 / (2 * math.pi * tt.cc_farad) / 1e6, rel=0.15)
     assert tt.slew["fall_law"] == pytest.approx(tt.op.i_tail / tt.cc_farad / 1e6, rel=1e-9)
 
 
-def test_supply_current_is_tail_second_stage_and_bias(report):
-    for prediction in report.predictions:
+def test_supply_current_is_tail_second_stage_and_bias(first_cut):
+    for prediction in first_cut.predictions:
         op = prediction.op
         assert prediction.rows["iq"] == pytest.approx((op.i_tail + op.i_out + 10e-6) * 1e6)
 
 
-def test_follower_offset_is_small(report):
+def test_follower_offset_is_small(first_cut):
     # DR1 in the model: the loop settles OUT at VCM
-    for prediction in report.predictions:
+    for prediction in first_cut.predictions:
         assert abs(prediction.op.nodes["OUT"] - prediction.op.vin) < 5e-3
 
 
-def test_second_stage_sets_hd3_at_the_specification_point(report):
+def test_second_stage_sets_hd3_at_the_specification_point(first_cut):
     # DR8: the M6 term is the larger one at tt and ss_3v0_125c
-    for prediction in report.predictions[:3]:
+    for prediction in first_cut.predictions[:3]:
         assert prediction.hd3["stage"] > prediction.hd3["pair"]
 
 
-def test_fault_margins_are_predicted(report):
-    faults = {(fault, corner, row): value for fault, corner, row, value in report.faults}
+def test_fault_margins_are_predicted(first_cut):
+    faults = {(fault, corner, row): value for fault, corner, row, value in first_cut.faults}
     assert faults["tail halved", "ss_3v0_125c", "slew_fall"] < 5
     assert faults["C_C cut to a third", "ff_3v0_m40c", "phase_margin"] < 60
 
 
-def test_report_prints_every_corner_and_marks_unmet(report):
-    text = predict.format_report(report)
-    for prediction in report.predictions:
+def test_report_prints_every_corner_and_marks_unmet(first_cut):
+    text = report.format_report(first_cut)
+    for prediction in first_cut.predictions:
         assert any(line.startswith(prediction.corner) for line in text.splitlines())
     assert "unmet" in text
 
 
 # design review findings
 def test_dr1_inverted_input_pair_is_refused(design, spec, models, monkeypatch):
-    swapped = dict(predict.CONNECTIONS, M1=("n2", "INP", "tail"), M2=("n1", "INN", "tail"))
-    monkeypatch.setattr(predict, "CONNECTIONS", swapped)
+    swapped = dict(sizing.CONNECTIONS, M1=("n2", "INP", "tail"), M2=("n1", "INN", "tail"))
+    monkeypatch.setattr(sizing, "CONNECTIONS", swapped)
     with pytest.raises(PredictError, match="not near 0"):
         predict.predict_corner(design, models, spec.corner("tt"))
 
@@ -234,7 +187,7 @@ def test_dr7_mirror_length_sets_the_dc_gain(design, spec, models, own_case, mirr
 def test_dr9_m5_headroom_at_ss_cold_is_unmet(design, spec, models):
     prediction = predict.predict_corner(design, models, spec.corner("ss_3v0_m40c"))
     assert prediction.headroom["M5"] < predict.SATURATION_MARGIN
-    assert not predict.headroom_met(prediction.headroom)
+    assert not report.headroom_met(prediction.headroom)
 
 
 def test_dr9_m5_headroom_is_met_at_tt(design, spec, models):
@@ -244,7 +197,7 @@ def test_dr9_m5_headroom_is_met_at_tt(design, spec, models):
 
 # command
 def run(capsys, *argv):
-    code = predict.main(list(argv))
+    code = report.main(list(argv))
     return code, capsys.readouterr()
 
 
@@ -320,7 +273,7 @@ def test_screen_gives_the_figures_of_the_full_sweep(design, spec, models, corner
 
 def test_screen_marks_a_loop_without_crossing(design, spec, models):
     model = predict.CornerModel(design, models, spec.corner("tt"))
-    # 10 nF of C_C puts the crossing below the 1 Hz start of the sweep
+    # 10 mF of C_C puts the crossing below the 1 Hz start of the sweep
     screened = model.loops(np.array([1e3, 1e3]), np.array([2e-12, 1e-2]))
     assert np.isfinite(screened[:, 0]).all()
     assert np.isnan(screened[1:, 1]).all()

@@ -223,6 +223,12 @@ def test_missing_xschem_fails(small, tmp_path, monkeypatch):
         compare(small / "ota.sch", small / "ota.spice", tmp_path / "xschem")
 
 
+def test_missing_pdk_root_fails(small, tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(NetlistError, match="PDK_ROOT is not set"):
+        xschem_netlist(small / "ota.sch", tmp_path / "xschem")
+
+
 def test_missing_schematic_fails(small, tmp_path):
     with pytest.raises(NetlistError, match="not found"):
         xschem_netlist(small / "nokit.sch", tmp_path / "xschem")

@@ -17,13 +17,13 @@ OUT_OF_REACH = "tests/cases/limits_ugf_1000.toml"
 
 @pytest.fixture
 def small(root, spec):
-    return sizer.load_choices(SMALL, spec)
+    return sizing.load_choices(SMALL, spec)
 
 
 @pytest.fixture(scope="module")
 def small_search(models):
     spec = limits.load(ROOT / LIMITS)
-    choices = sizer.load_choices(ROOT / SMALL, spec)
+    choices = sizing.load_choices(ROOT / SMALL, spec)
     return spec, choices, sizer.search(choices, spec, models)
 
 
@@ -42,14 +42,14 @@ def _folder_digest(folder):
 # choices
 
 def test_committed_choices_load(root, spec):
-    choices = sizer.load_choices(CHOICES, spec)
-    assert choices.margins["dc_gain"] >= sizer.LEAST_GAIN_MARGIN
+    choices = sizing.load_choices(CHOICES, spec)
+    assert choices.margins["dc_gain"] >= sizing.LEAST_GAIN_MARGIN
     assert set(choices.margins) == {row.name for row in spec.rows}
 
 
 def test_range_includes_both_ends(small, root, tmp_path, spec):
     path = _edited(tmp_path, root / SMALL, "i_out_ua = [175.0, 200.0]", "i_out_ua = { from = 150.0, to = 250.0, step = 25.0 }")
-    assert sizer.load_choices(path, spec).i_out_ua == (150.0, 175.0, 200.0, 225.0, 250.0)
+    assert sizing.load_choices(path, spec).i_out_ua == (150.0, 175.0, 200.0, 225.0, 250.0)
 
 
 @pytest.mark.parametrize(
@@ -70,21 +70,21 @@ def test_range_includes_both_ends(small, root, tmp_path, spec):
 )
 def test_bad_choice_fails_in_one_line(root, tmp_path, spec, old, new, message):
     path = _edited(tmp_path, root / SMALL, old, new)
-    with pytest.raises(sizer.SizerError, match=message) as caught:
-        sizer.load_choices(path, spec)
+    with pytest.raises(sizing.SizingError, match=message) as caught:
+        sizing.load_choices(path, spec)
     assert "\n" not in str(caught.value)
 
 
 def test_missing_choices_fail(tmp_path, spec):
-    with pytest.raises(sizer.SizerError, match="file not found"):
-        sizer.load_choices(tmp_path / "choices.toml", spec)
+    with pytest.raises(sizing.SizingError, match="file not found"):
+        sizing.load_choices(tmp_path / "choices.toml", spec)
 
 
 def test_garbled_choices_fail(tmp_path, spec):
     path = tmp_path / "choices.toml"
     path.write_text("[bias\nibias_ua = 10\n")
-    with pytest.raises(sizer.SizerError, match="not valid TOML"):
-        sizer.load_choices(path, spec)
+    with pytest.raises(sizing.SizingError, match="not valid TOML"):
+        sizing.load_choices(path, spec)
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -93,22 +93,22 @@ def test_garbled_choices_fail(tmp_path, spec):
     ("stage = [0.5]", "stage = [0.502]", "off the 0.005 um grid"),
 ])
 def test_length_outside_tables_fails(root, tmp_path, spec, models, old, new, message):
-    choices = sizer.load_choices(_edited(tmp_path, root / SMALL, old, new), spec)
-    with pytest.raises(sizer.SizerError, match=message):
-        sizer.check_lengths(choices, models)
+    choices = sizing.load_choices(_edited(tmp_path, root / SMALL, old, new), spec)
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.check_lengths(choices, models)
 
 
 def test_finger_width_outside_tables_fails(root, tmp_path, spec, models):
     path = _edited(tmp_path, root / SMALL, "finger = [2.5, 5.0, 10.0]\nbias_finger = 10.0", "finger = [2.5, 5.0, 7.5, 10.0]\nbias_finger = 10.0")
-    with pytest.raises(sizer.SizerError, match="7.5 um is not a finger width of the tables"):
-        sizer.check_lengths(sizer.load_choices(path, spec), models)
+    with pytest.raises(sizing.SizingError, match="7.5 um is not a finger width of the tables"):
+        sizing.check_lengths(sizing.load_choices(path, spec), models)
 
 
 def test_split_takes_the_widest_finger():
-    assert sizer.split(320.0, (2.5, 5.0, 10.0), 8) == (32, 10.0)
-    assert sizer.split(40.0, (2.5, 5.0, 10.0), 8) == (8, 5.0)
-    assert sizer.split(5.0, (2.5, 5.0, 10.0), 2) == (2, 2.5)
-    assert sizer.split(30.0, (2.5, 5.0, 10.0), 8) is None
+    assert sizing.split(320.0, (2.5, 5.0, 10.0), 8) == (32, 10.0)
+    assert sizing.split(40.0, (2.5, 5.0, 10.0), 8) == (8, 5.0)
+    assert sizing.split(5.0, (2.5, 5.0, 10.0), 2) == (2, 2.5)
+    assert sizing.split(30.0, (2.5, 5.0, 10.0), 8) is None
 
 
 # grid
@@ -119,11 +119,11 @@ def test_passives_are_drawn_for_their_values(small, models):
     for rz, cc in sizer.passive_grid(small, models):
         assert resistor.value(rz.w, rz.l) == pytest.approx(rz.value, rel=2e-3)
         assert capacitor.value(cc.w, cc.l) * 1e12 == pytest.approx(cc.value, rel=2e-3)
-        assert sizing._on_grid(rz.l) and sizing._on_grid(cc.w)
+        assert sizing.on_grid(rz.l) and sizing.on_grid(cc.w)
 
 
 def test_device_sets_run_by_nominal_current(root, spec):
-    choices = sizer.load_choices(CHOICES, spec)
+    choices = sizing.load_choices(CHOICES, spec)
     currents = [item.nominal(choices) for item in sizer.device_sets(choices)]
     assert currents == sorted(currents)
     assert currents[0] == choices.ibias_ua + choices.i_tail_ua[0] + choices.i_out_ua[0]
@@ -207,8 +207,8 @@ def test_search_is_repeatable_over_workers(small_search, models, tmp_path):
     spec, choices, result = small_search
     again = sizer.search(choices, spec, models, jobs=2)
     assert rank(again.best) == rank(result.best)
-    first = sizer.sizing_text(result, spec, choices, [])
-    assert sizer.sizing_text(again, spec, choices, []) == first
+    first = sizing.to_text(result.best.design, result.best.predictions, spec, [], result.sets, result.candidates)
+    assert sizing.to_text(again.best.design, again.best.predictions, spec, [], again.sets, again.candidates) == first
 
 
 def rank(outcome):
@@ -230,7 +230,7 @@ def test_size_writes_loadable_sizing_and_views(root, tmp_path, capsys):
     code = sizer.main(["--choices", SMALL, "--out", str(out), "--jobs", "1"])
     assert code == 0
     text = (out / "sizing.toml").read_text()
-    assert text.startswith(sizer.HEADER)
+    assert text.startswith(sizing.HEADER)
     design = sizing.load(out / "sizing.toml")
     assert design.i_tail_ua == 20.0
     assert {path.name for path in out.iterdir()} >= {"sizing.toml", "ota.spice", "ota.sch", "ota.sym"}
@@ -271,9 +271,8 @@ def test_unmet_rows_take_the_best_figure_in_both_orders(spec, small):
 
 
 def test_committed_sizing_meets_every_target(root, spec, models):
-    goals = sizer.targets(spec, sizer.load_choices(CHOICES, spec))
-    report = predict.evaluate(sizing.load("design/ota/sizing.toml"), spec, models, faults=False)
-    for prediction in report.predictions:
+    goals = sizer.targets(spec, sizing.load_choices(CHOICES, spec))
+    for prediction in predict.predictions(sizing.load("design/ota/sizing.toml"), spec, models):
         for name, value in prediction.rows.items():
             assert goals[name].meets(value), (prediction.corner, name, value)
         assert goals[sizer.HEADROOM].meets(1e3 * min(prediction.headroom.values()))

@@ -1,16 +1,18 @@
 """The truslew command."""
 
+import importlib
 import sys
 
+# command: module and the function that takes its arguments
 COMMANDS = {
-    "equations": "truslew.equations",
-    "netlist": "truslew.render",
-    "layout": "truslew.layout.cells",
-    "tables-check": "truslew.pointcheck",
-    "predict": "truslew.predict",
-    "predict-check": "truslew.crosscheck",
-    "bench-check": "truslew.benchcheck",
-    "size": "truslew.sizer",
+    "equations": ("truslew.equations", "main"),
+    "netlist": ("truslew.render", "main"),
+    "layout": ("truslew.layout.cells", "main"),
+    "tables-check": ("truslew.pointcheck", "main"),
+    "predict": ("truslew.report", "main"),
+    "predict-check": ("truslew.compare", "predict_check"),
+    "bench-check": ("truslew.compare", "bench_check"),
+    "size": ("truslew.sizer", "main"),
 }
 
 
@@ -20,8 +22,8 @@ def main(argv=None):
         names = ", ".join(COMMANDS)
         print(f"usage: truslew {{{names}}} [options]", file=sys.stderr)
         return 2
-    module = __import__(COMMANDS[argv[0]], fromlist=["main"])
-    return module.main(argv[1:]) or 0
+    module, function = COMMANDS[argv[0]]
+    return getattr(importlib.import_module(module), function)(argv[1:]) or 0
 
 
 if __name__ == "__main__":

@@ -2,11 +2,11 @@
 
 A table holds one finger of a device at one process corner on a grid of
 finger width, temperature, L, VDS, VSB and VGS, per unit width of that finger.
-A curve is taken at a swept finger width and temperature, interpolated in L
-(on a log scale), VDS (a cubic through the four nearest grid lines) and VSB,
+A curve is taken at a swept finger width, temperature and VSB, interpolated
+in L (on a log scale) and VDS (a cubic through the four nearest grid lines),
 and then read along gm/ID or along the current density ID/W. A device of fixed
 size and current keeps its density at every corner, so corner evaluations go
-by density. Nothing is extrapolated.
+by density. Nothing is extrapolated, and VSB is never interpolated.
 """
 
 import argparse
@@ -372,13 +372,19 @@ class Table:
         if not low - TOLERANCE * max(1.0, abs(low)) <= value <= high + TOLERANCE * max(1.0, abs(high)):
             raise TableError(f"{self.path}: {name} = {value:.7g}{unit} is outside the swept range {low:g} to {high:g}{unit}")
 
-    def _linear(self, name, value, grid, unit=""):
+    def _grid_line(self, name, value, grid, unit=""):
+        # VSB is read on a grid line only. The lines lie 1 V apart, and a mix of two of them at
+        # equal VGS blends curves whose thresholds differ by about 0.4 V, which reads ID/W and fT
+        # far too low.
         self._check_range(name, value, grid, unit)
-        if len(grid) == 1:
-            return np.array([0]), np.array([1.0])
-        index = int(np.clip(np.searchsorted(grid, value) - 1, 0, len(grid) - 2))
-        weight = float(np.clip((value - grid[index]) / (grid[index + 1] - grid[index]), 0.0, 1.0))
-        return np.array([index, index + 1]), np.array([1.0 - weight, weight])
+        near = np.abs(grid - value) <= TOLERANCE * np.maximum(1.0, np.abs(grid))
+        if not near.any():
+            index = int(np.searchsorted(grid, value))
+            raise TableError(
+                f"{self.path}: {name} = {value:.7g}{unit} lies between the grid lines"
+                f" {grid[index - 1]:g} and {grid[index]:g}{unit}, and the tables hold {name} only on their grid lines"
+            )
+        return np.array([int(np.argmax(near))]), np.array([1.0])
 
     def _exact(self, name, value, grid, unit):
         matches = [index for index, item in enumerate(grid) if abs(item - value) <= 1e-6]
@@ -404,7 +410,7 @@ class Table:
         l_nodes, l_weights = lagrange_weights(self.log_lengths, math.log(l_um))
         self._check_range("VDS", vds, self.grid["vds"], " V")
         d_nodes, d_weights = lagrange_weights(self.grid["vds"], vds)
-        b_nodes, b_weights = self._linear("VSB", vsb, self.grid["vsb"], unit=" V")
+        b_nodes, b_weights = self._grid_line("VSB", vsb, self.grid["vsb"], unit=" V")
 
         # block of (L, VDS, VSB, VGS, quantity) around the point, grid lines of zero weight left out
         weights = l_weights[:, None, None] * d_weights[None, :, None] * b_weights[None, None, :]

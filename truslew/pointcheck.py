@@ -8,7 +8,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from truslew import gmid, spice
+from truslew import gmid, pending, spice
 
 POLARITY = {"sg13_hv_nmos": 1, "sg13_hv_pmos": -1}
 QUANTITIES = ("id_w", "gm_gds", "ft")
@@ -77,9 +77,6 @@ quit
 """
 
 
-PointCheckError = spice.SpiceError
-
-
 class Row(NamedTuple):
     quantity: str
     table: float
@@ -95,21 +92,16 @@ def table_point(table, gm_id, temp, l_um, vds, vsb, finger_um):
 
 # ngspice runs
 
-check_log = spice.check_log
-run_deck = spice.run_deck
-read_columns = spice.read_columns
-
-
 def find_crossing(vgs, gm_id, target):
     """VGS where gm/ID falls through the target, above the peak of gm/ID."""
     vgs = np.asarray(vgs, dtype=float)
     gm_id = np.asarray(gm_id, dtype=float)
     peak = int(np.argmax(gm_id))
     if gm_id[peak] < target:
-        raise PointCheckError(f"gm/ID peaks at {gm_id[peak]:.4g} in the window, below the target {target:g}")
+        raise spice.SpiceError(f"gm/ID peaks at {gm_id[peak]:.4g} in the window, below the target {target:g}")
     below = np.flatnonzero(gm_id[peak:] <= target)
     if not len(below):
-        raise PointCheckError(
+        raise spice.SpiceError(
             f"gm/ID = {target:g} is not crossed between VGS = {vgs[peak]:.3f} V and {vgs[-1]:.3f} V"
         )
     index = peak + int(below[0])
@@ -138,7 +130,7 @@ def _deck(title, device, corner, temp, width, fingers, length, vds, vgs, analysi
 
 def simulate_point(device, corner, w_um, fingers, l_um, vds, gm_id, folder, temp=27, expected_vgs=None):
     if device not in POLARITY:
-        raise PointCheckError(f"unknown device {device!r}")
+        raise spice.SpiceError(f"unknown device {device!r}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for name in ("sweep.txt", "op.txt"):
@@ -154,7 +146,7 @@ def simulate_point(device, corner, w_um, fingers, l_um, vds, gm_id, folder, temp
         stop = round((expected_vgs + WINDOW) / STEP) * STEP
     points = int(round((stop - start) / STEP)) + 1
     if points > MAX_POINTS:
-        raise PointCheckError(f"a sweep of {points} points exceeds the limit of {MAX_POINTS}")
+        raise spice.SpiceError(f"a sweep of {points} points exceeds the limit of {MAX_POINTS}")
 
     # VGS sweep
     sweep = "\n".join(
@@ -168,11 +160,11 @@ def simulate_point(device, corner, w_um, fingers, l_um, vds, gm_id, folder, temp
         ]
     )
     title = f"VGS sweep of {device} at {corner}, W = {w_um:g} um in {fingers} fingers"
-    run_deck(folder, "sweep", _deck(title, device, corner, temp, w_um, fingers, l_um, vds, 0.0, sweep))
-    swept = read_columns(folder / "sweep.txt", ("vgs", "ids", "gm"), rows=points)
+    spice.run_deck(folder, "sweep", _deck(title, device, corner, temp, w_um, fingers, l_um, vds, 0.0, sweep))
+    swept = spice.read_columns(folder / "sweep.txt", ("vgs", "ids", "gm"), rows=points)
     conducting = (swept["ids"] > 0) & (swept["gm"] > 0)
     if not conducting.any():
-        raise PointCheckError(f"{folder / 'sweep.txt'}: the device does not conduct in the window")
+        raise spice.SpiceError(f"{folder / 'sweep.txt'}: the device does not conduct in the window")
     vgs = find_crossing(swept["vgs"][conducting], swept["gm"][conducting] / swept["ids"][conducting], gm_id)
 
     # operating point
@@ -186,16 +178,16 @@ def simulate_point(device, corner, w_um, fingers, l_um, vds, gm_id, folder, temp
         ]
     )
     title = f"operating point of {device} at {corner}, W = {w_um:g} um in {fingers} fingers"
-    run_deck(folder, "op", _deck(title, device, corner, temp, w_um, fingers, l_um, vds, vgs, point))
-    values = {name: float(column[0]) for name, column in read_columns(folder / "op.txt", names, rows=1).items()}
+    spice.run_deck(folder, "op", _deck(title, device, corner, temp, w_um, fingers, l_um, vds, vgs, point))
+    values = {name: float(column[0]) for name, column in spice.read_columns(folder / "op.txt", names, rows=1).items()}
     for name in names[1:]:
         if values[name] <= 0:
-            raise PointCheckError(f"{folder / 'op.txt'}: {name} = {values[name]:g} is not positive")
+            raise spice.SpiceError(f"{folder / 'op.txt'}: {name} = {values[name]:g} is not positive")
 
     # The sweep and the op must land on the same point, or the interpolation went astray.
     simulated_gm_id = values["gm"] / values["ids"]
     if abs(simulated_gm_id / gm_id - 1) > OP_GM_ID_TOLERANCE:
-        raise PointCheckError(
+        raise spice.SpiceError(
             f"{folder / 'op.txt'}: gm/ID = {simulated_gm_id:.5g} at VGS = {vgs:.5f} V, the sweep gave {gm_id:g}"
         )
 
@@ -225,7 +217,7 @@ def compare(table_values, simulated, tolerance=TOLERANCE):
         limit = tolerance[name] if isinstance(tolerance, dict) else tolerance
         reference, value = float(table_values[name]), float(simulated[name])
         if not (math.isfinite(reference) and math.isfinite(value)) or reference == 0:
-            raise PointCheckError(f"{name}: cannot compare {value:g} with a table value of {reference:g}")
+            raise spice.SpiceError(f"{name}: cannot compare {value:g} with a table value of {reference:g}")
         error = abs(value - reference) / abs(reference)
         rows.append(Row(name, reference, value, error, error <= limit))
     return rows
@@ -233,27 +225,8 @@ def compare(table_values, simulated, tolerance=TOLERANCE):
 
 def worst(rows):
     if not rows:
-        raise PointCheckError("no rows to compare")
+        raise spice.SpiceError("no rows to compare")
     return max(rows, key=lambda row: row.error)
-
-
-# pending list
-
-def miss_key(case):
-    return f"truslew:miss/{case}"
-
-
-def pending_keys(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise PointCheckError(f"{path}: pending list not found") from None
-    return {line.split()[0] for line in text.splitlines() if line.split()}
-
-
-def is_listed(keys, case):
-    return miss_key(case) in keys
 
 
 # command
@@ -299,7 +272,7 @@ def _format(results, keys):
         largest = worst(rows)
         if not failed:
             status = "pass"
-        elif is_listed(keys, name):
+        elif pending.is_listed(keys, name):
             status = "listed miss"
         else:
             status = "miss"
@@ -315,15 +288,15 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        keys = pending_keys(args.pending)
+        keys = pending.keys(args.pending)
         results = run_cases(args.tables, args.out)
-    except (PointCheckError, gmid.TableError) as error:
+    except (spice.SpiceError, pending.PendingError, gmid.TableError) as error:
         print(f"truslew tables-check: {error}", file=sys.stderr)
         return 2
 
     print(_format(results, keys))
     unlisted = [
-        name for name, *_, rows in results if not all(row.passed for row in rows) and not is_listed(keys, name)
+        name for name, *_, rows in results if not all(row.passed for row in rows) and not pending.is_listed(keys, name)
     ]
     return 1 if unlisted else 0
 

@@ -8,16 +8,13 @@ simulation and the closed loop of gain 10. Slew, HD3 and supply current follow
 from the same operating point. Nothing here runs SPICE.
 """
 
-import argparse
-import dataclasses
 import math
-import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import numpy as np
 
 from truslew import gmid, limits, passives, sizing
+from truslew.network import LOW_PHASE_LIMIT, Loop, Network, PredictError, crossing, loop_figures
 
 # bench facts: load, bias, gain-of-10 network and the HD3 point
 LOAD_OHM = 10e3
@@ -39,28 +36,10 @@ SPLIT_ITERATIONS = 30
 OP_TOLERANCE = 1e-5
 HD3_SAMPLES = 64
 FREQUENCIES = np.logspace(0, 9, 9 * 40 + 1)
-LOW_PHASE_LIMIT = 20.0
 # a search first solves every fourth frequency (10 per decade)
 COARSE_STEP = 4
 
 ROWS = ("dc_gain", "ugf", "phase_margin", "slew_rise", "slew_fall", "hd3", "iq")
-
-# drain, gate, source of each device; every bulk is tied to its source
-CONNECTIONS = {
-    "M1": ("n2", "INN", "tail"),
-    "M2": ("n1", "INP", "tail"),
-    "M3": ("n2", "n2", "VSS"),
-    "M4": ("n1", "n2", "VSS"),
-    "M5": ("tail", "IBIAS", "VDD"),
-    "M6": ("OUT", "n1", "VSS"),
-    "M7": ("OUT", "IBIAS", "VDD"),
-    "M8": ("IBIAS", "IBIAS", "VDD"),
-}
-RAILS = ("VDD", "VSS", "VCM")
-
-
-class PredictError(ValueError):
-    pass
 
 
 # devices at one corner
@@ -231,7 +210,7 @@ def operating_point(devices, vdd, vin, ibias, vcm):
     nodes = {"VDD": vdd, "VSS": 0.0, "INP": vin, "INN": out, "OUT": out,
              "tail": tail, "n1": n1, "n2": n2, "nz": n1, "IBIAS": vdd - vsg8}
     points = {}
-    for name, (drain, gate, source) in CONNECTIONS.items():
+    for name, (drain, gate, source) in sizing.CONNECTIONS.items():
         polarity = 1 if devices[name].mos.model == "sg13_hv_nmos" else -1
         vgs = polarity * (nodes[gate] - nodes[source])
         vds = polarity * (nodes[drain] - nodes[source])
@@ -239,105 +218,7 @@ def operating_point(devices, vdd, vin, ibias, vcm):
     return OperatingPoint(vin, i_tail, i_out, ibias, nodes, points)
 
 
-# nodal model
-
-class Network:
-    """Admittance matrices G + sC over the named nodes; rails are AC ground."""
-
-    def __init__(self, nodes):
-        self.index = {name: number for number, name in enumerate(nodes)}
-        size = len(nodes)
-        self.g = np.zeros((size, size))
-        self.c = np.zeros((size, size))
-
-    def _at(self, node):
-        return None if node in RAILS else self.index[node]
-
-    def _stamp(self, matrix, row, column, value):
-        r, c = self._at(row), self._at(column)
-        if r is not None and c is not None:
-            matrix[r, c] += value
-
-    def conductance(self, a, b, value, matrix=None):
-        matrix = self.g if matrix is None else matrix
-        self._stamp(matrix, a, a, value)
-        self._stamp(matrix, b, b, value)
-        self._stamp(matrix, a, b, -value)
-        self._stamp(matrix, b, a, -value)
-
-    def capacitance(self, a, b, value):
-        self.conductance(a, b, value, self.c)
-
-    def transconductance(self, out_plus, out_minus, in_plus, in_minus, value, matrix=None):
-        """Current value * (v(in_plus) - v(in_minus)) flowing from out_plus through the element to out_minus."""
-        matrix = self.g if matrix is None else matrix
-        self._stamp(matrix, out_plus, in_plus, value)
-        self._stamp(matrix, out_plus, in_minus, -value)
-        self._stamp(matrix, out_minus, in_plus, -value)
-        self._stamp(matrix, out_minus, in_minus, value)
-
-    def device(self, point, drain, gate, source):
-        self.transconductance(drain, source, gate, source, point.gm)
-        self.conductance(drain, source, point.gds)
-
-        # intrinsic charges of a device with its bulk on the source: dQg/dVd = -cgd, dQd/dVg = -cdg
-        self.transconductance(gate, source, gate, source, point.cgg, self.c)
-        self.transconductance(gate, source, drain, source, -point.cgd, self.c)
-        self.transconductance(drain, source, gate, source, -point.cdg, self.c)
-        self.transconductance(drain, source, drain, source, point.cdd, self.c)
-
-        self.capacitance(gate, source, point.cgsol)
-        self.capacitance(gate, drain, point.cgdol)
-        self.capacitance(drain, source, point.cjd)
-
-    def pattern(self, a, b):
-        """Stamp of a unit conductance between a and b, as a matrix of its own."""
-        matrix = np.zeros_like(self.g)
-        self.conductance(a, b, 1.0, matrix)
-        return matrix
-
-    def solve(self, frequencies, currents, extra=None, added=None):
-        """Node voltages for injected currents at each frequency; extra adds voltage-source rows.
-
-        added is a pair of (batch, size, size) arrays added to G and C, one system per batch
-        entry, so many passive values share one solve; the result then gains a leading axis.
-        """
-        size = len(self.index)
-        g, c = self.g, self.c
-        rhs = np.zeros(size, dtype=complex)
-        for node, value in currents.items():
-            rhs[self.index[node]] += value
-        if added is not None:
-            g = g[None, :, :] + added[0]
-            c = c[None, :, :] + added[1]
-        if extra:
-            rows = []
-            for plus, minus, volts in extra:
-                column = np.zeros(size)
-                if plus is not None:
-                    column[self.index[plus]] += 1
-                if minus is not None:
-                    column[self.index[minus]] -= 1
-                rows.append((column, volts))
-            count = len(rows)
-            padding = [(0, 0)] * (g.ndim - 2) + [(0, count), (0, count)]
-            g = np.pad(g, padding)
-            c = np.pad(c, padding)
-            rhs = np.concatenate([rhs, np.array([volts for _, volts in rows], dtype=complex)])
-            for number, (column, _) in enumerate(rows):
-                g[..., :size, size + number] = column
-                g[..., size + number, :size] = column
-        s = 2j * math.pi * np.asarray(frequencies, dtype=float)
-        if g.ndim == 3:
-            s = s if s.ndim == 2 else np.broadcast_to(s, (len(g), len(s)))
-            matrices = g[:, None, :, :] + s[:, :, None, None] * c[:, None, :, :]
-        else:
-            matrices = g[None, :, :] + s[:, None, None] * c[None, :, :]
-        try:
-            return np.linalg.solve(matrices, np.broadcast_to(rhs, matrices.shape[:-1])[..., None])[..., 0]
-        except np.linalg.LinAlgError:
-            raise PredictError("the small-signal network is singular") from None
-
+# nodal model of the OTA
 
 def build_network(op, rz_ohm, cc_farad, config, connections=None):
     """config: 'loop' (INN apart from OUT for the probe), 'open' (INN at AC ground), 'gain' (gain of 10).
@@ -358,12 +239,12 @@ def build_network(op, rz_ohm, cc_farad, config, connections=None):
             return "VCM"
         return name
 
-    for name, (drain, gate, source) in (connections or CONNECTIONS).items():
+    for name, (drain, gate, source) in (connections or sizing.CONNECTIONS).items():
         network.device(op.points[name], node(drain), node(gate), node(source))
     # without passives the caller adds R_Z and C_C through Network.solve(added=...)
     if rz_ohm is not None:
-        network.conductance("n1", "nz", 1 / rz_ohm)
-        network.capacitance("nz", "OUT", cc_farad)
+        network.conductance(*sizing.PASSIVE_CONNECTIONS["rz"], 1 / rz_ohm)
+        network.capacitance(*sizing.PASSIVE_CONNECTIONS["cc"], cc_farad)
     network.conductance("OUT", "VCM", 1 / LOAD_OHM)
     network.capacitance("OUT", "VSS", LOAD_F)
     if config == "gain":
@@ -384,37 +265,6 @@ def tian_loop(network, frequencies, added=None):
     toward_out = current[..., -1]
     t_current = toward_out / (1.0 - toward_out)
     return (t_voltage * t_current - 1) / (t_voltage + t_current + 2)
-
-
-@dataclass
-class Loop:
-    dc_gain: float
-    ugf: float
-    phase_margin: float
-    low_phase: float
-
-
-def loop_figures(frequencies, gain, what="loop"):
-    """DC gain (dB), first 0 dB crossing (MHz) and 180 plus the unwrapped phase there (deg)."""
-    gain = np.asarray(gain)
-    magnitude = np.abs(gain)
-    phase = np.degrees(np.unwrap(np.angle(gain)))
-    low_phase = float(phase[0])
-    if abs(low_phase) > LOW_PHASE_LIMIT:
-        raise PredictError(
-            f"{what} phase at {frequencies[0]:g} Hz is {low_phase:.1f} degrees, not near 0"
-            " (inverted input polarity or an open compensation path)"
-        )
-    below = np.flatnonzero(magnitude < 1.0)
-    if not len(below) or below[0] == 0:
-        raise PredictError(f"{what} gain does not cross 0 dB between {frequencies[0]:g} and {frequencies[-1]:g} Hz")
-    index = int(below[0])
-    x0, x1 = math.log10(frequencies[index - 1]), math.log10(frequencies[index])
-    y0, y1 = math.log10(magnitude[index - 1]), math.log10(magnitude[index])
-    fraction = y0 / (y0 - y1)
-    crossing = 10 ** (x0 + fraction * (x1 - x0))
-    phase_at = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
-    return Loop(20 * math.log10(magnitude[0]), crossing / 1e6, 180.0 + float(phase_at), low_phase)
 
 
 # slew
@@ -533,7 +383,6 @@ class Prediction:
     rz_ohm: float
     cc_farad: float
     headroom: dict = field(default_factory=dict)
-    faults: dict = field(default_factory=dict)
 
 
 def corner_devices(design, models, corner):
@@ -541,15 +390,6 @@ def corner_devices(design, models, corner):
     for name, mos in design.devices.items():
         devices[name] = Device(mos, models.table(mos.model, corner.process), corner.temp)
     return devices
-
-
-def passive_values(design, models, corner):
-    try:
-        rz = models.passives.resistance(corner.res, corner.temp, design.rz.w, design.rz.l)
-        cc = models.passives.capacitance(corner.cap, corner.temp, design.cc.w, design.cc.l)
-    except passives.PassiveError as error:
-        raise PredictError(str(error)) from None
-    return rz, cc
 
 
 def headroom(devices, design, corner, vcm):
@@ -564,7 +404,7 @@ def headroom(devices, design, corner, vcm):
             margins = operating_point(devices, corner.vdd, vin, design.ibias_ua * 1e-6, vcm).margins()
         except PredictError:
             # a device pushed below the lowest VDS of the tables is far out of saturation
-            margins = dict.fromkeys(CONNECTIONS, -math.inf)
+            margins = dict.fromkeys(sizing.CONNECTIONS, -math.inf)
         for name, margin in margins.items():
             if name not in ("M3", "M8"):
                 keep(name, margin)
@@ -632,8 +472,8 @@ class CornerModel:
         rz_ohm, cc_farad = np.atleast_1d(rz_ohm), np.atleast_1d(cc_farad)
         network = build_network(self.op, None, None, "loop")
         added = (
-            (1 / rz_ohm)[:, None, None] * network.pattern("n1", "nz"),
-            cc_farad[:, None, None] * network.pattern("nz", "OUT"),
+            (1 / rz_ohm)[:, None, None] * network.pattern(*sizing.PASSIVE_CONNECTIONS["rz"]),
+            cc_farad[:, None, None] * network.pattern(*sizing.PASSIVE_CONNECTIONS["cc"]),
         )
         coarse = tian_loop(network, FREQUENCIES[::COARSE_STEP], added)
         count = len(rz_ohm)
@@ -655,13 +495,9 @@ class CornerModel:
         fine_phase = fine_phase + 360 * np.round((anchor - fine_phase[:, 0]) / 360)[:, None]
         fine_phase = np.degrees(np.unwrap(np.radians(fine_phase), axis=1))
         for row, number in enumerate(chosen):
-            magnitude = np.abs(fine[row])
-            index = int(np.argmax(magnitude < 1.0))
-            x0, x1 = np.log10(FREQUENCIES[window[row, index - 1]]), np.log10(FREQUENCIES[window[row, index]])
-            y0, y1 = np.log10(magnitude[index - 1]), np.log10(magnitude[index])
-            fraction = y0 / (y0 - y1)
-            figures[1, number] = 10 ** (x0 + fraction * (x1 - x0)) / 1e6
-            figures[2, number] = 180.0 + fine_phase[row, index - 1] + fraction * (fine_phase[row, index] - fine_phase[row, index - 1])
+            frequency, phase_at = crossing(FREQUENCIES[window[row]], np.abs(fine[row]), fine_phase[row])
+            figures[1, number] = frequency / 1e6
+            figures[2, number] = 180.0 + phase_at
         return figures
 
     def slew(self, cc_farad):
@@ -691,7 +527,7 @@ class CornerModel:
             "phase_margin": loop.phase_margin,
             "slew_rise": float(slew["slew_rise"]),
             "slew_fall": float(slew["slew_fall"]),
-            "hd3": _db(hd3["total"]),
+            "hd3": decibels(hd3["total"]),
             "iq": self.iq,
         }
         prediction = Prediction(self.corner.name, rows, op, loop, open_loop, slew, hd3, rz_ohm, cc_farad)
@@ -703,51 +539,7 @@ def predict_corner(design, models, corner):
     return CornerModel(design, models, corner).prediction(design.rz, design.cc)
 
 
-# faults
-
-def halved_tail(design):
-    m5 = design.devices["M5"]
-    if m5.fingers % 2:
-        raise PredictError(f"M5 has {m5.fingers} fingers, which do not halve")
-    devices = dict(design.devices)
-    devices["M5"] = dataclasses.replace(m5, w=m5.w / 2, fingers=m5.fingers // 2)
-    return dataclasses.replace(design, devices=devices)
-
-
-def cut_compensation(design):
-    cc = dataclasses.replace(design.cc, w=design.cc.w / 3, value=design.cc.value / 3)
-    return dataclasses.replace(design, cc=cc)
-
-
-def fault_margins(design, models, spec):
-    """Slew and UGF with the tail halved at the ss corners, phase margin with C_C cut to a third at ff, -40 C."""
-    results = []
-    halved = halved_tail(design)
-    for corner in spec.corners:
-        if corner.process == "ss":
-            prediction = predict_corner(halved, models, corner)
-            for row in ("slew_rise", "slew_fall", "ugf"):
-                results.append(("tail halved", corner.name, row, prediction.rows[row]))
-    cut = cut_compensation(design)
-    for corner in spec.corners:
-        if corner.process == "ff" and corner.vdd == min(c.vdd for c in spec.corners) and corner.temp == min(c.temp for c in spec.corners):
-            try:
-                value = predict_corner(cut, models, corner).rows["phase_margin"]
-            except PredictError:
-                value = -math.inf
-            results.append(("C_C cut to a third", corner.name, "phase_margin", value))
-    return results
-
-
 # all corners
-
-@dataclass
-class Report:
-    design: object
-    spec: object
-    predictions: list
-    faults: list
-
 
 def check_rows(spec):
     for row in spec.rows:
@@ -755,46 +547,22 @@ def check_rows(spec):
             raise PredictError(f"{spec.path}: binding row {row.name!r} has no prediction")
 
 
-def evaluate(design, spec, models, corners=None, faults=True):
+def predictions(design, spec, models, corners=None):
+    """A Prediction at each named corner, or at every corner of the limits."""
     check_rows(spec)
     chosen = spec.corners if corners is None else [spec.corner(name) for name in corners]
-    predictions = [predict_corner(design, models, corner) for corner in chosen]
-    return Report(design, spec, predictions, fault_margins(design, models, spec) if faults else [])
+    return [predict_corner(design, models, corner) for corner in chosen]
 
 
 def predict(sizing_path="design/ota/sizing.toml", limits_path="signoff/ota.limits.toml", corners=None,
             tables="build/tables", passive_folder="build/passives", models=None):
     """{corner: {row: value}} of the binding rows."""
-    design, spec = _inputs(sizing_path, limits_path)
+    design, spec = load_inputs(sizing_path, limits_path)
     models = models or Models.load(tables, passive_folder)
-    report = evaluate(design, spec, models, corners, faults=False)
-    return {prediction.corner: dict(prediction.rows) for prediction in report.predictions}
+    return {prediction.corner: dict(prediction.rows) for prediction in predictions(design, spec, models, corners)}
 
 
-def second_simulation(sizing_path="design/ota/sizing.toml", limits_path="signoff/ota.limits.toml", corners=None,
-                      tables="build/tables", passive_folder="build/passives", models=None):
-    """The rows as the second simulation's testbenches see them.
-
-    Its open-loop testbench breaks the loop with an inductor, so M1's gate hangs on an
-    AC ground there and not on OUT, and dc_gain, ugf and phase_margin are taken from the
-    open loop. The loop_ figures are the rows themselves, held to a probe testbench.
-    """
-    design, spec = _inputs(sizing_path, limits_path)
-    models = models or Models.load(tables, passive_folder)
-    report = evaluate(design, spec, models, corners, faults=False)
-    figures = {}
-    for prediction in report.predictions:
-        values = dict(prediction.rows)
-        for name in ("dc_gain", "ugf", "phase_margin"):
-            values[f"loop_{name}"] = prediction.rows[name]
-        values["dc_gain"] = prediction.open_loop.dc_gain
-        values["ugf"] = prediction.open_loop.ugf
-        values["phase_margin"] = prediction.open_loop.phase_margin
-        figures[prediction.corner] = values
-    return figures
-
-
-def _inputs(sizing_path, limits_path):
+def load_inputs(sizing_path, limits_path):
     try:
         design = sizing.load(sizing_path)
     except sizing.SizingError as error:
@@ -806,91 +574,5 @@ def _inputs(sizing_path, limits_path):
     return design, spec
 
 
-# report
-
-def unmet(spec, rows):
-    """Names of the binding rows whose predicted value misses its limit."""
-    return [row.name for row in spec.rows if not row.meets(rows[row.name])]
-
-
-def headroom_met(margins):
-    return min(margins.values()) >= SATURATION_MARGIN
-
-
-def worst(spec, predictions, row):
-    """Corner with the least margin to the row's limit, and that margin."""
-    limit = spec.row(row)
-    if not predictions:
-        raise PredictError("no corners to compare")
-    margins = [limit.margin(prediction.rows[row]) for prediction in predictions]
-    index = min(range(len(margins)), key=lambda position: margins[position])
-    return predictions[index], margins[index]
-
-
-def format_report(report):
-    spec = report.spec
-    names = [row.name for row in spec.rows]
-    width = 13
-    lines = [f"{'corner':<14}" + "".join(f"{name:>{width}}" for name in names) + f"{'headroom':>{width}}"]
-    lines.append(f"{'':<14}" + "".join(f"{spec.row(name).unit:>{width}}" for name in names) + f"{'mV':>{width}}")
-    for prediction in report.predictions:
-        missed = unmet(spec, prediction.rows)
-        cells = [f"{prediction.rows[name]:.4g}{'*' if name in missed else ''}".rjust(width) for name in names]
-        room = min(prediction.headroom.values())
-        cells.append(f"{1e3 * room:.0f}{'' if headroom_met(prediction.headroom) else '*'}".rjust(width))
-        lines.append(f"{prediction.corner:<14}" + "".join(cells))
-
-    lines += ["", f"{'row':<14}{'limit':>12}  {'worst corner':<14}{'value':>11}{'margin':>11}"]
-    for name in names:
-        row = spec.row(name)
-        prediction, margin = worst(spec, report.predictions, name)
-        bound = f">= {row.minimum:g}" if row.minimum is not None else f"<= {row.maximum:g}"
-        mark = "" if margin >= 0 else "  unmet"
-        lines.append(f"{name:<14}{bound:>12}  {prediction.corner:<14}{prediction.rows[name]:>11.4g}{margin:>11.4g}{mark}")
-    room = [(min(p.headroom.values()), p.corner, min(p.headroom, key=p.headroom.get)) for p in report.predictions]
-    least, corner, device = min(room)
-    mark = "" if least >= SATURATION_MARGIN else "  unmet"
-    lines.append(f"{'headroom':<14}{'>= 50 mV':>12}  {corner:<14}{1e3 * least:>9.0f}mV  {device} over the input range and swing{mark}")
-
-    lines += ["", f"{'corner':<14}{'I_T uA':>9}{'I6 uA':>9}{'R_Z Ohm':>9}{'C_C pF':>8}{'C_tail fF':>10}"
-              f"{'HD3 pair':>10}{'HD3 M6':>9}{'OL gain':>9}{'OL UGF':>8}{'OL PM':>7}"]
-    for prediction in report.predictions:
-        op, hd3, opened = prediction.op, prediction.hd3, prediction.open_loop
-        lines.append(
-            f"{prediction.corner:<14}{op.i_tail * 1e6:>9.2f}{op.i_out * 1e6:>9.1f}{prediction.rz_ohm:>9.0f}"
-            f"{prediction.cc_farad * 1e12:>8.3f}{prediction.slew['c_tail'] * 1e15:>10.0f}"
-            f"{_db(hd3['pair']):>10.1f}{_db(hd3['stage']):>9.1f}{opened.dc_gain:>9.2f}{opened.ugf:>8.2f}{opened.phase_margin:>7.1f}"
-        )
-    if report.faults:
-        lines += ["", f"{'fault':<20}{'corner':<14}{'row':<14}{'value':>9}  caught"]
-        for fault, corner, row, value in report.faults:
-            caught = "yes" if not spec.row(row).meets(value) else "no"
-            lines.append(f"{fault:<20}{corner:<14}{row:<14}{value:>9.4g}  {caught}")
-    return "\n".join(lines)
-
-
-def _db(value):
+def decibels(value):
     return 20 * math.log10(value) if value > 0 else -math.inf
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="truslew predict")
-    parser.add_argument("sizing", nargs="?", default="design/ota/sizing.toml")
-    parser.add_argument("--limits", default="signoff/ota.limits.toml")
-    parser.add_argument("--tables", default="build/tables")
-    parser.add_argument("--passives", default="build/passives")
-    parser.add_argument("--no-faults", action="store_true", help="leave out the fault margins")
-    args = parser.parse_args(argv)
-    try:
-        design, spec = _inputs(args.sizing, args.limits)
-        models = Models.load(args.tables, args.passives)
-        report = evaluate(design, spec, models, faults=not args.no_faults)
-    except PredictError as error:
-        print(f"truslew predict: {error}", file=sys.stderr)
-        return 2
-    print(format_report(report))
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

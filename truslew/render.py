@@ -2,6 +2,7 @@
 
 import argparse
 import functools
+import sys
 from pathlib import Path
 
 import jinja2
@@ -9,11 +10,16 @@ import jinja2
 from truslew import sizing
 
 TEMPLATES = Path(__file__).parent / "templates"
+
+# devices of each cell in netlist order
 CELLS = {
-    "ota_pair": ("M1", "M2"),
+    "ota_pair": ("M2", "M1"),
     "ota_mirror": ("M3", "M4"),
     "ota": tuple(sizing.DEVICE_NAMES),
 }
+
+# The matched cells name their ports in capitals (N1, N2, TAIL), so their nets are the sizing's upper-cased.
+MATCHED = ("ota_pair", "ota_mirror")
 
 # xschem schematic and symbol of the whole OTA
 VIEWS = ("ota.sch", "ota.sym")
@@ -40,22 +46,35 @@ def _environment():
     return environment
 
 
-def _render(template, design, devices):
+def _nets(cell, device):
+    """Drain, gate, source and bulk of a device as its cell names them."""
+    drain, gate, source = sizing.CONNECTIONS[device]
+    nets = (drain, gate, source, source)
+    return tuple(net.upper() for net in nets) if cell in MATCHED else nets
+
+
+def _render(template, design, cell):
     # Headers name the sizing file only, so a copy rendered from build/ matches the committed one.
-    names = {name.lower(): design.devices[name] for name in devices}
-    return _environment().get_template(template).render(source=Path(design.path).name, rz=design.rz, cc=design.cc, **names)
+    return _environment().get_template(template).render(
+        source=Path(design.path).name,
+        devices={name: design.devices[name] for name in CELLS[cell]},
+        nets={name: _nets(cell, name) for name in CELLS[cell]},
+        passives=sizing.PASSIVE_CONNECTIONS,
+        rz=design.rz,
+        cc=design.cc,
+    )
 
 
 def render_cell(design, cell):
     if cell not in CELLS:
         raise KeyError(f"no template for cell {cell!r}")
-    return _render(f"{cell}.spice.j2", design, CELLS[cell])
+    return _render(f"{cell}.spice.j2", design, cell)
 
 
 def render_view(design, view):
     if view not in VIEWS:
         raise KeyError(f"no template for view {view!r}")
-    return _render(f"{view}.j2", design, CELLS["ota"])
+    return _render(f"{view}.j2", design, "ota")
 
 
 def write(design, folder, cells=None):
@@ -81,9 +100,15 @@ def main(argv=None):
     parser.add_argument("--sizing", default="design/ota/sizing.toml")
     parser.add_argument("--out", default="build/ota")
     args = parser.parse_args(argv)
-    for path in write(sizing.load(args.sizing), args.out):
+    try:
+        written = write(sizing.load(args.sizing), args.out)
+    except (sizing.SizingError, OSError) as error:
+        print(f"truslew netlist: {error}", file=sys.stderr)
+        return 2
+    for path in written:
         print(path)
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from truslew import sizing
+from truslew import kit
 
 TIMEOUT_S = 60
 
@@ -29,12 +29,10 @@ def netlist(schematic, folder, subckt=False, library=()):
     program = shutil.which("xschem")
     if program is None:
         raise NetlistError("xschem is not on PATH")
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise NetlistError("PDK_ROOT is not set")
-    rcfile = Path(root) / sizing.KIT / "libs.tech" / "xschem" / "xschemrc"
-    if not rcfile.is_file():
-        raise NetlistError(f"{rcfile}: not found")
+    try:
+        rcfile = kit.tech_file("xschem", "xschemrc")
+    except kit.KitError as error:
+        raise NetlistError(str(error)) from None
     schematic = Path(schematic).resolve()
     if not schematic.is_file():
         raise NetlistError(f"{schematic}: not found")
@@ -56,7 +54,7 @@ def netlist(schematic, folder, subckt=False, library=()):
     command += ["--netlist_path", str(output), "--netlist_filename", result_path.name, str(schematic)]
 
     # The kit's xschemrc reads PWD and XSCHEM_USER_LIBRARY_PATH, so both are set along with a private HOME.
-    environment = dict(os.environ, HOME=str(home), PDK=sizing.KIT, PWD=str(folder))
+    environment = dict(os.environ, HOME=str(home), PDK=kit.NAME, PWD=str(folder))
     environment["XSCHEM_USER_LIBRARY_PATH"] = ":".join(str(Path(path).resolve()) for path in library)
     try:
         result = subprocess.run(

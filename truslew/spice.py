@@ -1,15 +1,18 @@
 """The one ngspice runner: a run folder with the kit's .spiceinit, one thread, and a log scan."""
 
+import argparse
 import math
 import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 
-KIT = "ihp-sg13g2"
+from truslew import kit
+
 TIMEOUT_S = 300
 
 # ngspice exits 0 after most errors, so its log is searched as well
@@ -20,25 +23,19 @@ class SpiceError(RuntimeError):
     pass
 
 
-def kit_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SpiceError("PDK_ROOT is not set")
-    path = Path(root) / KIT
-    if not path.is_dir():
-        raise SpiceError(f"{path}: kit not found")
-    return path
+def _kit_file(*parts):
+    try:
+        return kit.tech_file("ngspice", *parts)
+    except kit.KitError as error:
+        raise SpiceError(str(error)) from None
 
 
 def spiceinit():
-    path = kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
-    if not path.is_file():
-        raise SpiceError(f"{path}: not found")
-    return path
+    return _kit_file(".spiceinit")
 
 
 def models_folder():
-    return kit_root() / "libs.tech" / "ngspice" / "models"
+    return _kit_file("models")
 
 
 def check_log(text, where):
@@ -53,8 +50,17 @@ def run_deck(folder, name, text, timeout=TIMEOUT_S):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
+    return run_file(deck, timeout)
+
+
+def run_file(deck, timeout=TIMEOUT_S):
+    """Run a deck in batch in its own folder, keep the log beside it with the suffix .out and return it."""
+    deck = Path(deck)
+    if not deck.is_file():
+        raise SpiceError(f"{deck}: deck not found")
+    folder = deck.parent
     shutil.copy(spiceinit(), folder / ".spiceinit")
-    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    environment = dict(os.environ, PDK=kit.NAME, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(
             ["ngspice", "-b", deck.name],
@@ -69,8 +75,8 @@ def run_deck(folder, name, text, timeout=TIMEOUT_S):
     except FileNotFoundError:
         raise SpiceError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
-        raise SpiceError(f"{deck}: ngspice did not finish within {timeout} s") from None
-    (folder / f"{name}.out").write_text(result.stdout)
+        raise SpiceError(f"{deck}: ngspice did not finish within {timeout:g} s") from None
+    deck.with_suffix(".out").write_text(result.stdout)
     check_log(result.stdout, deck)
     if result.returncode != 0:
         raise SpiceError(f"{deck}: ngspice exited with status {result.returncode}")
@@ -107,3 +113,20 @@ def read_columns(path, names, rows=None):
         values.append(row)
     data = np.array(values)
     return {name: data[:, header.index(name)] for name in names}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m truslew.spice", description="Run one deck in batch in its own folder.")
+    parser.add_argument("deck")
+    parser.add_argument("--timeout", type=float, default=TIMEOUT_S, metavar="SECONDS")
+    args = parser.parse_args(argv)
+    try:
+        run_file(args.deck, args.timeout)
+    except (SpiceError, OSError) as error:
+        print(f"truslew.spice: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -9,12 +9,13 @@ import argparse
 import os
 import shutil
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
-from truslew import sizing
+from truslew import kit, sizing
 from truslew.layout import placer
 
 HERE = Path(__file__).parent
@@ -52,31 +53,53 @@ WELL_OVER_RING = 0.70
 CHANNEL_TAP = 0.60
 IMPLANT_OVER_RING = 0.30
 MIN_FINGER_W = 2.5
+GRID = sizing.GRID_UM
 
-# cell name: (device A, device B, rows, ring tap, nets of A, B and dummies)
+# Metal3 tracks over the rows
+TRACK_MAX = 2.0
+TRACK_MIN = 0.5
+TRACK_PAST_RISERS = 0.1  # left end, beyond the outer riser
+TRACK_PAST_ARRAY = 0.5  # right end, beyond the last unit
+STRAP_VIA_MARGIN = 0.005  # Via2 on a drain or source strap
+LABEL_INSET = 0.3  # port label from the left end
+
+# gate channel between facing rows
+CHANNEL_TRACK = 0.6
+CHANNEL_MARGIN = 0.6  # channel edge to its first track
+GATE_STUB = 0.5  # Metal2 from a gate strap to its track
+STUB_VIA_MARGIN = 0.05
+PAIR_GAP = 2.0  # one row pair to the next
+
+# Metal2 risers left of the array
+RISER = 0.8
+RISER_OFFSET = 1.0  # added to the track space at the array edge
+
+MAGIC_TIMEOUT_S = 300
+
+
+def _nets(device):
+    """Drain, gate and source of a device, named in capitals as the cell's ports are."""
+    drain, gate, source = (net.upper() for net in sizing.CONNECTIONS[device])
+    return {"D": drain, "G": gate, "S": source}
+
+
+def _cell(name, first, second, ring, ports):
+    # The dummies and the ring tie to the source that both devices share, as every bulk does.
+    nets = {"A": _nets(first), "B": _nets(second)}
+    return {
+        "devices": (first, second),
+        "rows": sizing.LAYOUT_ROWS[name],
+        "ring": ring,
+        "rail": nets["A"]["S"],
+        "nets": nets,
+        "ports": ports,
+    }
+
+
+# each matched cell: devices A and B, rows, ring tap, dummy rail, nets and labelled ports
 CELLS = {
-    "ota_pair": {
-        "devices": ("M1", "M2"),
-        "rows": 4,
-        "ring": "ntap",
-        "rail": "TAIL",
-        "nets": {
-            "A": {"D": "N2", "G": "INN", "S": "TAIL"},
-            "B": {"D": "N1", "G": "INP", "S": "TAIL"},
-        },
-        "ports": ["INP", "INN", "N1", "N2", "TAIL"],
-    },
-    "ota_mirror": {
-        "devices": ("M3", "M4"),
-        "rows": 1,
-        "ring": "ptap",
-        "rail": "VSS",
-        "nets": {
-            "A": {"D": "N2", "G": "N2", "S": "VSS"},
-            "B": {"D": "N1", "G": "N2", "S": "VSS"},
-        },
-        "ports": ["N1", "N2", "VSS"],
-    },
+    "ota_pair": _cell("ota_pair", "M1", "M2", "ntap", ["INP", "INN", "N1", "N2", "TAIL"]),
+    "ota_mirror": _cell("ota_mirror", "M3", "M4", "ptap", ["N1", "N2", "VSS"]),
 }
 
 
@@ -85,7 +108,7 @@ class LayoutError(RuntimeError):
 
 
 def snap(value):
-    return round(value / 0.005) * 0.005
+    return round(value / GRID) * GRID
 
 
 def box(x1, y1, x2, y2):
@@ -130,13 +153,10 @@ def plan(design, cell):
 # unit devices from Magic
 
 def magic_rcfile():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise LayoutError("PDK_ROOT is not set")
-    rcfile = Path(root) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
-    if not rcfile.is_file():
-        raise LayoutError(f"Magic's rcfile not found: {rcfile}")
-    return rcfile
+    try:
+        return kit.tech_file("magic", f"{kit.NAME}.magicrc")
+    except kit.KitError as error:
+        raise LayoutError(str(error)) from None
 
 
 def generate_units(plans, folder):
@@ -155,11 +175,14 @@ def generate_units(plans, folder):
     magic = shutil.which("magic")
     if magic is None:
         raise LayoutError("magic not found on PATH")
-    environment = dict(os.environ, TRUSLEW_UNITS=str(script), PDK="ihp-sg13g2")
-    result = subprocess.run(
-        [magic, "-dnull", "-noconsole", "-rcfile", str(magic_rcfile()), str(HERE / "devices.tcl")],
-        cwd=folder, env=environment, capture_output=True, text=True, timeout=300,
-    )
+    environment = dict(os.environ, TRUSLEW_UNITS=str(script), PDK=kit.NAME)
+    try:
+        result = subprocess.run(
+            [magic, "-dnull", "-noconsole", "-rcfile", str(magic_rcfile()), str(HERE / "devices.tcl")],
+            cwd=folder, env=environment, capture_output=True, text=True, timeout=MAGIC_TIMEOUT_S,
+        )
+    except subprocess.TimeoutExpired:
+        raise LayoutError(f"Magic took longer than {MAGIC_TIMEOUT_S} s; see {script}") from None
     (folder / "magic.out").write_text(result.stdout + result.stderr)
     missing = [name for name in units if not (folder / f"{name}.gds").is_file()]
     if result.returncode != 0 or missing:
@@ -284,15 +307,14 @@ def assemble(layout, cell, unit, rows):
     pitch_x = snap(unit.activ.width() + ACTIV_GAP)
     row_nets = sorted({net for letter in "AB" for pin, net in spec["nets"][letter].items() if pin != "G"} | {spec["rail"]})
     gate_nets = sorted({spec["nets"][letter]["G"] for letter in "AB"} | {spec["rail"]})
-    track_w = snap(min(2.0, (unit.drain.height() - 2 * VIA_END - (len(row_nets) - 1) * TRACK_SPACE) / len(row_nets)))
-    if track_w < 0.5:
+    track_w = snap(min(TRACK_MAX, (unit.drain.height() - 2 * VIA_END - (len(row_nets) - 1) * TRACK_SPACE) / len(row_nets)))
+    if track_w < TRACK_MIN:
         raise LayoutError(f"{cell}: strap of {unit.drain.height():g} um too short for {len(row_nets)} tracks")
-    channel_track_w = 0.6
-    channel = 2 * 0.6 + len(gate_nets) * channel_track_w + (len(gate_nets) - 1) * TRACK_SPACE
+    channel = 2 * CHANNEL_MARGIN + len(gate_nets) * CHANNEL_TRACK + (len(gate_nets) - 1) * TRACK_SPACE
 
     # rows: even rows have their gates up, odd rows are mirrored to face them
     head = unit.gate.top
-    pair_pitch = snap(2 * (head - unit.activ.bottom) + channel + 2.0)
+    pair_pitch = snap(2 * (head - unit.activ.bottom) + channel + PAIR_GAP)
     width = len(rows[0])
     origins = []
     for index in range(len(rows)):
@@ -321,12 +343,11 @@ def assemble(layout, cell, unit, rows):
 
     left_end = column_x(0) + unit.activ.left
     right_end = column_x(width - 1) + unit.activ.right
-    riser_w = 0.8
-    riser_pitch = riser_w + TRACK_SPACE
+    riser_pitch = RISER + TRACK_SPACE
     nets = sorted(set(row_nets) | set(gate_nets))
-    riser_x = {net: left_end - 1.0 - (i + 1) * riser_pitch for i, net in enumerate(nets)}
-    track_left = min(riser_x.values()) - 0.1
-    track_right = right_end + 0.5
+    riser_x = {net: left_end - RISER_OFFSET - (i + 1) * riser_pitch for i, net in enumerate(nets)}
+    track_left = min(riser_x.values()) - TRACK_PAST_RISERS
+    track_right = right_end + TRACK_PAST_ARRAY
 
     for index, row in enumerate(rows):
         trans, _ = origins[index]
@@ -345,13 +366,13 @@ def assemble(layout, cell, unit, rows):
                         continue
                     strip = db.DTrans(column_x(column), 0) * trans * shape
                     cut = db.DBox(strip.left, y1, strip.right, y2)
-                    build.vias("Via2", cut, VIA, VIA_SPACE, 0.005)
+                    build.vias("Via2", cut, VIA, VIA_SPACE, STRAP_VIA_MARGIN)
 
     for pair, base in enumerate(channel_base):
-        lower = base + 0.6
+        lower = base + CHANNEL_MARGIN
         for number, net in enumerate(gate_nets):
-            y1 = snap(lower + number * (channel_track_w + TRACK_SPACE))
-            y2 = y1 + channel_track_w
+            y1 = snap(lower + number * (CHANNEL_TRACK + TRACK_SPACE))
+            y2 = y1 + CHANNEL_TRACK
             track(net, y1, y2)
             build.rect("Metal3", db.DBox(track_left, y1, track_right, y2))
             for index in (2 * pair, 2 * pair + 1):
@@ -363,19 +384,19 @@ def assemble(layout, cell, unit, rows):
                     if (pins["G"] if pins else spec["rail"]) != net:
                         continue
                     gate = db.DTrans(column_x(column), 0) * trans * unit.gate
-                    x1 = snap(gate.center().x - 0.25)
-                    stub = box(x1, gate.center().y, x1 + 0.5, y2 if sense > 0 else y1)
+                    x1 = snap(gate.center().x - GATE_STUB / 2)
+                    stub = box(x1, gate.center().y, x1 + GATE_STUB, y2 if sense > 0 else y1)
                     build.rect("Metal2", stub)
-                    build.vias("Via2", db.DBox(x1, y1, x1 + 0.5, y2), VIA, VIA_SPACE, 0.05)
+                    build.vias("Via2", db.DBox(x1, y1, x1 + GATE_STUB, y2), VIA, VIA_SPACE, STUB_VIA_MARGIN)
 
     # risers join the tracks of one net
     for net, spans in tracks.items():
         x = snap(riser_x[net])
         low = min(y1 for y1, _ in spans)
         high = max(y2 for _, y2 in spans)
-        build.rect("Metal2", db.DBox(x, low, x + riser_w, high))
+        build.rect("Metal2", db.DBox(x, low, x + RISER, high))
         for y1, y2 in spans:
-            build.vias("Via2", db.DBox(x, y1, x + riser_w, y2), VIA, VIA_SPACE, VIA_END)
+            build.vias("Via2", db.DBox(x, y1, x + RISER, y2), VIA, VIA_SPACE, VIA_END)
 
     # ring and wells
     array = db.DBox()
@@ -388,8 +409,8 @@ def assemble(layout, cell, unit, rows):
     rail = spec["rail"]
     x = snap(riser_x[rail])
     spans = tracks[rail]
-    build.rect("Metal2", db.DBox(x, outer.bottom, x + riser_w, min(y1 for y1, _ in spans)))
-    build.vias("Via1", db.DBox(x, outer.bottom, x + riser_w, inner.bottom), VIA, VIA_SPACE, VIA_END)
+    build.rect("Metal2", db.DBox(x, outer.bottom, x + RISER, min(y1 for y1, _ in spans)))
+    build.vias("Via1", db.DBox(x, outer.bottom, x + RISER, inner.bottom), VIA, VIA_SPACE, VIA_END)
 
     # taps along the channels between facing rows, because a row pair is
     # taller than the 20 um that LU.a allows from a P+ area to a well tie
@@ -416,7 +437,7 @@ def assemble(layout, cell, unit, rows):
     # port labels on the tracks
     for net in spec["ports"]:
         y1, y2 = tracks[net][0]
-        build.label("Metal3.text", net, track_left + 0.3, (y1 + y2) / 2)
+        build.label("Metal3.text", net, track_left + LABEL_INSET, (y1 + y2) / 2)
 
     top.flatten(-1, True)
     return top
@@ -448,9 +469,15 @@ def main(argv=None):
     parser.add_argument("--out", default="build/ota")
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args(argv)
-    for path in build(sizing.load(args.sizing), args.out, args.cells):
+    try:
+        written = build(sizing.load(args.sizing), args.out, args.cells)
+    except (sizing.SizingError, LayoutError, OSError) as error:
+        print(f"truslew layout: {error}", file=sys.stderr)
+        return 2
+    for path in written:
         print(path)
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

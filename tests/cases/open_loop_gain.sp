@@ -1,4 +1,4 @@
-* crosscheck loop: open-loop gain of the ota at {{ corner }}
+* open-loop gain of the ota at {{ corner }}, with INN held at AC ground
 .lib cornerMOShv.lib mos_{{ process }}
 .lib cornerRES.lib res_{{ res }}
 .lib cornerCAP.lib cap_{{ cap }}
@@ -32,7 +32,7 @@ option numdgt=7
 ac dec {{ points }} {{ start }} {{ stop }}
 let out_re = real(v(out))
 let out_im = imag(v(out))
-wrdata loop.txt out_re out_im
+wrdata open_loop.txt out_re out_im
 quit
 .endc
 .end
