@@ -37,6 +37,8 @@ LAYERS = {
     "NWell": (31, 0),
     "ThickGateOx": (44, 0),
 }
+# labels of a unit from Magic, which the cell replaces with its own
+TEXT_DATATYPE = 25
 
 # rules used for drawing, in um
 CONT = 0.16
@@ -222,7 +224,7 @@ def read_unit(layout, path):
     cell.copy_tree(top)
     for index in layout.layer_indexes():
         info = layout.get_info(index)
-        if info.datatype == 25:
+        if info.datatype == TEXT_DATATYPE:
             cell.shapes(index).clear()
 
     activ = boxes(layout, cell, "Activ")
