@@ -72,6 +72,13 @@ def test_loop_past_minus_180_degrees_reads_negative():
     assert loop.phase_margin == pytest.approx(expected, abs=0.5)
 
 
+def test_loop_past_180_degrees_at_crossover_reads_negative():
+    # DR5: three poles take the phase past -180 degrees before 0 dB
+    s = 1j * FREQUENCIES
+    gain = 1e4 / ((1 + s / 1e3) * (1 + s / 1e6) * (1 + s / 2e6))
+    assert network.loop_figures(FREQUENCIES, gain).phase_margin < 0
+
+
 @pytest.mark.parametrize("phase", [180.0, -180.0, 90.0, -90.0])
 def test_loop_far_from_0_degrees_at_low_frequency_is_refused(phase):
     response = single_pole(60, 10) * np.exp(1j * np.radians(phase))
