@@ -161,11 +161,13 @@ side by side, and neither gates anything.
 The OTA
 -------
 
-The bipolar figures prove the method, but they do not size our amplifier.
-For the PMOS-input Miller OTA, the architecture (section The analysis)
-expects the second stage, not the input pair, to set HD3 at the
-specification's point. The pair sits in moderate inversion there, where
-neither the square law nor the exponential law holds. The moderate-inversion
-form, which inverts the pair's transfer curve numerically from the gm/ID
-tables, and the second-stage term will come with the sizer. Neither exists
-yet.
+The bipolar figures prove the method, but they do not size our amplifier. In
+the PMOS-input Miller OTA the second stage, not the input pair, sets HD3 at
+the specification's point, and the pair sits in moderate inversion, where
+neither the square law nor the exponential law holds. The predictor therefore
+works the reverse direction numerically (``hd3_terms`` in
+``truslew.predict``), with two terms. The pair term inverts the pair's
+transfer curve from the gm/ID tables, and the second-stage term follows M6
+through the output swing. The hd3 row is the sum of the two terms in
+magnitude. The sizing document describes both terms (section HD3) and holds
+them against the hd3 bench (section HD3 against the bench).

@@ -37,6 +37,40 @@ psrr      follower at VCM, 1 V of AC on VDD                       psrr_db
 offset    follower at VCM, operating point of a mismatch sample   vos_mv
 ========  =====================================================  ===============================
 
+Shunt resistance
+----------------
+
+``[spice]`` in ``signoff/ota.toml`` sets ``rshunt = 1e12`` for every bench,
+and the open-loop deck of ``truslew predict-check``
+(``tests/cases/open_loop_gain.sp``) sets the same option. The 1 TOhm from
+every node to ground gives ngspice a DC path through the compensation node
+nz. With the wire from R_Z to n1 open, nz has no other DC path and the run
+would stop on a singular matrix (Design review of the Miller OTA, finding
+DR5). Even with the chosen sizing intact, ngspice reported nz as singular at
+ss_3v0_125c before gmin stepping found the operating point, and our ngspice
+runner refuses any log with that warning. When ``truslew predict-check``
+still ran decks of its own for the loop, slew and supply current, the shunt
+moved none of their figures at tt and ff_3v0_m40c in the fourth digit.
+
+At tt the shunt moves no figure by more than 1e-4 of its value, except the
+systematic offset of 11 uV, which moves by 0.05 uV (the bench tests of
+6949d61 for the first six rows and of ce47c92 for the last three, run with
+``pytest -s``):
+
+============  ===========  ===========
+figure        with         without
+============  ===========  ===========
+dc_gain_db    75.2555      75.2558
+ugf_mhz       16.0654      16.0655
+pm_deg        73.2633      73.2629
+sr_rise_vus   7.87174      7.87181
+sr_fall_vus   10.0916      10.0916
+iq_ua         205.760      205.755
+hd3_dbc       -70.1046     -70.1042
+psrr_db       123.389      123.396
+vos_mv        0.0109433    0.0108902
+============  ===========  ===========
+
 The loop bench
 --------------
 
@@ -62,27 +96,6 @@ than 20 degrees away from 0, the inputs are swapped or the compensation path
 is open, and the deck prints only that phase. A loop that never crosses 0 dB
 in the sweep fails its measure, which voids the run.
 
-``[spice]`` in ``signoff/ota.toml`` sets ``rshunt = 1e12``. The 1 TOhm from
-every node to ground gives an opened compensation node a DC solution instead
-of a singular matrix. At tt it moves no figure by more than 1e-4 of its value,
-except the systematic offset of 11 uV, which moves by 0.05 uV (the bench
-tests of 6949d61 for the first six rows and of ce47c92 for the last three, run
-with ``pytest -s``):
-
-============  ===========  ===========
-figure        with         without
-============  ===========  ===========
-dc_gain_db    75.2555      75.2558
-ugf_mhz       16.0654      16.0655
-pm_deg        73.2633      73.2629
-sr_rise_vus   7.87174      7.87181
-sr_fall_vus   10.0916      10.0916
-iq_ua         205.760      205.755
-hd3_dbc       -70.1046     -70.1042
-psrr_db       123.389      123.396
-vos_mv        0.0109433    0.0108902
-============  ===========  ===========
-
 The slew bench
 --------------
 
@@ -103,8 +116,12 @@ the end level can only lengthen the span, but the span still contains the fast
 drop, so the figure (10.09 V/us at tt) lies above the slope of the slewing
 part. A synthetic edge that drops to 1.5 V, comes back to 1.65 V and slews at
 5 V/us reads 8.10 V/us. That case is a listed miss
-(``truslew:miss/bench-slew-dip-halfway-back``). The rising edge has two parts
-as well, a fast start near 15 V/us and about 5.2 V/us from 1.7 to 2.0 V at tt.
+(``truslew:miss/bench-slew-dip-halfway-back``).
+
+The rising edge has two parts as well. At tt it first dips to 1.09 V, climbs
+at about 15 V/us to 1.66 V while the step pumps charge through the pair, and
+only then slews at about 5.2 V/us, from 1.7 to 2.0 V. Both waveforms are
+those of the slew bench at tt at commit f14c191.
 
 The supply bench
 ----------------
@@ -187,9 +204,11 @@ Figures on the schematic
 ------------------------
 
 The CI run on a fresh clone of ce47c92 gave these figures, the same to the
-last digit as the run of f14c191 for the first six rows. Every binding row's
+last digit as the run of f14c191 for the first six rows, and the CI runs of
+fec9a39, 26fe911 and 2cdbec9 wrote the same values file. Every binding row's
 schematic item passes at all 9 corners. The rows stay open in the pending list
-because the whole OTA has no layout, so nothing is held after extraction yet.
+because the whole OTA has no layout, so nothing is held after extraction yet
+and the stretch row area is not measured.
 
 =============  =========  ========  ========  ===========  ===========  ========
 corner         dc_gain    ugf       pm        slew_rise    slew_fall    iq
@@ -259,20 +278,21 @@ pm_deg        73.263    73.166     +0.10 deg   2 deg
 
 The open loop needs both details. Without the second OTA on OUT it read 2.3 %
 and 1.9 degrees away from the probe, and driven at INP with INN at AC ground
-(the predictor's second simulation) 5.4 % and 1.8 degrees away, because M1's
-gate no longer loads OUT and half the signal skips the mirror.
+(the open-loop deck of ``truslew predict-check``) 5.4 % and 1.8 degrees
+away, because M1's gate no longer loads OUT and half the signal skips the
+mirror.
 
 The slew figures are held against the slope of the same transient between its
-30 % and 70 % levels, read from the waveform in Python. The tolerance is 20 %,
-which still catches swapped edges (the falling figure is 32 % above the rising
+30 % and 70 % levels, read from the waveform in Python. A tolerance of 20 %
+still catches swapped edges (the falling figure is 32 % above the rising
 edge's 30 to 70 % slope).
 
-============  =======  ===========  ==========
-figure        bench    30 to 70 %   difference
-============  =======  ===========  ==========
-sr_rise_vus   7.872    7.625        +3.2 %
-sr_fall_vus   10.092   8.796        +14.7 %
-============  =======  ===========  ==========
+============  =======  ===========  ==========  =========
+figure        bench    30 to 70 %   difference  tolerance
+============  =======  ===========  ==========  =========
+sr_rise_vus   7.872    7.625        +3.2 %      20 %
+sr_fall_vus   10.092   8.796        +14.7 %     20 %
+============  =======  ===========  ==========  =========
 
 The falling edge differs most because its fast drop covers most of the 20 %
 to 30 % band, as described above.
@@ -393,7 +413,8 @@ The sizing faults patch the loader of ``design/ota/sizing.toml``
 runs the sizer. Sign-off simulates the netlists that were just built under
 ``build/ota``, and its rebuilt check holds them equal to the committed ones.
 In the CI run on a fresh clone of f14c191 every entry was caught on the
-schematic.
+schematic with the figures below, and the CI run of ce47c92 caught all three
+again.
 
 ====================  ===========================  ==========================================
 fault                 entry                        caught by
@@ -403,5 +424,10 @@ tail halved           spec:slew_rise/schematic     3.51 V/us at ss_3v0_125c, all
 C_C cut to a third    spec:phase_margin/schematic  15.35 deg at ff_3v0_m40c, all 9 outside
 ====================  ===========================  ==========================================
 
-With the tail halved the falling edge was predicted at 5.05 V/us, above its
-limit, so it has no entry.
+slew_fall has no entry for the halved tail, because the predictor keeps the
+falling edge just above its limit there (the sizing document, section The
+chosen sizing). Two faults are not planted yet. An opened compensation node
+needs the whole OTA's layout for its lvs and phase_margin entries, and a
+deleted guard ring needs the guard-ring check of our rule scripts. They stand
+in the pending list as ``truslew:faults/opened_nz`` and
+``truslew:faults/guard_ring``.

@@ -71,10 +71,10 @@ swing (see Headroom).
    dc_gain       2 dB         the loss in extraction
    ugf           0.5 MHz      capacitance from ``n1`` to OUT after extraction adds to C_C
    phase_margin  3 deg        parasitic capacitance on ``n1`` and OUT after extraction
-   slew_rise     0.5 V/us     the rising-edge law reads 17 to 18 % below ngspice
-   slew_fall     1.5 V/us     the falling-edge law reads 5 to 16 % above ngspice
-   hd3           3 dB         the prediction reads 0.3 to 0.9 dB above the hd3 bench
-   iq            0 uA         supply current is exact in the second simulation
+   slew_rise     0.5 V/us     the rising edge slews more slowly than its law
+   slew_fall     1.5 V/us     the falling-edge law reads above the slew bench
+   hd3           3 dB         the prediction reads a little above the hd3 bench
+   iq            0 uA         supply current is exact against the supply bench
    ============  ===========  ===========================================================
 
 A margin is a target of ours. It moves no limit of the specification, and
@@ -182,10 +182,12 @@ corner, so the low-voltage cascode that the amplifier allows was not needed.
 
 The fault margins come with the sizing. With the tail halved the rising edge
 falls to 3.0 to 3.1 V/us at every ss corner and the UGF to 5.6 MHz at the hot
-ss corners, so both are caught. The falling edge only drops to 5.05 V/us and
-stays above its limit. With C_C cut to a third the phase margin at ff_3v0_m40c
-falls to 15.5 degrees.
+ss corners, so the predictor expects both to be caught. The falling edge only
+drops to 5.05 V/us and stays above its limit. With C_C cut to a third the
+phase margin at ff_3v0_m40c falls to 15.5 degrees. What sign-off caught is
+given in the benches document (section Faults).
 
+===================
 Predicting a sizing
 ===================
 
@@ -205,7 +207,9 @@ the worst corner of every row with its margin to the limit, a table of the
 inner figures of each corner and the margins of the planted faults. A value
 that misses its limit is marked with ``*``. The sections below use the
 hand-written first cut (``tests/cases/sizing_first_cut.toml``) as their
-example, since the findings of the design review were made on it.
+example, because the tests of the design review's findings run on it. The
+review's own probes used sizings of their own, neither the first cut nor the
+chosen sizing (Design review of the Miller OTA).
 
 The operating point
 -------------------
@@ -326,9 +330,10 @@ The second-stage term follows M6 through the swing. M6 carries M7's current
 (at its VSD for each point of the output sine) less the load current, the
 current of C_L and that of C_C. Its VGS for that current at VDS = OUT gives the
 third harmonic on ``n1``, which reaches OUT through the closed loop as an error
-in series with M6's gate at 300 kHz. At tt the two terms are -95.5 dBc (pair)
-and -82.2 dBc (M6), and the prediction is their sum in magnitude,
--80.5 dBc. The design review's probe gave about -82 dBc at tt.
+in series with M6's gate at 300 kHz. The prediction is the sum of the two
+terms in magnitude. For the first cut the terms are -95.5 dBc (pair) and
+-82.2 dBc (M6) at tt, -80.5 dBc together, and -90.2 and -72.8 dBc at
+ss_3v0_125c, -71.7 dBc together.
 
 Supply current
 --------------
@@ -379,10 +384,10 @@ findings.
    headroom      >= 50 mV    ss_3v0_m40c   41 mV (M5)   -9 mV
    ============  ==========  ============  ===========  =========
 
-The command also prints the fault margins. With M5 halved the slew of both
-edges and the UGF fall below their limits at every ss corner (the falling edge
-only just, at 4.85 to 4.88 V/us), and with C_C cut to a third the phase margin
-at ff_3v0_m40c drops to 9 degrees.
+The command also prints the fault margins. With M5 halved the UGF and the
+slew of both edges fall below their limits at every ss corner, the rising edge
+to 2.77 to 2.87 V/us and the falling edge only just, to 4.85 to 4.88 V/us.
+With C_C cut to a third the phase margin at ff_3v0_m40c drops to 9 degrees.
 
 On one core the whole ``truslew predict`` process takes a median of 1.85 s
 (five runs, wall time) for the nine corners without the fault margins, and
@@ -392,210 +397,192 @@ only once.
 Second simulation
 -----------------
 
-``truslew predict-check`` holds the predictions against ngspice at tt,
-ss_3v0_125c and ff_3v0_m40c. It renders ``ota.spice`` from the same sizing and
-runs four testbenches of ours with the kit's models at each corner:
+The predictions are held against ngspice in two ways, both in
+``truslew.compare``. ``truslew predict-check`` runs our own open-loop deck at
+tt, ss_3v0_125c and ff_3v0_m40c, the one testbench that the benches do not
+have, and ``truslew bench-check`` reads the figures that sign-off measured
+with the benches at all 9 corners. Both hold each difference to the tolerance
+of its row below. A figure outside its tolerance is a miss named
+``truslew:miss/predict-CORNER-FIGURE``, which is listed in the pending list
+with both values. An unlisted miss fails the command, and with it CI.
 
-- an open loop with a 1 GH inductor from OUT to INN and INN held at AC ground
-  by 1 F, for the DC gain, UGF and phase margin of the open loop,
-- the follower with a probe in the wire from OUT to INN, a 0 V source and a
-  current source into INN that inject in turn, for the loop gain in unity
-  feedback by the same double injection that the predictor uses
-  (``loop_`` rows),
-- a follower stepped by 1 V about VCM with 1 ns edges, for the slew of both
-  edges between 20 % and 80 % of the step (from the first crossing of the start
-  level to the last crossing of the end level),
-- the follower's operating point, for the supply current.
+.. table:: Tolerances of the second simulation
 
-The inductor holds M1's gate at AC ground instead of on OUT, so the open-loop
-rows are compared with the predictor's open loop of the same circuit, while the
-``loop_`` rows hold the predicted rows themselves. The tolerances are 1.5 dB on
-gain, 10 % on UGF, slew and supply current and 5 degrees on phase margin. A
-figure outside its tolerance is a miss named ``truslew:miss/crosscheck-CORNER-ROW``,
-which is listed in the pending list with both values. The same comparison runs
-in ``make test``.
+   =======================  =========
+   row                      tolerance
+   =======================  =========
+   dc_gain                  1.5 dB
+   ugf                      10 %
+   phase_margin             5 deg
+   slew_rise, slew_fall     10 %
+   hd3                      3 dB
+   iq                       10 %
+   =======================  =========
 
-Every deck sets ``rshunt`` to 1 TOhm. Without it ngspice reports the
-compensation node ``nz`` as singular at ss_3v0_125c before it finds the
-operating point by gmin stepping, and our runner refuses any log with that
-warning. The shunts move no figure of the table below in its fourth digit.
+The open loop
+~~~~~~~~~~~~~
 
-.. table:: Second simulation of the chosen sizing, from ``truslew predict-check`` at commit 6542b5d
+``truslew predict-check`` renders ``ota.spice`` from the sizing and runs
+``tests/cases/open_loop_gain.sp`` with the kit's models at each of its three
+corners. A 1 GH inductor from OUT to INN closes the loop at DC and 1 F holds
+INN at AC ground, so the AC response from INP is the open-loop gain. Because
+M1's gate then sits on AC ground and not on OUT, the deck's figures
+(``open_dc_gain``, ``open_ugf`` and ``open_phase_margin``) are compared with
+the predictor's open loop of the same circuit, each with the tolerance of its
+row. The rows themselves, in unity feedback, are held against the loop bench.
+The deck sets rshunt as the benches do (the benches document, section Shunt
+resistance).
 
-   ============  =================  =========  =======  ==========  ===========
-   corner        row                predicted  ngspice  difference  result
-   ============  =================  =========  =======  ==========  ===========
-   tt            dc_gain            75.24      75.26    -0.02 dB    pass
-   tt            ugf                16.97      16.93    +0.25 %     pass
-   tt            phase_margin       75.20      75.03    +0.17 deg   pass
-   tt            loop_dc_gain       75.24      75.26    -0.02 dB    pass
-   tt            loop_ugf           16.09      16.06    +0.23 %     pass
-   tt            loop_phase_margin  73.44      73.28    +0.16 deg   pass
-   tt            slew_rise          6.460      7.872    -17.9 %     listed miss
-   tt            slew_fall          11.12      10.09    +10.2 %     listed miss
-   tt            iq                 205.8      205.8    0.00 %      pass
-   ss_3v0_125c   dc_gain            73.04      73.06    -0.01 dB    pass
-   ss_3v0_125c   ugf                11.03      11.01    +0.17 %     pass
-   ss_3v0_125c   phase_margin       79.91      79.73    +0.19 deg   pass
-   ss_3v0_125c   loop_dc_gain       73.04      73.06    -0.01 dB    pass
-   ss_3v0_125c   loop_ugf           10.66      10.64    +0.16 %     pass
-   ss_3v0_125c   loop_phase_margin  78.10      77.91    +0.19 deg   pass
-   ss_3v0_125c   slew_rise          5.983      7.186    -16.7 %     listed miss
-   ss_3v0_125c   slew_fall          10.11      8.693    +16.3 %     listed miss
-   ss_3v0_125c   iq                 205.7      205.7    0.00 %      pass
-   ff_3v0_m40c   dc_gain            76.48      76.52    -0.04 dB    pass
-   ff_3v0_m40c   ugf                23.39      23.38    +0.05 %     pass
-   ff_3v0_m40c   phase_margin       67.23      67.02    +0.21 deg   pass
-   ff_3v0_m40c   loop_dc_gain       76.48      76.52    -0.04 dB    pass
-   ff_3v0_m40c   loop_ugf           21.78      21.77    +0.04 %     pass
-   ff_3v0_m40c   loop_phase_margin  65.76      65.56    +0.20 deg   pass
-   ff_3v0_m40c   slew_rise          6.916      8.423    -17.9 %     listed miss
-   ff_3v0_m40c   slew_fall          12.34      11.71    +5.4 %      pass
-   ff_3v0_m40c   iq                 205.7      205.7    0.00 %      pass
-   ============  =================  =========  =======  ==========  ===========
+.. table:: Open loop of the chosen sizing, from ``truslew predict-check`` at commit cd753b6
 
-The small-signal model agrees with ngspice to a fraction of a percent in both
-configurations, and the supply current exactly. The probe testbench also
-confirms the phase margin of 65.6 degrees at ff_3v0_m40c, the corner where it
-binds. HD3 is not part of this second simulation, because the hd3 bench holds
-it (see Against the benches below). On the
-first cut, at commit c0bd498, the loop rows agreed as closely (within 0.1 % on
-UGF and 0.15 degrees on phase margin), the rising edge read 20 to 26 % below
-ngspice and the falling edge 11 to 18 % above it.
+   ============  ============  =========  =======  ==========  ======
+   corner        figure        predicted  ngspice  difference  result
+   ============  ============  =========  =======  ==========  ======
+   tt            DC gain       75.24      75.26    -0.02 dB    pass
+   tt            UGF           16.97      16.93    +0.25 %     pass
+   tt            phase margin  75.20      75.03    +0.17 deg   pass
+   ss_3v0_125c   DC gain       73.04      73.06    -0.01 dB    pass
+   ss_3v0_125c   UGF           11.03      11.01    +0.17 %     pass
+   ss_3v0_125c   phase margin  79.91      79.73    +0.19 deg   pass
+   ff_3v0_m40c   DC gain       76.48      76.52    -0.04 dB    pass
+   ff_3v0_m40c   UGF           23.39      23.38    +0.05 %     pass
+   ff_3v0_m40c   phase margin  67.23      67.02    +0.21 deg   pass
+   ============  ============  =========  =======  ==========  ======
 
-The slew laws miss on both edges, for reasons that the follower's waveform of
-the first cut at tt shows. On the rising edge the 1 V step at INP pushes
-charge through M2's gate-to-tail capacitance, M1 passes it to the mirror, and OUT jumps by about
-0.43 V in the first 20 ns. The slope that follows is 5.6 to 5.7 V/us, close
-to the law's 5.96 V/us, but the 20 % level is crossed inside the jump, so the
-measured figure reads high. On the falling edge ``tail`` drops with INP and its
-charge flows through M2 into ``n1``, so OUT falls by about 0.38 V within 4 ns.
-The slope after that is about 6.7 V/us, well below I_T/C_C = 10.7 V/us,
-because OUT, and with it M1's gate, moves against a ``tail`` that now stands
-still, so I_T also charges M1's gate capacitance. The law for the falling edge
-leaves that capacitance out, and the law for either edge leaves out the jump.
-The rising-edge prediction is therefore cautious by 20 to 26 %, and the
-falling-edge prediction is optimistic by 11 to 18 %. The search's margin of
-1.5 V/us on slew_fall covers that until the laws carry both effects, and
-ngspice reads the falling edge of the chosen sizing at 8.7 V/us or more at the
-three corners.
+The small-signal model agrees with ngspice to a fraction of a percent on UGF
+and within a quarter of a degree on phase margin.
 
 Against the benches
--------------------
+~~~~~~~~~~~~~~~~~~~
 
 ``truslew bench-check`` runs in CI after sign-off. It reads the figures that
 sign-off measured on the schematic with the loop, slew, hd3 and supply benches
-(``build/signoff/ota/spec/values.csv``, see the benches document) and holds the
-prediction against them at all 9 corners. The tolerances are 2 dB on DC gain,
-20 % on UGF, slew and supply current, 5 degrees on phase margin and 3 dB on
-HD3. A figure
-outside its tolerance is a miss named ``truslew:miss/predict-CORNER-ROW``, and
-an unlisted miss fails CI.
+(``build/signoff/ota/spec/values.csv``, see the benches document) and holds
+the prediction of every row against them at all 9 corners. With the
+tolerances above, slew_rise misses at every corner and slew_fall at tt and the
+four hot corners. Each of these misses is listed, for the reasons given in
+Slew against the bench below.
 
-.. table:: Predictions against the benches, from ``truslew bench-check`` in the CI run on a fresh clone of ce47c92
+.. table:: Predictions against the benches, from sign-off and ``truslew bench-check`` run at commit cd753b6
 
-   ===========  ============  =========  ======  ==========  ======
+   ===========  ============  =========  ======  ==========  ===========
    corner       row           predicted  bench   difference  result
-   ===========  ============  =========  ======  ==========  ======
+   ===========  ============  =========  ======  ==========  ===========
    tt           dc_gain       75.24      75.26   -0.02 dB    pass
    tt           ugf           16.09      16.07   +0.17 %     pass
    tt           phase_margin  73.44      73.26   +0.18 deg   pass
-   tt           slew_rise     6.46       7.872   -17.94 %    pass
-   tt           slew_fall     11.12      10.09   +10.21 %    pass
+   tt           slew_rise     6.46       7.872   -17.94 %    listed miss
+   tt           slew_fall     11.12      10.09   +10.21 %    listed miss
    tt           hd3           -69.5      -70.1   +0.61 dBc   pass
    tt           iq            205.8      205.8   -0.00 %     pass
    ss_3v0_m40c  dc_gain       77.15      77.18   -0.03 dB    pass
    ss_3v0_m40c  ugf           22.16      22.13   +0.14 %     pass
    ss_3v0_m40c  phase_margin  74.72      74.5    +0.22 deg   pass
-   ss_3v0_m40c  slew_rise     6.167      7.335   -15.92 %    pass
+   ss_3v0_m40c  slew_rise     6.167      7.335   -15.92 %    listed miss
    ss_3v0_m40c  slew_fall     10.09      9.431   +6.97 %     pass
    ss_3v0_m40c  hd3           -71.09     -71.98  +0.89 dBc   pass
    ss_3v0_m40c  iq            205.5      205.5   -0.00 %     pass
    ss_3v0_125c  dc_gain       73.04      73.06   -0.01 dB    pass
    ss_3v0_125c  ugf           10.66      10.66   +0.00 %     pass
    ss_3v0_125c  phase_margin  78.1       77.87   +0.23 deg   pass
-   ss_3v0_125c  slew_rise     5.983      7.184   -16.71 %    pass
-   ss_3v0_125c  slew_fall     10.11      8.695   +16.26 %    pass
+   ss_3v0_125c  slew_rise     5.983      7.184   -16.71 %    listed miss
+   ss_3v0_125c  slew_fall     10.11      8.695   +16.26 %    listed miss
    ss_3v0_125c  hd3           -63.42     -64.13  +0.71 dBc   pass
    ss_3v0_125c  iq            205.7      205.7   -0.00 %     pass
    ss_3v6_m40c  dc_gain       77.28      77.31   -0.03 dB    pass
    ss_3v6_m40c  ugf           22.33      22.29   +0.17 %     pass
    ss_3v6_m40c  phase_margin  74.84      74.63   +0.21 deg   pass
-   ss_3v6_m40c  slew_rise     6.196      7.357   -15.78 %    pass
+   ss_3v6_m40c  slew_rise     6.196      7.357   -15.78 %    listed miss
    ss_3v6_m40c  slew_fall     10.11      9.431   +7.20 %     pass
    ss_3v6_m40c  hd3           -71.99     -72.81  +0.82 dBc   pass
    ss_3v6_m40c  iq            205.7      205.7   -0.00 %     pass
    ss_3v6_125c  dc_gain       73.23      73.24   -0.01 dB    pass
    ss_3v6_125c  ugf           10.71      10.71   +0.00 %     pass
    ss_3v6_125c  phase_margin  78.32      78.09   +0.23 deg   pass
-   ss_3v6_125c  slew_rise     6.011      7.211   -16.64 %    pass
-   ss_3v6_125c  slew_fall     10.13      8.683   +16.61 %    pass
+   ss_3v6_125c  slew_rise     6.011      7.211   -16.64 %    listed miss
+   ss_3v6_125c  slew_fall     10.13      8.683   +16.61 %    listed miss
    ss_3v6_125c  hd3           -64.57     -65.24  +0.67 dBc   pass
    ss_3v6_125c  iq            205.9      205.9   -0.00 %     pass
    ff_3v0_m40c  dc_gain       76.48      76.52   -0.04 dB    pass
    ff_3v0_m40c  ugf           21.78      21.79   -0.06 %     pass
    ff_3v0_m40c  phase_margin  65.76      65.53   +0.23 deg   pass
-   ff_3v0_m40c  slew_rise     6.916      8.424   -17.89 %    pass
+   ff_3v0_m40c  slew_rise     6.916      8.424   -17.89 %    listed miss
    ff_3v0_m40c  slew_fall     12.34      11.71   +5.41 %     pass
    ff_3v0_m40c  hd3           -73.31     -73.78  +0.47 dBc   pass
    ff_3v0_m40c  iq            205.7      205.7   -0.00 %     pass
    ff_3v0_125c  dc_gain       72.23      72.25   -0.02 dB    pass
    ff_3v0_125c  ugf           11.88      11.88   -0.03 %     pass
    ff_3v0_125c  phase_margin  66.14      65.94   +0.19 deg   pass
-   ff_3v0_125c  slew_rise     6.694      8.326   -19.60 %    pass
-   ff_3v0_125c  slew_fall     12.36      10.75   +15.04 %    pass
+   ff_3v0_125c  slew_rise     6.694      8.326   -19.60 %    listed miss
+   ff_3v0_125c  slew_fall     12.36      10.75   +15.04 %    listed miss
    ff_3v0_125c  hd3           -65.41     -65.79  +0.38 dBc   pass
    ff_3v0_125c  iq            205.9      205.9   -0.00 %     pass
    ff_3v6_m40c  dc_gain       76.59      76.63   -0.04 dB    pass
    ff_3v6_m40c  ugf           21.9       21.91   -0.05 %     pass
    ff_3v6_m40c  phase_margin  65.93      65.7    +0.23 deg   pass
-   ff_3v6_m40c  slew_rise     6.946      8.435   -17.66 %    pass
+   ff_3v6_m40c  slew_rise     6.946      8.435   -17.66 %    listed miss
    ff_3v6_m40c  slew_fall     12.37      11.7    +5.65 %     pass
    ff_3v6_m40c  hd3           -74.22     -74.55  +0.34 dBc   pass
    ff_3v6_m40c  iq            205.9      205.9   -0.00 %     pass
    ff_3v6_125c  dc_gain       72.36      72.39   -0.02 dB    pass
    ff_3v6_125c  ugf           11.93      11.93   -0.03 %     pass
    ff_3v6_125c  phase_margin  66.33      66.14   +0.19 deg   pass
-   ff_3v6_125c  slew_rise     6.723      8.337   -19.36 %    pass
-   ff_3v6_125c  slew_fall     12.38      10.73   +15.38 %    pass
+   ff_3v6_125c  slew_rise     6.723      8.337   -19.36 %    listed miss
+   ff_3v6_125c  slew_fall     12.38      10.73   +15.38 %    listed miss
    ff_3v6_125c  hd3           -66.53     -66.82  +0.29 dBc   pass
    ff_3v6_125c  iq            206.1      206.1   -0.00 %     pass
-   ===========  ============  =========  ======  ==========  ======
+   ===========  ============  =========  ======  ==========  ===========
 
-Every comparison passes. The loop rows agree within 0.2 % and 0.25 degrees,
-because the bench's loop is the circuit that the predictor solves, the
-supply current agrees exactly, and HD3 is predicted 0.29 to 0.89 dB above the
-bench (see HD3 against the bench below). The slew laws are the farthest: the rising edge
-is predicted 15.8 to 19.6 % below the bench and the falling edge 5.4 to 16.6 %
-above it. ff_3v0_125c comes within 0.4 % of the rising edge's tolerance.
+The loop rows agree closely, because the loop bench measures the circuit that
+the predictor solves, and the supply current agrees exactly. HD3 is predicted
+a little above the bench (see HD3 against the bench). The slew laws are the
+farthest from the bench. The rising edge is predicted 15.8 to 19.6 % below
+the bench and the falling edge 5.4 to 16.6 % above it.
 
-Both edges start fast, and the bench reads the 20 to 80 % average of the
-whole edge. In the slew bench's waveform at tt (f14c191) the rising edge first dips to 1.09 V, then climbs at about
-15 V/us to 1.66 V while the step pumps charge through the pair, and only then
-slews at about 5.2 V/us, below the law's 6.46 V/us. The falling edge drops to
-1.475 V within 4 ns and then slews at about 7.2 V/us, below the law's
-11.12 V/us. On the slewing part alone, both laws therefore read high, by
-about 24 % and 54 % at tt, and the rising edge's slewing part is close to the
-5 V/us limit. Since no figure that the specification defines is outside its
-tolerance, the slew laws were not changed in this step. A change to them would
-move the sizer's choice, which CI holds byte for byte.
+Slew against the bench
+~~~~~~~~~~~~~~~~~~~~~~
+
+Both slew laws leave out how the input step couples into the OTA, as the
+follower's waveform of the first cut at tt shows. On the rising edge the 1 V
+step at INP pushes charge through M2's gate-to-tail capacitance, M1 passes it
+to the mirror, and OUT jumps by about 0.43 V in the first 20 ns. The slope
+that follows is 5.6 to 5.7 V/us, close to the law's 5.96 V/us, but the 20 %
+level is crossed inside the jump, so the measured figure reads high. On the
+falling edge ``tail`` drops with INP and its charge flows through M2 into
+``n1``, so OUT falls by about 0.38 V within 4 ns. The slope after that is
+about 6.7 V/us, well below I_T/C_C = 10.7 V/us, because OUT, and with it M1's
+gate, moves against a ``tail`` that now stands still, so I_T also charges M1's
+gate capacitance. The falling-edge law leaves that capacitance out. At commit
+c0bd498, when ``truslew predict-check`` still stepped a follower of its own,
+the first cut's rising-edge law read 19.7 to 25.6 % below ngspice at its three
+corners and the falling-edge law 11.5 to 18.4 % above it.
+
+The slew bench shows the same two-part edges for the chosen sizing (the
+benches document, section The slew bench). On the slewing part alone both
+laws read high at tt, by about 24 % on the rising edge and 54 % on the
+falling edge, and the rising edge's slewing part is close to the 5 V/us
+limit. The bench's 20 to 80 % figure takes in the fast start of each edge,
+which is why the rising-edge law lands below the bench. We leave the laws as
+they are for now, because a change to them would move the sizer's choice,
+which CI holds byte for byte. The search's slew margins (section The search)
+cover the difference until the laws carry both effects.
 
 HD3 against the bench
----------------------
+~~~~~~~~~~~~~~~~~~~~~
 
-The HD3 prediction reads 0.29 to 0.89 dB above the hd3 bench at every corner,
-so it errs on the cautious side. At tt and at ss_3v0_125c, where HD3 binds the
-search, the two terms are these (bench figures from the CI run on a fresh clone
-of ce47c92):
+The HD3 prediction reads 0.29 to 0.89 dB above the hd3 bench at every corner
+in the CI run on a fresh clone of ce47c92, so it errs on the cautious side. At
+tt and at ss_3v0_125c, where HD3 binds the search, the two terms are these
+(the bench figures themselves are in the benches document):
 
 .. table:: HD3 at 100 kHz and 2 Vpp, predicted terms against the hd3 bench
 
-   ===========  ==========  ============  ==========  ==========  ==========
-   corner       pair        second stage  predicted   bench       difference
-   ===========  ==========  ============  ==========  ==========  ==========
-   tt           -95.91 dBc  -69.92 dBc    -69.50 dBc  -70.10 dBc  +0.61 dB
-   ss_3v0_125c  -90.50 dBc  -63.81 dBc    -63.42 dBc  -64.13 dBc  +0.71 dB
-   ===========  ==========  ============  ==========  ==========  ==========
+   ===========  ==========  ============  ==========  ==============
+   corner       pair        second stage  predicted   against bench
+   ===========  ==========  ============  ==========  ==============
+   tt           -95.91 dBc  -69.92 dBc    -69.50 dBc  +0.61 dB
+   ss_3v0_125c  -90.50 dBc  -63.81 dBc    -63.42 dBc  +0.71 dB
+   ===========  ==========  ============  ==========  ==============
 
 The M6 term sets HD3 at the specification's point, and the pair term lies
 26 dB below it. The prediction takes E = 1 V at OUT, while the bench reaches

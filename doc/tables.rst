@@ -292,9 +292,9 @@ the first cut (560 um in 56 fingers) is therefore looked up at
 
 We size at the design corner by gm/ID, which fixes ID/W. A device of fixed
 size and current keeps its density at every other corner while its gm/ID
-moves, so the other corners are looked up at the same ID/W (Truslew
-architecture, section gm/ID tables, and Design review of the Miller OTA,
-finding DR6). For a PMOS pair 2 um long at gm/ID = 19 this gives:
+moves, so the other corners are looked up at the same ID/W (Design review of
+the Miller OTA, finding DR6). For a PMOS pair 2 um long at gm/ID = 19 this
+gives:
 
 .. code-block:: python
 
@@ -407,13 +407,24 @@ between grid lines (1.25 and 2.5 um at VDS = 1.0 V).
 
 For each case the command looks the point up in the table, then sweeps VGS of
 the simulated device in 1 mV steps over 0.25 V either side of the table's VGS
-to find where gm/ID is 12. It runs an ``op`` there, whose gm/ID must lie
-within 0.2 % of 12, and compares ID/W, gm/gds and fT with the table. The
-tolerance is 1 %, and 2 % on gm/gds where VDS lies between grid lines,
-because gm/gds there rests on the cubic in VDS. A case that misses fails the
-command unless it is listed in ``signoff/pending`` as
-``truslew:miss/tables-point-DEVICE-wW-ngN``, with ``-lL`` or ``-vdsV`` added
-for the cases off L = 1 um or VDS = 1.0 V.
+to find where gm/ID is 12. It runs an ``op`` there and compares ID/W, gm/gds
+and fT with the table, with the tolerances below. gm/gds gets more room
+between VDS grid lines, because there it rests on the cubic in VDS.
+
+.. table:: Tolerances of ``truslew tables-check``
+
+   ===========================================  ===========
+   figure                                       tolerance
+   ===========================================  ===========
+   gm/ID of the simulated operating point       0.2 % of 12
+   ID/W and fT                                  1 %
+   gm/gds, VDS on a grid line                   1 %
+   gm/gds, VDS between grid lines               2 %
+   ===========================================  ===========
+
+A case that misses fails the command unless it is listed in
+``signoff/pending`` as ``truslew:miss/tables-point-DEVICE-wW-ngN``, with
+``-lL`` or ``-vdsV`` added for the cases off L = 1 um or VDS = 1.0 V.
 
 Narrow fingers are swept now, and the check passes at every finger width. The
 earlier tables held one 10 um finger only, and a device of 2.5 um fingers

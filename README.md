@@ -2,7 +2,29 @@
 
 Truslew is a Python sizing tool for the amplifiers inside 3.3 V references on IHP SG13G2. It sizes a PMOS-input two-stage Miller OTA from the specification, writes its netlists and draws its layout. We prove it by signing off the amplifier it sized and by holding its predictions against ngspice.
 
-The first cells are the OTA's input pair (`ota_pair`) and mirror load (`ota_mirror`). `truslew size` chooses the sizing, `design/ota/sizing.toml`, from the specification and a short file of design choices. The netlists of the cells and of the whole OTA (`ota`), its xschem schematic and its symbol are rendered from that sizing. The layouts of the two cells are assembled from unit devices drawn by Magic's SG13G2 generators, placed common-centroid with end dummies inside guard rings. The whole OTA has no layout yet.
+The first cells are the OTA's input pair (`ota_pair`) and mirror load (`ota_mirror`). `truslew size` chooses the sizing, `design/ota/sizing.toml`, from the specification and a short file of design choices. The netlists of the cells and of the whole OTA (`ota`), its xschem schematic and its symbol are rendered from that sizing, and a test netlists the schematic with xschem and holds it to `ota.spice` device by device. The layouts of the two cells are assembled from unit devices drawn by Magic's SG13G2 generators, placed common-centroid with end dummies inside guard rings. `ota_pair` places the 64 fingers of M1 and M2, each 10 um wide and 2 um long, in four rows in 4040 um2, and `ota_mirror` the four 10 um fingers of M3 and M4 in one row in 581.65 um2. In the CI run of `.ci/run` on a fresh clone of commit 0aba9df, sign-off passed drc, lvs, pex and rebuilt on both cells. The whole OTA has no layout yet.
+
+## Setup
+
+On a fresh machine we run two commands:
+
+```
+make         # tables, sizing, netlists, layouts, benches and sign-off
+make test    # the tests, with the tables, passive values and benches they need
+```
+
+The make targets create their own virtual environment (.venv) from pyproject.toml, and the `truslew` commands are then found in .venv/bin. The machine must have these:
+
+| tool | where it is found |
+|---|---|
+| IHP SG13G2 PDK | `$PDK_ROOT/ihp-sg13g2`, with `PDK_ROOT` set in the environment and `PDK=ihp-sg13g2` set by the Makefile and .ci/run |
+| Python 3.11 | `python3.11` on PATH (the Makefile's `PYTHON`) |
+| ngspice | on PATH, with the kit's .spiceinit beside each deck |
+| Magic | on PATH, run in batch with the kit's magicrc |
+| netgen | on PATH, used by sign-off for LVS |
+| KLayout | on PATH, and the `klayout` Python module in the virtual environment |
+| xschem | on PATH, for the schematic test and the benches |
+| signoff | on PATH, the project's sign-off |
 
 ## Commands
 
@@ -15,23 +37,14 @@ The first cells are the OTA's input pair (`ota_pair`) and mirror load (`ota_mirr
 | `make test` | builds the tables, passive values and benches when they are missing or out of date and runs the tests with pytest |
 | `truslew tables-check` | holds the gm/ID tables against direct operating points in ngspice |
 | `truslew size` | searches design/ota/choices.toml for the sizing with the least supply current that meets every binding row with our margins, and writes design/ota/sizing.toml, the netlists, ota.sch and ota.sym (`make size` writes them into build/sizer instead) |
+| `truslew netlist` | renders the netlists of ota_pair, ota_mirror and ota, with ota.sch and ota.sym, from the sizing into build/ota (`make netlist`) |
+| `truslew layout` | draws the GDS of ota_pair and ota_mirror, or of the cells it is given, from the sizing into build/ota (`make layout`) |
 | `truslew predict` | predicts each binding row of the sizing at all corners from the tables and passive values, with the fault margins |
-| `truslew predict-check` | runs the whole-OTA netlist in ngspice at tt, ss_3v0_125c and ff_3v0_m40c and compares it with the prediction |
+| `truslew predict-check` | runs our open-loop deck on the whole-OTA netlist in ngspice at tt, ss_3v0_125c and ff_3v0_m40c and compares it with the predicted open loop |
 | `truslew bench-check` | compares the prediction at all nine corners with the figures that sign-off measured with our benches on the schematic (build/signoff/ota/spec/values.csv), and with `--out` writes the table for the sizing document |
+| `truslew equations` | prints the reverse-direction analysis of the input pair and the figures of the column "Are Op Amps Really Linear?" beside our own (doc/analysis.rst) |
 
-The make targets create their own virtual environment (.venv) from pyproject.toml on a fresh machine, with Python 3.11, and the `truslew` commands are found in .venv/bin. `make netlist`, `make layout` and `make benches` build the three parts on their own. CI runs `.ci/run`, which calls `make test` and the `truslew` commands, builds everything from source, runs sign-off, prints the figures that sign-off measured at every corner (build/signoff/ota/spec/values.csv) and prints signoff/pending.
-
-## Tools
-
-| tool | where it is found |
-|---|---|
-| IHP SG13G2 PDK | `$PDK_ROOT/ihp-sg13g2`, with `PDK=ihp-sg13g2` (the Makefile and .ci/run set it) |
-| ngspice | on PATH, with the kit's .spiceinit beside each deck |
-| Magic | on PATH, run in batch with the kit's magicrc |
-| KLayout | on PATH, and the `klayout` Python module in the virtual environment |
-| xschem | on PATH, for the schematic test and the benches |
-| netgen | on PATH, used by sign-off for LVS |
-| signoff | on PATH, the project's sign-off |
+`truslew netlist` and `truslew layout` take `--sizing` and `--out` to work from another sizing or into another folder. CI runs `.ci/run`, which calls `make test` and the `truslew` commands, builds everything from source, runs sign-off, prints the figures that sign-off measured at every corner (build/signoff/ota/spec/values.csv) and prints signoff/pending.
 
 ## Sign-off
 
