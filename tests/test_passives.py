@@ -8,7 +8,7 @@ from truslew.passives import PassiveError
 FOLDER = "build/passives"
 TEMPS = (-40, 27, 125)
 
-# the design sizes of R_Z and C_C
+# R_Z and C_C of the first cut
 R_W, R_L = 1.0, 5.5
 C_W, C_L = 43.2, 43.2
 
@@ -61,8 +61,8 @@ def kit_param(name, section, key):
     return product
 
 
-# a second simulation of the design sizes
-def test_fit_matches_a_direct_run_of_the_design_passives(root, tmp_path):
+# a second simulation of the first cut's sizes
+def test_fit_matches_a_direct_run_of_the_first_cut_passives(root, tmp_path):
     fits = measured(root)
     spice.run_deck(tmp_path, "direct", DIRECT)
     r = spice.read_columns(tmp_path / "r.dat", ("r_ohm",), rows=1)["r_ohm"][0]
