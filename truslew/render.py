@@ -18,7 +18,7 @@ CELLS = {
     "ota": tuple(sizing.DEVICE_NAMES),
 }
 
-# The matched cells name their ports in capitals (N1, N2, TAIL), so their nets are the sizing's upper-cased.
+# cells whose nets are named as their ports, in capitals
 MATCHED = ("ota_pair", "ota_mirror")
 
 # xschem schematic and symbol of the whole OTA
@@ -48,9 +48,8 @@ def _environment():
 
 def _nets(cell, device):
     """Drain, gate, source and bulk of a device as its cell names them."""
-    drain, gate, source = sizing.CONNECTIONS[device]
-    nets = (drain, gate, source, source)
-    return tuple(net.upper() for net in nets) if cell in MATCHED else nets
+    drain, gate, source = sizing.cell_nets(device) if cell in MATCHED else sizing.CONNECTIONS[device]
+    return drain, gate, source, source
 
 
 def _render(template, design, cell):

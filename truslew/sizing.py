@@ -52,6 +52,13 @@ CONNECTIONS = {
     "M7": ("OUT", "IBIAS", "VDD"),
     "M8": ("IBIAS", "IBIAS", "VDD"),
 }
+
+
+def cell_nets(device):
+    """Drain, gate and source of a device as the matched cells name their ports (N1, N2, TAIL), in capitals."""
+    return tuple(net.upper() for net in CONNECTIONS[device])
+
+
 # R_Z from n1 to nz and C_C from nz to OUT
 PASSIVE_CONNECTIONS = {"rz": ("n1", "nz"), "cc": ("nz", "OUT")}
 

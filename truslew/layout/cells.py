@@ -80,9 +80,7 @@ MAGIC_TIMEOUT_S = 300
 
 
 def _nets(device):
-    """Drain, gate and source of a device, named in capitals as the cell's ports are."""
-    drain, gate, source = (net.upper() for net in sizing.CONNECTIONS[device])
-    return {"D": drain, "G": gate, "S": source}
+    return dict(zip("DGS", sizing.cell_nets(device)))
 
 
 def _cell(name, first, second, ring, ports):
