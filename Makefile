@@ -6,7 +6,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
 
-.PHONY: all test tables size netlist layout benches signoff clean
+.PHONY: all test tables size netlist layout benches floorplan signoff clean
 
 JOBS ?= $(shell nproc)
 TABLE_RUNS := $(foreach device,sg13_hv_nmos sg13_hv_pmos,$(foreach corner,tt ss ff sf fs,$(device)_$(corner)))
@@ -43,7 +43,13 @@ netlist: $(STAMP)
 	$(BIN)/python -m truslew.render --out build/ota
 
 layout: $(STAMP)
-	$(BIN)/python -m truslew.layout.cells --out build/ota
+	$(BIN)/python -m truslew.layout --out build/ota
+
+# doc/floorplan.png, committed, from the layout just built
+floorplan: layout
+	$(BIN)/python doc/floorplan.py build/ota/ota.gds --out doc/floorplan.png \
+		--label "input pair=ota_pair" --label mirror=ota_mirror --label "bias row=ota_bias" \
+		--label M6=ota_m6 --label "R_Z=rppd_*" --label "C_C=cap_cmim_*"
 
 benches: $(BENCHES)
 

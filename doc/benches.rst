@@ -7,8 +7,8 @@ The sized OTA is measured by testbenches drawn in xschem around its symbol
 ``signoff run signoff/ota.toml`` runs each deck at the 9 corners of the
 specification. Sign-off supplies the models, the temperature, ``.param vdd``
 and the OTA's netlist, and drops the copy of the OTA that xschem expands into
-the deck. Until the whole OTA has a layout, the rows are held on the schematic
-through their ``ROW/schematic`` items.
+the deck. Every row is held on the netlist that Magic extracts from the
+layout, with wiring resistance and capacitance (the layout document).
 
 Every bench has the same surroundings, which belong to the bench and never to
 the cell:
@@ -200,33 +200,32 @@ An OTA whose OUT is dead reads as no offset at all, because the load holds OUT
 on VCM. The deck therefore raises VIN by 100 mV for a second operating point
 and prints vos_mv only if OUT follows within 1 %.
 
-Figures on the schematic
+Figures after extraction
 ------------------------
 
-The CI run on a fresh clone of ce47c92 gave these figures, the same to the
-last digit as the run of f14c191 for the first six rows, and the CI runs of
-fec9a39, 26fe911 and 2cdbec9 wrote the same values file. Every binding row's
-schematic item passes at all 9 corners. The rows stay open in the pending list
-because the whole OTA has no layout, so nothing is held after extraction yet
-and the stretch row area is not measured.
+The local sign-off run of the commit that carries this document gave these
+figures on the extracted netlist. Every binding row passes at all 9 corners.
+The schematic figures of the same sizing, and the row-by-row change, are in
+the layout document (section Rows after extraction).
 
-=============  =========  ========  ========  ===========  ===========  ========
-corner         dc_gain    ugf       pm        slew_rise    slew_fall    iq
-               (dB)       (MHz)     (deg)     (V/us)       (V/us)       (uA)
-=============  =========  ========  ========  ===========  ===========  ========
-tt             75.26      16.07     73.26     7.872        10.09        205.76
-ss_3v0_m40c    77.18      22.13     74.50     7.335        9.431        205.49
-ss_3v0_125c    73.06      10.66     77.87     7.184        8.695        205.69
-ss_3v6_m40c    77.31      22.29     74.63     7.357        9.431        205.75
-ss_3v6_125c    73.24      10.71     78.09     7.211        8.683        205.92
-ff_3v0_m40c    76.52      21.79     65.53     8.424        11.71        205.66
-ff_3v0_125c    72.25      11.88     65.94     8.326        10.75        205.86
-ff_3v6_m40c    76.63      21.91     65.70     8.435        11.70        205.91
-ff_3v6_125c    72.39      11.93     66.14     8.337        10.73        206.09
-limit          >= 70      >= 10     >= 60     >= 5         >= 5         <= 800
-=============  =========  ========  ========  ===========  ===========  ========
+=============  =========  ========  ========  ===========  ===========  ========  ========
+corner         dc_gain    ugf       pm        slew_rise    slew_fall    hd3       iq
+               (dB)       (MHz)     (deg)     (V/us)       (V/us)       (dBc)     (uA)
+=============  =========  ========  ========  ===========  ===========  ========  ========
+tt             75.11      15.22     69.18     7.533        10.65        -69.66    205.99
+ss_3v0_m40c    77.02      20.27     70.97     7.049        9.812        -71.55    205.75
+ss_3v0_125c    72.93      10.26     74.04     6.822        9.199        -63.68    205.87
+ss_3v6_m40c    77.15      20.41     71.07     7.074        9.820        -72.41    206.01
+ss_3v6_125c    73.12      10.31     74.23     6.853        9.200        -64.83    206.10
+ff_3v0_m40c    76.36      20.30     61.70     8.095        12.35        -73.31    205.92
+ff_3v0_125c    72.13      11.41     62.30     7.904        11.58        -65.29    206.06
+ff_3v6_m40c    76.47      20.41     61.84     8.110        12.36        -74.11    206.18
+ff_3v6_125c    72.27      11.45     62.47     7.917        11.58        -66.36    206.28
+limit          >= 70      >= 10     >= 60     >= 5         >= 5         <= -60    <= 800
+=============  =========  ========  ========  ===========  ===========  ========  ========
 
-The UGF at ss, 125 C is the tight figure, 0.66 MHz above its limit.
+The UGF at ss, 125 C and the phase margin at ff, -40 C are the tight
+figures, 0.26 MHz and 1.7 degrees above their limits.
 
 =============  =========  =========  =========  ========
 corner         hd3        hd2        e_out      psrr
@@ -409,25 +408,25 @@ Faults
 ------
 
 The sizing faults patch the loader of ``design/ota/sizing.toml``
-(``tests/faults``), and their build is ``make netlist benches``, which never
-runs the sizer. Sign-off simulates the netlists that were just built under
-``build/ota``, and its rebuilt check holds them equal to the committed ones.
-In the CI run on a fresh clone of f14c191 every entry was caught on the
-schematic with the figures below, and the CI run of ce47c92 caught all three
-again.
+(``tests/faults``), and their build is ``make netlist layout benches``, which
+never runs the sizer, so each fault is judged on the extracted netlist of the
+layout it implies. The layout fault patches the top cell's script to leave
+out the via stack under the low end of R_Z, which opens the compensation node
+in the layout alone. In the local sign-off run of the commit that carries
+this document every entry was caught:
 
-====================  ===========================  ==========================================
-fault                 entry                        caught by
-====================  ===========================  ==========================================
-tail halved           spec:ugf/schematic           5.59 MHz at ss_3v0_125c, 5 corners outside
-tail halved           spec:slew_rise/schematic     3.51 V/us at ss_3v0_125c, all 9 outside
-C_C cut to a third    spec:phase_margin/schematic  15.35 deg at ff_3v0_m40c, all 9 outside
-====================  ===========================  ==========================================
+====================  ==================  ===================================================
+fault                 entry               caught by
+====================  ==================  ===================================================
+tail halved           spec:ugf            5.48 MHz at ss_3v0_125c, 7 corners outside
+tail halved           spec:slew_rise      3.30 V/us at ss_3v0_125c, all 9 outside
+C_C cut to a third    spec:phase_margin   12.35 deg at ff_3v0_m40c, all 9 outside
+nz opened             lvs:ota             n1 split from the low end of R_Z
+nz opened             spec:phase_margin   -48.91 deg at ff_3v6_m40c, all 9 outside
+====================  ==================  ===================================================
 
 slew_fall has no entry for the halved tail, because the predictor keeps the
 falling edge just above its limit there (the sizing document, section The
-chosen sizing). Two faults are not planted yet. An opened compensation node
-needs the whole OTA's layout for its lvs and phase_margin entries, and a
-deleted guard ring needs the guard-ring check of our rule scripts. They stand
-in the pending list as ``truslew:faults/opened_nz`` and
+chosen sizing). A deleted guard ring is not planted yet, because it needs the
+guard-ring check of our rule scripts. It stands in the pending list as
 ``truslew:faults/guard_ring``.

@@ -61,7 +61,7 @@ extraction. Figures in the failing-case column come from the review's probes.
      - high
      - Singular matrix, then -219 to -289 degrees read as +141 or +71
      - Large rshunt, margin from the unwrapped phase
-     - The shared loop reader and the loop bench tested past -180 degrees. The fault waits for the whole-OTA layout
+     - The shared loop reader and the loop bench tested past -180 degrees, and the opened_nz fault caught by lvs and by the phase margin after extraction
    * - `DR6`_, gm/ID lookups at 125 C
      - medium
      - A 3 um sg13_hv_pmos tops out at gm/ID of 17.7 at ss, 125 C
@@ -73,7 +73,7 @@ extraction. Figures in the failing-case column come from the review's probes.
      - 69.5 dB at ss_3v0_125c and 68.4 dB at ff_3v0_125c
      - Mirror 2 um long or more, short pair, 2 dB kept for extraction
      - ``test_dr7_mirror_length_sets_the_dc_gain`` (a listed miss at 5/1 um)
-       and the loop bench on the schematic. Not held after extraction yet
+       and the loop bench, held after extraction (72.13 dB at ff_3v0_125c)
    * - `DR8`_, HD3 from the second stage
      - medium
      - -82 dBc at tt and -76 dBc at ss, 125 C, against -100 to -108 dBc from
@@ -91,7 +91,7 @@ extraction. Figures in the failing-case column come from the review's probes.
      - low
      - ``pbias`` was the IBIAS port itself
      - The net is IBIAS, the inner nets are n1, n2, tail and nz
-     - ``test_ota_inner_nets``. nz in layout waits for the whole-OTA layout
+     - ``test_ota_inner_nets`` and ``test_ota_labels_sit_on_their_metal``
 
 .. _DR1:
 
@@ -232,9 +232,10 @@ gives it a loop that crosses 0 dB near -215 degrees and requires about
 -35 degrees, where a wrapped phase would read +145.
 ``tests/test_bench_loop.py`` runs the loop bench around synthetic OTAs with
 loops past -180 degrees and with several crossings (the benches document,
-section Tests of the measurements). The fault itself is not planted
-yet, because its lvs and phase_margin entries need the whole OTA's layout
-(``truslew:faults/opened_nz`` in the pending list).
+section Tests of the measurements). The fault itself is planted by
+``tests/faults/opened_nz.patch``, which leaves the via stack under the low end
+of R_Z out of the layout. Sign-off's faults check catches it twice, by lvs on
+``ota`` and by the phase margin row after extraction.
 
 .. _DR6:
 
@@ -360,14 +361,16 @@ requires the whole-OTA netlist to hold exactly the inner nets n1, n2, tail
 and nz besides its ports INP, INN, OUT, IBIAS, VDD and VSS. The ``ota_pair``
 and ``ota_mirror`` netlists use the same names for the nets they have, as the
 ports N1, N2 and TAIL (SPICE does not tell case apart), and neither has a
-separate bias net. The node nz in layout comes with the whole-OTA layout.
+separate bias net. The top cell of the layout labels n1, n2, tail and nz on
+metal, and ``tests/test_layout.py::test_ota_labels_sit_on_their_metal`` holds
+every label of the top cell to a shape of its own layer.
 
 Not reached by the review
 -------------------------
 
 The review timed single benches, which took 1 to 3 s each, with a 361-point
 sweep in 1.1 s. It did not time KLayout DRC and LVS, Magic RC extraction or
-the fault entries that rebuild the layout, so whether sign-off fits its
-30-minute slot is still open. The PSRR and offset benches, the proof study's
+the fault entries that rebuild the layout. Those now run in every sign-off,
+and the CI timings stand in the README. The PSRR and offset benches, the proof study's
 off-target sizings, the hand-over views and our rule scripts were outside
 the review.

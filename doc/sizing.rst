@@ -456,12 +456,23 @@ Against the benches
 ~~~~~~~~~~~~~~~~~~~
 
 ``truslew bench-check`` runs in CI after sign-off. It reads the figures that
-sign-off measured on the schematic with the loop, slew, hd3 and supply benches
+sign-off measured with the loop, slew, hd3 and supply benches
 (``build/signoff/ota/spec/values.csv``, see the benches document) and holds
-the prediction of every row against them at all 9 corners. With the
-tolerances above, slew_rise misses at every corner and slew_fall at tt and the
-four hot corners. Each of these misses is listed, for the reasons given in
-Slew against the bench below.
+the prediction of every row against them at all 9 corners. The table below
+is from the run at commit cd753b6, when sign-off still measured the schematic.
+With the tolerances above, slew_rise missed at every corner and slew_fall at
+tt and the four hot corners, for the reasons given in Slew against the bench
+below.
+
+Since the whole OTA has its layout, sign-off measures only the extracted
+netlist, and CI runs ``truslew bench-check --netlist layout``. The prediction
+still models the schematic, so the wiring shows up as a gap. In the local
+sign-off run of the commit that added the layout, the phase margin came out
+3.75 to 4.26 degrees below the prediction and the UGF 3.8 to 9.3 % below,
+both inside the tolerances. slew_rise missed by 12.3 to 15.3 % at every
+corner and slew_fall by 10.06 % at ss_3v6_125c, and each miss is listed with
+both values. The other slew_fall rows came within 10 % of the extracted
+bench.
 
 .. table:: Predictions against the benches, from sign-off and ``truslew bench-check`` run at commit cd753b6
 

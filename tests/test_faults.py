@@ -76,3 +76,26 @@ def test_the_committed_sizing_is_left_alone(root, tmp_path):
     planted(root, tmp_path, "tail_halved").load(SIZING)
     assert (root / SIZING).read_bytes() == before
     assert tomllib.loads(before.decode())["device"]["M5"]["fingers"] == sizing.load(SIZING).devices["M5"].fingers
+
+
+# the layout fault
+def test_opened_nz_says_it_is_a_test_bug_and_touches_only_the_top_cell(root):
+    text = (root / "tests" / "faults" / "opened_nz.patch").read_text()
+    assert text.splitlines()[0].lower().startswith("deliberate test bug")
+    touched = [line.split()[1] for line in text.splitlines() if line.startswith(("--- ", "+++ "))]
+    assert touched == ["a/truslew/layout/ota.py", "b/truslew/layout/ota.py"]
+
+
+def test_opened_nz_drops_only_the_stack_under_r_z(root, tmp_path):
+    copy = tmp_path / "project"
+    (copy / "truslew" / "layout").mkdir(parents=True)
+    shutil.copy(root / "truslew" / "layout" / "ota.py", copy / "truslew" / "layout" / "ota.py")
+    result = subprocess.run(
+        ["patch", "-p1", "--forward", "--batch", "-i", str(root / "tests" / "faults" / "opened_nz.patch")],
+        cwd=copy, capture_output=True, text=True, timeout=30,
+    )
+    assert result.returncode == 0, result.stdout + result.stderr
+    before = (root / "truslew" / "layout" / "ota.py").read_text().splitlines()
+    after = (copy / "truslew" / "layout" / "ota.py").read_text().splitlines()
+    removed = [line.strip() for line in before if line not in after]
+    assert removed == ['build.stack("Metal2", "Metal4", low_landing)']

@@ -53,7 +53,7 @@ def test_pattern_refuses_odd_count_per_row(count, rows, per_row):
         (["DBBAAD"], "centroids differ"),
         (["ABBA"], "dummy"),
         (["DABBAD", "DABBAABBAD"], "unequal length"),
-        (["DABXBAD"], "unknown"),
+        (["DAB-BAD"], "unknown"),
     ],
 )
 def test_check_refuses_bad_pattern(rows, message):
@@ -92,3 +92,35 @@ def test_slots_centre_array_on_origin():
     assert abs(min(ys) + max(ys)) < 1e-9
     assert abs(sum(xs)) < 1e-9
     assert abs(sum(ys)) < 1e-9
+
+
+# rows around a central device
+@pytest.mark.parametrize("counts, rows", [([("A", 70), ("B", 8), ("C", 4)], 2), ([("A", 11)], 1), ([("A", 4), ("C", 2)], 1)])
+def test_centred_rows_share_one_centroid(counts, rows):
+    found = placer.centred(counts, rows)
+    assert len(found) == rows
+    letters = Counter("".join(found))
+    assert {letter: letters[letter] for letter, _ in counts} == dict(counts)
+    centres = set(placer.centroids(placer.slots(found)).values())
+    assert len({(round(x, 9), round(y, 9)) for x, y in centres}) == 1
+
+
+def test_centred_odd_half_alternates_sides():
+    found = placer.centred([("A", 6), ("C", 4)], 2)
+    assert found == ["DAACCAD", "DACCAAD"]
+
+
+@pytest.mark.parametrize("counts", [[("A", 70), ("B", 8), ("C", 5)], [("A", 71), ("C", 4)]])
+def test_centred_refuses_odd_count_over_two_rows(counts):
+    with pytest.raises(PlacementError, match="do not split into 2 equal rows"):
+        placer.centred(counts, 2)
+
+
+def test_centred_refuses_odd_half_in_one_row():
+    with pytest.raises(PlacementError, match="centroids differ"):
+        placer.centred([("A", 3), ("C", 2)], 1)
+
+
+def test_centred_refuses_odd_row_count():
+    with pytest.raises(PlacementError, match="3 rows"):
+        placer.centred([("A", 6)], 3)

@@ -7,7 +7,7 @@ import sys
 COMMANDS = {
     "equations": ("truslew.equations", "main"),
     "netlist": ("truslew.render", "main"),
-    "layout": ("truslew.layout.cells", "main"),
+    "layout": ("truslew.layout.__main__", "main"),
     "tables-check": ("truslew.pointcheck", "main"),
     "predict": ("truslew.report", "main"),
     "predict-check": ("truslew.compare", "predict_check"),

@@ -1,4 +1,4 @@
-"""Common-centroid placement of two matched devices in rows with end dummies."""
+"""Common-centroid rows of unit fingers with a dummy at each end."""
 
 from dataclasses import dataclass
 
@@ -54,6 +54,33 @@ def centroids(placed):
     return {device: (x / count, y / count) for device, (x, y, count) in sums.items()}
 
 
+def centred(counts, rows=1):
+    """Rows for several devices around a central one, as (letter, count) from the outside in.
+
+    The last device sits in the middle of every row and each other one is split
+    to both sides of it. An odd half goes left in one row and right in the next,
+    so every device keeps its centroid at the middle of the group.
+    """
+    if rows < 1:
+        raise PlacementError(f"rows must be 1 or more, got {rows}")
+    if rows > 1 and rows % 2:
+        raise PlacementError(f"{rows} rows cannot balance an odd half")
+    per_row = []
+    for letter, count in counts:
+        if count < 1:
+            raise PlacementError(f"finger count of {letter} must be 1 or more, got {count}")
+        if count % rows:
+            raise PlacementError(f"{count} fingers of {letter} do not split into {rows} equal rows")
+        per_row.append((letter, count // rows))
+    *sides, (centre, middle) = per_row
+    left = "".join(letter * (count - count // 2) for letter, count in sides)
+    right = "".join(letter * (count // 2) for letter, count in reversed(sides))
+    first = DUMMY + left + centre * middle + right + DUMMY
+    found = [first if index % 2 == 0 else first[::-1] for index in range(rows)]
+    check(found)
+    return found
+
+
 def check(rows):
     if not rows:
         raise PlacementError("empty pattern")
@@ -61,18 +88,19 @@ def check(rows):
     if len(widths) != 1:
         raise PlacementError(f"rows of unequal length {sorted(widths)}")
     for index, row in enumerate(rows):
-        if set(row) - {"A", "B", DUMMY}:
+        if not all(letter.isalpha() and letter.isupper() for letter in row):
             raise PlacementError(f"row {index} holds unknown devices: {row!r}")
         if len(row) < 3 or row[0] != DUMMY or row[-1] != DUMMY:
             raise PlacementError(f"row {index} does not end in a dummy at each side: {row!r}")
-    counts = {device: sum(row.count(device) for row in rows) for device in "AB"}
-    if counts["A"] != counts["B"] or counts["A"] == 0:
-        raise PlacementError(f"unequal device counts A={counts['A']} B={counts['B']}")
+    devices = sorted(set("".join(rows)) - {DUMMY})
+    if not devices:
+        raise PlacementError("no device in the pattern")
     found = centroids(slots(rows))
-    ax, ay = found["A"]
-    bx, by = found["B"]
-    if abs(ax - bx) > 1e-9 or abs(ay - by) > 1e-9:
-        raise PlacementError(f"centroids differ: A at ({ax:g}, {ay:g}), B at ({bx:g}, {by:g}) in pitches")
+    first = devices[0]
+    for device in devices[1:]:
+        (ax, ay), (bx, by) = found[first], found[device]
+        if abs(ax - bx) > 1e-9 or abs(ay - by) > 1e-9:
+            raise PlacementError(f"centroids differ: {first} at ({ax:g}, {ay:g}), {device} at ({bx:g}, {by:g}) in pitches")
 
 
 def slots(rows):

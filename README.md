@@ -2,7 +2,7 @@
 
 Truslew is a Python sizing tool for the amplifiers inside 3.3 V references on IHP SG13G2. It sizes a PMOS-input two-stage Miller OTA from the specification, writes its netlists and draws its layout. We prove it by signing off the amplifier it sized and by holding its predictions against ngspice.
 
-The first cells are the OTA's input pair (`ota_pair`) and mirror load (`ota_mirror`). `truslew size` chooses the sizing, `design/ota/sizing.toml`, from the specification and a short file of design choices. The netlists of the cells and of the whole OTA (`ota`), its xschem schematic and its symbol are rendered from that sizing, and a test netlists the schematic with xschem and holds it to `ota.spice` device by device. The layouts of the two cells are assembled from unit devices drawn by Magic's SG13G2 generators, placed common-centroid with end dummies inside guard rings. `ota_pair` places the 64 fingers of M1 and M2, each 10 um wide and 2 um long, in four rows in 4040 um2, and `ota_mirror` the four 10 um fingers of M3 and M4 in one row in 581.65 um2. In the CI run of `.ci/run` on a fresh clone of commit 0aba9df, sign-off passed drc, lvs, pex and rebuilt on both cells. The whole OTA has no layout yet.
+`truslew size` chooses the sizing, `design/ota/sizing.toml`, from the specification and a short file of design choices. The netlists of the whole OTA (`ota`) and of its matched cells, the input pair (`ota_pair`) and the mirror load (`ota_mirror`), its xschem schematic and its symbol are rendered from that sizing, and a test netlists the schematic with xschem and holds it to `ota.spice` device by device. The layout is assembled from unit devices drawn by Magic's SG13G2 generators, placed common-centroid with end dummies inside guard rings, and wired into the top cell `ota` of 14052 um2 (doc/layout.rst). Sign-off passes drc, lvs and pex on `ota`, `ota_pair` and `ota_mirror`, and every binding row of the specification on the extracted netlist at all 9 corners.
 
 ## Setup
 
@@ -38,10 +38,11 @@ The make targets create their own virtual environment (.venv) from pyproject.tom
 | `truslew tables-check` | holds the gm/ID tables against direct operating points in ngspice |
 | `truslew size` | searches design/ota/choices.toml for the sizing with the least supply current that meets every binding row with our margins, and writes design/ota/sizing.toml, the netlists, ota.sch and ota.sym (`make size` writes them into build/sizer instead) |
 | `truslew netlist` | renders the netlists of ota_pair, ota_mirror and ota, with ota.sch and ota.sym, from the sizing into build/ota (`make netlist`) |
-| `truslew layout` | draws the GDS of ota_pair and ota_mirror, or of the cells it is given, from the sizing into build/ota (`make layout`) |
+| `truslew layout` | draws the GDS of ota_pair, ota_mirror and ota, or of the cells it is given, from the sizing into build/ota (`make layout`) |
+| `make floorplan` | draws doc/floorplan.png from build/ota/ota.gds with KLayout |
 | `truslew predict` | predicts each binding row of the sizing at all corners from the tables and passive values, with the fault margins |
 | `truslew predict-check` | runs our open-loop deck on the whole-OTA netlist in ngspice at tt, ss_3v0_125c and ff_3v0_m40c and compares it with the predicted open loop |
-| `truslew bench-check` | compares the prediction at all nine corners with the figures that sign-off measured with our benches on the schematic (build/signoff/ota/spec/values.csv), and with `--out` writes the table for the sizing document |
+| `truslew bench-check` | compares the prediction at all nine corners with the figures that sign-off measured with our benches (build/signoff/ota/spec/values.csv), on the extracted netlist with `--netlist layout` as CI runs it, and with `--out` writes the table for the sizing document |
 | `truslew equations` | prints the reverse-direction analysis of the input pair and the figures of the column "Are Op Amps Really Linear?" beside our own (doc/analysis.rst) |
 
 `truslew netlist` and `truslew layout` take `--sizing` and `--out` to work from another sizing or into another folder. CI runs `.ci/run`, which calls `make test` and the `truslew` commands, builds everything from source, runs sign-off, prints the figures that sign-off measured at every corner (build/signoff/ota/spec/values.csv) and prints signoff/pending.
@@ -61,4 +62,5 @@ The specification is signoff/ota.limits.toml, a copy of the locked file, and sig
 | doc/passives.rst | the values of rppd and cap_cmim at each corner, measured in ngspice and fitted |
 | doc/benches.rst | the loop, slew, supply, hd3, psrr and offset testbenches, how they measure, their figures at every corner, their second simulations and their run times |
 | doc/sizing.rst | the search of `truslew size`, the chosen sizing and its predictions, and how a prediction is made |
+| doc/layout.rst | the floorplan, the groups with their rings and taps, the wiring, the extracted parasitics and every row after extraction |
 | doc/analysis.rst | the reverse-direction analysis of the input pair and the column's figures, printed by `truslew equations` |
