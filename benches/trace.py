@@ -1,21 +1,16 @@
 """Which net's wiring capacitance moves a figure of the extracted OTA, found by removing one net's capacitors at a time."""
 
 import argparse
-import json
 import math
-import os
 import re
 import shutil
-import subprocess
 import sys
-import tomllib
 from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
+from variant import CONFIG, ROOT, StudyError, from_root, load_config, run_study, signoff, simulate, write_variant
 
-CONFIG = "signoff/ota.toml"
 CELL = "ota"
 NETS = ("n1", "n2", "tail", "nz", "OUT")
 EXTRACTED = "build/extracted/{cell}.spice"
@@ -23,12 +18,6 @@ EXTRACTED = "build/extracted/{cell}.spice"
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9,
           "p": 1e-12, "f": 1e-15}
 VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpf])?$", re.IGNORECASE)
-HEADER = re.compile(r"^\s*\[")
-KEY = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$")
-
-
-class TraceError(RuntimeError):
-    pass
 
 
 # netlist
@@ -78,7 +67,7 @@ class Netlist:
     def net(self, name):
         """The netlist's spelling of a net, matched without regard to case as SPICE does."""
         if name.lower() not in self.spelling:
-            raise TraceError(f"{self.path}: no net {name}")
+            raise StudyError(f"{self.path}: no net {name}")
         return self.spelling[name.lower()]
 
 
@@ -103,7 +92,7 @@ def read_netlist(path):
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
-        raise TraceError(f"{path}: {error.strerror}") from None
+        raise StudyError(f"{path}: {error.strerror}") from None
     netlist = Netlist(path, lines)
     for start, end, words in statements(lines):
         for node in element_nodes(words):
@@ -117,10 +106,10 @@ def read_netlist(path):
                 raise ValueError
             farads = number(words[3])
         except ValueError:
-            raise TraceError(f"{path}:{start + 1}: cannot read the capacitor {' '.join(words)!r}") from None
+            raise StudyError(f"{path}:{start + 1}: cannot read the capacitor {' '.join(words)!r}") from None
         netlist.capacitors.append(Capacitor(words[0], (words[1], words[2]), farads, range(start, end)))
     if not netlist.capacitors:
-        raise TraceError(f"{path}: no wiring capacitor")
+        raise StudyError(f"{path}: no wiring capacitor")
     return netlist
 
 
@@ -146,7 +135,7 @@ def without(netlist, net):
     name = netlist.net(net)
     taken = [capacitor for capacitor in netlist.capacitors if touches(capacitor, name)]
     if not taken:
-        raise TraceError(f"{netlist.path}: {name} has no wiring capacitor")
+        raise StudyError(f"{netlist.path}: {name} has no wiring capacitor")
     dropped = {index for capacitor in taken for index in capacitor.lines}
     farads = math.fsum(capacitor.farads for capacitor in taken)
     kept = [line for index, line in enumerate(netlist.lines) if index not in dropped]
@@ -154,141 +143,12 @@ def without(netlist, net):
     return "\n".join(kept[:1] + [note] + kept[1:]) + "\n", taken
 
 
-# configuration
-
-def quoted(text):
-    return json.dumps(text)
-
-
-def toml_value(text):
-    try:
-        return tomllib.loads(f"value = {text}")["value"]
-    except tomllib.TOMLDecodeError:
-        return None
-
-
-def variant_config(text, cell, extracted, name):
-    """The configuration with the cell's extracted netlist set, under its own design name.
-
-    The name keeps signoff's run folders (build/signoff/NAME.sim.BENCH) apart from the ones
-    that the team's own runs of the same bench use.
-    """
-    lines = text.splitlines()
-    headers = [index for index, line in enumerate(lines) if HEADER.match(line)] + [len(lines)]
-
-    # the cell's table
-    tables = []
-    for start, end in zip(headers, headers[1:]):
-        if lines[start].strip() != "[[cell]]":
-            continue
-        keys = {found.group(1): (index, found.group(2)) for index in range(start + 1, end)
-                if (found := KEY.match(lines[index]))}
-        if "name" in keys and toml_value(keys["name"][1]) == cell:
-            tables.append(keys)
-    if len(tables) > 1:
-        raise TraceError(f"{len(tables)} [[cell]] tables name {cell}")
-    line = f"extracted = {quoted(extracted)}"
-    if tables:
-        keys = tables[0]
-        if "extracted" in keys:
-            lines[keys["extracted"][0]] = line
-        else:
-            lines.insert(keys["name"][0] + 1, line)
-    else:
-        lines += ["", "[[cell]]", f"name = {quoted(cell)}", line]
-
-    # the design's name
-    top = [index for index in range(headers[0]) if (found := KEY.match(lines[index])) and found.group(1) == "name"]
-    if top:
-        lines[top[0]] = f"name = {quoted(name)}"
-    else:
-        lines.insert(0, f"name = {quoted(name)}")
-    changed = "\n".join(lines) + "\n"
-
-    # The edit is done on the text so that comments and order survive, and checked on the parse.
-    try:
-        parsed = tomllib.loads(changed)
-    except tomllib.TOMLDecodeError as error:
-        raise TraceError(f"the edited configuration does not parse: {error}") from None
-    entries = [entry for entry in parsed.get("cell", []) if entry.get("name") == cell]
-    if parsed.get("name") != name or len(entries) != 1 or entries[0].get("extracted") != extracted:
-        raise TraceError(f"could not set the extracted netlist of {cell} in the configuration")
-    return changed
-
-
-def load_config(path):
-    path = ROOT / path
-    try:
-        text = path.read_text()
-        parsed = tomllib.loads(text)
-    except OSError as error:
-        raise TraceError(f"{path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise TraceError(f"{path}: {error}") from None
-    return text, parsed.get("name", path.stem)
-
-
-def from_root(path):
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
-
-
 # sign-off runs
-
-def read_figure(output, bench, corner, figure):
-    """One figure from the line 'BENCH CORNER: name=value, ...' that signoff sim prints."""
-    prefix = f"{bench} {corner}:"
-    lines = [line for line in output.splitlines() if line.startswith(prefix)]
-    if len(lines) != 1:
-        raise TraceError(f"signoff printed {len(lines)} lines for {bench} at {corner}, expected one")
-    rest = lines[0][len(prefix):].strip()
-    figures = {}
-    for item in rest.split(","):
-        key, equals, value = item.strip().partition("=")
-        if not equals or not re.fullmatch(r"\w+", key):
-            raise TraceError(f"signoff gave no figures: {rest}")
-        figures[key] = value
-    if figure not in figures:
-        raise TraceError(f"{bench} printed no {figure} at {corner}")
-    try:
-        value = float(figures[figure])
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value):
-        raise TraceError(f"{bench} printed {figure}={figures[figure]} at {corner}")
-    return value
-
-
-def signoff(arguments, log):
-    command = ["signoff", *arguments]
-    environment = dict(os.environ)
-    environment.setdefault("PDK", "ihp-sg13g2")
-    try:
-        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment)
-    except OSError as error:
-        raise TraceError(f"{command[0]}: {error.strerror}") from None
-    Path(log).write_text(done.stdout + done.stderr)
-    lines = (done.stdout + done.stderr).strip().splitlines()
-    return done, lines[-1] if lines else "no output"
-
-
-def simulate(config, bench, corner, figure, log, schematic=False):
-    arguments = ["sim", from_root(config), bench, "--corner", corner] + ["--schematic"] * schematic
-    done, last = signoff(arguments, log)
-
-    # A missed row exits 1 and still prints its figures; a refused netlist also exits 1, but prints none.
-    if done.returncode not in (0, 1):
-        raise TraceError(f"signoff {' '.join(arguments)} exited {done.returncode}: {last}")
-    try:
-        return read_figure(done.stdout, bench, corner, figure)
-    except TraceError as error:
-        raise TraceError(f"{error} (see {from_root(log)})") from None
-
 
 def extract(config, cell, log):
     done, last = signoff(["extract", config, cell], log)
     if done.returncode != 0:
-        raise TraceError(f"signoff extract {config} {cell} exited {done.returncode}: {last}")
+        raise StudyError(f"signoff extract {config} {cell} exited {done.returncode}: {last}")
     return ROOT / EXTRACTED.format(cell=cell)
 
 
@@ -324,13 +184,13 @@ def run(args):
     out = Path(args.out).resolve()
     folder = out / f"{args.bench}_{args.corner}"
     folder.mkdir(parents=True, exist_ok=True)
-    text, design = load_config(args.config)
+    config = load_config(args.config)
 
     # netlist
     if args.netlist:
         source = ROOT / args.netlist
         if not source.is_file():
-            raise TraceError(f"{args.netlist}: no such netlist")
+            raise StudyError(f"{args.netlist}: no such netlist")
     else:
         source = extract(args.config, args.cell, folder / "extract.log")
     plain_path = folder / f"{args.cell}.spice"
@@ -352,21 +212,22 @@ def run(args):
         variants[name] = path
 
     def config_for(label, path):
-        config = folder / f"{label}.toml"
-        config.write_text(variant_config(text, args.cell, from_root(path), f"{design}-trace"))
-        return config
+        return write_variant(config, folder / f"{label}.toml", f"{config.name}-trace", table="cell",
+                             entry=args.cell, keys={"extracted": from_root(path)})
+
+    def figure(variant, label, schematic=False):
+        figures = simulate(variant, args.bench, args.corner, folder / f"{label}.log", [args.figure], schematic)
+        return figures[args.figure]
 
     # runs, one after another
     plain_config = config_for("plain", plain_path)
-    plain = simulate(plain_config, args.bench, args.corner, args.figure, folder / "plain.log")
+    plain = figure(plain_config, "plain")
     print(f"extracted: {args.figure} = {plain:.5g}")
-    reference = simulate(plain_config, args.bench, args.corner, args.figure, folder / "schematic.log",
-                         schematic=True)
+    reference = figure(plain_config, "schematic", schematic=True)
     print(f"schematic: {args.figure} = {reference:.5g}")
     traced = {}
     for name, path in variants.items():
-        config = config_for(f"without_{name}", path)
-        traced[name] = simulate(config, args.bench, args.corner, args.figure, folder / f"without_{name}.log")
+        traced[name] = figure(config_for(f"without_{name}", path), f"without_{name}")
         print(f"without {name}: {args.figure} = {traced[name]:.5g}")
 
     table = report(args, netlist, parts, reference, plain, traced)
@@ -385,13 +246,7 @@ def main(argv=None):
     parser.add_argument("--netlist", help="an extracted netlist already written, in place of a new extraction")
     parser.add_argument("--config", default=CONFIG, help=f"sign-off configuration from the root (default {CONFIG})")
     parser.add_argument("--cell", default=CELL, help=f"extracted cell (default {CELL})")
-    args = parser.parse_args(argv)
-    try:
-        run(args)
-    except TraceError as error:
-        print(f"trace.py: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_study(parser, run, argv)
 
 
 if __name__ == "__main__":

@@ -3,12 +3,9 @@
 import argparse
 import ast
 import math
-import os
 import re
 import shutil
-import subprocess
 import sys
-import tomllib
 import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -16,11 +13,9 @@ from pathlib import Path
 import klayout.db as db
 
 from truslew import kit
-
-ROOT = Path(__file__).resolve().parents[1]
+from variant import CONFIG, ROOT, StudyError, from_root, load_config, run_study, simulate, write_variant
 
 WELL_LAYER = "NWell.drawing"
-CONFIG = "signoff/ota.toml"
 CORNER = "ss_3v0_125c"
 BENCH = "slew"
 BIAS_BENCH = "tail_op"
@@ -59,12 +54,7 @@ SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, 
 NUMBER = re.compile(r"(?<![\w.])((?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpf])?(?![\w.])", re.IGNORECASE)
 PAIR = re.compile(r"(\w+)\s*=\s*('[^']*'|\{[^}]*\}|[^\s=']+)")
 WORD = re.compile(r"[^\s=]+(?=\s|$)")
-FIGURE = re.compile(r"^(\w+)=([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
 FUNCTIONS = {"sqrt": math.sqrt, "ln": math.log, "log": math.log, "exp": math.exp, "abs": abs}
-
-
-class WellError(RuntimeError):
-    pass
 
 
 # layout
@@ -75,16 +65,16 @@ def well_layer(lyp):
     try:
         tree = ElementTree.parse(lyp)
     except (OSError, ElementTree.ParseError) as error:
-        raise WellError(f"{lyp}: {error}") from None
+        raise StudyError(f"{lyp}: {error}") from None
     for entry in tree.iter("properties"):
         if (entry.findtext("name") or "").strip() != WELL_LAYER:
             continue
         source = (entry.findtext("source") or "").strip()
         found = re.match(r"(\d+)/(\d+)", source)
         if not found:
-            raise WellError(f"{lyp}: {WELL_LAYER} has the source {source!r}, not LAYER/DATATYPE")
+            raise StudyError(f"{lyp}: {WELL_LAYER} has the source {source!r}, not LAYER/DATATYPE")
         return int(found.group(1)), int(found.group(2))
-    raise WellError(f"{lyp}: no {WELL_LAYER} entry")
+    raise StudyError(f"{lyp}: no {WELL_LAYER} entry")
 
 
 @dataclass
@@ -98,21 +88,21 @@ def well_geometry(gds, layer):
     """Merged area and perimeter of one layer over the whole hierarchy of the GDS's top cell."""
     gds = Path(gds)
     if not gds.is_file():
-        raise WellError(f"{gds}: no such GDS")
+        raise StudyError(f"{gds}: no such GDS")
     layout = db.Layout()
     try:
         layout.read(str(gds))
     except RuntimeError as error:
-        raise WellError(f"{gds}: {error}") from None
+        raise StudyError(f"{gds}: {error}") from None
     tops = layout.top_cells()
     if len(tops) != 1:
-        raise WellError(f"{gds}: {len(tops)} top cells, expected one")
+        raise StudyError(f"{gds}: {len(tops)} top cells, expected one")
     index = layout.find_layer(*layer)
     if index is None:
-        raise WellError(f"{gds}: no layer {layer[0]}/{layer[1]} ({WELL_LAYER})")
+        raise StudyError(f"{gds}: no layer {layer[0]}/{layer[1]} ({WELL_LAYER})")
     region = db.Region(tops[0].begin_shapes_rec(index)).merged()
     if region.is_empty():
-        raise WellError(f"{gds}: layer {layer[0]}/{layer[1]} ({WELL_LAYER}) holds no shape under {tops[0].name}")
+        raise StudyError(f"{gds}: layer {layer[0]}/{layer[1]} ({WELL_LAYER}) holds no shape under {tops[0].name}")
     return Well(region.area() * layout.dbu ** 2, region.perimeter() * layout.dbu, region.count())
 
 
@@ -130,7 +120,7 @@ def evaluate(text, scope, where):
         tree = ast.parse(expression, mode="eval")
         return _value(tree.body, scope)
     except (SyntaxError, ValueError, TypeError, ZeroDivisionError, OverflowError) as error:
-        raise WellError(f"{where}: cannot read {text!r} ({error})") from None
+        raise StudyError(f"{where}: cannot read {text!r} ({error})") from None
 
 
 def _value(node, scope):
@@ -185,7 +175,7 @@ def read_library(path):
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
-        raise WellError(f"{path}: {error.strerror}") from None
+        raise StudyError(f"{path}: {error.strerror}") from None
     library, name = {}, None
     for number, line in enumerate(lines, 1):
         text = line.split(";")[0].strip()
@@ -216,14 +206,14 @@ def parse_subckt(name, lines):
         keyword = head.split()[0].lower()
         if keyword in (".if", ".elseif"):
             if keyword == ".elseif" or len(pieces) > 1:
-                raise WellError(f"{where}: {head!r} is not handled")
+                raise StudyError(f"{where}: {head!r} is not handled")
             conditions.append((head[len(keyword):].strip(), True, where))
             continue
         words, pairs = [], []
         for index, (text, line) in enumerate(pieces):
             more_words, more_pairs = _tokens(text, line)
             if index and more_words:
-                raise WellError(f"{line}: cannot read {' '.join(more_words)!r} in a continuation")
+                raise StudyError(f"{line}: cannot read {' '.join(more_words)!r} in a continuation")
             words += more_words
             pairs += more_pairs
         statement = Statement(words, pairs, where)
@@ -233,22 +223,22 @@ def parse_subckt(name, lines):
             subckt.params.extend(pairs)
         elif keyword == ".else":
             if not conditions:
-                raise WellError(f"{where}: .else without .if")
+                raise StudyError(f"{where}: .else without .if")
             text, _, line = conditions.pop()
             conditions.append((text, False, line))
         elif keyword == ".endif":
             if not conditions:
-                raise WellError(f"{where}: .endif without .if")
+                raise StudyError(f"{where}: .endif without .if")
             conditions.pop()
         elif keyword == ".model":
             if len(words) < 3 or words[2].lower() != "d":
-                raise WellError(f"{where}: {head!r} is not a diode model")
+                raise StudyError(f"{where}: {head!r} is not a diode model")
             subckt.models[words[1].lower()] = statement
         elif keyword.startswith(("d", "x")):
             statement.conditions = tuple(conditions)
             subckt.elements.append(statement)
         else:
-            raise WellError(f"{where}: {words[0]} is not handled inside a subcircuit")
+            raise StudyError(f"{where}: {words[0]} is not handled inside a subcircuit")
     return subckt
 
 
@@ -269,7 +259,7 @@ def _tokens(text, where):
             words.append(word.group(0))
             position = word.end()
             continue
-        raise WellError(f"{where}: cannot read {text[position:].strip()!r}")
+        raise StudyError(f"{where}: cannot read {text[position:].strip()!r}")
     return words, pairs
 
 
@@ -279,7 +269,7 @@ def _scope(subckt, overrides, where):
         scope[name] = overrides[name] if name in overrides else evaluate(text, scope, line)
     unknown = sorted(set(overrides) - set(scope))
     if unknown:
-        raise WellError(f"{where}: {subckt.name} has no parameter {', '.join(unknown)}")
+        raise StudyError(f"{where}: {subckt.name} has no parameter {', '.join(unknown)}")
     return scope
 
 
@@ -311,12 +301,12 @@ def junctions(path, device, overrides, nets):
 
     def expand(name, overrides, nets, path_name, where):
         if name not in library:
-            raise WellError(f"{where}: no .subckt {name} in {Path(path).name}")
+            raise StudyError(f"{where}: no .subckt {name} in {Path(path).name}")
         if name not in parsed:
             parsed[name] = parse_subckt(name, library[name])
         subckt = parsed[name]
         if len(nets) != len(subckt.ports):
-            raise WellError(f"{where}: {name} has {len(subckt.ports)} ports, {len(nets)} given")
+            raise StudyError(f"{where}: {name} has {len(subckt.ports)} ports, {len(nets)} given")
         net_of = dict(zip(subckt.ports, nets))
         scope = _scope(subckt, overrides, where)
         for element in subckt.elements:
@@ -329,27 +319,27 @@ def junctions(path, device, overrides, nets):
                 expand(words[-1], instance, local, f"{path_name}.{words[0]}", element.where)
                 continue
             if len(local) != 2:
-                raise WellError(f"{element.where}: a diode needs two nodes and a model")
+                raise StudyError(f"{element.where}: a diode needs two nodes and a model")
             if local[0] == local[1]:
                 continue
             model = subckt.models.get(words[-1])
             if model is None:
-                raise WellError(f"{element.where}: model {element.words[-1]} is not in {name}")
+                raise StudyError(f"{element.where}: model {element.words[-1]} is not in {name}")
             values, sources = dict(DEFAULTS), {}
             for key, text, line in model.pairs:
                 key = ALIASES.get(key, key)
                 if key in UNHANDLED:
-                    raise WellError(f"{line}: {key} is not handled")
+                    raise StudyError(f"{line}: {key} is not handled")
                 values[key] = evaluate(text, scope, line)
                 sources[key] = line
             if values["tlevc"] != 0:
-                raise WellError(f"{model.where}: tlevc={values['tlevc']:g} is not handled")
+                raise StudyError(f"{model.where}: tlevc={values['tlevc']:g} is not handled")
             found.append(Junction(f"{path_name}.{words[0]}", words[-1], local[0], local[1],
                                   instance.get("area", 1.0), instance.get("pj", 0.0), values, sources))
 
     expand(device.lower(), overrides, [net.lower() for net in nets], device.lower(), Path(path).name)
     if not found:
-        raise WellError(f"{Path(path).name}: {device} holds no diode between distinct nets")
+        raise StudyError(f"{Path(path).name}: {device} holds no diode between distinct nets")
     return found
 
 
@@ -382,7 +372,7 @@ def junction_capacitance(junction, reverse_v, temp_c):
         zero_bias, built_in = _temperature_update(values[unit], values[potential], values[grading],
                                                   values["tnom"], temp_c)
         if -reverse_v >= values[limit] * built_in:
-            raise WellError(f"{junction.element}: {-reverse_v:g} V forward is outside the depletion formula")
+            raise StudyError(f"{junction.element}: {-reverse_v:g} V forward is outside the depletion formula")
         total += zero_bias * size * (1 + reverse_v / built_in) ** -values[grading]
     return total
 
@@ -391,7 +381,7 @@ def well_junctions(path, well):
     found = junctions(path, DEVICE, device_overrides(well), DEVICE_NETS)
     for junction in found:
         if (junction.anode, junction.cathode) != (SUBSTRATE_NET.lower(), WELL_NET.lower()):
-            raise WellError(f"{junction.element} runs from {junction.anode} to {junction.cathode}, "
+            raise StudyError(f"{junction.element} runs from {junction.anode} to {junction.cathode}, "
                             f"not from {SUBSTRATE_NET} to {WELL_NET}")
     return found
 
@@ -405,78 +395,28 @@ def device_overrides(well):
     return {DEVICE_AREA: well.area_um2 * 1e-12, DEVICE_PERIMETER: well.perimeter_um * 1e-6}
 
 
-# sign-off runs
-
-def read_figures(output, bench, corner):
-    """The figures of one bench at one corner, from the summary line that 'signoff sim' prints."""
-    prefix = f"{bench} {corner}:"
-    lines = [line for line in output.splitlines() if line.startswith(prefix)]
-    if len(lines) != 1:
-        raise WellError(f"signoff printed {len(lines)} lines for {bench} at {corner}, expected one")
-    figures = {}
-    for item in lines[0][len(prefix):].split(","):
-        found = FIGURE.match(item.strip())
-        if not found:
-            raise WellError(f"cannot read {item.strip()!r} in the {bench} line")
-        figures[found.group(1)] = float(found.group(2))
-    return figures
-
-
-def simulate(config, bench, corner, log):
-    command = ["signoff", "sim", str(config), bench, "--corner", corner, "--schematic"]
-    environment = dict(os.environ)
-    environment.setdefault("PDK", kit.NAME)
-    try:
-        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment)
-    except OSError as error:
-        raise WellError(f"{command[0]}: {error.strerror}") from None
-    Path(log).write_text(done.stdout + done.stderr)
-
-    # A missed row exits 1 and still prints its figures, so only a read failure or a higher code stops us.
-    lines = (done.stdout + done.stderr).strip().splitlines()
-    if done.returncode not in (0, 1):
-        raise WellError(f"{' '.join(command)} exited {done.returncode}: {lines[-1] if lines else 'no output'}")
-    try:
-        return read_figures(done.stdout, bench, corner)
-    except WellError as error:
-        raise WellError(f"{error} (see {log})") from None
-
-
-def load_config(path):
-    path = ROOT / path
-    try:
-        text = path.read_text()
-        config = tomllib.loads(text)
-        corners = list(config.get("corner", []))
-        if "include" in config:
-            corners += tomllib.loads((ROOT / config["include"]).read_text()).get("corner", [])
-    except OSError as error:
-        raise WellError(f"{error.filename}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise WellError(f"{path}: {error}") from None
-    return text, config, corners
-
+# variant netlists and decks
 
 def corner_temperature(corners, name):
     for corner in corners:
         if corner.get("name") == name:
             return float(corner["temp"])
-    raise WellError(f"no corner {name} in the specification")
+    raise StudyError(f"no corner {name} in the specification")
 
 
-def write_variant(config, folder, well):
+def write_netlists(config, folder, well):
     """The schematic netlists again, with the well's junction added to the top cell."""
-    library = config.get("library", {})
+    library = config.settings.get("library", {})
     pattern = library.get("schematic", "")
     if "{cell}" not in pattern:
-        raise WellError("the configuration's [library] schematic has no {cell}")
+        raise StudyError("the configuration's [library] schematic has no {cell}")
     area = device_overrides(well)
     line = (f"XWELL {' '.join(DEVICE_NETS)} {DEVICE} "
             f"{DEVICE_AREA}={area[DEVICE_AREA]:.9g} {DEVICE_PERIMETER}={area[DEVICE_PERIMETER]:.9g}")
     for cell in library.get("cells", []):
         source = ROOT / pattern.format(cell=cell)
         if not source.is_file():
-            raise WellError(f"{source}: no schematic netlist, run `make netlist benches`")
+            raise StudyError(f"{source}: no schematic netlist, run `make netlist benches`")
         target = folder / f"{cell}.spice"
         if cell != TOP:
             shutil.copyfile(source, target)
@@ -484,9 +424,9 @@ def write_variant(config, folder, well):
         lines = source.read_text().splitlines()
         ends = [index for index, text in enumerate(lines) if text.split()[:2] == [".ends", TOP]]
         if len(ends) != 1:
-            raise WellError(f"{source}: expected one '.ends {TOP}', found {len(ends)}")
+            raise StudyError(f"{source}: expected one '.ends {TOP}', found {len(ends)}")
         if not any(WELL_NET in text.split() for text in lines[:ends[0]]):
-            raise WellError(f"{source}: no net {WELL_NET} in {TOP}")
+            raise StudyError(f"{source}: no net {WELL_NET} in {TOP}")
         lines[ends[0]:ends[0]] = ["* input pair n-well to substrate, drawn size of the pair's NWell", line]
         target.write_text("\n".join(lines) + "\n")
     return line
@@ -494,17 +434,17 @@ def write_variant(config, folder, well):
 
 def write_bias_deck(config, path):
     """The slew bench with its control block swapped for the tail voltage before and after the rising step."""
-    decks = {bench.get("name"): bench.get("deck") for bench in config.get("bench", [])}
+    decks = {bench.get("name"): bench.get("deck") for bench in config.settings.get("bench", [])}
     if BENCH not in decks:
-        raise WellError(f"the configuration has no bench {BENCH}")
+        raise StudyError(f"the configuration has no bench {BENCH}")
     source = ROOT / decks[BENCH]
     try:
         lines = source.read_text().splitlines()
     except OSError as error:
-        raise WellError(f"{source}: {error.strerror}, run `make netlist benches`") from None
+        raise StudyError(f"{source}: {error.strerror}, run `make netlist benches`") from None
     keywords = [text.split()[0].lower() if text.split() else "" for text in lines]
     if keywords.count(".control") != 1 or keywords.count(".endc") != 1:
-        raise WellError(f"{source}: expected one .control block")
+        raise StudyError(f"{source}: expected one .control block")
     start, end = keywords.index(".control"), keywords.index(".endc")
 
     # the bench's own transient, and the time at which it reads the settled high output
@@ -512,7 +452,7 @@ def write_bias_deck(config, path):
     settled = [re.search(r"\bat=(\S+)", text) for text in lines[start:end]
                if text.split()[:3] == ["meas", "tran", "out_high"]]
     if len(analyses) != 1 or len(settled) != 1 or not settled[0]:
-        raise WellError(f"{source}: expected one tran line and one 'meas tran out_high ... at=T'")
+        raise StudyError(f"{source}: expected one tran line and one 'meas tran out_high ... at=T'")
 
     control = [
         ".control",
@@ -526,19 +466,6 @@ def write_bias_deck(config, path):
     ]
     title = f"* tail voltage in the {BENCH} bench"
     path.write_text("\n".join([title] + lines[1:start] + control + lines[end + 1:]) + "\n")
-
-
-def write_config(config, text, folder, deck):
-    """The configuration with its schematics taken from the variant folder, and one bench more for the bias."""
-    schematic = f"{os.path.relpath(folder, ROOT)}/{{cell}}.spice"
-    changed, count = re.subn(r'^(schematic\s*=\s*)"[^"]*"', lambda found: f'{found.group(1)}"{schematic}"', text,
-                             flags=re.MULTILINE)
-    if count != 1:
-        raise WellError(f"{config}: expected one schematic line, found {count}")
-    changed += f'\n[[bench]]\nname = "{BIAS_BENCH}"\ndeck = "{os.path.relpath(deck, ROOT)}"\n'
-    path = folder / Path(config).name
-    path.write_text(changed)
-    return path
 
 
 # report
@@ -579,7 +506,7 @@ def run(args):
         lyp = kit.tech_file("klayout", "tech", "sg13g2.lyp")
         models = kit.tech_file("ngspice", "models", "diodes.lib")
     except kit.KitError as error:
-        raise WellError(str(error)) from None
+        raise StudyError(str(error)) from None
 
     # well size
     layer = well_layer(lyp)
@@ -590,19 +517,22 @@ def run(args):
     # The model is read before any simulation, so a kit it cannot follow stops the run early.
     found = well_junctions(models, well)
 
-    # variant netlists and configuration
-    text, config, corners = load_config(args.config)
-    temp_c = corner_temperature(corners, args.corner)
-    instance = write_variant(config, out, well)
+    # variant netlists and configurations
+    config = load_config(args.config)
+    temp_c = corner_temperature(config.corners, args.corner)
+    instance = write_netlists(config, out, well)
     deck = out / f"{BIAS_BENCH}.spice"
     write_bias_deck(config, deck)
-    variant = write_config(args.config, text, out, deck)
+
+    # Both runs take a design name of their own, so neither empties the team's run folders.
+    name = f"{config.name}-well"
+    plain = write_variant(config, out / "without.toml", name)
+    variant = write_variant(config, out / "with.toml", name, table="library",
+                            keys={"schematic": f"{from_root(out)}/{{cell}}.spice"},
+                            bench={"name": BIAS_BENCH, "deck": from_root(deck)})
 
     # tail bias and capacitance
-    bias = simulate(variant, BIAS_BENCH, args.corner, out / f"{BIAS_BENCH}.log")
-    missing = [name for name in BIAS_FIGURES if name not in bias]
-    if missing:
-        raise WellError(f"the {BIAS_BENCH} bench printed no {', '.join(missing)}")
+    bias = simulate(variant, BIAS_BENCH, args.corner, out / f"{BIAS_BENCH}.log", BIAS_FIGURES, schematic=True)
     tnom_c = found[0].values["tnom"]
     capacitance = {
         "rest": well_capacitance(found, bias["vtail_rest"], temp_c),
@@ -613,12 +543,12 @@ def run(args):
     print(f"V(tail) {bias['vtail_rest']:.3f} V before the step: {capacitance['rest'] * 1e15:.1f} fF at {temp_c:g} C")
 
     # slew without and with the well
-    base = simulate(args.config, BENCH, args.corner, out / f"{BENCH}_without.log")
-    loaded = simulate(variant, BENCH, args.corner, out / f"{BENCH}_with.log")
+    base = simulate(plain, BENCH, args.corner, out / f"{BENCH}_without.log", schematic=True)
+    loaded = simulate(variant, BENCH, args.corner, out / f"{BENCH}_with.log", schematic=True)
     for figures, label in ((base, "without"), (loaded, "with")):
         missing = [name for name in SLEW_FIGURES if name not in figures]
         if missing:
-            raise WellError(f"the {BENCH} run {label} the well printed no {', '.join(missing)}")
+            raise StudyError(f"the {BENCH} run {label} the well printed no {', '.join(missing)}")
 
     table = report(args.gds, args.corner, layer, well, bias, capacitance, temp_c, base, loaded, found, instance)
     (out / "report.txt").write_text(table)
@@ -628,16 +558,10 @@ def run(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="benches/well_diode.py")
     parser.add_argument("--gds", required=True, help="layout of the input pair")
-    parser.add_argument("--out", required=True, help="folder for the variant netlists, configuration and report")
+    parser.add_argument("--out", required=True, help="folder for the variant netlists, configurations and report")
     parser.add_argument("--config", default=CONFIG, help=f"sign-off configuration from the root (default {CONFIG})")
     parser.add_argument("--corner", default=CORNER, help=f"corner of the specification (default {CORNER})")
-    args = parser.parse_args(argv)
-    try:
-        run(args)
-    except WellError as error:
-        print(f"well_diode.py: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_study(parser, run, argv)
 
 
 if __name__ == "__main__":

@@ -203,8 +203,8 @@ and prints vos_mv only if OUT follows within 1 %.
 Figures after extraction
 ------------------------
 
-The local sign-off run of the commit that carries this document gave these
-figures on the extracted netlist. Every binding row passes at all 9 corners.
+The CI run on a fresh clone of 993142e gave these figures on the extracted
+netlist. Every binding row passes at all 9 corners.
 The schematic figures of the same sizing, and the row-by-row change, are in
 the layout document (section Rows after extraction).
 
@@ -213,14 +213,14 @@ corner         dc_gain    ugf       pm        slew_rise    slew_fall    hd3     
                (dB)       (MHz)     (deg)     (V/us)       (V/us)       (dBc)     (uA)
 =============  =========  ========  ========  ===========  ===========  ========  ========
 tt             75.11      15.22     69.18     7.533        10.65        -69.66    205.99
-ss_3v0_m40c    77.02      20.27     70.97     7.049        9.812        -71.55    205.75
-ss_3v0_125c    72.93      10.26     74.04     6.822        9.199        -63.68    205.87
-ss_3v6_m40c    77.15      20.41     71.07     7.074        9.820        -72.41    206.01
+ss_3v0_m40c    77.02      20.27     70.96     7.049        9.803        -71.55    205.75
+ss_3v0_125c    72.93      10.26     74.03     6.822        9.198        -63.68    205.87
+ss_3v6_m40c    77.15      20.41     71.07     7.074        9.819        -72.41    206.01
 ss_3v6_125c    73.12      10.31     74.23     6.853        9.200        -64.83    206.10
 ff_3v0_m40c    76.36      20.30     61.70     8.095        12.35        -73.31    205.92
 ff_3v0_125c    72.13      11.41     62.30     7.904        11.58        -65.29    206.06
 ff_3v6_m40c    76.47      20.41     61.84     8.110        12.36        -74.11    206.18
-ff_3v6_125c    72.27      11.45     62.47     7.917        11.58        -66.36    206.28
+ff_3v6_125c    72.27      11.45     62.47     7.917        11.57        -66.36    206.28
 limit          >= 70      >= 10     >= 60     >= 5         >= 5         <= -60    <= 800
 =============  =========  ========  ========  ===========  ===========  ========  ========
 
@@ -412,8 +412,8 @@ The sizing faults patch the loader of ``design/ota/sizing.toml``
 never runs the sizer, so each fault is judged on the extracted netlist of the
 layout it implies. The layout fault patches the top cell's script to leave
 out the via stack under the low end of R_Z, which opens the compensation node
-in the layout alone. In the local sign-off run of the commit that carries
-this document every entry was caught:
+in the layout alone. In the CI run on a fresh clone of 993142e every entry
+was caught:
 
 ====================  ==================  ===================================================
 fault                 entry               caught by

@@ -97,10 +97,9 @@ cuts from each ring to its rail riser (52 uA per cut).
 Parasitics
 ----------
 
-All figures in this section come from ``signoff extract signoff/ota.toml
-ota`` on the layout of the commit that carries this document and from
-``benches/trace.py``, which reruns one bench with one net's wiring
-capacitance taken out of that netlist. The trace below is the loop bench at
+The figures in this section come from local runs on the layout of 993142e:
+``signoff extract signoff/ota.toml ota`` and ``benches/trace.py``, which
+reruns one bench with one net's wiring capacitance taken out of that netlist. The trace below is the loop bench at
 ff_3v0_m40c, where the phase margin is tightest. A capacitor between two named
 nets counts for both.
 
@@ -115,6 +114,8 @@ OUT     280.2       VDD 186.8, IBIAS 46.1, VSS 41.6                61.93 (+0.24)
 ======  ==========  =============================================  ================
 
 The extracted loop gives 61.70 degrees there, against 65.53 on the schematic.
+Two extractions of the same GDS can differ in the fifth digit (61.697 here,
+61.695 in CI).
 Most of n1 and n2 lies inside the pair (130.9 and 127.9 fF when ``ota_pair``
 is extracted alone) and the mirror adds 8.5 and 30.7 fF. Their large part to
 ``tail`` is metal over the pair's n-well, which Magic ties to ``tail``. n2,
@@ -123,8 +124,8 @@ current or less gate area is the next lever, and that is a sizing matter.
 
 The first draw failed two rows after extraction: 58.995 degrees at
 ff_3v0_m40c (and three more ff corners) and 9.973 MHz at ss_3v0_125c. The
-layout was then mended step by step, each step checked with the loop bench on
-the extracted netlist.
+layout was then mended step by step, each step checked with a local run of
+the loop bench on the extracted netlist (``signoff sim``).
 
 =========================================================  ==============  ===============
 step                                                       pm_deg at       ugf_mhz at
@@ -175,8 +176,7 @@ Rows after extraction
 Every binding row holds after extraction at all 9 corners. The table gives
 each row at its worst corner after extraction, beside the schematic figure at
 the same corner. The schematic column is from the CI run of 69ab095 and the
-extracted one from the local sign-off run of the commit that carries this
-document.
+extracted one from the CI run on a fresh clone of 993142e.
 
 =============  ============  ==========  ===========  ==========
 row            worst corner  schematic   extracted    limit
@@ -185,7 +185,7 @@ dc_gain        ff_3v0_125c   72.25 dB    72.13 dB     >= 70
 ugf            ss_3v0_125c   10.66 MHz   10.26 MHz    >= 10
 phase_margin   ff_3v0_m40c   65.53 deg   61.70 deg    >= 60
 slew_rise      ss_3v0_125c   7.184 V/us  6.822 V/us   >= 5
-slew_fall      ss_3v0_125c   8.695 V/us  9.199 V/us   >= 5
+slew_fall      ss_3v0_125c   8.695 V/us  9.198 V/us   >= 5
 hd3            ss_3v0_125c   -64.13 dBc  -63.68 dBc   <= -60
 iq             ff_3v6_125c   206.1 uA    206.3 uA     <= 800
 =============  ============  ==========  ===========  ==========

@@ -466,9 +466,9 @@ below.
 
 Since the whole OTA has its layout, sign-off measures only the extracted
 netlist, and CI runs ``truslew bench-check --netlist layout``. The prediction
-still models the schematic, so the wiring shows up as a gap. In the local
-sign-off run of the commit that added the layout, the phase margin came out
-3.75 to 4.26 degrees below the prediction and the UGF 3.8 to 9.3 % below,
+still models the schematic, so the wiring shows up as a gap. In the CI run
+on a fresh clone of 993142e, which added the layout, the phase margin came
+out 3.75 to 4.26 degrees below the prediction and the UGF 3.8 to 9.4 % below,
 both inside the tolerances. slew_rise missed by 12.3 to 15.3 % at every
 corner and slew_fall by 10.06 % at ss_3v6_125c, and each miss is listed with
 both values. The other slew_fall rows came within 10 % of the extracted

@@ -1,8 +1,13 @@
+import sys
 import tomllib
 
 import pytest
 
 import benchdeck
+
+# the scripts import variant from their own folder, as they do when run
+sys.path.insert(0, str(benchdeck.ROOT / "benches"))
+import variant  # noqa: E402
 
 trace = benchdeck.bench_script("trace")
 
@@ -93,15 +98,15 @@ def _written(tmp_path, text):
 
 @pytest.mark.parametrize("line", ["Cw9 OUT VSS", "Cw9 OUT VSS 1e-15 m=2", "Cw9 OUT VSS 1x", "Cw9 OUT VSS fF"])
 def test_garbled_capacitor_fails(tmp_path, line):
-    with pytest.raises(trace.TraceError, match="cannot read the capacitor"):
+    with pytest.raises(variant.StudyError, match="cannot read the capacitor"):
         netlist(tmp_path, NETLIST.replace(".ends amp", f"{line}\n.ends amp"))
 
 
 def test_net_not_in_the_netlist_fails(tmp_path):
     read = netlist(tmp_path)
-    with pytest.raises(trace.TraceError, match="no net nz"):
+    with pytest.raises(variant.StudyError, match="no net nz"):
         trace.wiring(read, "nz")
-    with pytest.raises(trace.TraceError, match="no net nz"):
+    with pytest.raises(variant.StudyError, match="no net nz"):
         trace.without(read, "nz")
 
 
@@ -115,7 +120,8 @@ def test_missing_netlist_ends_the_script_with_one_line(tmp_path, capsys):
 # configuration and output
 
 def test_variant_config_sets_the_cells_netlist_and_name():
-    parsed = tomllib.loads(trace.variant_config(CONFIG, "amp", "build/trace/amp.spice", "amp-trace"))
+    parsed = tomllib.loads(variant.variant_config(CONFIG, "amp-trace", "cell", "amp",
+                                                  {"extracted": "build/trace/amp.spice"}))
     assert parsed["name"] == "amp-trace"
     assert parsed["cell"] == [{"name": "amp", "extracted": "build/trace/amp.spice", "ports": "INP OUT VDD VSS"}]
     assert parsed["library"]["layout"] == "build/amp/{cell}.gds"
@@ -123,12 +129,12 @@ def test_variant_config_sets_the_cells_netlist_and_name():
 
 def test_figure_is_read_from_the_bench_line():
     output = "loop ss_3v0_125c: dc_gain_db=74.1, ugf_mhz=9.512, pm_deg=71.2\nrow ugf, missed: 9.512 MHz\n"
-    assert trace.read_figure(output, "loop", "ss_3v0_125c", "ugf_mhz") == 9.512
-    with pytest.raises(trace.TraceError, match="printed no gm"):
-        trace.read_figure(output, "loop", "ss_3v0_125c", "gm")
+    assert variant.read_figures(output, "loop", "ss_3v0_125c", ["ugf_mhz"]) == {"ugf_mhz": 9.512}
+    with pytest.raises(variant.StudyError, match="printed no gm"):
+        variant.read_figures(output, "loop", "ss_3v0_125c", ["gm"])
 
 
 def test_refused_netlist_fails():
     output = "loop tt: build/trace/ota.spice is not an extraction of this cell: it holds 0 fF of wiring\n"
-    with pytest.raises(trace.TraceError, match="not an extraction"):
-        trace.read_figure(output, "loop", "tt", "pm_deg")
+    with pytest.raises(variant.StudyError, match="not an extraction"):
+        variant.read_figures(output, "loop", "tt", ["pm_deg"])

@@ -1,10 +1,15 @@
 import os
+import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 import benchdeck
+
+# the scripts import variant from their own folder, as they do when run
+sys.path.insert(0, str(benchdeck.ROOT / "benches"))
+import variant  # noqa: E402
 
 well_diode = benchdeck.bench_script("well_diode")
 
@@ -74,7 +79,7 @@ def test_layer_comes_from_the_layer_file(tmp_path):
 
 def test_layer_file_without_the_well_fails(tmp_path):
     (tmp_path / "test.lyp").write_text(LYP.replace("NWell.drawing", "NWell.pin"))
-    with pytest.raises(well_diode.WellError, match="no NWell.drawing"):
+    with pytest.raises(variant.StudyError, match="no NWell.drawing"):
         well_diode.well_layer(tmp_path / "test.lyp")
 
 
@@ -95,12 +100,12 @@ def test_overlapping_rectangles_merge_across_the_hierarchy(tmp_path):
 
 def test_gds_without_the_well_fails(tmp_path):
     path = gds(tmp_path / "bare.gds", [(0, 0, 10, 20)], layer=(1, 0))
-    with pytest.raises(well_diode.WellError, match="no layer 40/2"):
+    with pytest.raises(variant.StudyError, match="no layer 40/2"):
         well_diode.well_geometry(path, LAYER)
 
 
 def test_missing_gds_fails(tmp_path):
-    with pytest.raises(well_diode.WellError, match="no such GDS"):
+    with pytest.raises(variant.StudyError, match="no such GDS"):
         well_diode.well_geometry(tmp_path / "missing.gds", LAYER)
 
 
@@ -139,13 +144,13 @@ def test_kit_tub_matches_ngspice():
 @pytest.mark.parametrize("line", ["+cj=100e-18e", "+cj 100e-18", "+cj=hundred"])
 def test_garbled_model_line_fails(tmp_path, line):
     path = library(tmp_path, TUB.replace("+cj=100e-18", line))
-    with pytest.raises(well_diode.WellError, match=r"tub\.lib:10"):
+    with pytest.raises(variant.StudyError, match=r"tub\.lib:10"):
         well_diode.junctions(path, "tub", {}, ("tail", "vss"))
 
 
 def test_forward_bias_fails(tmp_path):
     found = well_diode.junctions(library(tmp_path), "tub", {}, ("tail", "vss"))
-    with pytest.raises(well_diode.WellError, match="forward is outside the depletion formula"):
+    with pytest.raises(variant.StudyError, match="forward is outside the depletion formula"):
         well_diode.well_capacitance(found, -1.0, 27)
 
 
@@ -153,11 +158,11 @@ def test_forward_bias_fails(tmp_path):
 
 def test_figures_from_the_summary_line():
     output = "slew ss_3v0_125c: out_low=1.0003, sr_rise_vus=7.1841, sr_fall_vus=8.6951\nrow slew_rise, met\n"
-    figures = well_diode.read_figures(output, "slew", "ss_3v0_125c")
+    figures = variant.read_figures(output, "slew", "ss_3v0_125c")
     assert figures == {"out_low": 1.0003, "sr_rise_vus": 7.1841, "sr_fall_vus": 8.6951}
 
 
 @pytest.mark.parametrize("output", ["", "slew tt: sr_rise_vus=7.1\n", "slew ss_3v0_125c: sr_rise_vus=fast\n"])
 def test_unread_summary_fails(output):
-    with pytest.raises(well_diode.WellError):
-        well_diode.read_figures(output, "slew", "ss_3v0_125c")
+    with pytest.raises(variant.StudyError):
+        variant.read_figures(output, "slew", "ss_3v0_125c")

@@ -1,10 +1,9 @@
 """The whole OTA: the signed-off pair and mirror, the bias row, M6, R_Z and C_C, wired.
 
 The pair sits bottom left with the mirror to its right, so that n1 and n2 pass
-from one to the other on straight Metal3 bridges. M6 follows the mirror, and
-R_Z stands in the gap between them, on the Metal4 jog that carries n1 to the
-gate of M6. C_C sits over the mirror. The bias row runs across the top under
-the VDD strap, and OUT leaves on a Metal4 trunk at the right edge.
+between them on straight Metal3 bridges. M6 follows the mirror, R_Z stands on
+the n1 jog between them and C_C sits over the mirror. The bias row runs
+across the top under the VDD strap.
 """
 
 import klayout.db as db
@@ -57,11 +56,9 @@ class Placed:
     """A drawn group at an offset in the top cell, with its reach points in top-cell um."""
 
     def __init__(self, top, drawn, x, y):
-        outline = drawn.cell.dbbox()
-        self.offset = db.DVector(snap(x - outline.left), snap(y - outline.bottom))
-        top.insert(db.DCellInstArray(drawn.cell.cell_index(), db.DTrans(self.offset)))
+        self.offset = place_cell(top, drawn.cell, x, y)
         self.drawn = drawn
-        self.box = outline.moved(self.offset)
+        self.box = drawn.cell.dbbox().moved(self.offset)
         self.ring = drawn.ring.moved(self.offset)
         self.left = drawn.track_left + self.offset.x
         self.right = drawn.track_right + self.offset.x
@@ -79,6 +76,7 @@ class Placed:
 
 
 def place_cell(top, cell, x, y):
+    """An instance of cell with its outline's lower left corner at (x, y), on the grid."""
     outline = cell.dbbox()
     offset = db.DVector(snap(x - outline.left), snap(y - outline.bottom))
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(offset)))

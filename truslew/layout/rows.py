@@ -89,6 +89,13 @@ def plan(name, design, letters, make_rows, ring, ports=(), order=(), trim=False,
     return Group(name, Request(first.model, first.finger_w, first.l), found, nets, rails.pop(), ring, list(ports), tuple(order), trim, tuple(joined))
 
 
+def matched(name, design, first, second, ring, ports):
+    """Two matched devices of the sizing in ABBA rows, as many as the sizing's layout rule gives."""
+    a, b = design.devices[first], design.devices[second]
+    return plan(name, design, {"A": first, "B": second},
+                lambda: placer.pattern(a.fingers, b.fingers, sizing.LAYOUT_ROWS[name]), ring, ports)
+
+
 def assemble(layout, group, unit):
     top = layout.create_cell(group.name)
     build = Builder(layout, top)
