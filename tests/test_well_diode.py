@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -131,8 +130,6 @@ def test_diode_with_both_ends_on_the_well_is_left_out(tmp_path):
 
 
 def test_kit_tub_matches_ngspice():
-    if not os.environ.get("PDK_ROOT"):
-        pytest.skip("PDK_ROOT is not set")
     from truslew import kit
 
     path = kit.tech_file("ngspice", "models", "diodes.lib")

@@ -12,7 +12,7 @@ foreach unit $units {
             set own [list w $w l $l m 1 nx 1 bar 0 guard 0 doports 0]
         }
         cap_cmim {
-            set own [list w $w l $l nx 1 ny 1 doports 0]
+            set own [list w $w l $l nx 1 ny 1 guard 0 doports 0]
         }
         default {
             # gate contact on top only, so a row can be strapped from one side

@@ -104,7 +104,6 @@ def assemble(layout, group, unit):
     def pins(letter):
         return group.nets.get(letter)
 
-
     # pitches
     pitch_x = snap(unit.activ.width() + ACTIV_GAP)
     row_nets = sorted({net for nets in group.nets.values() for pin, net in nets.items() if pin != "G"} | {group.rail})
