@@ -6,13 +6,13 @@ import math
 import re
 import shutil
 import sys
-import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
 from truslew import kit
+from truslew.layout import builder
 from variant import CONFIG, ROOT, StudyError, from_root, load_config, run_study, simulate, write_variant
 
 WELL_LAYER = "NWell.drawing"
@@ -60,21 +60,14 @@ FUNCTIONS = {"sqrt": math.sqrt, "ln": math.log, "log": math.log, "exp": math.exp
 # layout
 
 def well_layer(lyp):
-    """Layer and datatype of the n-well in the kit's KLayout layer file."""
-    lyp = Path(lyp)
+    """Layer and datatype of the n-well in a KLayout layer file, read as the layout package reads it."""
     try:
-        tree = ElementTree.parse(lyp)
-    except (OSError, ElementTree.ParseError) as error:
-        raise StudyError(f"{lyp}: {error}") from None
-    for entry in tree.iter("properties"):
-        if (entry.findtext("name") or "").strip() != WELL_LAYER:
-            continue
-        source = (entry.findtext("source") or "").strip()
-        found = re.match(r"(\d+)/(\d+)", source)
-        if not found:
-            raise StudyError(f"{lyp}: {WELL_LAYER} has the source {source!r}, not LAYER/DATATYPE")
-        return int(found.group(1)), int(found.group(2))
-    raise StudyError(f"{lyp}: no {WELL_LAYER} entry")
+        layers = builder.read_layers(Path(lyp))
+    except builder.LayoutError as error:
+        raise StudyError(str(error)) from None
+    if "NWell" not in layers:
+        raise StudyError(f"{lyp}: no {WELL_LAYER} entry")
+    return layers["NWell"]
 
 
 @dataclass
@@ -503,7 +496,7 @@ def run(args):
     out = Path(args.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     try:
-        lyp = kit.tech_file("klayout", "tech", "sg13g2.lyp")
+        lyp = kit.tech_file(*builder.LAYER_FILE)
         models = kit.tech_file("ngspice", "models", "diodes.lib")
     except kit.KitError as error:
         raise StudyError(str(error)) from None

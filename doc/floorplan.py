@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from truslew import kit  # noqa: E402
+from truslew.layout import builder  # noqa: E402
 
 SCRIPT = "doc/floorplan.py"
 
@@ -193,7 +194,7 @@ def main(argv=None):
         parser.error("--width must be at least 16 pixels")
 
     try:
-        lyp = kit.tech_file("klayout", "tech", "sg13g2.lyp")
+        lyp = kit.tech_file(*builder.LAYER_FILE)
         png = draw(args.gds, lyp, args.label, args.width)
         Path(args.out).write_bytes(png)
     except (kit.KitError, FloorplanError, OSError) as error:

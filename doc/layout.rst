@@ -30,7 +30,7 @@ mirror       the mirror load
 ota          the top cell: groups, passives, wiring, straps and labels
 ===========  ================================================================
 
-When cells.py was split into these modules, ``ota_pair`` and ``ota_mirror``
+When the one-file layout module was split into these, ``ota_pair`` and ``ota_mirror``
 were built before and after and compared layer by layer. The XOR of every
 layer was empty, with the same shape counts and the same bounding boxes. The
 tracks were narrowed and spread afterwards for the parasitics (below), which
