@@ -72,6 +72,29 @@ if rise_step > 0.9 & rise_step < 1.1 & fall_step > 0.9 & fall_step < 1.1
   let sr_fall_vus = 0.6*fall_step/(fall_end - fall_start)/1e6
   echo sr_rise_vus = $&sr_rise_vus
   echo sr_fall_vus = $&sr_fall_vus
+
+* Slewing phase: the slope over the 20 ns before the last crossing of the
+* 80 % level. This skips M7's fast start and the stall on the rising edge and
+* the early dip on the falling one. An edge that crosses inside 40 ns has no
+* slewing phase to speak of, and its 20 to 80 % average stands in.
+  let rise_phase_from = rise_end - 20n
+  let fall_phase_from = fall_end - 20n
+  meas tran rise_phase_v find v(out) at=$&rise_phase_from
+  meas tran fall_phase_v find v(out) at=$&fall_phase_from
+  if rise_end - 0.5u >= 40n
+    let sr_rise_phase_vus = (rise_to - rise_phase_v)/20n/1e6
+  else
+    let sr_rise_phase_vus = sr_rise_vus
+    echo rising edge crosses its 80 % level within 40 ns, so its phase figure is the 20 to 80 % average
+  end
+  if fall_end - 1.5u >= 40n
+    let sr_fall_phase_vus = (fall_phase_v - fall_to)/20n/1e6
+  else
+    let sr_fall_phase_vus = sr_fall_vus
+    echo falling edge crosses its 80 % level within 40 ns, so its phase figure is the 20 to 80 % average
+  end
+  echo sr_rise_phase_vus = $&sr_rise_phase_vus
+  echo sr_fall_phase_vus = $&sr_fall_phase_vus
 else
   echo output steps of $&rise_step V and $&fall_step V do not follow the 1 V input step
 end

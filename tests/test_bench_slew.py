@@ -10,6 +10,7 @@ from truslew.spice import SpiceError
 LOW, HIGH = 1.15, 2.15
 LIMIT_VUS = 5.0
 CROSSCHECK_TOLERANCE = 0.2
+PHASE_TOLERANCE = 0.01
 RSHUNT_TOLERANCE = 1e-3
 
 
@@ -118,6 +119,76 @@ def test_stuck_output_with_glitches_fails(tmp_path, own_case):
              f"an output that does not follow the 1 V step prints {printed}")
 
 
+# Slewing phase: the rising edge of the real OTA runs fast on M7 alone, stalls
+# and only then slews on the pair, and the falling edge dips in its first ns.
+PHASE_FIGURES = ("sr_rise_phase_vus", "sr_fall_phase_vus")
+FAST_VUS, FAST_NS, STALL_NS = 15.0, 35.0, 10.0
+
+
+def rising_phases(slew_vus, fall_vus=9.0):
+    fast_end = 0.5 + FAST_NS / 1e3
+    level = LOW + FAST_VUS * FAST_NS / 1e3
+    stall_end = fast_end + STALL_NS / 1e3
+    top = stall_end + (HIGH - level) / slew_vus
+    return wave((0, LOW), (0.5, LOW), (fast_end, level), (stall_end, level), (top, HIGH),
+                (1.5, HIGH), (1.5 + 1 / fall_vus, LOW), (2.5, LOW))
+
+
+@pytest.mark.parametrize("slope", [4.8, 5.2])
+def test_rising_phase_skips_the_fast_start_and_the_stall(tmp_path, slope):
+    figures = slew(tmp_path, rising_phases(slope))
+    assert figures["sr_rise_phase_vus"] == pytest.approx(slope, rel=0.01)
+    assert figures["sr_rise_vus"] > slope * 1.1
+
+
+def falling_phases(slew_vus, rise_vus=4.0):
+    dip_at, dip_to, back_at, back_to = 1.503, 1.30, 1.510, 1.90
+    return wave((0, LOW), (0.5, LOW), (0.5 + 1 / rise_vus, HIGH), (1.5, HIGH), (dip_at, dip_to),
+                (back_at, back_to), (back_at + (back_to - LOW) / slew_vus, LOW), (2.5, LOW))
+
+
+def test_falling_phase_reads_the_slope_after_the_dip(tmp_path):
+    figures = slew(tmp_path, falling_phases(6.0))
+    assert figures["sr_fall_phase_vus"] == pytest.approx(6.0, rel=0.01)
+
+
+@pytest.mark.parametrize("rise, fall", [(4.95, 5.05), (5.05, 4.95)])
+def test_phases_next_to_the_limit(tmp_path, rise, fall):
+    figures = slew(tmp_path, wave((0, LOW), (0.5, LOW), (0.5 + 1 / rise, HIGH), (1.5, HIGH),
+                                  (1.5 + 1 / fall, LOW), (2.5, LOW)))
+    assert (figures["sr_rise_phase_vus"] > LIMIT_VUS) is (rise > LIMIT_VUS)
+    assert (figures["sr_fall_phase_vus"] > LIMIT_VUS) is (fall > LIMIT_VUS)
+
+
+@pytest.mark.parametrize("rise, fall", [(4.8, 6.5), (6.5, 4.8)])
+def test_each_phase_reads_its_own_edge(tmp_path, rise, fall):
+    figures = slew(tmp_path, edges(rise, fall))
+    assert figures["sr_rise_phase_vus"] == pytest.approx(rise, rel=0.01)
+    assert figures["sr_fall_phase_vus"] == pytest.approx(fall, rel=0.01)
+
+
+# 30 V/us crosses the 80 % level 27 ns after the input edge
+@pytest.mark.parametrize("fast", ["rise", "fall"])
+def test_edge_inside_40_ns_falls_back_to_the_average(tmp_path, fast):
+    rise, fall = (30.0, 6.0) if fast == "rise" else (6.0, 30.0)
+    text = benchdeck.deck("slew", edges(rise, fall))
+    log = spice.run_deck(tmp_path, "slew", text)
+    figures = benchdeck.figures(log)
+    assert figures[f"sr_{fast}_phase_vus"] == figures[f"sr_{fast}_vus"]
+    assert figures[f"sr_{fast}_phase_vus"] == pytest.approx(30.0, rel=0.01)
+    edge = "rising" if fast == "rise" else "falling"
+    assert f"{edge} edge crosses its 80 % level within 40 ns" in log
+    other = "fall" if fast == "rise" else "rise"
+    assert figures[f"sr_{other}_phase_vus"] == pytest.approx(6.0, rel=0.01)
+
+
+def test_stuck_output_prints_no_phase(tmp_path):
+    with pytest.raises(SpiceError, match="measure"):
+        slew(tmp_path, wave((0, 1.65), (2.5, 1.65)))
+    printed = benchdeck.figures((tmp_path / "slew.out").read_text())
+    assert not set(PHASE_FIGURES) & set(printed)
+
+
 # second simulation at tt
 def crossings(time, value, level):
     above = value > level
@@ -134,6 +205,15 @@ def edge_slope(time, value, at, low=0.3, high=0.7):
     return (high - low) * abs(end - start) / (last - first) / 1e6
 
 
+def phase_slope(time, value, at, window=20e-9):
+    """V/us over the window before the last crossing of the 80 % level, within 1 us of the edge."""
+    start, end = np.interp([at - 10e-9, at + 990e-9], time, value)
+    inside = (time >= at) & (time <= at + 1e-6)
+    last = crossings(time[inside], value[inside], start + 0.8 * (end - start))[-1]
+    before, after = np.interp([last - window, last], time, value)
+    return abs(after - before) / window / 1e6
+
+
 def test_slew_figures_agree_with_the_waveform_at_tt(tmp_path):
     text = benchdeck.deck("slew", benchdeck.ota_cell(), benchdeck.corner("tt"))
     text, found = re.subn(r"^tran .*$", r"\g<0>\nset wr_singlescale\nset wr_vecnames\nwrdata out.txt v(out)",
@@ -145,17 +225,21 @@ def test_slew_figures_agree_with_the_waveform_at_tt(tmp_path):
     waveform = {
         "sr_rise_vus": edge_slope(columns["time"], columns["v(out)"], 0.5e-6),
         "sr_fall_vus": edge_slope(columns["time"], columns["v(out)"], 1.5e-6),
+        "sr_rise_phase_vus": phase_slope(columns["time"], columns["v(out)"], 0.5e-6),
+        "sr_fall_phase_vus": phase_slope(columns["time"], columns["v(out)"], 1.5e-6),
     }
-    report = ", ".join(f"{name} bench {figures[name]:.3f} waveform 30-70 % {value:.3f} "
+    report = ", ".join(f"{name} bench {figures[name]:.3f} waveform {value:.3f} "
                        f"({figures[name] / value - 1:+.1%})" for name, value in waveform.items())
     print(report)
     for name, value in waveform.items():
-        assert figures[name] == pytest.approx(value, rel=CROSSCHECK_TOLERANCE), report
+        # the averages against a 30 to 70 % slope, the phases against the same window read in Python
+        tolerance = CROSSCHECK_TOLERANCE if name in ("sr_rise_vus", "sr_fall_vus") else PHASE_TOLERANCE
+        assert figures[name] == pytest.approx(value, rel=tolerance), report
 
 
 # rshunt, with the systematic offset (about 11 uV) held to 1 uV rather than a fraction of itself
 RSHUNT = {
-    "slew": {"sr_rise_vus": {"rel": RSHUNT_TOLERANCE}, "sr_fall_vus": {"rel": RSHUNT_TOLERANCE}},
+    "slew": {name: {"rel": RSHUNT_TOLERANCE} for name in ("sr_rise_vus", "sr_fall_vus") + PHASE_FIGURES},
     "supply": {"iq_ua": {"rel": RSHUNT_TOLERANCE}},
     "psrr": {"psrr_db": {"rel": RSHUNT_TOLERANCE}},
     "offset": {"vos_mv": {"abs": 1e-3}},
