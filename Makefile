@@ -6,7 +6,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
 
-.PHONY: all test tables size netlist layout benches floorplan signoff clean
+.PHONY: all test tables size netlist layout benches floorplan signoff slew-study slew-phases clean
 
 JOBS ?= $(shell nproc)
 TABLE_RUNS := $(foreach device,sg13_hv_nmos sg13_hv_pmos,$(foreach corner,tt ss ff sf fs,$(device)_$(corner)))
@@ -58,6 +58,20 @@ build/benches/%.spice: benches/%.sch design/ota/ota.sym | $(STAMP)
 
 signoff: netlist layout benches
 	signoff run signoff/ota.toml
+
+# the slew model against the slew bench on the chosen sizing, the first cut, drawn
+# sizings and three off-target variants; rewrites doc/slew_study.csv
+slew-study: tables passives benches
+	$(BIN)/python benches/slew_study.py --jobs $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
+
+# the phases of each slew edge with the OTA's devices metered: the chosen sizing
+# into doc/slew_rise.png and doc/slew_fall.png, and the sizing of d8d9e53, whose
+# rising edge stalls, into doc/slew_d8d9e53_rise.png and doc/slew_d8d9e53_fall.png
+slew-phases: benches
+	$(BIN)/python benches/slew_phases.py --out build/slew_phases/chosen
+	mkdir -p build/d8d9e53
+	git show d8d9e53:design/ota/ota.spice > build/d8d9e53/ota.spice
+	$(BIN)/python benches/slew_phases.py --netlist build/d8d9e53/ota.spice --out build/slew_phases/d8d9e53 --prefix slew_d8d9e53
 
 clean:
 	rm -rf build

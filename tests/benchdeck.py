@@ -25,33 +25,10 @@ def bench_body(name):
     path = BENCHES / f"{name}.spice"
     if not path.is_file():
         pytest.fail(f"{path} is missing, netlist the benches with `make benches`")
-    lines = []
-    inside = False
-    for line in path.read_text().splitlines():
-        keyword = line.split()[0].lower() if line.split() else ""
-        if keyword == ".subckt":
-            inside = True
-        elif keyword == ".ends":
-            inside = False
-        elif not inside and keyword != ".end":
-            lines.append(line)
-    return "\n".join(lines)
+    return spice.bench_body(path.read_text())
 
 
-def corner_header(corner, seed=None):
-    """Model lines of a corner; with a seed, the mismatch libraries and one fixed draw, as sign-off runs a sample."""
-    models = spice.models_folder()
-    mismatch = "" if seed is None else "_mismatch"
-    lines = [
-        f".lib {models / 'cornerMOShv.lib'} mos_{corner.process}{mismatch}",
-        f".lib {models / 'cornerRES.lib'} res_{corner.res}{mismatch}",
-        f".lib {models / 'cornerCAP.lib'} cap_{corner.cap}{mismatch}",
-        f".temp {corner.temp:g}",
-        f".param vdd={corner.vdd:g}",
-    ]
-    if seed is not None:
-        lines.append(f".option seed={seed:d}")
-    return "\n".join(lines)
+corner_header = spice.corner_header
 
 
 def deck(name, cell, corner=None, vdd=3.3, options=OPTIONS, body=None, seed=None):

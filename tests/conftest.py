@@ -16,7 +16,7 @@ def root(monkeypatch):
 
 @pytest.fixture
 def spec(root):
-    return limits.load("signoff/ota.limits.toml")
+    return limits.load("signoff/ota.toml")
 
 
 # Tables and passive values, loaded once for every test that predicts.

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 import benchdeck
-from truslew import spice
+from truslew import pending, spice
 from truslew.spice import SpiceError
 
 LOW, HIGH = 1.15, 2.15
@@ -214,7 +214,7 @@ def phase_slope(time, value, at, window=20e-9):
     return abs(after - before) / window / 1e6
 
 
-def test_slew_figures_agree_with_the_waveform_at_tt(tmp_path):
+def test_slew_figures_agree_with_the_waveform_at_tt(tmp_path, own_case):
     text = benchdeck.deck("slew", benchdeck.ota_cell(), benchdeck.corner("tt"))
     text, found = re.subn(r"^tran .*$", r"\g<0>\nset wr_singlescale\nset wr_vecnames\nwrdata out.txt v(out)",
                           text, count=1, flags=re.MULTILINE)
@@ -231,10 +231,15 @@ def test_slew_figures_agree_with_the_waveform_at_tt(tmp_path):
     report = ", ".join(f"{name} bench {figures[name]:.3f} waveform {value:.3f} "
                        f"({figures[name] / value - 1:+.1%})" for name, value in waveform.items())
     print(report)
-    for name, value in waveform.items():
-        # the averages against a 30 to 70 % slope, the phases against the same window read in Python
-        tolerance = CROSSCHECK_TOLERANCE if name in ("sr_rise_vus", "sr_fall_vus") else PHASE_TOLERANCE
-        assert figures[name] == pytest.approx(value, rel=tolerance), report
+    # the averages against a 30 to 70 % slope, the phases against the same window read in Python
+    agree = {name: figures[name] == pytest.approx(value, rel=CROSSCHECK_TOLERANCE if name in ("sr_rise_vus", "sr_fall_vus")
+                                                  else PHASE_TOLERANCE)
+             for name, value in waveform.items()}
+    keys = pending.keys(benchdeck.ROOT / "signoff" / "pending")
+    cases = {name: f"bench-slew-{name.removesuffix('_vus')}-waveform-tt" for name in waveform}
+    # listed misses last, since a listed miss ends the test
+    for name in sorted(waveform, key=lambda name: pending.is_listed(keys, cases[name])):
+        own_case(cases[name], agree[name], report)
 
 
 # rshunt, with the systematic offset (about 11 uV) held to 1 uV rather than a fraction of itself

@@ -11,11 +11,11 @@ from truslew.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = "design/ota/ota.spice"
-LIMITS = "signoff/ota.limits.toml"
+LIMITS = "signoff/ota.toml"
 CORNERS = [corner.name for corner in limits.load(ROOT / LIMITS).corners]
 ROWS = list(compare.BENCH_FIGURES)
-BENCH = {"dc_gain": 75.0, "ugf": 16.0, "phase_margin": 70.0, "slew_rise": 7.0, "slew_fall": 11.0, "hd3": -70.0,
-         "iq": 200.0}
+BENCH = {"dc_gain": 75.0, "ugf": 16.0, "phase_margin": 70.0, "slew_rise": 7.0, "slew_fall": 11.0,
+         "slew_rise_phase": 6.0, "slew_fall_phase": 10.0, "hd3": -70.0, "iq": 200.0}
 HEADER = "row,where,value,unit,netlist"
 OPEN = {"open_dc_gain": 80.0, "open_ugf": 10.0, "open_phase_margin": 65.0}
 
@@ -30,6 +30,17 @@ def kit(root):
         pytest.fail("the ngspice tests need ngspice on PATH")
     if not (root / NETLIST).is_file():
         pytest.fail(f"{NETLIST} is missing, render it with `python -m truslew.render --out design/ota`")
+
+
+def changed_limits(folder, old, new):
+    """signoff/ota.toml and the specification that it includes, copied under folder with old replaced by new in the latter."""
+    signoff = folder / "signoff"
+    signoff.mkdir()
+    shutil.copy(ROOT / LIMITS, signoff / "ota.toml")
+    specification = (ROOT / "signoff/ota.limits.toml").read_text()
+    assert old in specification
+    (signoff / "ota.limits.toml").write_text(specification.replace(old, new))
+    return signoff / "ota.toml"
 
 
 @pytest.fixture
@@ -81,8 +92,7 @@ def test_compare_against_a_zero_simulation_fails():
 
 
 def test_units_of_the_limits_are_checked(root, tmp_path):
-    changed = tmp_path / "ota.limits.toml"
-    changed.write_text((root / LIMITS).read_text().replace('unit = "MHz"', 'unit = "kHz"'))
+    changed = changed_limits(tmp_path, 'unit = "MHz"', 'unit = "kHz"')
     with pytest.raises(SpiceError, match="open_ugf is in 'kHz'"):
         compare.check_units(limits.load(changed), compare.OPEN_LOOP_FIGURES)
     compare.check_units(limits.load(LIMITS), compare.OPEN_LOOP_FIGURES)
@@ -456,8 +466,7 @@ def test_missing_pending_list_exits_2(command, capsys):
 
 
 def test_limits_in_another_unit_exit_2(command, tmp_path, capsys):
-    changed = tmp_path / "ota.limits.toml"
-    changed.write_text((ROOT / LIMITS).read_text().replace('unit = "V/us"', 'unit = "V/ns"'))
+    changed = changed_limits(tmp_path, 'unit = "V/us"', 'unit = "V/ns"')
     assert command(None, "--limits", str(changed)) == 2
     assert f"{changed}: slew_rise is in 'V/ns'" in capsys.readouterr().err
 

@@ -1,5 +1,6 @@
 import dataclasses
 import math
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
@@ -8,9 +9,11 @@ import pytest
 from truslew import limits, predict, report, sizing
 from truslew.predict import PredictError
 
+ROOT = Path(__file__).resolve().parents[1]
+
 REAL = "design/ota/sizing.toml"
 FIRST_CUT = "tests/cases/sizing_first_cut.toml"
-LIMITS = "signoff/ota.limits.toml"
+LIMITS = "signoff/ota.toml"
 
 
 @pytest.fixture
@@ -32,7 +35,8 @@ def long_pair(design):
 
 
 # limits of every binding row
-EDGES = {"dc_gain": 70, "ugf": 10, "phase_margin": 60, "slew_rise": 5, "slew_fall": 5, "hd3": -60, "iq": 800}
+EDGES = {"dc_gain": 70, "ugf": 10, "phase_margin": 60, "slew_rise": 5, "slew_fall": 5, "slew_rise_phase": 5,
+         "slew_fall_phase": 5, "hd3": -60, "iq": 800}
 
 
 @pytest.mark.parametrize("row", sorted(EDGES))
@@ -101,12 +105,32 @@ def test_every_corner_and_row_is_predicted(first_cut, spec):
         assert all(math.isfinite(value) for value in prediction.rows.values())
 
 
-def test_hand_calculation_of_ugf_and_slew_at_tt(first_cut):
-    # UGF = gm1 / (2 pi C_C) and slew = I_T / C_C, by hand from the operating point
+def test_hand_calculation_of_ugf_at_tt(first_cut):
+    # UGF = gm1 / (2 pi C_C), by hand from the operating point
     tt = first_cut.predictions[0]
     gm1 = tt.op.points["M1"].gm
     assert tt.open_loop.ugf == pytest.approx(gm1 / (2 * math.pi * tt.cc_farad) / 1e6, rel=0.15)
-    assert tt.slew["fall_law"] == pytest.approx(tt.op.i_tail / tt.cc_farad / 1e6, rel=1e-9)
+
+
+def test_hand_calculation_of_each_slew_law_at_tt(first_cut):
+    tt = first_cut.predictions[0]
+    op, cc, slew = tt.op, tt.cc_farad, tt.slew
+    load = 0.3 / predict.LOAD_OHM
+
+    # M7 against the load: I6 less the load's current at 80 % of the step, over CL + C_C
+    assert slew["m7_limit"] == pytest.approx((op.i_out - load) / (predict.LOAD_F + cc) / 1e6, rel=1e-6)
+
+    # the pair's tail current over C_C and the tail node on the rising edge, M2's gate the most of it
+    c_tail = op.points["M2"].cgg + op.points["M1"].cjd + op.points["M2"].cjd + op.points["M5"].cjd
+    assert 1e-12 < c_tail < 5e-12
+    assert slew["slew_rise_phase"] == pytest.approx(op.i_tail / (cc + c_tail) / 1e6, rel=0.15)
+
+    # on the falling edge M1's gate takes between none and all of its capacitance when on
+    gate = op.points["M1"].cgg - op.points["M1"].cgd + op.points["M1"].cgsol
+    assert op.i_tail / (cc + gate) / 1e6 < slew["slew_fall_phase"] < op.i_tail / cc / 1e6
+
+    # the rising edge also charges the tail, so it is the slower one
+    assert slew["slew_rise_phase"] < 0.9 * slew["slew_fall_phase"]
 
 
 def test_supply_current_is_tail_second_stage_and_bias(first_cut):
@@ -155,12 +179,12 @@ def test_dr2_long_pair_misses_phase_margin_at_ff_cold(design, spec, models):
 
 
 def test_dr3_long_pair_slows_the_rising_edge_by_the_tail_ratio(design, spec, models):
+    short = predict.predict_corner(design, models, spec.corner("tt"))
     prediction = predict.predict_corner(long_pair(design), models, spec.corner("tt"))
-    slew = prediction.slew
-    ratio = prediction.cc_farad / (prediction.cc_farad + slew["c_tail"])
-    assert slew["c_tail"] > 1e-12
-    assert slew["slew_rise"] == pytest.approx(slew["fall_law"] * ratio, rel=1e-9)
-    assert slew["slew_rise"] < 0.6 * slew["fall_law"]
+    slew, op = prediction.slew, prediction.op
+    assert slew["c_tail"] > 2 * short.slew["c_tail"]
+    assert slew["slew_rise_phase"] == pytest.approx(op.i_tail / (prediction.cc_farad + slew["c_tail"]) / 1e6, rel=0.15)
+    assert slew["slew_rise_phase"] < 0.75 * short.slew["slew_rise_phase"]
 
 
 def test_dr6_corners_are_evaluated_at_fixed_density(design, spec, models):
@@ -231,21 +255,35 @@ def test_bad_sizing_fails_in_one_line(root, tmp_path, capsys, change, message):
     fails_in_one_line(capsys, [str(path)], message)
 
 
+def copied_limits(folder, change):
+    """signoff/ota.toml and the specification it includes, copied under folder with change made in the first that holds it."""
+    signoff = folder / "signoff"
+    signoff.mkdir()
+    texts = {name: (ROOT / "signoff" / name).read_text() for name in ("ota.toml", "ota.limits.toml")}
+    if change is not None:
+        name = next(name for name, text in texts.items() if change[0] in text)
+        texts[name] = texts[name].replace(*change, 1)
+    for name, text in texts.items():
+        (signoff / name).write_text(text)
+    return signoff / "ota.toml"
+
+
 @pytest.mark.parametrize(
     "change, message",
     [
-        (None, "file not found"),
         (("[[spec]]", "[[spec]"), "not valid TOML"),
         (('name = "iq"', 'name = "noise"'), "binding row 'noise' has no prediction"),
         (('kit = "ihp-sg13g2"', 'kit = "nokit"'), "unknown kit 'nokit'"),
+        (('include = "signoff/ota.limits.toml"', 'include = "signoff/none.toml"'), "file not found"),
     ],
-    ids=["missing", "garbled", "unknown_row", "kit"],
+    ids=["garbled", "unknown_row", "kit", "include_missing"],
 )
 def test_bad_limits_fail_in_one_line(root, tmp_path, capsys, change, message):
-    path = tmp_path / "ota.limits.toml"
-    if change is not None:
-        path.write_text((root / LIMITS).read_text().replace(*change, 1))
-    fails_in_one_line(capsys, ["--limits", str(path), "--no-faults"], message)
+    fails_in_one_line(capsys, ["--limits", str(copied_limits(tmp_path, change)), "--no-faults"], message)
+
+
+def test_missing_limits_fail_in_one_line(root, tmp_path, capsys):
+    fails_in_one_line(capsys, ["--limits", str(tmp_path / "ota.toml"), "--no-faults"], "file not found")
 
 
 def test_missing_tables_fail_in_one_line(root, tmp_path, capsys):

@@ -11,7 +11,7 @@ from truslew import limits, predict, sizer, sizing
 ROOT = Path(__file__).resolve().parents[1]
 CHOICES = "design/ota/choices.toml"
 SMALL = "tests/cases/choices_small.toml"
-LIMITS = "signoff/ota.limits.toml"
+LIMITS = "signoff/ota.toml"
 OUT_OF_REACH = "tests/cases/limits_ugf_1000.toml"
 
 
@@ -58,12 +58,12 @@ def test_range_includes_both_ends(small, root, tmp_path, spec):
         ('kit = "ihp-sg13g2"', 'kit = "nokit"', "unknown kit 'nokit'"),
         ("i_tail_ua = [20.0]", "i_tail_ua = [22.5]", "odd number of bias fingers"),
         ("i_out_ua = [175.0, 200.0]", "i_out_ua = [176.0]", "not a whole number"),
-        ("pair = [320.0]", "pair = [310.0]", "does not split"),
+        ("pair = [160.0]", "pair = [150.0]", "does not split"),
         ("dc_gain = 2.0", "dc_gain = 1.9", "less than 2 dB"),
         ("iq = 0.0", "iq = 0.0\nnoise = 1.0", "margin.noise: no binding row"),
         ("iq = 0.0\n", "", "margin.iq: missing"),
-        ("cc_pf = [1.8, 2.0]", "cc_pf = { from = 2.0, to = 1.8, step = 0.2 }", "below its start"),
-        ("cc_pf = [1.8, 2.0]", 'cc_pf = "2 pF"', "expected a list or a range"),
+        ("cc_pf = [1.6, 1.8]", "cc_pf = { from = 1.8, to = 1.6, step = 0.2 }", "below its start"),
+        ("cc_pf = [1.6, 1.8]", 'cc_pf = "2 pF"', "expected a list or a range"),
         ("rz_kohm = [5.5, 6.0]", "rz_kohm = [5.5, 5.5]", "repeated"),
         ("bias_finger = 10.0", "bias_finger = 7.5", "not one of the allowed finger widths"),
     ],
@@ -88,8 +88,8 @@ def test_garbled_choices_fail(tmp_path, spec):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("pair = [2.0]", "pair = [12.0]", "12 um is outside the tables of sg13_hv_pmos, 0.4 to 10 um"),
-    ("mirror = [3.0]", "mirror = [0.42]", "0.42 um is outside the tables of sg13_hv_nmos, 0.45 to 10 um"),
+    ("pair = [1.0]", "pair = [12.0]", "12 um is outside the tables of sg13_hv_pmos, 0.4 to 10 um"),
+    ("mirror = [4.0]", "mirror = [0.42]", "0.42 um is outside the tables of sg13_hv_nmos, 0.45 to 10 um"),
     ("stage = [0.5]", "stage = [0.502]", "off the 0.005 um grid"),
 ])
 def test_length_outside_tables_fails(root, tmp_path, spec, models, old, new, message):

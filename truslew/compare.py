@@ -33,6 +33,8 @@ TOLERANCES = {
     "phase_margin": ("deg", 5.0, False),
     "slew_rise": ("V/us", 0.10, True),
     "slew_fall": ("V/us", 0.10, True),
+    "slew_rise_phase": ("V/us", 0.10, True),
+    "slew_fall_phase": ("V/us", 0.10, True),
     "hd3": ("dBc", 3.0, False),
     "iq": ("uA", 0.10, True),
 }
@@ -186,7 +188,7 @@ def compare_corners(predicted, simulated, corners, figures, where):
 def _parser(prog):
     parser = argparse.ArgumentParser(prog=prog)
     parser.add_argument("--sizing", default="design/ota/sizing.toml")
-    parser.add_argument("--limits", default="signoff/ota.limits.toml")
+    parser.add_argument("--limits", default="signoff/ota.toml")
     parser.add_argument("--pending", default="signoff/pending")
     return parser
 

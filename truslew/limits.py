@@ -1,4 +1,4 @@
-"""Reader of the specification, signoff/ota.limits.toml: its corners and binding rows."""
+"""Reader of the specification and of our own rows: the corners and binding rows of signoff/ota.toml and its include."""
 
 import math
 import tomllib
@@ -91,14 +91,40 @@ def _text(path, where, table, key, default=None):
     return value
 
 
-def load(path="signoff/ota.limits.toml"):
-    path = Path(path)
+def _read(path):
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise LimitsError(f"{path}: file not found") from None
     except tomllib.TOMLDecodeError as error:
         raise LimitsError(f"{path}: not valid TOML ({error})") from None
+
+
+def _merged(path):
+    """The file's kit, corners and rows after those of its include, whose path is given from the project's root."""
+    data = _read(path)
+    included = data.get("include")
+    if included is None:
+        return data
+    if not isinstance(included, str) or not included:
+        raise LimitsError(f"{path}: include = {included!r} is not a path")
+    # the configuration lives in signoff/, one folder below the root
+    inner = _read(path.resolve().parent.parent / included)
+    if "include" in inner:
+        raise LimitsError(f"{path}: {included} includes a file of its own")
+    for key in ("kit", "kind"):
+        if key in data and key in inner:
+            raise LimitsError(f"{path}: {key} is given here and in {included}")
+    merged = dict(inner)
+    merged.update({key: value for key, value in data.items() if key not in ("corner", "spec", "include")})
+    merged["corner"] = list(inner.get("corner", [])) + list(data.get("corner", []))
+    merged["spec"] = list(inner.get("spec", [])) + list(data.get("spec", []))
+    return merged
+
+
+def load(path="signoff/ota.toml"):
+    path = Path(path)
+    data = _merged(path)
 
     kit = data.get("kit")
     if kit != KIT:
@@ -126,6 +152,9 @@ def load(path="signoff/ota.limits.toml"):
         raise LimitsError(f"{path}: a corner name is repeated")
 
     rows = []
+    names = [entry.get("name") for entry in data.get("spec", [])]
+    if len(set(names)) != len(names):
+        raise LimitsError(f"{path}: a row name is repeated")
     for index, entry in enumerate(data.get("spec", [])):
         where = f"spec {index + 1}"
         name = _text(path, where, entry, "name")

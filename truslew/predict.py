@@ -39,7 +39,7 @@ FREQUENCIES = np.logspace(0, 9, 9 * 40 + 1)
 # a search first solves every fourth frequency (10 per decade)
 COARSE_STEP = 4
 
-ROWS = ("dc_gain", "ugf", "phase_margin", "slew_rise", "slew_fall", "hd3", "iq")
+ROWS = ("dc_gain", "ugf", "phase_margin", "slew_rise", "slew_fall", "slew_rise_phase", "slew_fall_phase", "hd3", "iq")
 
 
 # devices at one corner
@@ -269,44 +269,239 @@ def tian_loop(network, frequencies, added=None):
 
 # slew
 
-def tail_capacitance(devices, op):
-    """Capacitance that the tail current charges as tail follows a rising input with M2 off."""
-    m1, m2 = op.points["M1"], op.points["M2"]
-    vsg_on = devices["M1"].vgs(op.i_tail, m1.vds)
-    low, high = SLEW_LEVELS
-    span = 2 * INPUT_SPAN
-    curve = devices["M2"].curve(m2.vds)
-    gate = []
-    for vsg in np.linspace(vsg_on - (1 - low) * span, vsg_on - (1 - high) * span, 7):
-        vsg = max(vsg, 0.0)
-        gate.append((curve.at_vgs(vsg, "cgg") - curve.at_vgs(vsg, "cgd") + curve.at_vgs(vsg, "cgsol")) * devices["M2"].mos.fingers)
-    m5 = op.points["M5"]
-    return float(np.mean(gate)) + m1.cjd + m2.cjd + m5.cjd + m5.cgdol + max(m5.cgd, 0.0)
+# The follower's edges are modelled on a grid of the output's progress x from 0
+# to 1 of the step. The pair's charge balance gives the time at which the tail
+# current has paid for each x (the slewing line); the fast start of each edge
+# is a ramp at M7's or M6's limit, and the rising edge joins the line through
+# the lag of the Miller loop. Both bench figures are read off that trajectory.
+SLEW_POINTS = 41
+SLEW_ITERATIONS = 3
+DRIFT_STEP = 0.5
+LINE_CREEP = 1e-3
+SLEW_WINDOW = 20e-9
+SLEW_SETTLED = 40e-9
+SLEW_STEP = 0.25e-9
+SLEW_SPAN = 1e-6
+GATE_POINTS = 25
+# M6 is taken as nearly off, not off, where the model asks it for no current
+SINK_FLOOR = 0.01
+# The screen counts a quarter of the off device's gate capacitance when on. At half,
+# the full model's falling phase came 3 % above the bound at the cold corners of
+# the chosen sizing, whose IBIAS droop lifts the tail current; at a quarter the
+# full model stays under 0.97 of the bound there, and under 0.81 on the first cut.
+SCREEN_GATE = 0.25
+# The rising ramp starts once the step's charge has pulled n1 down and cut M6
+# off, and the falling one once n1 has risen to turn M6 on hard. Both delays
+# were fitted to the slew bench of the sizing committed in d8d9e53; the laws
+# carry them as numbers and not as a model, and benches/slew_study.py holds
+# what they give on other sizings.
+RISE_DELAY = 8e-9
+FALL_DELAY = 2e-9
 
 
-def slew_rates(devices, op, cc_farad):
-    """Slew of both edges in V/us; cc_farad may be an array, which gives arrays."""
-    c_tail = tail_capacitance(devices, op)
+@dataclass
+class SlewLine:
+    """The charge line of one edge: x against the time at which the pair has paid for it."""
+
+    rising: bool
+    x: np.ndarray
+    charge: np.ndarray
+    current: np.ndarray
+    compensation: np.ndarray
+    c_tail: float
+
+    def times(self, rz_ohm, cc_farad):
+        """Time of each x, zero where the charge that the step injected runs out.
+
+        R_Z's drop at the C_C current moves nz against n1, which is linear in R_Z.
+        """
+        direction = 1.0 if self.rising else -1.0
+        charge = self.charge - direction * cc_farad * rz_ohm * self.compensation
+        if not (np.all(np.isfinite(charge)) and np.all(np.isfinite(self.current)) and np.all(self.current > 0)):
+            raise PredictError("the pair's charge line of the slew model is not finite or its tail current not positive")
+        # Where n1 recovering would hand C_C's charge back, the output does not wait for
+        # the tail and only M7 holds it, so the line keeps its highest charge; the small
+        # rise per step keeps the times in order.
+        charge = np.maximum.accumulate(charge)
+        charge = charge + LINE_CREEP * (charge[-1] - charge[0]) * self.x
+        paid = np.concatenate([[0.0], np.cumsum(np.diff(charge) / (0.5 * (self.current[1:] + self.current[:-1])))])
+        return paid - np.interp(0.0, charge, paid)
+
+
+def gate_charge(device, vds):
+    """VGS and the charge on the gate-to-source-and-bulk capacitance from VGS = 0, totals over the fingers."""
+    curve = device.curve(vds)
+    axis = curve.values["vgs"]
+    grid = np.linspace(0.0, float(axis[-1]), 4 * GATE_POINTS)
+    capacitance = [curve.at_vgs(vgs, "cgg") - curve.at_vgs(vgs, "cgd") + curve.at_vgs(vgs, "cgsol") for vgs in grid]
+    steps = 0.5 * (np.array(capacitance[1:]) + np.array(capacitance[:-1])) * np.diff(grid)
+    return grid, np.concatenate([[0.0], np.cumsum(steps)]) * device.mos.fingers
+
+
+def _charge_at(vgs, axis, charge):
+    # below VGS = 0 the gate keeps the capacitance that it has at 0
+    vgs = np.asarray(vgs, dtype=float)
+    slope = (charge[1] - charge[0]) / (axis[1] - axis[0])
+    return np.where(vgs < axis[0], charge[0] + slope * (vgs - axis[0]), np.interp(vgs, axis, charge))
+
+
+def slew_line(devices, vdd, vcm, ibias, cc_farad, rising):
+    """The charge line of the rising or falling edge of the 1 V step about VCM, without R_Z."""
+    low, high = vcm - INPUT_SPAN, vcm + INPUT_SPAN
+    start = operating_point(devices, vdd, low if rising else high, ibias, vcm)
+    points = start.points
+    on, off = ("M1", "M2") if rising else ("M2", "M1")
+    vin = high if rising else low
+    direction = 1.0 if rising else -1.0
+    x = np.linspace(0.0, 1.0, SLEW_POINTS)
+    out = start.nodes["OUT"] + direction * x
+
+    # node capacitances beside C_C and the off device's gate
+    c_tail = points["M1"].cjd + points["M2"].cjd + points["M5"].cjd + points["M5"].cgdol + max(points["M5"].cgd, 0.0)
+    c_n1 = points["M6"].cgg + points["M4"].cdd + points["M2"].cdd
+    vgs_axis, gate = gate_charge(devices[off], points[off].vds)
+
+    # IBIAS carries the gates of M5, M7 and M8, and the drains of M7 and M5 couple into it
+    c_bias = sum(points[name].cgg + points[name].cgsol + points[name].cgdol for name in ("M5", "M7", "M8"))
+    c_m7 = points["M7"].cgd + points["M7"].cgdol
+    c_m5 = points["M5"].cgd + points["M5"].cgdol
+    vsg8 = devices["M8"].diode(ibias)
+
+    rate = np.full(SLEW_POINTS, start.i_tail / (cc_farad + c_tail + points[off].cgg))
+    shift = np.zeros(SLEW_POINTS)
+    before = None
+    for _ in range(SLEW_ITERATIONS):
+        compensation = cc_farad * rate
+        tail, current, n1, reach = (np.empty(SLEW_POINTS) for _ in range(4))
+        for index in range(SLEW_POINTS):
+            on_current = start.i_tail
+            for _ in range(SLEW_ITERATIONS):
+                vsg_on = devices[on].vgs(max(on_current, 1e-3 * start.i_tail), points[on].vds)
+                tail[index] = (out[index] if rising else vin) + vsg_on
+                current[index] = devices["M5"].current(vsg8 + shift[index], vdd - tail[index])
+                on_current = current[index] - (c_tail * rate[index] if rising else 0.0)
+
+            # M6 carries what M7 gives less the load, CL and C_C
+            source = devices["M7"].current(vsg8 + shift[index], vdd - out[index])
+            reach[index] = (source - (out[index] - vcm) / LOAD_OHM) / (LOAD_F + cc_farad)
+            sink = source - (out[index] - vcm) / LOAD_OHM - direction * (LOAD_F * rate[index] + compensation[index])
+            n1[index] = devices["M6"].vgs(max(sink, SINK_FLOOR * start.i_out), out[index])
+
+        # charge that the tail current must pay for each x
+        vsg_off = tail - (vin if rising else out)
+        off_charge = _charge_at(vsg_off, vgs_axis, gate) - _charge_at(points[off].vgs, vgs_axis, gate)
+        # n1 moves by the half of each new step: near M6's cut-off its VGS answers the rate so steeply
+        # that the full step swings from one iteration to the next
+        if before is not None:
+            n1 = DRIFT_STEP * n1 + (1 - DRIFT_STEP) * before
+        before = n1
+        drift = n1 - start.nodes["n1"]
+        charge = (cc_farad * (x - direction * drift) + direction * c_n1 * (-drift)
+                  + c_tail * (tail - start.nodes["tail"]) + off_charge)
+        line = SlewLine(rising, x, charge, current, compensation, c_tail + points[off].cgg)
+        time = line.times(0.0, cc_farad)
+        # before the line starts the step's own charge has paid, so the line's first slope stands there
+        rate = np.gradient(x, time)
+        first = int(np.argmax(time > 0))
+        rate[:first] = rate[first]
+        # and the rising output never outruns what M7 gives CL and C_C beside the load
+        if rising:
+            rate = np.minimum(rate, reach)
+
+        # IBIAS moves by the capacitive divider, and only M8's diode pulls it back
+        push = direction * c_m7 * rate + c_m5 * np.gradient(tail, time)
+        shift = -(c_m7 * x + direction * c_m5 * (tail - start.nodes["tail"])) * direction / c_bias
+        for index in range(1, SLEW_POINTS):
+            if time[index] > 0:
+                step = time[index] - max(time[index - 1], 0.0)
+                shift[index] = shift[index - 1] - step * (push[index] + points["M8"].gm * shift[index - 1]) / c_bias
+    return line
+
+
+def edge_trajectory(line, rz_ohm, cc_farad, ramp_vus, delay, lag):
+    """Progress x on a time grid: the ramp until it meets the line, then the line, through a lag on the rising edge."""
+    time = np.arange(0.0, SLEW_SPAN, SLEW_STEP)
+    target = np.interp(time, line.times(rz_ohm, cc_farad), line.x, right=1.0)
+    ramp = np.clip(ramp_vus * 1e6 * (time - delay), 0.0, None)
+    progress = np.minimum(ramp, target)
+    joined = np.flatnonzero((ramp >= target) & (time > delay))
+    if len(joined):
+        # after the join the output follows the line, never faster than the ramp's rate
+        start = joined[0]
+        value = target[start]
+        weight = SLEW_STEP / lag if line.rising else 1.0
+        most = ramp_vus * 1e6 * SLEW_STEP
+        for index in range(start, len(time)):
+            progress[index] = value
+            value += min(weight * (target[index] - value), most)
+    return time, progress
+
+
+def edge_figures(time, progress, low=SLEW_LEVELS[0], high=SLEW_LEVELS[1]):
+    """The bench's two figures of one edge in V/us: the 20 to 80 % average and the slewing phase."""
+    if progress[-1] < high:
+        raise PredictError(f"the slew model's output does not reach {high:.0%} of the step within {SLEW_SPAN * 1e6:g} us")
+    end = int(np.argmax(progress >= high))
+    t_high = time[end - 1] + (high - progress[end - 1]) * SLEW_STEP / (progress[end] - progress[end - 1])
+    t_low = float(np.interp(low, progress, time)) if progress[0] < low else 0.0
+    average = (high - low) * 2 * INPUT_SPAN / (t_high - t_low) / 1e6
+    if t_high < SLEW_SETTLED:
+        return average, average
+    before = float(np.interp(t_high - SLEW_WINDOW, time, progress))
+    return average, (high - before) * 2 * INPUT_SPAN / SLEW_WINDOW / 1e6
+
+
+def slew_limits(devices, op, cc_farad):
+    """Ramp rates of the fast starts in V/us: M7 against CL, C_C and the load, and M6 pulling down."""
     load_current = (SLEW_LEVELS[1] - 0.5) * 2 * INPUT_SPAN / LOAD_OHM
-    rise_law = op.i_tail / (cc_farad + c_tail)
-    rise_bound = (op.i_out - load_current) / (LOAD_F + cc_farad)
-    fall_law = op.i_tail / cc_farad
+    m7 = (op.i_out - load_current) / (LOAD_F + cc_farad)
 
     # M6 can pull down with n1 up to one saturation voltage below the tail of the falling step
-    m2 = devices["M2"]
     vin_low = op.vin - INPUT_SPAN
-    tail_low = vin_low + m2.vgs(op.i_tail, max(op.nodes["tail"] - op.nodes["n1"], 0.3))
+    tail_low = vin_low + devices["M2"].vgs(op.i_tail, max(op.nodes["tail"] - op.nodes["n1"], 0.3))
     n1_top = tail_low - op.points["M2"].vdsat
     sink = devices["M6"].current(n1_top, op.nodes["OUT"])
-    fall_bound = (sink - op.i_out - load_current) / (LOAD_F + cc_farad)
+    m6 = (sink - op.i_out - load_current) / (LOAD_F + cc_farad)
+    return m7 / 1e6, m6 / 1e6
+
+
+SLEW_ROWS = ("slew_rise", "slew_fall", "slew_rise_phase", "slew_fall_phase")
+
+
+def slew_bounds(devices, op, cc_farad):
+    """Upper bounds of the slewing phases in V/us, for a screen: the tail current into C_C and the off gate.
+
+    cc_farad may be an array, which gives arrays. The full model only lowers them: it
+    adds the tail's junctions, n1's drift, IBIAS's droop and the lag of the rising edge.
+    """
+    gates = {name: op.points[name].cgg - op.points[name].cgd + op.points[name].cgsol for name in ("M1", "M2")}
+    m7, m6 = slew_limits(devices, op, cc_farad)
+    rise = np.minimum(op.i_tail / (cc_farad + SCREEN_GATE * gates["M2"]) / 1e6, m7)
+    fall = np.minimum(op.i_tail / (cc_farad + SCREEN_GATE * gates["M1"]) / 1e6, m6)
+    return {"slew_rise_phase": rise, "slew_fall_phase": fall}
+
+
+def slew_rates(devices, op, lines, rz_ohm, cc_farad, ugf_mhz):
+    """The four slew figures in V/us, each as the least of the pair's line and the output stage's limit.
+
+    lines holds the rising and falling SlewLine for cc_farad; ugf_mhz sets the lag of the rising edge.
+    """
+    m7, m6 = slew_limits(devices, op, cc_farad)
+    if not (m7 > 0 and m6 > 0):
+        raise PredictError(f"the output stage cannot drive the load: M7 gives {m7:.3g} V/us and M6 {m6:.3g} V/us")
+    if not (math.isfinite(ugf_mhz) and ugf_mhz > 0):
+        raise PredictError(f"the rising edge's lag needs a UGF, not {ugf_mhz!r} MHz")
+    lag = 1 / (2 * math.pi * ugf_mhz * 1e6)
+    rise = edge_figures(*edge_trajectory(lines[True], rz_ohm, cc_farad, m7, RISE_DELAY, lag))
+    fall = edge_figures(*edge_trajectory(lines[False], rz_ohm, cc_farad, m6, FALL_DELAY, lag))
     return {
-        "c_tail": c_tail,
-        "slew_rise": np.minimum(rise_law, rise_bound) / 1e6,
-        "slew_fall": np.minimum(fall_law, fall_bound) / 1e6,
-        "rise_law": rise_law / 1e6,
-        "rise_bound": rise_bound / 1e6,
-        "fall_law": fall_law / 1e6,
-        "fall_bound": fall_bound / 1e6,
+        "c_tail": lines[True].c_tail,
+        "slew_rise": min(rise[0], m7),
+        "slew_fall": min(fall[0], m6),
+        "slew_rise_phase": min(rise[1], m7),
+        "slew_fall_phase": min(fall[1], m6),
+        "m7_limit": m7,
+        "m6_limit": m6,
     }
 
 
@@ -442,6 +637,7 @@ class CornerModel:
         self.iq = (self.op.i_tail + self.op.i_out + self.op.ibias) * 1e6
         self._headroom = None
         self._hd3 = {}
+        self._lines = {}
 
     def passive_values(self, rz, cc):
         try:
@@ -500,8 +696,29 @@ class CornerModel:
             figures[2, number] = 180.0 + phase_at
         return figures
 
-    def slew(self, cc_farad):
-        return slew_rates(self.devices, self.op, cc_farad)
+    def slew_lines(self, cc_farad):
+        # kept per C_C, since the sizer tries every R_Z on the same lines
+        key = float(cc_farad)
+        if key not in self._lines:
+            ibias = self.design.ibias_ua * 1e-6
+            self._lines[key] = {rising: slew_line(self.devices, self.corner.vdd, self.vcm, ibias, key, rising)
+                                for rising in (True, False)}
+        return self._lines[key]
+
+    def slew(self, rz_ohm, cc_farad, ugf_mhz):
+        """The slew figures for one R_Z, C_C and UGF, or arrays of them, which give arrays of the rows."""
+        if np.ndim(rz_ohm) == np.ndim(cc_farad) == np.ndim(ugf_mhz) == 0:
+            return slew_rates(self.devices, self.op, self.slew_lines(cc_farad), rz_ohm, cc_farad, ugf_mhz)
+        rz_ohm, cc_farad, ugf_mhz = np.broadcast_arrays(rz_ohm, cc_farad, ugf_mhz)
+        found = {name: np.full(rz_ohm.shape, np.nan) for name in SLEW_ROWS}
+        for index in np.ndindex(rz_ohm.shape):
+            if not np.isfinite(ugf_mhz[index]):
+                continue
+            rates = slew_rates(self.devices, self.op, self.slew_lines(cc_farad[index]), rz_ohm[index],
+                               cc_farad[index], ugf_mhz[index])
+            for name in SLEW_ROWS:
+                found[name][index] = rates[name]
+        return found
 
     def hd3(self, rz_ohm, cc_farad):
         # kept per R_Z and C_C, since a search asks for HD3 before the full prediction does
@@ -519,7 +736,7 @@ class CornerModel:
         opened = build_network(op, rz_ohm, cc_farad, "open")
         response = opened.solve(FREQUENCIES, {}, extra=[("INP", None, 1.0)])
         open_loop = loop_figures(FREQUENCIES, response[:, opened.index["OUT"]], "open-loop")
-        slew = self.slew(cc_farad)
+        slew = self.slew(rz_ohm, cc_farad, loop.ugf)
         hd3 = self.hd3(rz_ohm, cc_farad)
         rows = {
             "dc_gain": loop.dc_gain,
@@ -527,6 +744,8 @@ class CornerModel:
             "phase_margin": loop.phase_margin,
             "slew_rise": float(slew["slew_rise"]),
             "slew_fall": float(slew["slew_fall"]),
+            "slew_rise_phase": float(slew["slew_rise_phase"]),
+            "slew_fall_phase": float(slew["slew_fall_phase"]),
             "hd3": decibels(hd3["total"]),
             "iq": self.iq,
         }
@@ -554,7 +773,7 @@ def predictions(design, spec, models, corners=None):
     return [predict_corner(design, models, corner) for corner in chosen]
 
 
-def predict(sizing_path="design/ota/sizing.toml", limits_path="signoff/ota.limits.toml", corners=None,
+def predict(sizing_path="design/ota/sizing.toml", limits_path="signoff/ota.toml", corners=None,
             tables="build/tables", passive_folder="build/passives", models=None):
     """{corner: {row: value}} of the binding rows."""
     design, spec = load_inputs(sizing_path, limits_path)

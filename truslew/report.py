@@ -125,7 +125,7 @@ def format_report(report):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="truslew predict")
     parser.add_argument("sizing", nargs="?", default="design/ota/sizing.toml")
-    parser.add_argument("--limits", default="signoff/ota.limits.toml")
+    parser.add_argument("--limits", default="signoff/ota.toml")
     parser.add_argument("--tables", default="build/tables")
     parser.add_argument("--passives", default="build/passives")
     parser.add_argument("--no-faults", action="store_true", help="leave out the fault margins")

@@ -26,7 +26,10 @@ HEADROOM = "headroom"
 FIRST_CORNERS = ("ss_3v0_125c", "ff_3v0_m40c", "ss_3v0_m40c")
 
 # rows of one corner that the screen predicts for every R_Z and C_C at once
-SCREENED = ("dc_gain", "ugf", "phase_margin", "slew_rise", "slew_fall", "iq")
+SCREENED = ("dc_gain", "ugf", "phase_margin", "slew_rise_phase", "slew_fall_phase", "iq")
+
+# rows that the full slew model gives, checked before HD3 because they are quicker
+SLEW_CHECKED = predict.SLEW_ROWS
 
 # The search stops once the nominal current of the next device sets passes the
 # best predicted worst-corner current, which holds while no device set draws less
@@ -294,11 +297,11 @@ def evaluate(chosen, choices, spec, models, grid, goals):
         cc = np.array([value[1] for value in values])
         try:
             loop = model.loops(rz, cc)
-            slew = model.slew(cc)
+            bounds = predict.slew_bounds(model.devices, model.op, cc)
         except predict.PredictError as error:
             return close(f"{corner.name}: {error}")
-        rows = {"dc_gain": loop[0], "ugf": loop[1], "phase_margin": loop[2],
-                "slew_rise": slew["slew_rise"], "slew_fall": slew["slew_fall"]}
+        # the slewing phases only by their upper bounds here, the full model comes with HD3
+        rows = {"dc_gain": loop[0], "ugf": loop[1], "phase_margin": loop[2], **bounds}
         passing = np.ones(len(index), dtype=bool)
         for name, array in rows.items():
             full = np.full(count, np.nan)
@@ -337,9 +340,16 @@ def evaluate(chosen, choices, spec, models, grid, goals):
 def full_predictions(design, models_at, goals, hd3):
     """The predictor's own figures at every corner, or None at the first row that misses.
 
-    HD3 comes first, corner by corner, and each value is appended to hd3 for the report.
+    The slew model comes first, then HD3, corner by corner, and each HD3 value is
+    appended to hd3 for the report.
     """
     found = []
+    for model in models_at:
+        rz_ohm, cc_farad = model.passive_values(design.rz, design.cc)
+        ugf = model.loops(rz_ohm, cc_farad)[1][0]
+        slew = model.slew(rz_ohm, cc_farad, ugf)
+        if not all(goals[name].meets(slew[name]) for name in SLEW_CHECKED):
+            return None
     for model in models_at:
         rz_ohm, cc_farad = model.passive_values(design.rz, design.cc)
         hd3.append(predict.decibels(model.hd3(rz_ohm, cc_farad)["total"]))
@@ -432,7 +442,7 @@ def write(result, spec, choices, models, out):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="truslew size")
     parser.add_argument("--choices", default=sizing.CHOICES)
-    parser.add_argument("--limits", default="signoff/ota.limits.toml")
+    parser.add_argument("--limits", default="signoff/ota.toml")
     parser.add_argument("--tables", default="build/tables")
     parser.add_argument("--passives", default="build/passives")
     parser.add_argument("--out", default=OUT)

@@ -38,6 +38,37 @@ def models_folder():
     return _kit_file("models")
 
 
+def corner_header(corner, seed=None):
+    """Model lines of a corner; with a seed, the mismatch libraries and one fixed draw, as sign-off runs a sample."""
+    models = models_folder()
+    mismatch = "" if seed is None else "_mismatch"
+    lines = [
+        f".lib {models / 'cornerMOShv.lib'} mos_{corner.process}{mismatch}",
+        f".lib {models / 'cornerRES.lib'} res_{corner.res}{mismatch}",
+        f".lib {models / 'cornerCAP.lib'} cap_{corner.cap}{mismatch}",
+        f".temp {corner.temp:g}",
+        f".param vdd={corner.vdd:g}",
+    ]
+    if seed is not None:
+        lines.append(f".option seed={seed:d}")
+    return "\n".join(lines)
+
+
+def bench_body(text):
+    """An xschem netlist of a bench without the cells that xschem expanded into it, and without .end."""
+    lines = []
+    inside = False
+    for line in text.splitlines():
+        keyword = line.split()[0].lower() if line.split() else ""
+        if keyword == ".subckt":
+            inside = True
+        elif keyword == ".ends":
+            inside = False
+        elif not inside and keyword != ".end":
+            lines.append(line)
+    return "\n".join(lines)
+
+
 def check_log(text, where):
     for line in text.splitlines():
         if LOG_ERROR.search(line):

@@ -1,4 +1,5 @@
-# The specification with the UGF raised to 1000 MHz, out of reach of any sizing
+# The specification with the UGF raised to 1000 MHz, out of reach of any sizing,
+# and our two slewing-phase rows as signoff/ota.toml adds them
 
 kind = "analog"
 kit = "ihp-sg13g2"
@@ -159,3 +160,19 @@ max = 20000
 unit = "um2"
 about = "drawn area of the whole block"
 stretch = true
+
+[[spec]]
+name = "slew_rise_phase"
+figure = "slew.sr_rise_phase_vus"
+min = 5
+unit = "V/us"
+about = "slope of the rising edge's slewing phase, over the 20 ns before its last 80 % crossing"
+cell = "ota"
+
+[[spec]]
+name = "slew_fall_phase"
+figure = "slew.sr_fall_phase_vus"
+min = 5
+unit = "V/us"
+about = "slope of the falling edge's slewing phase, over the 20 ns before its last 80 % crossing"
+cell = "ota"

@@ -140,8 +140,12 @@ def assemble(layout, design, paths):
     bias_tails = bias.tracks("TAIL")
     for span in bias_tails:
         x1, x2 = bias.reach("TAIL", span)
-        if not x1 + TRUNK / 2 <= tail_x <= x2 - TRUNK / 2:
-            raise LayoutError(f"{NAME}: the tail trunk at x = {tail_x:g} um misses the bias row's tail track from {x1:g} to {x2:g} um")
+        if not (bias.left <= tail_x - TRUNK / 2 and tail_x + TRUNK / 2 <= bias.right):
+            raise LayoutError(f"{NAME}: the tail trunk at x = {tail_x:g} um lies outside the bias row's tracks")
+        # A pair narrower than M5's units leaves the trunk beside the trimmed track, so the track is drawn out to it.
+        if tail_x - TRUNK / 2 < x1 or tail_x + TRUNK / 2 > x2:
+            reach = db.DBox(min(x1, tail_x - TRUNK / 2), span[0], max(x2, tail_x + TRUNK / 2), span[1])
+            build.rect("Metal3", reach)
     build.rect("Metal3", db.DBox(input_pair.right, pair_tail[0], tail_x + TRUNK / 2, pair_tail[1]))
     tail_trunk = db.DBox(tail_x - TRUNK / 2, pair_tail[0], tail_x + TRUNK / 2, max(y2 for _, y2 in bias_tails))
     build.rect("Metal4", tail_trunk)

@@ -39,6 +39,8 @@ The make targets create their own virtual environment (.venv) from pyproject.tom
 | `truslew size` | searches design/ota/choices.toml for the sizing with the least supply current that meets every binding row with our margins, and writes design/ota/sizing.toml, the netlists, ota.sch and ota.sym (`make size` writes them into build/sizer instead) |
 | `truslew netlist` | renders the netlists of ota_pair, ota_mirror and ota, with ota.sch and ota.sym, from the sizing into build/ota (`make netlist`) |
 | `truslew layout` | draws the GDS of ota_pair, ota_mirror and ota, or of the cells it is given, from the sizing into build/ota (`make layout`) |
+| `make slew-study` | holds the slew model of `truslew predict` against the slew bench on the chosen sizing, the first cut, eight drawn sizings and three off-target variants, and writes doc/slew_study.csv |
+| `make slew-phases` | runs the slew bench with the OTA's devices metered at ss_3v0_125c, ss_3v0_m40c and ff_3v0_m40c, on the chosen sizing and on that of d8d9e53, and draws the plots of doc/analysis.rst |
 | `make floorplan` | draws doc/floorplan.png from build/ota/ota.gds with KLayout |
 | `truslew predict` | predicts each binding row of the sizing at all corners from the tables and passive values, with the fault margins |
 | `truslew predict-check` | runs our open-loop deck on the whole-OTA netlist in ngspice at tt, ss_3v0_125c and ff_3v0_m40c and compares it with the predicted open loop |
