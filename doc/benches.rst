@@ -26,16 +26,17 @@ OUT       10 kOhm in parallel with 10 pF, returned to VCM
 The measurements sit in an ngspice control block on each schematic, and every
 figure is printed as ``name = number``.
 
-========  =====================================================  ===============================
+========  =====================================================  ==========================================
 bench     circuit                                                prints
-========  =====================================================  ===============================
+========  =====================================================  ==========================================
 loop      unity feedback through INN, Tian's probe in the loop    dc_gain_db, ugf_mhz, pm_deg
-slew      unity-gain follower, 1 V steps about VCM, 1 ns edges    sr_rise_vus, sr_fall_vus
+slew      unity-gain follower, 1 V steps about VCM, 1 ns edges    sr_rise_vus, sr_fall_vus,
+                                                                 sr_rise_phase_vus, sr_fall_phase_vus
 supply    follower at VCM, operating point                        iq_ua
 hd3       non-inverting gain of 10, 2 Vpp out at 100 kHz          hd3_dbc, hd2_dbc, e_out_v
 psrr      follower at VCM, 1 V of AC on VDD                       psrr_db
 offset    follower at VCM, operating point of a mismatch sample   vos_mv
-========  =====================================================  ===============================
+========  =====================================================  ==========================================
 
 Shunt resistance
 ----------------
@@ -55,7 +56,8 @@ moved none of their figures at tt and ff_3v0_m40c in the fourth digit.
 At tt the shunt moves no figure by more than 1e-4 of its value, except the
 systematic offset of 11 uV, which moves by 0.05 uV (the bench tests of
 6949d61 for the first six rows and of ce47c92 for the last three, run with
-``pytest -s``):
+``pytest -s``). Both runs predate the re-sizing of 6ff76b5, so the figures
+are those of the previous sizing:
 
 ============  ===========  ===========
 figure        with         without
@@ -102,26 +104,41 @@ The slew bench
 VIN on INP steps from VCM - 0.5 V to VCM + 0.5 V at 0.5 us and back at 1.5 us,
 and the transient runs to 2.5 us with a 1 ns maximum step. The output step of
 each edge is taken from the settled output 10 ns before each edge and at the
-end. Each slope runs from the first crossing of the edge's 20 % level to the
-last crossing of its 80 % level, and both crossings are searched within that
-edge's microsecond. If either output step is not between 0.9 and 1.1 V the
-output has not followed the input, and the deck prints no figure.
+end. If either output step is not between 0.9 and 1.1 V the output has not
+followed the input, and the deck prints no figure.
+
+The deck prints two figures for each edge. The average (sr_rise_vus and
+sr_fall_vus, which the specification's slew rows read) runs from the first
+crossing of the edge's 20 % level to the last crossing of its 80 % level, and
+both crossings are searched within that edge's microsecond. The slewing phase
+(sr_rise_phase_vus and sr_fall_phase_vus, which our own rows slew_rise_phase
+and slew_fall_phase read) is the slope over the 20 ns before that last 80 %
+crossing, from the output 20 ns earlier up to the 80 % level. It leaves out
+M7's fast start and any stall on the rising edge and the early dip on the
+falling one. An edge whose last 80 % crossing comes within 40 ns of its input
+step has no slewing phase to speak of, so the deck gives the average for both
+figures and says so in its log.
 
 The falling edge is not monotonic. When VIN drops, the step couples through
-C_C and M6 pulls OUT down within a few nanoseconds. At tt the output drops
-from 2.15 V to 1.475 V in about 4 ns, comes back to 1.654 V, and only then
-slews at about 7.2 V/us. A first-crossing measure of such an edge would read
-hundreds of V/us. Taking the first crossing of the start level and the last of
-the end level can only lengthen the span, but the span still contains the fast
-drop, so the figure (10.09 V/us at tt) lies above the slope of the slewing
-part. A synthetic edge that drops to 1.5 V, comes back to 1.65 V and slews at
-5 V/us reads 8.10 V/us. That case is a listed miss
-(``truslew:miss/bench-slew-dip-halfway-back``).
+C_C and M6 pulls OUT down within a few nanoseconds. With the previous sizing
+(pair 320/2 um, C_C 1.8 pF) the output at tt dropped from 2.15 V to 1.475 V in
+about 4 ns, came back to 1.654 V, and only then slewed at about 7.2 V/us. A
+first-crossing measure of such an edge would read hundreds of V/us. Taking the
+first crossing of the start level and the last of the end level can only
+lengthen the span, but the span still contains the fast drop, so the average
+(10.09 V/us at tt then) lies above the slope of the slewing part. A synthetic
+edge that drops to 1.5 V, comes back to 1.65 V and slews at 5 V/us reads
+8.10 V/us. That case is a listed miss
+(``truslew:miss/bench-slew-dip-halfway-back``), and it is why the slewing
+phase is printed as well.
 
-The rising edge has two parts as well. At tt it first dips to 1.09 V, climbs
-at about 15 V/us to 1.66 V while the step pumps charge through the pair, and
-only then slews at about 5.2 V/us, from 1.7 to 2.0 V. Both waveforms are
-those of the slew bench at tt at commit f14c191.
+The rising edge had two parts as well. At tt it first dipped to 1.09 V,
+climbed at about 15 V/us to 1.66 V while the step pumped charge through the
+pair, and only then slewed at about 5.2 V/us, from 1.7 to 2.0 V. Both
+waveforms are those of the slew bench at tt at commit f14c191, with the
+previous sizing. The edges of the present sizing, with their dip, fast start
+and slewing phase metered device by device, are in the analysis document
+(section The slewing phase).
 
 The supply bench
 ----------------
@@ -203,63 +220,91 @@ and prints vos_mv only if OUT follows within 1 %.
 Figures after extraction
 ------------------------
 
-The CI run on a fresh clone of 993142e gave these figures on the extracted
-netlist. Every binding row passes at all 9 corners.
-The schematic figures of the same sizing, and the row-by-row change, are in
-the layout document (section Rows after extraction).
+The CI run on a fresh clone of 6ff76b5 gave these figures on the extracted
+netlist. Every binding row and both of our slewing-phase rows pass at all 9
+corners. The sizing document compares the worst corners with those of the
+previous sizing (section After extraction).
 
 =============  =========  ========  ========  ===========  ===========  ========  ========
 corner         dc_gain    ugf       pm        slew_rise    slew_fall    hd3       iq
                (dB)       (MHz)     (deg)     (V/us)       (V/us)       (dBc)     (uA)
 =============  =========  ========  ========  ===========  ===========  ========  ========
-tt             75.11      15.22     69.18     7.533        10.65        -69.66    205.99
-ss_3v0_m40c    77.02      20.27     70.96     7.049        9.803        -71.55    205.75
-ss_3v0_125c    72.93      10.26     74.03     6.822        9.198        -63.68    205.87
-ss_3v6_m40c    77.15      20.41     71.07     7.074        9.819        -72.41    206.01
-ss_3v6_125c    73.12      10.31     74.23     6.853        9.200        -64.83    206.10
-ff_3v0_m40c    76.36      20.30     61.70     8.095        12.35        -73.31    205.92
-ff_3v0_125c    72.13      11.41     62.30     7.904        11.58        -65.29    206.06
-ff_3v6_m40c    76.47      20.41     61.84     8.110        12.36        -74.11    206.18
-ff_3v6_125c    72.27      11.45     62.47     7.917        11.57        -66.36    206.28
+tt             75.33      16.35     74.09     8.409        10.55        -73.88    231.19
+ss_3v0_m40c    77.32      21.74     80.57     7.886        10.12        -75.99    230.93
+ss_3v0_125c    72.86      11.10     75.95     7.539        9.076        -66.33    231.05
+ss_3v6_m40c    77.53      21.86     80.70     7.932        10.11        -77.63    231.22
+ss_3v6_125c    73.17      11.14     76.10     7.581        9.072        -68.77    231.31
+ff_3v0_m40c    76.87      21.96     70.69     9.365        12.19        -77.78    231.13
+ff_3v0_125c    72.36      12.36     64.79     8.935        10.88        -68.15    231.25
+ff_3v6_m40c    77.05      22.05     70.84     9.418        12.19        -79.31    231.41
+ff_3v6_125c    72.62      12.41     64.92     8.983        10.87        -70.42    231.51
 limit          >= 70      >= 10     >= 60     >= 5         >= 5         <= -60    <= 800
 =============  =========  ========  ========  ===========  ===========  ========  ========
 
-The UGF at ss, 125 C and the phase margin at ff, -40 C are the tight
-figures, 0.26 MHz and 1.7 degrees above their limits.
+The DC gain at ff_3v0_125c, 2.36 dB above its limit, and the phase margin at
+the same corner, 4.79 degrees above it, are the tightest figures. The UGF at
+ss_3v0_125c keeps 1.10 MHz.
+
+=============  ===============  ===============
+corner         slew_rise_phase  slew_fall_phase
+               (V/us)           (V/us)
+=============  ===============  ===============
+tt             7.938            10.70
+ss_3v0_m40c    7.496            10.05
+ss_3v0_125c    7.158            9.488
+ss_3v6_m40c    7.534            10.07
+ss_3v6_125c    7.192            9.508
+ff_3v0_m40c    8.663            11.96
+ff_3v0_125c    8.306            11.23
+ff_3v6_m40c    8.702            11.98
+ff_3v6_125c    8.343            11.25
+limit          >= 5             >= 5
+=============  ===============  ===============
+
+Both slewing phases are slowest at ss_3v0_125c, the rising one at 7.16 V/us
+and the falling one at 9.49 V/us. The rising phase lies 0.4 to 0.7 V/us below
+the rising average at every corner, and the falling phase within 0.5 V/us of
+the falling average.
+
+The hd2 and e_out columns below are not in ``values.csv``. They come from the
+hd3 bench's post log of a local sign-off run on the tree of 6ff76b5, whose
+hd3 figures are those above.
 
 =============  =========  =========  =========  ========
 corner         hd3        hd2        e_out      psrr
                (dBc)      (dBc)      (V)        (dB)
 =============  =========  =========  =========  ========
-tt             -70.10     -60.62     0.9961     123.39
-ss_3v0_m40c    -71.98     -62.85     0.9967     120.30
-ss_3v0_125c    -64.13     -55.76     0.9929     120.60
-ss_3v6_m40c    -72.81     -62.58     0.9968     124.63
-ss_3v6_125c    -65.24     -55.36     0.9930     124.33
-ff_3v0_m40c    -73.78     -65.04     0.9974     122.21
-ff_3v0_125c    -65.79     -57.68     0.9946     122.44
-ff_3v6_m40c    -74.55     -64.74     0.9974     126.10
-ff_3v6_125c    -66.82     -57.29     0.9947     125.89
+tt             -73.88     -64.60     0.9964     123.57
+ss_3v0_m40c    -75.99     -67.88     0.9970     119.52
+ss_3v0_125c    -66.33     -59.80     0.9938     121.27
+ss_3v6_m40c    -77.63     -67.21     0.9971     123.81
+ss_3v6_125c    -68.77     -58.73     0.9939     125.36
+ff_3v0_m40c    -77.78     -70.05     0.9976     121.62
+ff_3v0_125c    -68.15     -61.69     0.9952     123.81
+ff_3v6_m40c    -79.31     -69.33     0.9976     125.46
+ff_3v6_125c    -70.42     -60.64     0.9953     127.69
 limit          <= -60     none       none       >= 60
 =============  =========  =========  =========  ========
 
-HD3 is worst at ss_3v0_125c, 4.13 dB inside its limit, and every hot corner
-sits within 7 dB of it. The second harmonic is not a row of the
-specification, but it is the larger one at every corner and reaches -55.4 dBc
-at ss_3v6_125c. The psrr stretch row is met by 60 dB or more at every corner.
+HD3 is worst at ss_3v0_125c, 6.33 dB inside its limit, and every hot corner
+sits within 10.5 dB of it. The second harmonic is not a row of the
+specification, but it is the larger one at every corner and reaches
+-58.7 dBc at ss_3v6_125c. The psrr stretch row is met by 59.5 dB or more at
+every corner.
 
-The offset stretch row takes the 40 samples at tt. They range from -1.55 to
-+1.16 mV with a mean of -0.07 mV and a standard deviation of 0.68 mV, so the
-3-sigma band about the mean runs from -2.11 to +1.97 mV. Sign-off judges the
-upper end, 1.97 mV, against the 5 mV limit. The lower end is within 5 mV in
-magnitude as well.
+The offset stretch row takes the 40 samples at tt. The 3-sigma band about
+their mean runs from -2.58 to +2.52 mV, so the mean is -0.03 mV and the
+standard deviation 0.85 mV. Sign-off judges the upper end, 2.52 mV, against
+the 5 mV limit. The lower end is within 5 mV in magnitude as well.
 
 Second simulations
 ------------------
 
 Each kind of figure is compared at tt with a second simulation of the same
 netlist (``tests/test_bench_loop.py`` and ``tests/test_bench_slew.py``, run
-with ``pytest -s`` on a clean clone of 6949d61).
+with ``pytest -s`` on a clean clone of 6949d61). These runs, like those of
+ce47c92 below, predate the re-sizing of 6ff76b5, so their figures are those of
+the previous sizing.
 
 The loop figures are held against an open-loop AC run with the loop broken at
 INN (``tests/cases/open_loop.sp``). A 1 GH inductor closes the loop at DC, INN
@@ -412,21 +457,22 @@ The sizing faults patch the loader of ``design/ota/sizing.toml``
 never runs the sizer, so each fault is judged on the extracted netlist of the
 layout it implies. The layout fault patches the top cell's script to leave
 out the via stack under the low end of R_Z, which opens the compensation node
-in the layout alone. In the CI run on a fresh clone of 993142e every entry
-was caught:
+in the layout alone. In a local sign-off run on the tree of 6ff76b5 every
+entry was caught:
 
 ====================  ==================  ===================================================
 fault                 entry               caught by
 ====================  ==================  ===================================================
-tail halved           spec:ugf            5.48 MHz at ss_3v0_125c, 7 corners outside
-tail halved           spec:slew_rise      3.30 V/us at ss_3v0_125c, all 9 outside
-C_C cut to a third    spec:phase_margin   12.35 deg at ff_3v0_m40c, all 9 outside
+tail halved           spec:ugf            6.06 MHz at ss_3v0_125c, 5 corners outside
+tail halved           spec:slew_rise      3.82 V/us at ss_3v0_125c, all 9 outside
+C_C cut to a third    spec:phase_margin   25.16 deg at ff_3v0_125c, all 9 outside
 nz opened             lvs:ota             n1 split from the low end of R_Z
-nz opened             spec:phase_margin   -48.91 deg at ff_3v6_m40c, all 9 outside
+nz opened             spec:phase_margin   -32.30 deg at ss_3v0_m40c, all 9 outside
 ====================  ==================  ===================================================
 
-slew_fall has no entry for the halved tail, because the predictor keeps the
-falling edge just above its limit there (the sizing document, section The
-chosen sizing). A deleted guard ring is not planted yet, because it needs the
-guard-ring check of our rule scripts. It stands in the pending list as
-``truslew:faults/guard_ring``.
+slew_fall has no entry for the halved tail. The entry was left out while the
+predictor kept the falling edge just above its limit there. The present slew
+model puts it at 4.77 to 4.96 V/us at the ss corners (the sizing document,
+section The chosen sizing). A deleted guard ring is not planted yet, because
+it needs the guard-ring check of our rule scripts. It stands in the pending
+list as ``truslew:faults/guard_ring``.

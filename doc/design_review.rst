@@ -41,17 +41,18 @@ extraction. Figures in the failing-case column come from the review's probes.
      - 26 to 56 degrees, where the original rule predicted over 70
      - Model the missing loads, place a left-half-plane zero with R_Z
      - ``test_dr2_long_pair_misses_phase_margin_at_ff_cold``, the search's
-       phase-margin target at every corner and the loop bench on the
-       schematic. Not held after extraction yet
+       phase-margin target at every corner and the loop bench, held after
+       extraction (64.79 degrees at ff_3v0_125c in the CI run on a fresh
+       clone of 6ff76b5)
    * - `DR3`_, long pair against the slew law
      - high
      - Rising edge at 19.5 V/us against a law of 12.8 V/us, tail-halved fault
        not caught
-     - Short pair, C_tail in the rising-edge law, halved-tail slew printed by
-       the predictor
-     - ``test_dr3_long_pair_slows_the_rising_edge_by_the_tail_ratio`` and the
-       tail-halved fault of sign-off. Slew laws against the bench are listed
-       misses
+     - Short pair, the tail's charge and the off gate in the slew model,
+       halved-tail slew printed by the predictor
+     - ``test_dr3_long_pair_slows_the_rising_edge_by_the_tail_ratio``, the
+       tail-halved fault of sign-off and ``make slew-study``. Slew laws
+       against the bench are listed misses
    * - `DR4`_, sizing faults on a generated file
      - high
      - First re-sizing makes ``patch`` reject the fault
@@ -73,7 +74,8 @@ extraction. Figures in the failing-case column come from the review's probes.
      - 69.5 dB at ss_3v0_125c and 68.4 dB at ff_3v0_125c
      - Mirror 2 um long or more, short pair, 2 dB kept for extraction
      - ``test_dr7_mirror_length_sets_the_dc_gain`` (a listed miss at 5/1 um)
-       and the loop bench, held after extraction (72.13 dB at ff_3v0_125c)
+       and the loop bench, held after extraction (72.36 dB at ff_3v0_125c
+       in the CI run on a fresh clone of 6ff76b5)
    * - `DR8`_, HD3 from the second stage
      - medium
      - -82 dBc at tt and -76 dBc at ss, 125 C, against -100 to -108 dBc from
@@ -146,14 +148,15 @@ Covered in part.
 gives the predictor the review's 800/3 um pair with I6 near 300 uA and
 requires less than 60 degrees at ff_3v0_m40c. The first cut reads
 58.1 degrees there in the predictor and 58.0 degrees in the loop-gain probe of
-``truslew predict-check`` at commit c0bd498. ``truslew size`` keeps 3 degrees
-over the limit at every corner, and its choice (a 320/2 um pair, I6 of 175 uA
-and R_Z of 5.5 kOhm) reads 65.76 degrees predicted and 65.56 degrees in the
-same probe at commit 6542b5d. Its R_Z is larger than 1 to 2 kOhm because I6
-is lower. The loop bench meets the row on the schematic at all 9 corners, and
-C_C cut to a third fails it (the benches document, sections Figures on the
-schematic and Faults). The row is not held after extraction yet, and the
-proof study is not run yet.
+``truslew predict-check`` at commit c0bd498. ``truslew size`` keeps 6 degrees
+over the limit at every corner, and its choice (a 160/1 um pair, I6 of 200 uA
+and R_Z of 5.5 kOhm) is predicted at 67.95 degrees at its worst corner,
+ff_3v0_125c (``truslew predict`` at 6ff76b5). Its R_Z is larger than 1 to
+2 kOhm because I6 is lower. The loop bench meets the row on the schematic at
+all 9 corners and after extraction, where its worst is 64.79 degrees at
+ff_3v0_125c in the CI run on a fresh clone of 6ff76b5, and C_C cut to a third
+fails it (the benches document, sections Figures after extraction and
+Faults). The proof study is not run yet.
 
 .. _DR3:
 
@@ -167,22 +170,23 @@ review's probe the rising edge reached 19.5 V/us where the law gave
 corner, so the tail-halved fault had nothing to catch on slew. The probes
 also showed that a rising edge follows I_T/(C_C + C_tail) and not I_T/C_C
 (8.0 against 12 V/us with 0.6 pF of well on tail). The pair is now kept
-short (1 to 2 um, where its gds does not matter), the rising-edge law carries
-C_tail, and the predictor prints the slew of each edge with I_T halved at the
-ss corners. If the leanest design that passes still met slew with the tail
-halved, that fault entry would be listed as a miss and the design left alone.
+short, the slew model charges the tail node and the off device's gate from
+the tail current, and the predictor prints the slew of each edge with I_T
+halved at the ss corners. If the leanest design that passes still met slew
+with the tail halved, that fault entry would be listed as a miss and the
+design left alone.
 
 Covered in part.
 ``tests/test_predict.py::test_dr3_long_pair_slows_the_rising_edge_by_the_tail_ratio``
-gives the predictor the review's long pair at tt and requires C_tail above
-1 pF and a rising edge of I_T/(C_C + C_tail), below 0.6 of I_T/C_C. The
-predicted slew with the tail halved is given in the sizing document (sections
-The chosen sizing and The first cut), and sign-off's faults check catches the
-halved tail on slew_rise and ugf (the benches document, section Faults). The
-slew laws read the rising edge low and the falling edge high against the slew
-bench, and those rows are listed misses of ``truslew bench-check`` (the
-sizing document, section Slew against the bench). The proof study's slew
-comparison is not run yet.
+gives the predictor the review's long pair at tt and requires a C_tail more
+than twice that of the first cut, a rising slewing phase within 15 % of
+I_T/(C_C + C_tail) and below 0.75 of the first cut's. The predicted slew with
+the tail halved is given in the sizing document (sections The chosen sizing
+and The first cut), and sign-off's faults check catches the halved tail
+(the benches document, section Faults). ``make slew-study`` holds the slew
+model against the slew bench on 13 sizings, among them the chosen one with
+the pair 4 um long, and its misses are listed (the sizing document, section
+Slew against the bench). The proof study's slew comparison is not run yet.
 
 .. _DR4:
 
@@ -298,7 +302,7 @@ review's 69.5 dB came from a sizing of its own. At ff_3v0_125c the same
 mirror predicts 70.76 dB, less than the 2 dB that the sizer keeps. The first
 cut reads 75.84 dB at its worst corner (ff_3v0_125c), and ngspice agreed
 within 0.01 dB at the second simulation's three corners. The chosen sizing
-has a 20/3 um mirror and keeps the sizer's 2 dB at every corner (the sizing
+has a 20/4 um mirror and keeps the sizer's 2 dB at every corner (the sizing
 document, section The chosen sizing), so the cascode was not needed, and the
 loop bench meets the row on the schematic at all 9 corners. The row is not
 held after extraction yet.

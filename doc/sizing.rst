@@ -3,18 +3,21 @@ Sizing the Miller OTA
 =====================
 
 ``truslew size`` chooses every device, I_T, I6, R_Z and C_C of the OTA. It
-reads the specification from ``signoff/ota.limits.toml`` and a short file of
-design choices, ``design/ota/choices.toml``, and keeps the candidate with the
-least supply current that meets every binding row at every corner with our
-margins. Each candidate is judged by the predictor, ``truslew predict``, which
-works from the gm/ID tables and the passive values alone and runs no SPICE.
+reads the rows from ``signoff/ota.toml``, which includes the specification
+(``signoff/ota.limits.toml``) and adds our own two slewing-phase rows, and a
+short file of design choices, ``design/ota/choices.toml``. It keeps the
+candidate with the least supply current that meets every binding row at every
+corner with our margins. Each candidate is judged by the predictor,
+``truslew predict``, which works from the gm/ID tables and the passive values
+alone and runs no SPICE.
 
 .. code-block:: console
 
    $ .venv/bin/truslew size
    truslew size: 180 uA nominal: 288 of 30240 device sets, 38880 candidates, best none
    ...
-   truslew size: chose device set 526 with R_Z 5500 Ohm and C_C 1.8 pF, 206.1 uA at its worst corner, from 272160 candidates in 2016 device sets
+   truslew size: 230 uA nominal: 4032 of 30240 device sets, 544320 candidates, best 231.2 uA
+   truslew size: chose device set 646 with R_Z 5500 Ohm and C_C 1.6 pF, 231.2 uA at its worst corner, from 544320 candidates in 4032 device sets
 
 It writes ``design/ota/sizing.toml`` and renders the netlists, the xschem
 schematic ``ota.sch`` and the symbol ``ota.sym`` beside it. All of them say in
@@ -63,33 +66,43 @@ binding row at every corner with the margins below, and every device must
 stay 50 mV beyond its saturation voltage over the input range and the output
 swing (see Headroom).
 
-.. table:: Design margins over the specification's limits
+.. table:: Design margins over the limits
 
-   ============  ===========  ===========================================================
-   row           margin       reason
-   ============  ===========  ===========================================================
-   dc_gain       2 dB         the loss in extraction
-   ugf           0.5 MHz      capacitance from ``n1`` to OUT after extraction adds to C_C
-   phase_margin  3 deg        parasitic capacitance on ``n1`` and OUT after extraction
-   slew_rise     0.5 V/us     the rising edge slews more slowly than its law
-   slew_fall     1.5 V/us     the falling-edge law reads above the slew bench
-   hd3           3 dB         the prediction reads a little above the hd3 bench
-   iq            0 uA         supply current is exact against the supply bench
-   ============  ===========  ===========================================================
+   ===============  ===========  ==================================================================
+   row              margin       reason
+   ===============  ===========  ==================================================================
+   dc_gain          2 dB         the loss in extraction
+   ugf              0.5 MHz      capacitance from ``n1`` to OUT after extraction adds to C_C
+   phase_margin     6 deg        extraction took 4.4 degrees on the first re-size
+   slew_rise        0.5 V/us     extraction and the slew model's error on the average
+   slew_fall        0.5 V/us     extraction and the slew model's error on the average
+   slew_rise_phase  0.6 V/us     the phase lost up to 10 % in extraction on the first laid-out sizing
+   slew_fall_phase  0.6 V/us     as for the rising edge
+   hd3              3 dB         the prediction reads a little above the hd3 bench
+   iq               0 uA         supply current is exact against the supply bench
+   ===============  ===========  ==================================================================
 
-A margin is a target of ours. It moves no limit of the specification, and
-``sizing.toml`` reports every margin against the limit itself.
+A margin is a target of ours. It moves no limit, and ``sizing.toml`` reports
+every margin against the limit itself. The limit of the two slewing-phase rows
+is our own 5 V/us. The specification's slew rows take the 20 to 80 % average
+of each edge, which hides a slow slewing phase behind a fast start, so we hold
+the slope of that phase as well.
 
 Device sets are visited in order of their nominal current, IBIAS + I_T + I6.
 At each corner one operating point is solved per device set, since it does not
 depend on the passives, and the loop of every R_Z and C_C of the grid is then
 solved at once on every fourth frequency, with the fine points added only
-around the coarse crossing. A candidate leaves at the first row that misses its
-target. The corners where rows bind come first (ss_3v0_125c for DC gain, UGF
-and rising slew, ff_3v0_m40c for phase margin and ss_3v0_m40c for M5's
-headroom), so most device sets are dropped after one or two operating points.
-HD3, the slowest figure, is predicted last, and the survivor is then predicted
-once more in full at every corner before it is kept.
+around the coarse crossing. The slewing phases are screened at the same time,
+by their upper bounds (see Slew), which are quick to work out for the whole
+grid. A candidate leaves at the first row that misses its target. The corners
+where rows bind come first (ss_3v0_125c for DC gain, UGF and the slew rows,
+ff_3v0_m40c for phase margin and ss_3v0_m40c for M5's headroom), so most
+device sets are dropped after one or two operating points.
+
+The survivors of the screen are tried one at a time. Each first gets the full
+slew model at every corner, which must meet all four slew rows, then HD3, the
+slowest figure, at every corner, and then the whole prediction once more
+before it is kept.
 
 Among the candidates of one device set, which all draw the same current, the
 one with the largest least margin (each row's distance to its target over its
@@ -110,97 +123,168 @@ the best figure reached at its worst corner:
    truslew size: 205 uA nominal: 1 of 2 device sets, 4 candidates, best none
    truslew size: 230 uA nominal: 2 of 2 device sets, 8 candidates, best none
    truslew size: no candidate meets every row; 8 candidates in 2 device sets
-   truslew size: ugf never met: best 11.35 MHz against a target of 1000.5 MHz
+   truslew size: ugf never met: best 11.82 MHz against a target of 1000.5 MHz
 
 The same choices give the same file byte for byte, whatever the number of
 worker processes (``--jobs``, one per core by default), because the outcomes of
 each current level are merged in grid order. On two cores the whole search
-takes a median of 48.2 s (three runs of the whole process at commit 6542b5d,
-wall time), and in the CI run on a fresh clone of commit 0aba9df ``make size``
-took 49 s.
+took 122 s (one run of the whole process at 6ff76b5, wall time), and its
+files came out equal to the committed ones.
 
 The chosen sizing
 -----------------
 
-.. table:: The sizing chosen by ``truslew size`` at commit 6542b5d
+.. table:: The sizing chosen by ``truslew size`` at 6ff76b5
 
    ======  ============  ========  =======  =======  ==============================
    device  model         W (um)    L (um)   fingers  role
    ======  ============  ========  =======  =======  ==============================
-   M1, M2  sg13_hv_pmos  320       2        32       input pair, gm/ID 18.1 at tt
-   M3, M4  sg13_hv_nmos  20        3        2        mirror load
+   M1, M2  sg13_hv_pmos  160       1        16       input pair, gm/ID 18.3 at tt
+   M3, M4  sg13_hv_nmos  20        4        2        mirror load
    M5      sg13_hv_pmos  80        2        8        tail, I_T = 20 uA
-   M6      sg13_hv_nmos  55        0.5      11       second stage
-   M7      sg13_hv_pmos  700       2        70       second-stage source, I6 = 175 uA
+   M6      sg13_hv_nmos  37.5      0.5      15       second stage
+   M7      sg13_hv_pmos  800       2        80       second-stage source, I6 = 200 uA
    M8      sg13_hv_pmos  40        2        4        bias diode on IBIAS
    R_Z     rppd          1         21.075   1        5.5 kOhm at typ
-   C_C     cap_cmim      34.59     34.59    1        1.8 pF at typ
+   C_C     cap_cmim      32.605    32.605   1        1.6 pF at typ
    ======  ============  ========  =======  =======  ==============================
 
-The search evaluated 272160 candidates in 2016 of the 30240 device sets. The
-supply current is 206 uA, set by the second stage. HD3 at ss_3v0_125c is what
-stops a leaner one. With I6 at 150 uA, the 2016 device sets mostly miss the
-DC-gain target at ss_3v0_125c, and the 14 that hold every other row reach no
-better than -58.9 dBc against the target of -63 dBc (a search of that grid
-with I6 fixed at 150 uA, on the working tree of commit 6542b5d). I_T sits at the bottom of its range, where the UGF at ss_3v0_125c and
-the rising slew still hold. R_Z is ten times 1/gm6 (510 Ohm at tt), which
-places a left-half-plane zero near the UGF and holds 65.8 degrees of phase
-margin at ff_3v0_m40c. The simple mirror gives the DC-gain margin at every
-corner, so the low-voltage cascode that the amplifier allows was not needed.
+The search evaluated 544320 candidates in 4032 of the 30240 device sets and
+chose device set 646. The supply current is 231 uA at its worst corner, set by
+the second stage. I_T and C_C both sit at the bottom of their ranges. The
+slewing phase goes with I_T over C_C and the pair's gate capacitance, and a
+small C_C and a short, narrow pair buy it more cheaply than tail current. The
+160/1 um pair has a quarter of the gate area of the previous 320/2 um pair. R_Z
+is about ten times 1/gm6 (521 Ohm at tt), which places a left-half-plane zero
+near the UGF and holds 67.95 degrees of phase margin at ff_3v0_125c. The simple
+mirror, now 4 um long, still gives the DC-gain target at every corner, if only
+by 0.46 dB at ff_3v0_125c, so the low-voltage cascode that the amplifier allows
+was not needed.
 
-.. table:: Predictions of the chosen sizing, from ``truslew predict`` at commit 6542b5d
+Most leaner device sets miss the DC-gain target, and the last of them fall to
+the rising edge's slewing phase and to HD3, both at ss_3v0_125c. Of the 3456
+device sets below 230 uA of nominal current, 3215 miss the DC-gain target, 34
+the headroom and 145 the loop or the slew bounds. Of the 62 left, 47 lose
+every candidate to the full slew model, mostly on the rising edge's slewing
+phase. In the other 15 every candidate that holds the slew model misses the
+HD3 target, the best by 0.13 dB at -62.87 dBc (a search of the same grid at
+6ff76b5 that logged why each device set was dropped).
 
-   ============  =======  =====  =====  =========  =========  ======  =====  ========
-   corner        dc_gain  ugf    pm     slew_rise  slew_fall  hd3     iq     headroom
-   ============  =======  =====  =====  =========  =========  ======  =====  ========
-   (unit)        dB       MHz    deg    V/us       V/us       dBc     uA     mV
-   tt            75.24    16.09  73.44  6.460      11.12      -69.50  205.8  322
-   ss_3v0_m40c   77.15    22.16  74.72  6.167      10.09      -71.09  205.5  67
-   ss_3v0_125c   73.04    10.66  78.10  5.983      10.11      -63.42  205.7  220
-   ss_3v6_m40c   77.28    22.33  74.84  6.196      10.11      -71.99  205.7  367
-   ss_3v6_125c   73.23    10.71  78.32  6.011      10.13      -64.57  205.9  506
-   ff_3v0_m40c   76.48    21.78  65.76  6.916      12.34      -73.31  205.7  174
-   ff_3v0_125c   72.23    11.88  66.14  6.694      12.36      -65.41  205.9  262
-   ff_3v6_m40c   76.59    21.90  65.93  6.946      12.37      -74.22  205.9  474
-   ff_3v6_125c   72.36    11.93  66.33  6.723      12.38      -66.53  206.1  380
-   ============  =======  =====  =====  =========  =========  ======  =====  ========
+.. table:: Predictions of the chosen sizing, from ``truslew predict`` at 6ff76b5
+
+   ============  =======  =====  =====  =========  =========  ==========  ==========  ======  =====  ========
+   corner        dc_gain  ugf    pm     slew_rise  slew_fall  rise phase  fall phase  hd3     iq     headroom
+   ============  =======  =====  =====  =========  =========  ==========  ==========  ======  =====  ========
+   (unit)        dB       MHz    deg    V/us       V/us       V/us        V/us        dBc     uA     mV
+   tt            75.42    16.87  77.59  9.062      10.84      7.966       11.14       -73.55  230.9  336
+   ss_3v0_m40c   77.37    22.66  84.02  8.815      10.17      7.701       10.43       -75.17  230.6  82
+   ss_3v0_125c   72.97    11.39  79.28  7.527      9.672      7.299       9.917       -66.12  230.8  226
+   ss_3v6_m40c   77.57    22.79  84.17  8.881      10.17      7.728       10.44       -76.79  230.8  381
+   ss_3v6_125c   73.28    11.44  79.44  7.587      9.691      7.331       9.953       -68.49  231.0  528
+   ff_3v0_m40c   76.91    22.71  73.89  10.66      12.16      8.140       12.49       -77.46  230.7  192
+   ff_3v0_125c   72.46    12.72  67.95  9.191      11.57      7.939       11.86       -68.31  231.0  232
+   ff_3v6_m40c   77.08    22.81  74.04  10.74      12.18      8.106       12.52       -79.08  231.0  492
+   ff_3v6_125c   72.72    12.77  68.08  9.263      11.59      7.942       11.88       -70.60  231.2  407
+   ============  =======  =====  =====  =========  =========  ==========  ==========  ======  =====  ========
 
 .. table:: Worst corner of every row for the chosen sizing, same run
 
-   ============  ==========  ============  ===========  =========  ============
-   row           limit       worst corner  value        margin     our target
-   ============  ==========  ============  ===========  =========  ============
-   dc_gain       >= 70 dB    ff_3v0_125c   72.23        2.23       72
-   ugf           >= 10 MHz   ss_3v0_125c   10.66        0.66       10.5
-   phase_margin  >= 60 deg   ff_3v0_m40c   65.76        5.76       63
-   slew_rise     >= 5 V/us   ss_3v0_125c   5.983        0.98       5.5
-   slew_fall     >= 5 V/us   ss_3v0_m40c   10.09        5.09       6.5
-   hd3           <= -60 dBc  ss_3v0_125c   -63.42       3.42       -63
-   iq            <= 800 uA   ff_3v6_125c   206.1        593.9      800
-   headroom      >= 50 mV    ss_3v0_m40c   67 mV (M5)   17 mV      50 mV
-   ============  ==========  ============  ===========  =========  ============
+   ===============  ==========  ============  ===========  =========  ============
+   row              limit       worst corner  value        margin     our target
+   ===============  ==========  ============  ===========  =========  ============
+   dc_gain          >= 70 dB    ff_3v0_125c   72.46        2.46       72
+   ugf              >= 10 MHz   ss_3v0_125c   11.39        1.39       10.5
+   phase_margin     >= 60 deg   ff_3v0_125c   67.95        7.95       66
+   slew_rise        >= 5 V/us   ss_3v0_125c   7.527        2.53       5.5
+   slew_fall        >= 5 V/us   ss_3v0_125c   9.672        4.67       5.5
+   slew_rise_phase  >= 5 V/us   ss_3v0_125c   7.299        2.30       5.6
+   slew_fall_phase  >= 5 V/us   ss_3v0_125c   9.917        4.92       5.6
+   hd3              <= -60 dBc  ss_3v0_125c   -66.12       6.12       -63
+   iq               <= 800 uA   ff_3v6_125c   231.2        568.8      800
+   headroom         >= 50 mV    ss_3v0_m40c   82 mV (M5)   32 mV      50 mV
+   ===============  ==========  ============  ===========  =========  ============
 
 The fault margins come with the sizing. With the tail halved the rising edge
-falls to 3.0 to 3.1 V/us at every ss corner and the UGF to 5.6 MHz at the hot
-ss corners, so the predictor expects both to be caught. The falling edge only
-drops to 5.05 V/us and stays above its limit. With C_C cut to a third the
-phase margin at ff_3v0_m40c falls to 15.5 degrees. What sign-off caught is
+falls to 3.51 to 3.96 V/us and the falling edge to 4.77 to 4.96 V/us at every
+ss corner, and the UGF to 6.15 and 6.17 MHz at the hot ss corners, so the
+predictor expects all three rows to catch it. With C_C cut to a third the
+phase margin at ff_3v0_m40c falls to 31.4 degrees. What sign-off caught is
 given in the benches document (section Faults).
+
+After extraction
+~~~~~~~~~~~~~~~~
+
+The layout of the chosen sizing meets every row at all 9 corners after
+extraction, our two slewing-phase rows included. The new sizing costs about
+25 uA of supply current, the step of I6 from 175 to 200 uA, and lifts the worst
+rising slewing phase to 7.16 V/us from the previous 4.08 V/us. The table gives
+the worst corner of each row for both sizings. The previous figures come from
+the CI run on a fresh clone of 993142e and, for the rising edge's slewing
+phase, from the pending list of d8d9e53, whose bench was the first to print it.
+The new ones come from the CI run on a fresh clone of 6ff76b5.
+
+.. table:: Worst figures after extraction, previous sizing against the chosen one
+
+   ===============  ==========================  ==========================  ==========
+   row              previous (corner)           chosen (corner)             limit
+   ===============  ==========================  ==========================  ==========
+   dc_gain          72.13 dB (ff_3v0_125c)      72.36 dB (ff_3v0_125c)      >= 70 dB
+   ugf              10.26 MHz (ss_3v0_125c)     11.10 MHz (ss_3v0_125c)     >= 10 MHz
+   phase_margin     61.70 deg (ff_3v0_m40c)     64.79 deg (ff_3v0_125c)     >= 60 deg
+   slew_rise        6.822 V/us (ss_3v0_125c)    7.539 V/us (ss_3v0_125c)    >= 5 V/us
+   slew_fall        9.198 V/us (ss_3v0_125c)    9.072 V/us (ss_3v6_125c)    >= 5 V/us
+   slew_rise_phase  4.080 V/us (ff_3v0_125c)    7.158 V/us (ss_3v0_125c)    >= 5 V/us
+   slew_fall_phase  not recorded                9.488 V/us (ss_3v0_125c)    >= 5 V/us
+   hd3              -63.68 dBc (ss_3v0_125c)    -66.33 dBc (ss_3v0_125c)    <= -60 dBc
+   iq               206.3 uA (ff_3v6_125c)      231.5 uA (ff_3v6_125c)      <= 800 uA
+   ===============  ==========================  ==========================  ==========
+
+The predicted worst supply current was 206.1 uA for the previous sizing and is
+231.2 uA for the chosen one, and the supply bench reads 0.2 and 0.3 uA more.
+The previous sizing missed our rising-phase row at 4 of the 9 corners. The
+stretch rows stay met as well. The offset band at tt is -2.58 to +2.52 mV,
+the least PSRR is 119.5 dB at ss_3v0_m40c and the block covers 15521 um2,
+against 14052 um2 before.
+
+How the sizing got here
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The previous sizing (pair 320/2 um, mirror 20/3 um, M6 55/0.5 um, I6 of
+175 uA, C_C of 1.8 pF and R_Z of 5.5 kOhm) met every row of the
+specification after extraction, but its rising edge stalled after M7's fast
+start and reached its 80 % level before the pair's slewing phase had settled
+(the analysis document, section The slewing phase). The slew laws of that
+time, I_T/(C_C + C_tail) for the rising edge and I_T/C_C for the falling one,
+could not see this, so the slew model below replaced them and the two
+slewing-phase rows joined the search. The slew_fall margin came down from 1.5
+to 0.5 V/us at the same time.
+
+A first search with the old phase-margin target of 3 degrees chose a
+160/1 um pair, a 20/4 um mirror, M6 of 95/1 um on 38 fingers, R_Z of 7 kOhm
+and C_C of 1.6 pF, at 207.8 uA predicted. Its layout failed the phase margin
+after extraction in a local sign-off run, with 58.79 degrees at ff_3v0_m40c
+and 2 of 9 corners below 60, where the predictor gave 63.16 degrees.
+Extraction had taken 4.4 degrees, more than the target kept. That sizing was
+never committed. With a target of 6 degrees the search chose the present
+sizing, and a target of 7 degrees chooses the same one (a search at 6ff76b5
+with that one value changed).
 
 ===================
 Predicting a sizing
 ===================
 
 ``truslew predict`` takes a sizing (``design/ota/sizing.toml`` by default) and
-predicts every binding row of the specification at every corner of
-``signoff/ota.limits.toml``. The corners, limits and units all come from the
-limits file, and a binding row that the predictor does not know is an error.
+predicts every binding row at every corner of ``signoff/ota.toml``, that is
+the specification's rows and our own two slewing-phase rows. The corners,
+limits and units all come from that file and its include, and a binding row
+that the predictor does not know is an error.
 
 .. code-block:: console
 
    $ .venv/bin/truslew predict
-   corner              dc_gain          ugf phase_margin    slew_rise ...
-   tt                    75.24        16.09        73.44         6.46 ...
+   corner                  dc_gain              ugf     phase_margin ...
+                                dB              MHz              deg ...
+   tt                        75.42            16.87            77.59 ...
 
 The command prints one line per corner and one column per binding row, then
 the worst corner of every row with its margin to the limit, a table of the
@@ -298,17 +382,125 @@ what an inverted input pair or an open compensation path gives (finding DR1).
 Slew
 ----
 
-The falling edge follows I_T/C_C. On the rising edge ``tail`` follows OUT while
-M2's gate stays at the top of the step, so I_T also charges the capacitance on
-``tail`` and the edge follows I_T/(C_C + C_tail) (finding DR3). C_tail is M2's
-gate capacitance to its source and well (cgg - cgd + cgsol), averaged over the
-VSG that M2 passes between the 20 % and 80 % points of the step, plus the
-drain junctions of M1, M2 and M5 and M5's gate-drain capacitance. For the first
-cut C_tail is 2.23 pF at tt against a C_C of 2.81 pF. The rising edge is also
-bounded by M7's current less the load current at the 80 % point, over
-C_L + C_C, and the falling edge by what M6 can sink with ``n1`` one saturation
-voltage below ``tail``. Neither bound is reached by the first cut (29 and
-715 V/us at tt).
+The slew bench steps the follower's input by 1 V and reads two figures from
+each edge (the benches document, section The slew bench). The 20 to 80 %
+average is what the specification's rows slew_rise and slew_fall hold, and the
+slope over the 20 ns before the 80 % crossing, the slewing phase, is what our
+rows slew_rise_phase and slew_fall_phase hold. The two differ because each
+edge starts with a fast part that the pair does not set (the analysis
+document, section The slewing phase, meters it device by device). The
+predictor therefore builds each edge's waveform from the pair's charge line
+and the output stage's ramp, and reads both figures off it as the bench does.
+
+The pair's charge line
+~~~~~~~~~~~~~~~~~~~~~~
+
+Once the step has switched the pair, the whole tail current flows through the
+on device, and the output can move only as fast as that current pays for the
+charge that each bit of the move needs. The line is worked out on 41 points of
+the output's progress x, from 0 to 1 of the step, starting from the follower
+settled at the bottom (rising) or top (falling) of the step. At each point the
+charge that the tail must have delivered is the sum of:
+
+- C_C times the change across it, which is OUT's move less the drift of
+  ``n1``. The drift follows from M6's VGS at the current that M6 must carry
+  there, M7's current less the load, CL and C_C.
+- The capacitance on ``n1`` (M6's gate and the drains of M2 and M4) times
+  that drift.
+- The tail's own capacitance (the drain junctions of M1, M2 and M5 and M5's
+  gate-drain capacitance) times the tail's move. On the rising edge the tail
+  follows OUT up one VSG above it (finding DR3). On the falling edge it stays
+  one VSG above the input.
+- The charge on the off device's gate, to its source and well, integrated
+  from the gm/ID tables along the VSG that the device passes. On the rising
+  edge this is M2, whose gate sits at the top of the step while the tail
+  climbs, and on the falling edge M1, whose gate is OUT and falls away from
+  the tail.
+
+The tail current is M5's current at its own VSD, and M5's gate moves with
+IBIAS. OUT couples into IBIAS through M7's gate-drain capacitance and the tail
+through M5's, and only M8's gm pulls IBIAS back, so the tail current sags on
+the rising edge and grows on the falling one. Dividing each step of the charge
+by the current gives the time at which the pair has paid for each x. The input
+step itself releases charge from the off device's gate, and on the falling edge
+from the tail too, which pays for the start of the edge, so the line's time
+zero lies where that charge runs out. R_Z carries the C_C current, which moves
+``nz`` against ``n1`` by an amount linear in R_Z, so one line serves every R_Z
+of the grid. The line is solved three times, so that the rate, the drift of
+``n1`` and the shift of IBIAS agree, and ``n1`` moves by half of each new step,
+because near M6's cut-off its VGS answers the rate so steeply that a full step
+swings.
+
+The fast starts and the lag
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each edge starts with a ramp at the output stage's limit. On the rising edge
+the step pulls ``n1`` down through the pair and the mirror and turns M6 off, so
+M7 alone charges CL and C_C, at (I6 - I_load)/(CL + C_C) with the load current
+taken at the 80 % point. On the falling edge ``n1`` rises and M6 pulls OUT down
+at its own limit. That is the current that M6 sinks with ``n1`` one saturation
+voltage of M2 below the tail at the bottom of the step, less I6 and the load,
+over CL + C_C. The rising ramp starts 8 ns after the edge (RISE_DELAY) and the
+falling one 2 ns after it (FALL_DELAY).
+
+The output follows the ramp until it meets the pair's line, and then the
+line, never faster than the ramp. On the falling edge it takes the line at
+once. On the rising edge it joins the line through a first-order lag of
+1/(2 pi UGF), the time constant of the Miller loop. The waveform is laid on a
+0.25 ns grid over 1 us and read as the bench reads its own: the average
+between the 20 % and 80 % crossings, and the slope over the 20 ns before the
+80 % crossing. An edge that crosses 80 % within 40 ns has no slewing phase to
+speak of and gives its average for both figures, as on the bench.
+
+The least of the limits
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Each of the four figures is finally taken as the least of the waveform's
+figure and its edge's limit, M7's ramp for the rising edge and M6's for the
+falling one. An output stage that cannot keep up with its pair therefore sets
+the figure. A sizing whose M7 or M6 cannot drive the load at all is an error.
+
+.. table:: Inside the slew model, from the predictor at 6ff76b5
+
+   ===============================  ===========  ===========  ============
+   figure                           first cut    chosen, tt   chosen,
+                                    at tt                     ss_3v0_125c
+   ===============================  ===========  ===========  ============
+   I_T (uA)                         30.04        20.02        20.02
+   C_C at the corner (pF)           2.806        1.600        1.760
+   I_T/C_C (V/us)                   10.70        12.52        11.38
+   off device's gate (pF)           2.57         0.38         0.36
+   screen bound (V/us)              8.71         11.81        10.82
+   M7's limit (V/us)                29.1         14.7         14.5
+   M6's limit (V/us)                715          443          171
+   lag 1/(2 pi UGF) (ns)            11.5         9.4          14.0
+   slew_rise (V/us)                 7.732        9.062        7.527
+   slew_rise_phase (V/us)           5.564        7.966        7.299
+   slew_fall (V/us)                 10.59        10.84        9.672
+   slew_fall_phase (V/us)           6.758        11.14        9.917
+   ===============================  ===========  ===========  ============
+
+The ``C_tail`` column of ``truslew predict`` gives the tail's own capacitance
+and the off device's whole gate capacitance together (2.80 pF for the first
+cut at tt, 0.47 pF for the chosen sizing).
+
+Screen and check in the search
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The full model solves a line per edge and C_C at every corner, which would be
+slow over the whole grid. The search screens with an upper bound of each
+slewing phase instead, I_T/(C_C + C_g/4) capped at M7's or M6's limit, where
+C_g is the off device's gate capacitance at the operating point. The full model
+only adds to the charge (the whole gate, the tail's junctions, ``n1``'s drift)
+and the lag, so a candidate that misses its target on the bound would miss it
+on the model too. The exception is IBIAS, which the falling OUT pulls down, so
+that M5's current grows during the falling edge. That is why the bound counts
+only a quarter of the gate. With half of it the chosen sizing's falling phase
+came up to 2.6 % above its bound at the cold corners, and with a quarter it
+stays at 0.97 of the bound or less, and at 0.80 or less for the first cut (the
+slew model at 6ff76b5 with both fractions). A bound that read low would only
+drop a candidate that the model might have passed, because every survivor gets
+the full model before it is kept. The 20 to 80 % averages are not screened.
 
 HD3
 ---
@@ -350,12 +542,22 @@ The first cut at tt has gm1 = 0.2807 mS for each device of the pair, I_T =
 - UGF = gm1/(2 pi C_C) = 0.2807 mS / (2 pi x 2.806 pF) = 15.92 MHz,
 - slew = I_T/C_C = 30.04 uA / 2.806 pF = 10.70 V/us.
 
-``truslew predict`` gives a falling slew of 10.70 V/us, equal to the hand
-figure, and an open-loop UGF of 14.26 MHz, 10 % below the hand figure because
-the mirror pole, the output pole and the R_Z zero all act near the crossing.
-In unity feedback M1's gate also loads OUT, and the UGF of the loop gain drops
-to 13.86 MHz. The rising edge is 5.96 V/us, which is I_T/(C_C + C_tail) with
-the 2.23 pF of C_tail above.
+``truslew predict`` gives an open-loop UGF of 14.26 MHz, 10 % below the hand
+figure because the mirror pole, the output pole and the R_Z zero all act near
+the crossing. In unity feedback M1's gate also loads OUT, and the UGF of the
+loop gain drops to 13.86 MHz.
+
+The slew figure by hand is further off. The first cut's pair is 560/2 um, so
+the off device's gate holds 2.57 pF, nearly as much as C_C. On the falling
+edge that gate is OUT, which falls away from the tail, and the tail current
+charges it beside C_C. The predicted slewing phase is 6.76 V/us, a little
+above I_T/(C_C + 2.57 pF) = 5.59 V/us, because M1's gate capacitance shrinks
+as it turns off and the tail current grows with IBIAS's pull. The screen's
+bound, 30.04 uA / (2.806 + 2.57/4) pF = 8.71 V/us, lies above it as it should.
+M2's gate holds the rising phase down to 5.56 V/us in the same way. The 20 to
+80 % averages, 7.73 V/us rising and 10.59 V/us falling, lie above the phases,
+because the fast starts and the charge that the step releases move the output
+before the pair's line takes over.
 
 The first cut
 -------------
@@ -365,34 +567,36 @@ existed, meets the DC gain, slew, HD3 and supply current rows at every corner.
 It misses the UGF at the two hot ss corners and the phase margin at the two
 cold ff corners, and M5 is left 41 mV beyond its saturation voltage at the top
 of the input range at ss_3v0_m40c. The chosen sizing fixes all three with a
-smaller pair, a larger R_Z and half the supply current. The first cut stays in
-``tests/cases/sizing_first_cut.toml`` for the tests of the design review's
-findings.
+smaller pair, a larger R_Z and about half the supply current. The first cut
+stays in ``tests/cases/sizing_first_cut.toml`` for the tests of the design
+review's findings.
 
-.. table:: Worst corner of every row for the first cut, from ``truslew predict`` at commit 414f580
+.. table:: Worst corner of every row for the first cut, from ``truslew predict`` at 6ff76b5
 
-   ============  ==========  ============  ===========  =========
-   row           limit       worst corner  value        margin
-   ============  ==========  ============  ===========  =========
-   dc_gain       >= 70 dB    ff_3v0_125c   75.84        5.84
-   ugf           >= 10 MHz   ss_3v0_125c   9.567        -0.43
-   phase_margin  >= 60 deg   ff_3v0_m40c   58.11        -1.89
-   slew_rise     >= 5 V/us   ss_3v0_125c   5.528        0.53
-   slew_fall     >= 5 V/us   ss_3v0_m40c   9.687        4.69
-   hd3           <= -60 dBc  ss_3v0_125c   -71.69       11.69
-   iq            <= 800 uA   ff_3v6_125c   444.4        355.6
-   headroom      >= 50 mV    ss_3v0_m40c   41 mV (M5)   -9 mV
-   ============  ==========  ============  ===========  =========
+   ===============  ==========  ============  ===========  =========
+   row              limit       worst corner  value        margin
+   ===============  ==========  ============  ===========  =========
+   dc_gain          >= 70 dB    ff_3v0_125c   75.84        5.84
+   ugf              >= 10 MHz   ss_3v0_125c   9.567        -0.43
+   phase_margin     >= 60 deg   ff_3v0_m40c   58.11        -1.89
+   slew_rise        >= 5 V/us   ss_3v0_125c   6.425        1.43
+   slew_fall        >= 5 V/us   ss_3v6_125c   9.034        4.03
+   slew_rise_phase  >= 5 V/us   ss_3v0_125c   5.078        0.08
+   slew_fall_phase  >= 5 V/us   ss_3v0_125c   6.180        1.18
+   hd3              <= -60 dBc  ss_3v0_125c   -71.69       11.69
+   iq               <= 800 uA   ff_3v6_125c   444.4        355.6
+   headroom         >= 50 mV    ss_3v0_m40c   41 mV (M5)   -9 mV
+   ===============  ==========  ============  ===========  =========
 
 The command also prints the fault margins. With M5 halved the UGF and the
 slew of both edges fall below their limits at every ss corner, the rising edge
-to 2.77 to 2.87 V/us and the falling edge only just, to 4.85 to 4.88 V/us.
-With C_C cut to a third the phase margin at ff_3v0_m40c drops to 9 degrees.
+to 3.12 to 3.45 V/us and the falling edge to 4.50 to 4.61 V/us. With C_C cut
+to a third the phase margin at ff_3v0_m40c drops to 9.1 degrees.
 
-On one core the whole ``truslew predict`` process takes a median of 1.85 s
-(five runs, wall time) for the nine corners without the fault margins, and
-1.98 s with them, of which loading the tables is a part that the sizer pays
-only once.
+On one core the whole ``truslew predict`` process takes a median of 2.48 s
+for the first cut's nine corners without the fault margins, and 3.57 s with
+them (five runs each after a warm-up, wall time, at 6ff76b5). Loading the
+tables is a part of that, which the sizer pays only once.
 
 Second simulation
 -----------------
@@ -408,16 +612,16 @@ with both values. An unlisted miss fails the command, and with it CI.
 
 .. table:: Tolerances of the second simulation
 
-   =======================  =========
-   row                      tolerance
-   =======================  =========
-   dc_gain                  1.5 dB
-   ugf                      10 %
-   phase_margin             5 deg
-   slew_rise, slew_fall     10 %
-   hd3                      3 dB
-   iq                       10 %
-   =======================  =========
+   ===========================================================  =========
+   row                                                          tolerance
+   ===========================================================  =========
+   dc_gain                                                      1.5 dB
+   ugf                                                          10 %
+   phase_margin                                                 5 deg
+   slew_rise, slew_fall, slew_rise_phase, slew_fall_phase       10 %
+   hd3                                                          3 dB
+   iq                                                           10 %
+   ===========================================================  =========
 
 The open loop
 ~~~~~~~~~~~~~
@@ -433,24 +637,24 @@ row. The rows themselves, in unity feedback, are held against the loop bench.
 The deck sets rshunt as the benches do (the benches document, section Shunt
 resistance).
 
-.. table:: Open loop of the chosen sizing, from ``truslew predict-check`` at commit cd753b6
+.. table:: Open loop of the chosen sizing, from ``truslew predict-check`` at 6ff76b5
 
    ============  ============  =========  =======  ==========  ======
    corner        figure        predicted  ngspice  difference  result
    ============  ============  =========  =======  ==========  ======
-   tt            DC gain       75.24      75.26    -0.02 dB    pass
-   tt            UGF           16.97      16.93    +0.25 %     pass
-   tt            phase margin  75.20      75.03    +0.17 deg   pass
-   ss_3v0_125c   DC gain       73.04      73.06    -0.01 dB    pass
-   ss_3v0_125c   UGF           11.03      11.01    +0.17 %     pass
-   ss_3v0_125c   phase margin  79.91      79.73    +0.19 deg   pass
-   ff_3v0_m40c   DC gain       76.48      76.52    -0.04 dB    pass
-   ff_3v0_m40c   UGF           23.39      23.38    +0.05 %     pass
-   ff_3v0_m40c   phase margin  67.23      67.02    +0.21 deg   pass
+   tt            DC gain       75.42      75.47    -0.06 dB    pass
+   tt            UGF           17.07      17.10    -0.15 %     pass
+   tt            phase margin  78.18      78.15    +0.03 deg   pass
+   ss_3v0_125c   DC gain       72.97      72.98    -0.01 dB    pass
+   ss_3v0_125c   UGF           11.48      11.47    +0.13 %     pass
+   ss_3v0_125c   phase margin  79.79      79.64    +0.16 deg   pass
+   ff_3v0_m40c   DC gain       76.91      77.04    -0.14 dB    pass
+   ff_3v0_m40c   UGF           23.08      23.26    -0.76 %     pass
+   ff_3v0_m40c   phase margin  74.54      74.87    -0.33 deg   pass
    ============  ============  =========  =======  ==========  ======
 
-The small-signal model agrees with ngspice to a fraction of a percent on UGF
-and within a quarter of a degree on phase margin.
+The small-signal model agrees with ngspice to within 0.8 % on UGF and a third
+of a degree on phase margin.
 
 Against the benches
 ~~~~~~~~~~~~~~~~~~~
@@ -458,168 +662,232 @@ Against the benches
 ``truslew bench-check`` runs in CI after sign-off. It reads the figures that
 sign-off measured with the loop, slew, hd3 and supply benches
 (``build/signoff/ota/spec/values.csv``, see the benches document) and holds
-the prediction of every row against them at all 9 corners. The table below
-is from the run at commit cd753b6, when sign-off still measured the schematic.
-With the tolerances above, slew_rise missed at every corner and slew_fall at
-tt and the four hot corners, for the reasons given in Slew against the bench
-below.
+the prediction of every row against them at all 9 corners. Sign-off measures
+only the extracted netlist, so CI runs
+``truslew bench-check --netlist layout``. The prediction still models the
+schematic, and the wiring shows up as a gap. For the chosen sizing the phase margin comes out 3.16 to 3.50
+degrees below the prediction and the UGF 2.6 to 4.3 % below, both inside
+their tolerances. The DC gain agrees within 0.11 dB and the supply current
+within 0.17 %. The slew rows are discussed in Slew against the bench below.
 
-Since the whole OTA has its layout, sign-off measures only the extracted
-netlist, and CI runs ``truslew bench-check --netlist layout``. The prediction
-still models the schematic, so the wiring shows up as a gap. In the CI run
-on a fresh clone of 993142e, which added the layout, the phase margin came
-out 3.75 to 4.26 degrees below the prediction and the UGF 3.8 to 9.4 % below,
-both inside the tolerances. slew_rise missed by 12.3 to 15.3 % at every
-corner and slew_fall by 10.06 % at ss_3v6_125c, and each miss is listed with
-both values. The other slew_fall rows came within 10 % of the extracted
-bench.
+.. table:: Predictions against the benches after extraction, from ``truslew bench-check --netlist layout`` at 6ff76b5 on the figures of the CI run on a fresh clone of 6ff76b5
 
-.. table:: Predictions against the benches, from sign-off and ``truslew bench-check`` run at commit cd753b6
+   ============ ================ ========= ======= =========== ===========
+   corner       row              predicted bench   difference  result
+   ============ ================ ========= ======= =========== ===========
+   tt           dc_gain          75.42     75.33   +0.09 dB    pass
+   tt           ugf              16.87     16.35   +3.19 %     pass
+   tt           phase_margin     77.59     74.09   +3.50 deg   pass
+   tt           slew_rise        9.062     8.409   +7.76 %     pass
+   tt           slew_fall        10.84     10.55   +2.73 %     pass
+   tt           slew_rise_phase  7.966     7.938   +0.35 %     pass
+   tt           slew_fall_phase  11.14     10.7    +4.08 %     pass
+   tt           hd3              -73.55    -73.88  +0.33 dBc   pass
+   tt           iq               230.9     231.2   -0.14 %     pass
+   ss_3v0_m40c  dc_gain          77.37     77.32   +0.04 dB    pass
+   ss_3v0_m40c  ugf              22.66     21.74   +4.24 %     pass
+   ss_3v0_m40c  phase_margin     84.02     80.57   +3.46 deg   pass
+   ss_3v0_m40c  slew_rise        8.815     7.886   +11.78 %    listed miss
+   ss_3v0_m40c  slew_fall        10.17     10.12   +0.50 %     pass
+   ss_3v0_m40c  slew_rise_phase  7.701     7.496   +2.72 %     pass
+   ss_3v0_m40c  slew_fall_phase  10.43     10.05   +3.79 %     pass
+   ss_3v0_m40c  hd3              -75.17    -75.99  +0.82 dBc   pass
+   ss_3v0_m40c  iq               230.6     230.9   -0.16 %     pass
+   ss_3v0_125c  dc_gain          72.97     72.86   +0.11 dB    pass
+   ss_3v0_125c  ugf              11.39     11.1    +2.64 %     pass
+   ss_3v0_125c  phase_margin     79.28     75.95   +3.33 deg   pass
+   ss_3v0_125c  slew_rise        7.527     7.539   -0.15 %     pass
+   ss_3v0_125c  slew_fall        9.672     9.076   +6.57 %     pass
+   ss_3v0_125c  slew_rise_phase  7.299     7.158   +1.98 %     pass
+   ss_3v0_125c  slew_fall_phase  9.917     9.488   +4.52 %     pass
+   ss_3v0_125c  hd3              -66.12    -66.33  +0.21 dBc   pass
+   ss_3v0_125c  iq               230.8     231     -0.12 %     pass
+   ss_3v6_m40c  dc_gain          77.57     77.53   +0.04 dB    pass
+   ss_3v6_m40c  ugf              22.79     21.86   +4.27 %     pass
+   ss_3v6_m40c  phase_margin     84.17     80.7    +3.46 deg   pass
+   ss_3v6_m40c  slew_rise        8.881     7.932   +11.96 %    listed miss
+   ss_3v6_m40c  slew_fall        10.17     10.11   +0.56 %     pass
+   ss_3v6_m40c  slew_rise_phase  7.728     7.534   +2.58 %     pass
+   ss_3v6_m40c  slew_fall_phase  10.44     10.07   +3.68 %     pass
+   ss_3v6_m40c  hd3              -76.79    -77.63  +0.84 dBc   pass
+   ss_3v6_m40c  iq               230.8     231.2   -0.16 %     pass
+   ss_3v6_125c  dc_gain          73.28     73.17   +0.10 dB    pass
+   ss_3v6_125c  ugf              11.44     11.14   +2.66 %     pass
+   ss_3v6_125c  phase_margin     79.44     76.1    +3.34 deg   pass
+   ss_3v6_125c  slew_rise        7.587     7.581   +0.07 %     pass
+   ss_3v6_125c  slew_fall        9.691     9.072   +6.83 %     pass
+   ss_3v6_125c  slew_rise_phase  7.331     7.192   +1.93 %     pass
+   ss_3v6_125c  slew_fall_phase  9.953     9.508   +4.68 %     pass
+   ss_3v6_125c  hd3              -68.49    -68.77  +0.28 dBc   pass
+   ss_3v6_125c  iq               231       231.3   -0.12 %     pass
+   ff_3v0_m40c  dc_gain          76.91     76.87   +0.03 dB    pass
+   ff_3v0_m40c  ugf              22.71     21.96   +3.44 %     pass
+   ff_3v0_m40c  phase_margin     73.89     70.69   +3.20 deg   pass
+   ff_3v0_m40c  slew_rise        10.66     9.365   +13.82 %    listed miss
+   ff_3v0_m40c  slew_fall        12.16     12.19   -0.24 %     pass
+   ff_3v0_m40c  slew_rise_phase  8.14      8.663   -6.04 %     pass
+   ff_3v0_m40c  slew_fall_phase  12.49     11.96   +4.41 %     pass
+   ff_3v0_m40c  hd3              -77.46    -77.78  +0.32 dBc   pass
+   ff_3v0_m40c  iq               230.7     231.1   -0.16 %     pass
+   ff_3v0_125c  dc_gain          72.46     72.36   +0.10 dB    pass
+   ff_3v0_125c  ugf              12.72     12.36   +2.89 %     pass
+   ff_3v0_125c  phase_margin     67.95     64.79   +3.16 deg   pass
+   ff_3v0_125c  slew_rise        9.191     8.935   +2.87 %     pass
+   ff_3v0_125c  slew_fall        11.57     10.88   +6.41 %     pass
+   ff_3v0_125c  slew_rise_phase  7.939     8.306   -4.42 %     pass
+   ff_3v0_125c  slew_fall_phase  11.86     11.23   +5.63 %     pass
+   ff_3v0_125c  hd3              -68.31    -68.15  -0.16 dBc   pass
+   ff_3v0_125c  iq               231       231.3   -0.12 %     pass
+   ff_3v6_m40c  dc_gain          77.08     77.05   +0.03 dB    pass
+   ff_3v6_m40c  ugf              22.81     22.05   +3.44 %     pass
+   ff_3v6_m40c  phase_margin     74.04     70.84   +3.20 deg   pass
+   ff_3v6_m40c  slew_rise        10.74     9.418   +14.07 %    listed miss
+   ff_3v6_m40c  slew_fall        12.18     12.19   -0.03 %     pass
+   ff_3v6_m40c  slew_rise_phase  8.106     8.702   -6.84 %     pass
+   ff_3v6_m40c  slew_fall_phase  12.52     11.98   +4.52 %     pass
+   ff_3v6_m40c  hd3              -79.08    -79.31  +0.22 dBc   pass
+   ff_3v6_m40c  iq               231       231.4   -0.17 %     pass
+   ff_3v6_125c  dc_gain          72.72     72.62   +0.10 dB    pass
+   ff_3v6_125c  ugf              12.77     12.41   +2.90 %     pass
+   ff_3v6_125c  phase_margin     68.08     64.92   +3.17 deg   pass
+   ff_3v6_125c  slew_rise        9.263     8.983   +3.11 %     pass
+   ff_3v6_125c  slew_fall        11.59     10.87   +6.58 %     pass
+   ff_3v6_125c  slew_rise_phase  7.942     8.343   -4.81 %     pass
+   ff_3v6_125c  slew_fall_phase  11.88     11.25   +5.54 %     pass
+   ff_3v6_125c  hd3              -70.6     -70.42  -0.19 dBc   pass
+   ff_3v6_125c  iq               231.2     231.5   -0.12 %     pass
+   ============ ================ ========= ======= =========== ===========
 
-   ===========  ============  =========  ======  ==========  ===========
-   corner       row           predicted  bench   difference  result
-   ===========  ============  =========  ======  ==========  ===========
-   tt           dc_gain       75.24      75.26   -0.02 dB    pass
-   tt           ugf           16.09      16.07   +0.17 %     pass
-   tt           phase_margin  73.44      73.26   +0.18 deg   pass
-   tt           slew_rise     6.46       7.872   -17.94 %    listed miss
-   tt           slew_fall     11.12      10.09   +10.21 %    listed miss
-   tt           hd3           -69.5      -70.1   +0.61 dBc   pass
-   tt           iq            205.8      205.8   -0.00 %     pass
-   ss_3v0_m40c  dc_gain       77.15      77.18   -0.03 dB    pass
-   ss_3v0_m40c  ugf           22.16      22.13   +0.14 %     pass
-   ss_3v0_m40c  phase_margin  74.72      74.5    +0.22 deg   pass
-   ss_3v0_m40c  slew_rise     6.167      7.335   -15.92 %    listed miss
-   ss_3v0_m40c  slew_fall     10.09      9.431   +6.97 %     pass
-   ss_3v0_m40c  hd3           -71.09     -71.98  +0.89 dBc   pass
-   ss_3v0_m40c  iq            205.5      205.5   -0.00 %     pass
-   ss_3v0_125c  dc_gain       73.04      73.06   -0.01 dB    pass
-   ss_3v0_125c  ugf           10.66      10.66   +0.00 %     pass
-   ss_3v0_125c  phase_margin  78.1       77.87   +0.23 deg   pass
-   ss_3v0_125c  slew_rise     5.983      7.184   -16.71 %    listed miss
-   ss_3v0_125c  slew_fall     10.11      8.695   +16.26 %    listed miss
-   ss_3v0_125c  hd3           -63.42     -64.13  +0.71 dBc   pass
-   ss_3v0_125c  iq            205.7      205.7   -0.00 %     pass
-   ss_3v6_m40c  dc_gain       77.28      77.31   -0.03 dB    pass
-   ss_3v6_m40c  ugf           22.33      22.29   +0.17 %     pass
-   ss_3v6_m40c  phase_margin  74.84      74.63   +0.21 deg   pass
-   ss_3v6_m40c  slew_rise     6.196      7.357   -15.78 %    listed miss
-   ss_3v6_m40c  slew_fall     10.11      9.431   +7.20 %     pass
-   ss_3v6_m40c  hd3           -71.99     -72.81  +0.82 dBc   pass
-   ss_3v6_m40c  iq            205.7      205.7   -0.00 %     pass
-   ss_3v6_125c  dc_gain       73.23      73.24   -0.01 dB    pass
-   ss_3v6_125c  ugf           10.71      10.71   +0.00 %     pass
-   ss_3v6_125c  phase_margin  78.32      78.09   +0.23 deg   pass
-   ss_3v6_125c  slew_rise     6.011      7.211   -16.64 %    listed miss
-   ss_3v6_125c  slew_fall     10.13      8.683   +16.61 %    listed miss
-   ss_3v6_125c  hd3           -64.57     -65.24  +0.67 dBc   pass
-   ss_3v6_125c  iq            205.9      205.9   -0.00 %     pass
-   ff_3v0_m40c  dc_gain       76.48      76.52   -0.04 dB    pass
-   ff_3v0_m40c  ugf           21.78      21.79   -0.06 %     pass
-   ff_3v0_m40c  phase_margin  65.76      65.53   +0.23 deg   pass
-   ff_3v0_m40c  slew_rise     6.916      8.424   -17.89 %    listed miss
-   ff_3v0_m40c  slew_fall     12.34      11.71   +5.41 %     pass
-   ff_3v0_m40c  hd3           -73.31     -73.78  +0.47 dBc   pass
-   ff_3v0_m40c  iq            205.7      205.7   -0.00 %     pass
-   ff_3v0_125c  dc_gain       72.23      72.25   -0.02 dB    pass
-   ff_3v0_125c  ugf           11.88      11.88   -0.03 %     pass
-   ff_3v0_125c  phase_margin  66.14      65.94   +0.19 deg   pass
-   ff_3v0_125c  slew_rise     6.694      8.326   -19.60 %    listed miss
-   ff_3v0_125c  slew_fall     12.36      10.75   +15.04 %    listed miss
-   ff_3v0_125c  hd3           -65.41     -65.79  +0.38 dBc   pass
-   ff_3v0_125c  iq            205.9      205.9   -0.00 %     pass
-   ff_3v6_m40c  dc_gain       76.59      76.63   -0.04 dB    pass
-   ff_3v6_m40c  ugf           21.9       21.91   -0.05 %     pass
-   ff_3v6_m40c  phase_margin  65.93      65.7    +0.23 deg   pass
-   ff_3v6_m40c  slew_rise     6.946      8.435   -17.66 %    listed miss
-   ff_3v6_m40c  slew_fall     12.37      11.7    +5.65 %     pass
-   ff_3v6_m40c  hd3           -74.22     -74.55  +0.34 dBc   pass
-   ff_3v6_m40c  iq            205.9      205.9   -0.00 %     pass
-   ff_3v6_125c  dc_gain       72.36      72.39   -0.02 dB    pass
-   ff_3v6_125c  ugf           11.93      11.93   -0.03 %     pass
-   ff_3v6_125c  phase_margin  66.33      66.14   +0.19 deg   pass
-   ff_3v6_125c  slew_rise     6.723      8.337   -19.36 %    listed miss
-   ff_3v6_125c  slew_fall     12.38      10.73   +15.38 %    listed miss
-   ff_3v6_125c  hd3           -66.53     -66.82  +0.29 dBc   pass
-   ff_3v6_125c  iq            206.1      206.1   -0.00 %     pass
-   ===========  ============  =========  ======  ==========  ===========
-
-The loop rows agree closely, because the loop bench measures the circuit that
-the predictor solves, and the supply current agrees exactly. HD3 is predicted
-a little above the bench (see HD3 against the bench). The slew laws are the
-farthest from the bench. The rising edge is predicted 15.8 to 19.6 % below
-the bench and the falling edge 5.4 to 16.6 % above it.
+Apart from the wiring's share of the loop rows, the prediction meets the
+bench closely. The supply current agrees to a fraction of a percent and HD3
+within 0.84 dB (see HD3 against the bench).
 
 Slew against the bench
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Both slew laws leave out how the input step couples into the OTA, as the
-follower's waveform of the first cut at tt shows. On the rising edge the 1 V
-step at INP pushes charge through M2's gate-to-tail capacitance, M1 passes it
-to the mirror, and OUT jumps by about 0.43 V in the first 20 ns. The slope
-that follows is 5.6 to 5.7 V/us, close to the law's 5.96 V/us, but the 20 %
-level is crossed inside the jump, so the measured figure reads high. On the
-falling edge ``tail`` drops with INP and its charge flows through M2 into
-``n1``, so OUT falls by about 0.38 V within 4 ns. The slope after that is
-about 6.7 V/us, well below I_T/C_C = 10.7 V/us, because OUT, and with it M1's
-gate, moves against a ``tail`` that now stands still, so I_T also charges M1's
-gate capacitance. The falling-edge law leaves that capacitance out. At commit
-c0bd498, when ``truslew predict-check`` still stepped a follower of its own,
-the first cut's rising-edge law read 19.7 to 25.6 % below ngspice at its three
-corners and the falling-edge law 11.5 to 18.4 % above it.
+After extraction both slewing phases agree with the slew bench at every
+corner, the rising one within 6.9 % and the falling one 3.7 to 5.6 % high. The
+falling average agrees within 6.9 %. The rising average agrees within 7.8 %
+at tt and at the four hot corners, but reads 11.8 to 14.1 % above the bench
+at the four -40 C corners, where the slewing phase of the same edge agrees
+within 7 %. We have not found why yet. The four rows are listed misses
+(``truslew:miss/predict-ss_3v0_m40c-slew_rise`` and its three siblings at
+ss_3v6_m40c, ff_3v0_m40c and ff_3v6_m40c).
 
-The slew bench shows the same two-part edges for the chosen sizing (the
-benches document, section The slew bench). On the slewing part alone both
-laws read high at tt, by about 24 % on the rising edge and 54 % on the
-falling edge, and the rising edge's slewing part is close to the 5 V/us
-limit. The bench's 20 to 80 % figure takes in the fast start of each edge,
-which is why the rising-edge law lands below the bench. We leave the laws as
-they are for now, because a change to them would move the sizer's choice,
-which CI holds byte for byte. The search's slew margins (section The search)
-cover the difference until the laws carry both effects.
+One sizing says little about a model, so ``make slew-study`` holds the slew
+model against the slew bench on the schematic of 13 sizings. These are the
+chosen sizing and the first cut at all 9 corners, 8 sizings drawn from the
+grid of ``design/ota/choices.toml`` with seed 4, and three variants of the
+chosen sizing at tt, ss_3v0_125c and ff_3v0_m40c: tail_halved (M5 halved),
+cc_doubled and pair_long (the pair 4 um long). Each figure is held to the 10 %
+tolerance of its edge's row, and every point outside it is a listed miss named
+``truslew:miss/slew-law-SIZING-CORNER-FIGURE``. The run of
+``make slew-study`` on 6ff76b5 wrote ``doc/slew_study.csv``, whose header
+gives the medians below.
+
+.. table:: The slew model against the slew bench on the schematic, from ``make slew-study`` on 6ff76b5
+
+   ===============  ============  ================================  ===================
+   figure           median error  worst                             outside 10 %
+   ===============  ============  ================================  ===================
+   slew_rise        6.55 %        +35.79 % (drawn_8, ff_3v0_m40c)   16 of 51
+   slew_fall        12.01 %       -35.85 % (drawn_8, ff_3v0_m40c)   32 of 51
+   slew_rise_phase  1.68 %        -53.37 % (pair_long, tt)          6 of 51
+   slew_fall_phase  2.52 %        -33.36 % (drawn_8, ff_3v0_m40c)   6 of 51
+   ===============  ============  ================================  ===================
+
+.. table:: Points outside 10 % by group, same run
+
+   ===============  ========  ==========  ==========  ========
+   figure           chosen    first cut   drawn       variants
+   ===============  ========  ==========  ==========  ========
+   slew_rise        0 of 9    0 of 9      12 of 24    4 of 9
+   slew_fall        4 of 9    8 of 9      14 of 24    6 of 9
+   slew_rise_phase  0 of 9    0 of 9      3 of 24     3 of 9
+   slew_fall_phase  0 of 9    0 of 9      6 of 24     0 of 9
+   ===============  ========  ==========  ==========  ========
+
+The slewing phases, which our rows hold, are the figures that the model gets
+right. For the chosen sizing and the first cut they agree within 9.3 % at
+every corner, and the rising average within 7.1 %. The falling average is the
+weak figure. It reads 11.7 to 12.8 % high at the chosen sizing's four hot
+corners and 10.8 to 18.3 % high at 8 of the first cut's 9 corners. The
+drawn sizings and the variants show the rest:
+
+- drawn_8's falling edge ends within 40 ns at 16.4 to 22.3 V/us, faster than
+  its I_T/C_C of 14.3 V/us allows, so the early dip carries it and both of
+  the model's falling figures read 30 to 36 % low. The dip also makes the
+  falling average of drawn_4 and drawn_6 read 16 to 24 % low.
+- drawn_3's rising phase reads 19 to 25 % high, pair_long's rising phase
+  53 % low at tt, 11 % low at ss_3v0_125c and 24 % high at ff_3v0_m40c, and
+  the falling phase of drawn_2 and drawn_4 12 to 24 % high at three points.
+  Why is not found yet.
+- The rising average misses on six of the drawn sizings and on all three
+  variants at one corner or more, 10.7 to 35.8 % away and in both
+  directions. Why is not found yet either.
+
+The known gaps of the model are these:
+
+- It leaves out the falling edge's early dip and the output's return after
+  it. The bench's 20 to 80 % span begins inside that dip, so the falling
+  average can land on either side of the model, below it for the chosen
+  sizing and the first cut and above it for drawn_4, drawn_6 and drawn_8.
+- The ramp delays, 8 ns rising and 2 ns falling, are fixed numbers set
+  against the slew bench of the previous sizing (d8d9e53). They are not a
+  model, and the study is what shows how they carry over to other sizings.
+- The screen's quarter of the off gate is an observed fraction too (see
+  Screen and check in the search). A bound that read low would cost
+  candidates, not a wrong choice.
+
+The search holds the slewing phases, where the model is good. For the chosen
+sizing the averages keep 2.5 V/us or more over their limits after extraction
+(section After extraction), well beyond the model's error on them. Every miss
+of the study and of the bench check stands in the pending list with both
+values.
 
 HD3 against the bench
 ~~~~~~~~~~~~~~~~~~~~~
 
-The HD3 prediction reads 0.29 to 0.89 dB above the hd3 bench at every corner
-in the CI run on a fresh clone of ce47c92, so it errs on the cautious side. At
-tt and at ss_3v0_125c, where HD3 binds the search, the two terms are these
-(the bench figures themselves are in the benches document):
+The HD3 prediction lies between 0.19 dB below and 0.84 dB above the hd3 bench
+after extraction (the bench check above), so it errs on the cautious side at
+all but two corners. At tt and at ss_3v0_125c, where HD3 binds the search, the
+two terms are these (the bench figures themselves are in the benches document):
 
-.. table:: HD3 at 100 kHz and 2 Vpp, predicted terms against the hd3 bench
+.. table:: HD3 at 100 kHz and 2 Vpp, predicted terms at 6ff76b5 against the hd3 bench after extraction
 
    ===========  ==========  ============  ==========  ==============
    corner       pair        second stage  predicted   against bench
    ===========  ==========  ============  ==========  ==============
-   tt           -95.91 dBc  -69.92 dBc    -69.50 dBc  +0.61 dB
-   ss_3v0_125c  -90.50 dBc  -63.81 dBc    -63.42 dBc  +0.71 dB
+   tt           -99.09 dBc  -74.02 dBc    -73.55 dBc  +0.33 dB
+   ss_3v0_125c  -93.54 dBc  -66.50 dBc    -66.12 dBc  +0.21 dB
    ===========  ==========  ============  ==========  ==============
 
-The M6 term sets HD3 at the specification's point, and the pair term lies
-26 dB below it. The prediction takes E = 1 V at OUT, while the bench reaches
-0.996 V at tt and 0.993 V at ss_3v0_125c, which lowers a term that grows with
-the square of E by 0.07 and 0.12 dB.
+The M6 term sets HD3 at the specification's point, and the pair term lies 25
+to 27 dB below it. The prediction takes E = 1 V at OUT, while the bench
+reached 0.996 V at tt and 0.994 V at ss_3v0_125c after extraction (``e_out_v``
+of the local sign-off run of 6ff76b5's tree), which lowers a term that grows
+with the square of E by 0.06 and 0.11 dB.
 
 The pair term grows with the cube of the frequency, so above 100 kHz it
 catches up with the M6 term. ``tests/test_bench_hd3.py`` runs the hd3 bench at
 tt at 500 and 700 kHz and holds the laws to it at the amplitude that the bench
 reached. That amplitude falls short of 1 V there, because the closed loop's
-bandwidth at tt is only 1.6 MHz.
+bandwidth at tt is only a tenth of the UGF, about 1.7 MHz.
 
-.. table:: The laws against the hd3 bench at tt, from ``pytest -s`` on a clean clone of ce47c92
+.. table:: The laws against the hd3 bench at tt on the schematic, from ``pytest -s`` at 6ff76b5
 
    =========  =======  ==========  ============  ==========  ==========  ==========
    tone       E        pair        second stage  summed      bench       result
    =========  =======  ==========  ============  ==========  ==========  ==========
-   500 kHz    0.950 V  -56.93 dBc  -58.64 dBc    -51.72 dBc  -57.17 dBc  pair +0.24 dB, summed +5.55 dB
-   700 kHz    0.907 V  -50.08 dBc  -57.22 dBc    -46.91 dBc  -50.72 dBc  pair +0.64 dB, summed +3.81 dB
+   500 kHz    0.958 V  -59.75 dBc  -62.70 dBc    -55.08 dBc  -60.87 dBc  pair +1.12 dB, summed +5.79 dB
+   700 kHz    0.922 V  -52.76 dBc  -61.34 dBc    -50.01 dBc  -53.70 dBc  pair +0.94 dB, summed +3.69 dB
    =========  =======  ==========  ============  ==========  ==========  ==========
 
-The pair law alone lands within 0.7 dB of the bench at both tones. For this
-sizing the pair term reaches -60 dBc near 420 kHz, where the M6 term is about
-as large, so at 500 kHz the pair leads by only 1.7 dB and at 700 kHz by 7 dB.
-The summed prediction adds the two terms in magnitude and reads 5.55 and
-3.81 dB above the bench, which shows that the two harmonics do not add in
+The pair law alone lands within 1.2 dB of the bench at both tones. For this
+sizing the pair term at 1 V reaches -60 dBc near 480 kHz and overtakes the M6
+term near 425 kHz, so at 500 kHz the pair leads by 2.9 dB and at 700 kHz by
+8.6 dB. The summed prediction adds the two terms in magnitude and reads 5.79
+and 3.69 dB above the bench, which shows that the two harmonics do not add in
 phase. Both are listed misses (``truslew:miss/hd3-total-law-500k`` and
-``-700k``). At 100 kHz, where the pair term is 26 dB down, the sum and the M6
-term alone differ by only 0.4 dB.
+``-700k``). At 100 kHz, where the pair term is 25 dB down, the sum and the M6
+term alone differ by only 0.5 dB.

@@ -292,9 +292,9 @@ SINK_FLOOR = 0.01
 SCREEN_GATE = 0.25
 # The rising ramp starts once the step's charge has pulled n1 down and cut M6
 # off, and the falling one once n1 has risen to turn M6 on hard. Both delays
-# were fitted to the slew bench of the sizing committed in d8d9e53; the laws
-# carry them as numbers and not as a model, and benches/slew_study.py holds
-# what they give on other sizings.
+# are fixed numbers, set against the slew bench of the sizing committed in
+# d8d9e53 and not modelled; benches/slew_study.py holds what they give on
+# other sizings.
 RISE_DELAY = 8e-9
 FALL_DELAY = 2e-9
 

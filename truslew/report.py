@@ -83,7 +83,7 @@ def worst(spec, predictions, row):
 def format_report(report):
     spec = report.spec
     names = [row.name for row in spec.rows]
-    width = 13
+    width = max(13, 2 + max(len(name) for name in names))
     lines = [f"{'corner':<14}" + "".join(f"{name:>{width}}" for name in names) + f"{'headroom':>{width}}"]
     lines.append(f"{'':<14}" + "".join(f"{spec.row(name).unit:>{width}}" for name in names) + f"{'mV':>{width}}")
     for prediction in report.predictions:
@@ -93,17 +93,17 @@ def format_report(report):
         cells.append(f"{1e3 * room:.0f}{'' if headroom_met(prediction.headroom) else '*'}".rjust(width))
         lines.append(f"{prediction.corner:<14}" + "".join(cells))
 
-    lines += ["", f"{'row':<14}{'limit':>12}  {'worst corner':<14}{'value':>11}{'margin':>11}"]
+    lines += ["", f"{'row':<16}{'limit':>12}  {'worst corner':<14}{'value':>11}{'margin':>11}"]
     for name in names:
         row = spec.row(name)
         prediction, margin = worst(spec, report.predictions, name)
         bound = f">= {row.minimum:g}" if row.minimum is not None else f"<= {row.maximum:g}"
         mark = "" if margin >= 0 else "  unmet"
-        lines.append(f"{name:<14}{bound:>12}  {prediction.corner:<14}{prediction.rows[name]:>11.4g}{margin:>11.4g}{mark}")
+        lines.append(f"{name:<16}{bound:>12}  {prediction.corner:<14}{prediction.rows[name]:>11.4g}{margin:>11.4g}{mark}")
     room = [(min(p.headroom.values()), p.corner, min(p.headroom, key=p.headroom.get)) for p in report.predictions]
     least, corner, device = min(room)
     mark = "" if least >= predict.SATURATION_MARGIN else "  unmet"
-    lines.append(f"{'headroom':<14}{'>= 50 mV':>12}  {corner:<14}{1e3 * least:>9.0f}mV  {device} over the input range and swing{mark}")
+    lines.append(f"{'headroom':<16}{'>= 50 mV':>12}  {corner:<14}{1e3 * least:>9.0f}mV  {device} over the input range and swing{mark}")
 
     lines += ["", f"{'corner':<14}{'I_T uA':>9}{'I6 uA':>9}{'R_Z Ohm':>9}{'C_C pF':>8}{'C_tail fF':>10}"
               f"{'HD3 pair':>10}{'HD3 M6':>9}{'OL gain':>9}{'OL UGF':>8}{'OL PM':>7}"]

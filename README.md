@@ -2,7 +2,7 @@
 
 Truslew is a Python sizing tool for the amplifiers inside 3.3 V references on IHP SG13G2. It sizes a PMOS-input two-stage Miller OTA from the specification, writes its netlists and draws its layout. We prove it by signing off the amplifier it sized and by holding its predictions against ngspice.
 
-`truslew size` chooses the sizing, `design/ota/sizing.toml`, from the specification and a short file of design choices. The netlists of the whole OTA (`ota`) and of its matched cells, the input pair (`ota_pair`) and the mirror load (`ota_mirror`), its xschem schematic and its symbol are rendered from that sizing, and a test netlists the schematic with xschem and holds it to `ota.spice` device by device. The layout is assembled from unit devices drawn by Magic's SG13G2 generators, placed common-centroid with end dummies inside guard rings, and wired into the top cell `ota` of 14052 um2 (doc/layout.rst). Sign-off passes drc, lvs and pex on `ota`, `ota_pair` and `ota_mirror`, and every binding row of the specification on the extracted netlist at all 9 corners.
+`truslew size` chooses the sizing, `design/ota/sizing.toml`, from the specification and a short file of design choices. The netlists of the whole OTA (`ota`) and of its matched cells, the input pair (`ota_pair`) and the mirror load (`ota_mirror`), its xschem schematic and its symbol are rendered from that sizing, and a test netlists the schematic with xschem and holds it to `ota.spice` device by device. The layout is assembled from unit devices drawn by Magic's SG13G2 generators, placed common-centroid with end dummies inside guard rings, and wired into the top cell `ota` (162.7 x 95.4 um, 15521 um2 for the sizing of 6ff76b5, see the document Layout). Sign-off passes drc, lvs and pex on `ota`, `ota_pair` and `ota_mirror`, and every binding row of the specification on the extracted netlist at all 9 corners.
 
 ## Setup
 
@@ -47,7 +47,7 @@ The make targets create their own virtual environment (.venv) from pyproject.tom
 | `truslew bench-check` | compares the prediction at all nine corners with the figures that sign-off measured with our benches (build/signoff/ota/spec/values.csv), on the extracted netlist with `--netlist layout` as CI runs it, and with `--out` writes the table for the sizing document |
 | `truslew equations` | prints the reverse-direction analysis of the input pair and the figures of the column "Are Op Amps Really Linear?" beside our own (doc/analysis.rst) |
 
-`truslew netlist` and `truslew layout` take `--sizing` and `--out` to work from another sizing or into another folder. CI runs `.ci/run`, which calls `make test` and the `truslew` commands, builds everything from source, runs sign-off, prints the figures that sign-off measured at every corner (build/signoff/ota/spec/values.csv) and prints signoff/pending. On a fresh clone of 993142e held to 2 cores, CI took 579 s: 94 s for the tables, 121 s for the tests and 336 s for sign-off, of which the specification's benches after extraction took 252 s and the five faults 83 s.
+`truslew netlist` and `truslew layout` take `--sizing` and `--out` to work from another sizing or into another folder. CI runs `.ci/run`, which calls `make test` and the `truslew` commands, builds everything from source, runs the slew study and sign-off, prints the figures that sign-off measured at every corner (build/signoff/ota/spec/values.csv) and prints signoff/pending. On a fresh clone of 6ff76b5 held to 2 cores, CI took 909 s: 122 s for the tables, 178 s for the tests, 120 s for the search of `truslew size`, 163 s for the slew study and 314 s for sign-off, of which the specification's benches after extraction took 229 s and the five faults 85 s.
 
 ## Sign-off
 
@@ -65,4 +65,4 @@ The specification is signoff/ota.limits.toml, a copy of the locked file, and sig
 | doc/benches.rst | the loop, slew, supply, hd3, psrr and offset testbenches, how they measure, their figures at every corner, their second simulations and their run times |
 | doc/sizing.rst | the search of `truslew size`, the chosen sizing and its predictions, and how a prediction is made |
 | doc/layout.rst | the floorplan, the groups with their rings and taps, the wiring, the extracted parasitics and every row after extraction |
-| doc/analysis.rst | the reverse-direction analysis of the input pair and the column's figures, printed by `truslew equations` |
+| doc/analysis.rst | the reverse-direction analysis of the input pair and the column's figures, printed by `truslew equations`, and the phases of each slewing edge with the laws that predict them |
