@@ -458,21 +458,25 @@ never runs the sizer, so each fault is judged on the extracted netlist of the
 layout it implies. The layout fault patches the top cell's script to leave
 out the via stack under the low end of R_Z, which opens the compensation node
 in the layout alone. In a local sign-off run on the tree of 6ff76b5 every
-entry was caught:
+entry was caught, and the two entries that follow the slew model's fault
+margins (slew_fall and our rising slewing-phase row with the tail halved)
+were caught in a run of ``signoff run signoff/ota.toml --only faults`` on the
+same tree with them added:
 
-====================  ==================  ===================================================
-fault                 entry               caught by
-====================  ==================  ===================================================
-tail halved           spec:ugf            6.06 MHz at ss_3v0_125c, 5 corners outside
-tail halved           spec:slew_rise      3.82 V/us at ss_3v0_125c, all 9 outside
-C_C cut to a third    spec:phase_margin   25.16 deg at ff_3v0_125c, all 9 outside
-nz opened             lvs:ota             n1 split from the low end of R_Z
-nz opened             spec:phase_margin   -32.30 deg at ss_3v0_m40c, all 9 outside
-====================  ==================  ===================================================
+====================  ====================  ===================================================
+fault                 entry                 caught by
+====================  ====================  ===================================================
+tail halved           spec:ugf              6.06 MHz at ss_3v0_125c, 5 corners outside
+tail halved           spec:slew_rise        3.82 V/us at ss_3v0_125c, all 9 outside
+tail halved           spec:slew_fall        4.34 V/us at ss_3v0_125c, 5 corners outside
+tail halved           spec:slew_rise_phase  3.77 V/us at ss_3v0_125c, all 9 outside
+C_C cut to a third    spec:phase_margin     25.16 deg at ff_3v0_125c, all 9 outside
+nz opened             lvs:ota               n1 split from the low end of R_Z
+nz opened             spec:phase_margin     -32.30 deg at ss_3v0_m40c, all 9 outside
+====================  ====================  ===================================================
 
-slew_fall has no entry for the halved tail. The entry was left out while the
-predictor kept the falling edge just above its limit there. The present slew
-model puts it at 4.77 to 4.96 V/us at the ss corners (the sizing document,
+The halved tail's slew_fall entry came with the present slew model, which
+puts that edge at 4.77 to 4.96 V/us at the ss corners (the sizing document,
 section The chosen sizing). A deleted guard ring is not planted yet, because
 it needs the guard-ring check of our rule scripts. It stands in the pending
 list as ``truslew:faults/guard_ring``.
