@@ -62,7 +62,7 @@ signoff: netlist layout benches
 # the slew model against the slew bench on the chosen sizing, the first cut, drawn
 # sizings and three off-target variants; rewrites doc/slew_study.csv
 slew-study: tables passives benches
-	$(BIN)/python benches/slew_study.py --jobs $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
+	$(BIN)/python benches/slew_study.py --jobs $(JOBS)
 
 # the phases of each slew edge with the OTA's devices metered: the chosen sizing
 # into doc/slew_rise.png and doc/slew_fall.png, and the sizing of d8d9e53, whose

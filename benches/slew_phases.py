@@ -4,7 +4,6 @@ import argparse
 import math
 import re
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from truslew import limits, spice
-from variant import CONFIG, ROOT, StudyError, from_root, run_study
+from variant import CONFIG, ROOT, StudyError, from_root, load_config, number, run_study
 
 SCRIPT = "benches/slew_phases.py"
 BENCH = "slew"
@@ -46,8 +45,6 @@ TAIL_STILL_VUS = 0.5
 
 BENCH_FIGURES = ("sr_rise_vus", "sr_fall_vus", "sr_rise_phase_vus", "sr_fall_phase_vus")
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
 
 
 # meters
@@ -157,13 +154,6 @@ def metered_cell(text, meters=METERS):
 
 # deck
 
-def number(text):
-    found = VALUE.match(text)
-    if not found:
-        raise StudyError(f"cannot read the value {text!r}")
-    return float(found.group(1)) * SUFFIX.get((found.group(2) or "").lower(), 1.0)
-
-
 def bench_body(path):
     """The bench's netlist without the subcircuits that xschem expanded into it."""
     try:
@@ -180,20 +170,17 @@ def bench_load(body):
         if words and words[0].upper() in ("RLOAD", "CLOAD"):
             if len(words) < 4 or [word.upper() for word in words[1:3]] != ["OUT", "VCM"]:
                 raise StudyError(f"the bench's {words[0]} does not run from OUT to VCM: {line.strip()!r}")
-            found[words[0].upper()] = number(words[3])
+            try:
+                found[words[0].upper()] = number(words[3])
+            except ValueError:
+                raise StudyError(f"cannot read the value {words[3]!r} of the bench's {words[0]}") from None
     if set(found) != {"RLOAD", "CLOAD"}:
         raise StudyError("the bench has no RLOAD or no CLOAD")
     return found["RLOAD"], found["CLOAD"]
 
 
 def spice_options(config=CONFIG):
-    path = ROOT / config
-    try:
-        return tomllib.loads(path.read_text()).get("spice", {}).get("options", "")
-    except OSError as error:
-        raise StudyError(f"{config}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise StudyError(f"{config}: {error}") from None
+    return load_config(config).settings.get("spice", {}).get("options", "")
 
 
 def corner_header(corner):

@@ -40,10 +40,6 @@ FIGURES = {
     "slew_fall_phase": "sr_fall_phase_vus",
 }
 
-# each figure is judged with the tolerance of its edge's row in compare.TOLERANCES
-EDGE = {"slew_rise": "slew_rise", "slew_fall": "slew_fall", "slew_rise_phase": "slew_rise",
-        "slew_fall_phase": "slew_fall"}
-
 # off-target variants of the chosen sizing
 PAIR_L_UM = 4.0
 CC_FACTOR = 2.0
@@ -326,12 +322,10 @@ class Result:
 def judge(name, corner, guess, bench, keys):
     results = []
     for figure in FIGURES:
-        edge = EDGE[figure]
         try:
-            [row] = compare.compare({edge: guess[figure]}, {edge: bench[figure]}, [edge])
+            [row] = compare.compare({figure: guess[figure]}, {figure: bench[figure]}, [figure])
         except spice.SpiceError as error:
             raise StudyError(f"{name} at {corner}: {figure}: {error}") from None
-        row = row._replace(name=figure)
         if row.passed:
             status = "pass"
         elif pending.is_listed(keys, case_name(name, corner, figure)):
@@ -416,7 +410,7 @@ def run(args, predictor=None):
     # inputs
     try:
         spec = limits.load(ROOT / args.limits)
-        choices = sizing.load_choices(ROOT / sizing.CHOICES)
+        choices = sizing.load_choices(ROOT / sizing.CHOICES, spec)
         models = predict.Models.load(ROOT / args.tables, ROOT / args.passives)
         keys = pending.keys(ROOT / args.pending)
     except (limits.LimitsError, sizing.SizingError, predict.PredictError, pending.PendingError) as error:

@@ -2,22 +2,18 @@
 
 import argparse
 import math
-import re
 import shutil
 import sys
 from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from variant import CONFIG, ROOT, StudyError, from_root, load_config, run_study, signoff, simulate, write_variant
+from variant import (CONFIG, ROOT, StudyError, from_root, load_config, number, run_study, signoff, simulate,
+                     write_variant)
 
 CELL = "ota"
 NETS = ("n1", "n2", "tail", "nz", "OUT")
 EXTRACTED = "build/extracted/{cell}.spice"
-
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-          "p": 1e-12, "f": 1e-15}
-VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpf])?$", re.IGNORECASE)
 
 
 # netlist
@@ -25,13 +21,6 @@ VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpf
 def net_of(node):
     """The net of an extracted node; Magic's pieces are NET__labelNxtM."""
     return node.split("__", 1)[0]
-
-
-def number(text):
-    found = VALUE.match(text)
-    if not found:
-        raise ValueError(text)
-    return float(found.group(1)) * SUFFIX.get((found.group(2) or "").lower(), 1.0)
 
 
 def element_nodes(words):

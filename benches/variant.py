@@ -20,6 +20,11 @@ NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 TABLES = ("library", "cell")
 
+# SPICE scale suffixes
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15}
+VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpf])?$", re.IGNORECASE)
+
 
 class StudyError(RuntimeError):
     pass
@@ -57,6 +62,14 @@ def load_config(path):
     if "include" in settings:
         corners += _read_toml(ROOT / settings["include"])[1].get("corner", [])
     return Config(path, text, settings, corners)
+
+
+def number(text):
+    """A SPICE value with its scale suffix; ValueError if it is not one."""
+    found = VALUE.match(text)
+    if not found:
+        raise ValueError(text)
+    return float(found.group(1)) * SUFFIX.get((found.group(2) or "").lower(), 1.0)
 
 
 def from_root(path):

@@ -120,14 +120,6 @@ def test_an_output_stage_that_cannot_drive_the_load_fails(tt, monkeypatch):
         model.slew(rz, cc, 15.0)
 
 
-def test_arrays_give_the_figures_of_each_point(tt):
-    model, rz, cc = tt
-    found = model.slew(np.array([rz, 2 * rz]), np.array([cc, cc]), np.array([15.0, math.nan]))
-    single = model.slew(rz, cc, 15.0)
-    assert found["slew_rise_phase"][0] == pytest.approx(single["slew_rise_phase"], rel=1e-12)
-    assert math.isnan(found["slew_rise_phase"][1])
-
-
 # the screen's bound
 
 @pytest.mark.parametrize("path", [CHOSEN, FIRST_CUT])

@@ -469,10 +469,11 @@ SLEW_ROWS = ("slew_rise", "slew_fall", "slew_rise_phase", "slew_fall_phase")
 
 
 def slew_bounds(devices, op, cc_farad):
-    """Upper bounds of the slewing phases in V/us, for a screen: the tail current into C_C and the off gate.
+    """Bounds of the slewing phases in V/us for the search's screen: the tail current into C_C and part of the off gate.
 
-    cc_farad may be an array, which gives arrays. The full model only lowers them: it
-    adds the tail's junctions, n1's drift, IBIAS's droop and the lag of the rising edge.
+    cc_farad may be an array, which gives arrays. The full model adds the tail's junctions,
+    n1's drift, IBIAS's droop and the lag of the rising edge; the droop raises the falling
+    edge's current, so the bound holds only through SCREEN_GATE, which a test checks.
     """
     gates = {name: op.points[name].cgg - op.points[name].cgd + op.points[name].cgsol for name in ("M1", "M2")}
     m7, m6 = slew_limits(devices, op, cc_farad)
@@ -706,19 +707,7 @@ class CornerModel:
         return self._lines[key]
 
     def slew(self, rz_ohm, cc_farad, ugf_mhz):
-        """The slew figures for one R_Z, C_C and UGF, or arrays of them, which give arrays of the rows."""
-        if np.ndim(rz_ohm) == np.ndim(cc_farad) == np.ndim(ugf_mhz) == 0:
-            return slew_rates(self.devices, self.op, self.slew_lines(cc_farad), rz_ohm, cc_farad, ugf_mhz)
-        rz_ohm, cc_farad, ugf_mhz = np.broadcast_arrays(rz_ohm, cc_farad, ugf_mhz)
-        found = {name: np.full(rz_ohm.shape, np.nan) for name in SLEW_ROWS}
-        for index in np.ndindex(rz_ohm.shape):
-            if not np.isfinite(ugf_mhz[index]):
-                continue
-            rates = slew_rates(self.devices, self.op, self.slew_lines(cc_farad[index]), rz_ohm[index],
-                               cc_farad[index], ugf_mhz[index])
-            for name in SLEW_ROWS:
-                found[name][index] = rates[name]
-        return found
+        return slew_rates(self.devices, self.op, self.slew_lines(cc_farad), rz_ohm, cc_farad, ugf_mhz)
 
     def hd3(self, rz_ohm, cc_farad):
         # kept per R_Z and C_C, since a search asks for HD3 before the full prediction does

@@ -28,9 +28,6 @@ FIRST_CORNERS = ("ss_3v0_125c", "ff_3v0_m40c", "ss_3v0_m40c")
 # rows of one corner that the screen predicts for every R_Z and C_C at once
 SCREENED = ("dc_gain", "ugf", "phase_margin", "slew_rise_phase", "slew_fall_phase", "iq")
 
-# rows that the full slew model gives, checked before HD3 because they are quicker
-SLEW_CHECKED = predict.SLEW_ROWS
-
 # The search stops once the nominal current of the next device sets passes the
 # best predicted worst-corner current, which holds while no device set draws less
 # at its worst corner than its mirror ratios give. A chosen sizing that breaks
@@ -348,7 +345,7 @@ def full_predictions(design, models_at, goals, hd3):
         rz_ohm, cc_farad = model.passive_values(design.rz, design.cc)
         ugf = model.loops(rz_ohm, cc_farad)[1][0]
         slew = model.slew(rz_ohm, cc_farad, ugf)
-        if not all(goals[name].meets(slew[name]) for name in SLEW_CHECKED):
+        if not all(goals[name].meets(slew[name]) for name in predict.SLEW_ROWS):
             return None
     for model in models_at:
         rz_ohm, cc_farad = model.passive_values(design.rz, design.cc)
