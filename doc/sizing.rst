@@ -779,8 +779,8 @@ model against the slew bench on the schematic of 13 sizings. These are the
 chosen sizing and the first cut at all 9 corners, 8 sizings drawn from the
 grid of ``design/ota/choices.toml`` with seed 4, and three variants of the
 chosen sizing at tt, ss_3v0_125c and ff_3v0_m40c: tail_halved (M5 halved),
-cc_doubled and pair_long (the pair 4 um long). Each figure is held to the 10 %
-tolerance of its edge's row, and every point outside it is a listed miss named
+cc_doubled and pair_long (the pair 4 um long). Each figure is held to its
+row's tolerance of 10 %, and every point outside it is a listed miss named
 ``truslew:miss/slew-law-SIZING-CORNER-FIGURE``. The run of
 ``make slew-study`` on 6ff76b5 wrote ``doc/slew_study.csv``, whose header
 gives the medians below.
