@@ -6,14 +6,16 @@ VENV := .venv
 BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
 
-.PHONY: all test tables size netlist layout benches floorplan signoff slew-study slew-phases clean
+.PHONY: all test tables size netlist layout parasitics benches floorplan signoff slew-study slew-phases clean
 
 JOBS ?= $(shell nproc)
 TABLE_RUNS := $(foreach device,sg13_hv_nmos sg13_hv_pmos,$(foreach corner,tt ss ff sf fs,$(device)_$(corner)))
-TABLES := $(TABLE_RUNS:%=build/tables/%/table.npy)
+# the extracted netlist's devices, for predictions with parasitics
+POST_RUNS := $(foreach device,sg13_hv_nmos sg13_hv_pmos,$(foreach corner,tt ss ff,$(device)_$(corner)))
+TABLES := $(TABLE_RUNS:%=build/tables/%/table.npy) $(POST_RUNS:%=build/tables/post/%/table.npy)
 BENCHES := $(patsubst benches/%.sch,build/benches/%.spice,$(wildcard benches/*.sch))
 
-all: tables size netlist layout benches signoff
+all: tables size netlist layout parasitics benches signoff
 
 $(STAMP): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -25,6 +27,9 @@ test: $(STAMP) tables passives benches
 
 tables:
 	@start=$$(date +%s); $(MAKE) --no-print-directory -j $(JOBS) $(TABLES) && echo "tables: $$(( $$(date +%s) - start )) s"
+
+build/tables/post/%/table.npy: tables/sweep.sp tables/run.sh truslew/spice.py | $(STAMP)
+	bash tables/run.sh $* post
 
 build/tables/%/table.npy: tables/sweep.sp tables/run.sh truslew/spice.py | $(STAMP)
 	bash tables/run.sh $*
@@ -45,6 +50,11 @@ netlist: $(STAMP)
 layout: $(STAMP)
 	$(BIN)/python -m truslew.layout --out build/ota
 
+# the wiring of the extracted layout, for sign-off to hold design/ota/parasitics.toml equal to it
+parasitics: layout
+	signoff extract signoff/ota.toml ota
+	$(BIN)/truslew parasitics --out build/parasitics/parasitics.toml
+
 # doc/floorplan.png, committed, from the layout just built
 floorplan: layout
 	$(BIN)/python doc/floorplan.py build/ota/ota.gds --out doc/floorplan.png \
@@ -56,7 +66,7 @@ benches: $(BENCHES)
 build/benches/%.spice: benches/%.sch design/ota/ota.sym | $(STAMP)
 	$(BIN)/python -m truslew.schematic $< --symbols design/ota --out $@
 
-signoff: netlist layout benches
+signoff: netlist layout parasitics benches
 	signoff run signoff/ota.toml
 
 # the slew model against the slew bench on the chosen sizing, the first cut, drawn

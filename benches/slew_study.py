@@ -41,7 +41,8 @@ FIGURES = {
 }
 
 # off-target variants of the chosen sizing
-PAIR_L_UM = 4.0
+# the pair four times as long as chosen
+PAIR_L_FACTOR = 4.0
 CC_FACTOR = 2.0
 LEAST_MOVE = 0.30
 MOVED_ROWS = ("ugf", "slew_rise", "slew_fall")
@@ -151,10 +152,10 @@ def cc_scaled(design, factor=CC_FACTOR):
     return dataclasses.replace(design, cc=cc)
 
 
-def pair_length(design, length=PAIR_L_UM):
+def pair_length(design, factor=PAIR_L_FACTOR):
     devices = dict(design.devices)
     for name in ("M1", "M2"):
-        devices[name] = dataclasses.replace(devices[name], l=length)
+        devices[name] = dataclasses.replace(devices[name], l=round(devices[name].l * factor, 6))
     return dataclasses.replace(design, devices=devices)
 
 
@@ -166,7 +167,7 @@ def variants(chosen, corners=FEW_CORNERS):
         Case("cc_doubled", cc_scaled(chosen), tuple(corners),
              f"{CHOSEN} with C_C at {cc.value * CC_FACTOR:g} pF in place of {cc.value:g} pF"),
         Case("pair_long", pair_length(chosen), tuple(corners),
-             f"{CHOSEN} with the pair's L at {PAIR_L_UM:g} um in place of {pair.l:g} um"),
+             f"{CHOSEN} with the pair's L at {pair.l * PAIR_L_FACTOR:g} um in place of {pair.l:g} um"),
     ]
 
 

@@ -10,8 +10,8 @@ places exactly those cells.
 
 .. figure:: floorplan.png
 
-   Floorplan of ``ota`` for the sizing of 6ff76b5 (162.7 x 95.4 um,
-   15521 um2), drawn from the GDS by ``doc/floorplan.py`` (``make
+   Floorplan of ``ota`` for the present sizing (175.0 x 105.1 um,
+   18382 um2), drawn from the GDS by ``doc/floorplan.py`` (``make
    floorplan``), which writes the PNG.
 
 The package keeps one job per module:
@@ -49,26 +49,25 @@ its well tie.
 =============  =========================================  ======================================
 group          devices and pattern                        ring and well
 =============  =========================================  ======================================
-ota_pair       M1, M2: 16 + 16 fingers of 10/1 um, four   own n-well, n+ ring and channel taps
-               rows of ``DABBAABBAD``                     on ``tail``
+ota_pair       M1, M2: 32 + 32 fingers of 10/2 um, four   own n-well, n+ ring and channel taps
+               rows of ``DABBAABBAABBAABBAD``             on ``tail``
 ota_mirror     M3, M4: 2 + 2 fingers of 10/4 um, one      p+ ring on VSS
                row ``DABBAD``
-ota_bias       M7, M5, M8: 80 + 8 + 4 fingers of 10/2     n-well, n+ ring and channel tap on VDD
-               um in two rows of 48 facing one channel,
+ota_bias       M7, M5, M8: 130 + 16 + 4 fingers of 10/1   n-well, n+ ring and channel tap on VDD
+               um in two rows of 77 facing one channel,
                M8 central, M5 beside it, M7 outside
-ota_m6         M6: 15 fingers of 2.5/0.5 um in one row    p+ ring on VSS
-R_Z            rppd, 1 x 21.075 um, ``bar 0``             EXTBlock over its implant, added to
+ota_m6         M6: 9 fingers of 10/1 um in one row        p+ ring on VSS
+R_Z            rppd, 1 x 15.25 um, ``bar 0``              EXTBlock over its implant, added to
                                                           Magic's GDS
-C_C            cap_cmim, 32.605 x 32.605 um, ``guard 0``  bottom plate (Metal5) on OUT, top plate
+C_C            cap_cmim, 46.135 x 46.135 um, ``guard 0``  bottom plate (Metal5) on OUT, top plate
                                                           (TopMetal1) on nz
 =============  =========================================  ======================================
 
 Dummies tie every terminal to their group's rail (``tail``, VSS or VDD), so
-LVS drops them. Each bias row holds half of every device, 40 fingers of M7, 4
+LVS drops them. Each bias row holds half of every device, 65 fingers of M7, 8
 of M5 and 2 of M8, with M7 and M5 split evenly to both sides of M8, so all
-three share one centroid. When a half is odd, the placer puts its extra
-finger left in one row and right in the other, as it did with the 35 fingers
-of M7 per row in the sizing of 993142e.
+three share one centroid. When a half is odd, as M7's 65 are, the placer puts
+its extra finger left in one row and right in the other.
 
 Wiring
 ------
@@ -88,6 +87,12 @@ bottom plate up to the lower M7 track, and a Metal4 trunk at the right edge
 brings the drains of M6 up to the same track. nz is a TopMetal1 tab from
 C_C's top plate to a via stack on the high end of R_Z.
 
+The present C_C (3.2 pF) is wider than the mirror it sits over. M6 and R_Z
+then move right, so that R_Z stands clear of C_C's plates, because its via
+stack from Metal2 to TopMetal1 would otherwise cross the Metal5 bottom plate
+and short nz to OUT. The bias row sits above whichever of the pair, R_Z and
+C_C reaches highest.
+
 The ports INP, INN, OUT, IBIAS, VDD and VSS and the inner nets n1, n2, tail
 and nz are labelled on metal in the top cell, so benches and faults can probe
 them after extraction.
@@ -97,21 +102,59 @@ Metal1 strap under the rings of the mirror and M6. The kit's technology LEF
 allows 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5 and 0.4 mA per Via1 cut
 (it names no temperature). The narrowest supply paths are listed below. The
 bias ring carries the whole supply current, taken at its worst after
-extraction (iq at ff_3v6_125c), and the track under M6 carries the sizing's
-200 uA output branch.
+extraction (iq at ff_3v6_m40c), and the track under M6 carries the sizing's
+325 uA output branch.
 
 ==========================================  ======  ========  =============
 path                                        width   current   density
 ==========================================  ======  ========  =============
-a side of the bias ring (Metal1)            1 um    231.5 uA  0.23 mA/um
-the source track under M6 (Metal3)          0.6 um  200 uA    0.33 mA/um
-Via1 cuts from the bias ring to its riser   4 cuts  231.5 uA  58 uA per cut
+a side of the bias ring (Metal1)            1 um    381.6 uA  0.38 mA/um
+the source track under M6 (Metal3)          0.6 um  325 uA    0.54 mA/um
+Via1 cuts from the bias ring to its riser   4 cuts  381.6 uA  95 uA per cut
 ==========================================  ======  ========  =============
 
 Parasitics
 ----------
 
-The figures in this section come from local runs on the layout of 6ff76b5:
+The wiring of the present layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make parasitics`` extracts the whole OTA (``signoff extract signoff/ota.toml
+ota``) and ``truslew parasitics`` sums the netlist's capacitors by net. Magic
+splits a net into pieces named ``NET__...``, so a capacitor belongs to the net
+before the double underscore, VSS and VDD count as ground, and a piece of metal
+that Magic ties to 0 through 1 TOhm or more floats and is left out. The result is
+``design/ota/parasitics.toml``, an input of the sizer. It names the sizing it
+was extracted from, and sign-off holds it equal to a fresh copy written under
+``build/parasitics`` from the layout of every CI run, so a stale file fails
+CI. The table gives the present figures.
+
+======  ==========  ======  ==================================
+net     wiring fF   ground  largest couplings (fF)
+======  ==========  ======  ==================================
+n1      167.7       30.8    tail 93.6, INP 23.3, n2 12.7
+n2      164.9       34.2    tail 93.3, INN 21.2, n1 12.7
+tail    459.7       46.7    INP 109.2, INN 104.8, n1 93.6
+nz      11.8        7.8     OUT 3.6
+OUT     498.1       427.1   IBIAS 61.1, n1 4.0, nz 3.6
+IBIAS   363.4       292.5   OUT 61.1, tail 9.8
+======  ==========  ======  ==================================
+
+The wiring along the R_Z and C_C branch adds 33.9 Ohm to R_Z (16.8 Ohm on
+n1 from R_Z's pin to the device pins, 13.5 Ohm on nz between the passives
+and 3.6 Ohm on OUT), each worked out as the resistance from the passive's pin
+to the other pins of its net tied together.
+
+The pair's well is not in that netlist (below). ``truslew parasitics`` takes
+its drawn area and perimeter from ``ota_pair.gds``, 4040.0 um2 and 255.1 um,
+and the predictor values it from the kit's n-well junction at ``tail``'s
+voltage. That gives 207 fF at tt (``tail`` at 2.35 V), 193 fF at ff_3v0_m40c
+and 151 fF at ss_3v0_125c.
+
+The layout of 6ff76b5
+~~~~~~~~~~~~~~~~~~~~~
+
+The figures in the rest of this section come from local runs on the layout of 6ff76b5:
 ``signoff extract signoff/ota.toml ota ota_pair ota_mirror`` and
 ``benches/trace.py``, which reruns one bench with one net's wiring
 capacitance taken out of the extracted netlist. The trace below is the loop
@@ -195,33 +238,45 @@ for slew_rise and 6.9 V/us for slew_rise_phase.
 Rows after extraction
 ---------------------
 
-Every binding row and our own two slewing-phase rows hold after extraction
-at all 9 corners. The table gives each row at its worst corner after
-extraction, beside the schematic figure at the same corner. The extracted
-column is from the CI run on a fresh clone of 6ff76b5 and the schematic one
-from a local run of ``signoff sim --schematic`` on 6ff76b5.
+Every binding row and our own two slewing-phase rows keep at least 10 % of
+their limit after extraction at all 9 corners. The table gives each row at
+its worst corner after extraction, beside the schematic figure, the
+prediction with the layout's parasitics and the pair's well (``sizing.toml``,
+written by ``truslew size``), and the margin after extraction in % of the
+limit. The extracted column is from a local ``signoff run signoff/ota.toml``
+on the committed tree and the schematic one from a local run of ``signoff sim
+--schematic`` of the loop, slew, supply and hd3 benches on the same tree.
 
-===============  ============  ==========  ===========  ==========
-row              worst corner  schematic   extracted    limit
-===============  ============  ==========  ===========  ==========
-dc_gain          ff_3v0_125c   72.47 dB    72.36 dB     >= 70
-ugf              ss_3v0_125c   11.38 MHz   11.10 MHz    >= 10
-phase_margin     ff_3v0_125c   67.80 deg   64.79 deg    >= 60
-slew_rise        ss_3v0_125c   7.921 V/us  7.539 V/us   >= 5
-slew_fall        ss_3v6_125c   8.652 V/us  9.072 V/us   >= 5
-slew_rise_phase  ss_3v0_125c   7.379 V/us  7.158 V/us   >= 5
-slew_fall_phase  ss_3v0_125c   9.685 V/us  9.488 V/us   >= 5
-hd3              ss_3v0_125c   -66.78 dBc  -66.33 dBc   <= -60
-iq               ff_3v6_125c   231.2 uA    231.5 uA     <= 800
-===============  ============  ==========  ===========  ==========
+===============  ============  ===========  ==========  ===========  ======
+row              worst corner  schematic    predicted   extracted    margin
+===============  ============  ===========  ==========  ===========  ======
+dc_gain          ff_3v0_125c   77.69 dB     77.69 dB    77.52 dB     10.7 %
+ugf              ss_3v0_125c   11.78 MHz    11.89 MHz   11.70 MHz    17.0 %
+phase_margin     ff_3v0_m40c   73.76 deg    69.13 deg   69.44 deg    15.7 %
+slew_rise        ss_3v0_125c   7.574 V/us   6.654 V/us  7.687 V/us   53.7 %
+slew_fall        ss_3v0_125c   10.57 V/us   9.987 V/us  10.60 V/us   112 %
+slew_rise_phase  ss_3v0_125c   6.360 V/us   6.260 V/us  6.470 V/us   29.4 %
+slew_fall_phase  ss_3v0_125c   9.560 V/us   9.797 V/us  8.885 V/us   77.7 %
+hd3              ss_3v0_125c   -70.68 dBc   -69.58 dBc  -70.04 dBc   16.7 %
+iq               ff_3v6_m40c   380.1 uA     380.1 uA    381.6 uA     52.3 %
+===============  ============  ===========  ==========  ===========  ======
 
-The stretch rows hold too, with an offset from -2.58 to 2.52 mV (3 sigma of
-40 samples at tt), psrr 119.5 dB at ss_3v0_m40c and an area of 15521 um2.
+The stretch rows hold too, with an offset from -1.89 to 1.66 mV (3 sigma of
+40 samples at tt), psrr 115.9 dB at ss_3v0_125c and an area of 18382 um2.
 
-Extraction takes 3.0 degrees of phase margin at ff_3v0_125c and 0.29 MHz of
-UGF at ss_3v0_125c, which leaves 4.79 degrees and 1.10 MHz over the limits.
-The sizer keeps 6 degrees of phase margin over the limit for the layout's
-parasitics (``design/ota/choices.toml``). With 3 degrees, a first re-sizing
-(M6 95/1 on 38 fingers, R_Z 7 kOhm) was predicted at 63.16 degrees at
-ff_3v0_m40c, but a local sign-off run of its layout read 58.79 degrees there,
-so it was never committed.
+The predicted rising edge reads below the bench because the prediction holds
+the pair's well and sign-off's netlist does not. Without the well the
+predictor gives 6.89 V/us for slew_rise and 6.40 V/us for slew_rise_phase at
+ss_3v0_125c, and 70.11 degrees of phase margin at ff_3v0_m40c.
+
+Extraction takes 4.3 degrees of phase margin at ff_3v0_m40c, 0.17 dB of DC
+gain at ff_3v0_125c and 0.08 MHz of UGF at ss_3v0_125c from the schematic.
+Two effects pull against each other, as local runs of the open-loop deck of
+``truslew predict-check`` (``tests/cases/open_loop_gain.sp``) at ff_3v0_m40c
+show. That deck reads 74.99 degrees on the schematic and 71.73 on the
+extracted netlist. With every wiring capacitor taken out of the extracted
+netlist it reads 75.98, and with the capacitors kept but ``pre_layout=0``
+taken off the devices 70.09. The wiring thus costs about 4.3 degrees, and
+the kit's ``pre_layout=0``, which Magic writes on every extracted device and
+which takes overlap charge off the devices, gives about 1.6 back (see the
+tables document, section Post-layout tables).

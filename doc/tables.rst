@@ -12,7 +12,7 @@ are not committed.
 The grid
 --------
 
-Every table has the same axes, apart from the shortest L.
+Every table has the same axes, apart from L.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +32,7 @@ Every table has the same axes, apart from the shortest L.
      - C
    * - L of sg13_hv_nmos
      - ``l``
-     - 0.45, 0.6, 0.8, 1, 1.5, 2, 3, 5, 10
+     - 0.45, 0.5, 0.6, 0.8, 1, 1.5, 2, 3, 4, 5, 10
      - um (stored in m)
    * - L of sg13_hv_pmos
      - ``l``
@@ -61,8 +61,18 @@ model's valid range of each device. VDS is dense below 0.8 V, where gds
 changes fast near the edge of saturation, and reaches 3.6 V, the top of the
 supply.
 
-That makes 703,728 grid points per table. With 15 measured columns stored as
-8-byte floats, each table takes about 84 MB, and the ten tables about 845 MB.
+Every length that ``design/ota/choices.toml`` allows is a grid line as well,
+which is why sg13_hv_nmos has lines at 0.5 um (M6) and 4 um (the mirror). We
+want the sizer to read each chosen length straight off the table rather than
+through the cubic in L, so ``truslew size`` refuses a length that lies
+between grid lines. Before the 0.5 um line was added, the cubic through 0.45,
+0.6, 0.8 and 1 um read ID/W of a 2.5 um finger, M6's finger, at ff, -40 C,
+VDS = 1.0 V, VSB = 0 and gm/ID = 12 as 5.29 uA/um, 5.2 % below the 5.58 uA/um
+of the grid line. A 10 um finger at the same point read 0.17 % high.
+
+That makes 860,112 grid points per table of sg13_hv_nmos and 703,728 per
+table of sg13_hv_pmos. With 15 measured columns stored as 8-byte floats, they
+take about 103 MB and 84 MB, and the ten tables about 938 MB.
 
 The columns
 -----------
@@ -162,8 +172,8 @@ the project's ngspice runner (``python -m truslew.spice``), which places the
 kit's ``.spiceinit`` beside it. A run loads the models once and loops over the grid inside
 the ngspice control block. For each finger width and L it alters the device
 and resets the circuit, and at each temperature, VDS and VSB it runs a DC
-sweep of VGS, 3,888 sweeps in all. Every sweep is appended to one binary
-rawfile.
+sweep of VGS, 4,752 sweeps for sg13_hv_nmos and 3,888 for sg13_hv_pmos.
+Every sweep is appended to one binary rawfile.
 
 When ngspice is done, ``run.sh`` calls ``python -m truslew.gmid pack``, which
 reads the rawfile, checks that it fills the grid, and writes two files:
@@ -176,8 +186,8 @@ reads the rawfile, checks that it fills the grid, and writes two files:
      - Contents
    * - ``table.npy``
      - The measured columns as one array of 8-byte floats, indexed by finger
-       width, temperature, L, VDS, VSB, VGS and column (shape 3 x 3 x 9 x 24
-       x 2 x 181 x 15)
+       width, temperature, L, VDS, VSB, VGS and column (shape 3 x 3 x 11 x 24
+       x 2 x 181 x 15 for sg13_hv_nmos, with 9 L lines for sg13_hv_pmos)
    * - ``grid.json``
      - The device, the corner, the values of each axis and the names of the
        measured columns
@@ -185,10 +195,31 @@ reads the rawfile, checks that it fills the grid, and writes two files:
 The rawfile is then removed, and the folder keeps the filled-in deck, the
 ngspice log ``sweep.out`` and the two files above.
 
-A full sweep took 56 s of wall clock with ``make tables JOBS=6`` on a machine
-with 8 cores, and 154 s in ``.ci/run`` on a fresh clone of commit 414f580
-held to two cores with ``taskset -c 0,1``, both as printed by the target
-itself. A second ``make tables`` with nothing changed does nothing.
+Post-layout tables
+~~~~~~~~~~~~~~~~~~
+
+Magic writes every device of an extracted netlist with ``pre_layout=0``. The
+kit then shortens the overlap length ``lov`` (from 63.9 to 53.9 nm for
+sg13_hv_nmos and from 34.7 to 10.7 nm for sg13_hv_pmos), drops the fringe
+term ``cfrw`` of sg13_hv_nmos and moves ``dlq`` of sg13_hv_pmos by -100 nm,
+since it expects the extraction to bring that charge as wiring. The drain
+current does not change, but the overlap capacitances do. So ``make tables``
+sweeps sg13_hv_nmos and sg13_hv_pmos a second time at tt, ss and ff with
+``pre_layout=0`` into ``build/tables/post``, and ``grid.json`` records the
+setting. The predictor reads these tables whenever it adds the layout's
+parasitics (see the sizing document, section Sizing against the extracted
+block). Before they existed, the prediction with the extracted wiring read the
+phase margin of the sizing of 6ff76b5 1.5 to 2.1 degrees below the loop bench
+after extraction. With them it reads 0.6 to 0.9 degrees above.
+
+A full sweep of the present grid, the post-layout tables included, took 56 s
+of wall clock with ``make tables JOBS=8`` on a machine with 8 cores (timed by
+the shell). Without the post-layout tables it took 71 s with ``JOBS=4``, as
+printed by the target itself. Before
+sg13_hv_nmos gained the lines at 0.5 and 4 um, it took 56 s with ``JOBS=6``
+on 8 cores, and 154 s in ``.ci/run`` on a fresh clone of commit 414f580 held
+to two cores with ``taskset -c 0,1``. A second ``make tables`` with nothing
+changed does nothing.
 
 Note that ngspice exits with status 0 after most errors, so the runner also
 searches the log and fails the run on an error line. The packed table is
@@ -578,3 +609,5 @@ error.
      - pass
 
 The largest error is 0.23 %, on gm/gds of sg13_hv_pmos at VDS = 0.45 V.
+After sg13_hv_nmos gained the lines at 0.5 and 4 um, the command printed the
+same errors, to the digit shown, for every case.

@@ -1,5 +1,5 @@
 * gm/ID sweep of one sg13_hv device at one process corner
-* tables/run.sh fills in DEVICE, CORNER, POLARITY and LENGTHS for each run
+* tables/run.sh fills in DEVICE, CORNER, POLARITY, LENGTHS and PRELAYOUT for each run
 
 .lib cornerMOShv.lib mos_CORNER
 .param length=1u width=10u
@@ -8,7 +8,9 @@ vd d 0 0
 vg g 0 0
 vs s 0 0
 vb b 0 0
-xm d g s b DEVICE w={width} l={length} ng=1
+* pre_layout=0 is what Magic writes into an extracted netlist: the kit then takes off
+* the overlap and fringe charge that it expects the extraction to give
+xm d g s b DEVICE w={width} l={length} ng=1 pre_layout=PRELAYOUT
 
 .control
 set num_threads=1

@@ -294,8 +294,9 @@ def _lines(bench=BENCH, netlist="schematic"):
 def _predictor(changes=None):
     """Predictions equal to the bench figures, except for {(corner, row): value}."""
 
-    def predict(sizing_path, limits_path, tables, passive_folder):
+    def predict(sizing_path, limits_path, tables, passive_folder, parasitics_path=None, well=True):
         assert (sizing_path, limits_path, tables, passive_folder) == ("design/ota/sizing.toml", LIMITS, "tables", "passives")
+        assert parasitics_path is None
         figures = {corner: dict(BENCH) for corner in CORNERS}
         for (corner, row), value in (changes or {}).items():
             figures[corner][row] = value

@@ -326,9 +326,65 @@ def test_hd3_is_worked_once_per_passive_pair(design, spec, models, monkeypatch):
     model = predict.CornerModel(design, models, spec.corner("tt"))
     calls = []
     original = predict.hd3_terms
-    monkeypatch.setattr(predict, "hd3_terms", lambda *args: calls.append(args) or original(*args))
+    monkeypatch.setattr(predict, "hd3_terms", lambda *args, **options: calls.append(args) or original(*args, **options))
     first = model.hd3(2e3, 2e-12)
     first["total"] = 0.0
     assert model.hd3(2e3, 2e-12)["total"] > 0
     model.hd3(3e3, 2e-12)
     assert len(calls) == 2
+
+
+# wiring from the layout
+
+N1_WIRING_F = 100e-15
+
+
+def node_capacitances(points):
+    """Every capacitance on n1 and on OUT, the 10 pF load included, as a hand calculation takes them."""
+    n1 = points["M6"].cgg + points["M6"].cgsol + points["M6"].cgdol
+    n1 += sum(points[name].cdd + points[name].cjd + points[name].cgdol for name in ("M2", "M4"))
+    out = predict.LOAD_F + sum(points[name].cdd + points[name].cjd + points[name].cgdol for name in ("M6", "M7"))
+    return n1, out
+
+
+def test_wiring_on_n1_costs_the_phase_margin_of_the_moved_poles(design, spec, models):
+    model = predict.CornerModel(design, models, spec.corner("tt"))
+    rz, cc = model.passive_values(design.rz, design.cc)
+
+    def loop(wiring):
+        network = predict.build_network(model.op, rz, cc, "loop", wiring=wiring)
+        return predict.loop_figures(predict.FREQUENCIES, predict.tian_loop(network, predict.FREQUENCIES))
+
+    before = loop(predict.NO_WIRING)
+    after = loop(predict.Wiring(ground={"n1": N1_WIRING_F}))
+    drop = before.phase_margin - after.phase_margin
+
+    # The lone p2 = gm6 C_C / (C1 C2 + C_C (C1 + C2)) gives 14 % less than the model, since
+    # R_Z C1 puts the third pole near 150 MHz and the wiring moves it too; the pair of poles
+    # of the stage with its nulling resistor (Allen and Holberg) takes both, the zero stays.
+    c1, c2 = node_capacitances(model.op.points)
+    gm6 = model.op.points["M6"].gm
+    zero = 1 / (cc * (rz - 1 / gm6))
+
+    def lag(ugf_mhz, c1):
+        omega = 2 * math.pi * ugf_mhz * 1e6
+        poles = np.roots([rz * c1 * c2 * cc, c1 * c2 + cc * (c1 + c2), gm6 * cc])
+        return np.degrees(np.sum(np.angle(1 - 1j * omega / poles)) - math.atan(omega / zero))
+
+    hand = lag(after.ugf, c1 + N1_WIRING_F) - lag(before.ugf, c1)
+    print(f"C1 {c1 * 1e15:.1f} fF, C2 {c2 * 1e15:.1f} fF, gm6 {gm6 * 1e3:.3f} mS, R_Z {rz:.0f} Ohm, C_C {cc * 1e12:.3f} pF,"
+          f" zero {zero / (2 * math.pi * 1e6):.1f} MHz; UGF {before.ugf:.3f} to {after.ugf:.3f} MHz;"
+          f" phase margin {before.phase_margin:.3f} to {after.phase_margin:.3f} deg, {drop:.3f} deg against {hand:.3f} by hand")
+    assert 0.3 < drop < 2.0
+    assert drop == pytest.approx(hand, rel=0.10)
+
+
+def test_wiring_to_ground_on_n1_moves_no_operating_point(design, spec, models):
+    model = predict.CornerModel(design, models, spec.corner("tt"))
+    rz, cc = model.passive_values(design.rz, design.cc)
+    network = predict.build_network(model.op, rz, cc, "loop", wiring=predict.Wiring(ground={"n1": N1_WIRING_F}))
+    bare = predict.build_network(model.op, rz, cc, "loop")
+    index = network.index["n1"]
+    assert np.array_equal(network.g, bare.g)
+    assert network.c[index, index] - bare.c[index, index] == pytest.approx(N1_WIRING_F, rel=1e-12)
+    assert np.count_nonzero(network.c - bare.c) == 1

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from truslew import limits, predict, sizer, sizing
+from truslew import limits, parasitics, predict, sizer, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 CHOICES = "design/ota/choices.toml"
@@ -43,28 +43,30 @@ def _folder_digest(folder):
 
 def test_committed_choices_load(root, spec):
     choices = sizing.load_choices(CHOICES, spec)
-    assert choices.margins["dc_gain"] >= sizing.LEAST_GAIN_MARGIN
     assert set(choices.margins) == {row.name for row in spec.rows}
+    for row in spec.rows:
+        limit = row.minimum if row.minimum is not None else row.maximum
+        assert choices.margins[row.name] >= sizing.LEAST_MARGIN * abs(limit), row.name
 
 
 def test_range_includes_both_ends(small, root, tmp_path, spec):
-    path = _edited(tmp_path, root / SMALL, "i_out_ua = [175.0, 200.0]", "i_out_ua = { from = 150.0, to = 250.0, step = 25.0 }")
-    assert sizing.load_choices(path, spec).i_out_ua == (150.0, 175.0, 200.0, 225.0, 250.0)
+    path = _edited(tmp_path, root / SMALL, "i_out_ua = [300.0, 325.0]", "i_out_ua = { from = 275.0, to = 375.0, step = 25.0 }")
+    assert sizing.load_choices(path, spec).i_out_ua == (275.0, 300.0, 325.0, 350.0, 375.0)
 
 
 @pytest.mark.parametrize(
     "old, new, message",
     [
         ('kit = "ihp-sg13g2"', 'kit = "nokit"', "unknown kit 'nokit'"),
-        ("i_tail_ua = [20.0]", "i_tail_ua = [22.5]", "odd number of bias fingers"),
-        ("i_out_ua = [175.0, 200.0]", "i_out_ua = [176.0]", "not a whole number"),
-        ("pair = [160.0]", "pair = [150.0]", "does not split"),
-        ("dc_gain = 2.0", "dc_gain = 1.9", "less than 2 dB"),
-        ("iq = 0.0", "iq = 0.0\nnoise = 1.0", "margin.noise: no binding row"),
-        ("iq = 0.0\n", "", "margin.iq: missing"),
-        ("cc_pf = [1.6, 1.8]", "cc_pf = { from = 1.8, to = 1.6, step = 0.2 }", "below its start"),
-        ("cc_pf = [1.6, 1.8]", 'cc_pf = "2 pF"', "expected a list or a range"),
-        ("rz_kohm = [5.5, 6.0]", "rz_kohm = [5.5, 5.5]", "repeated"),
+        ("i_tail_ua = [40.0]", "i_tail_ua = [42.5]", "odd number of bias fingers"),
+        ("i_out_ua = [300.0, 325.0]", "i_out_ua = [301.0]", "not a whole number"),
+        ("pair = [320.0]", "pair = [150.0]", "does not split"),
+        ("dc_gain = 7.0", "dc_gain = 6.9", "margin.dc_gain: 6.9 dB is less than 10% of the limit, 7 dB"),
+        ("iq = 80.0", "iq = 80.0\nnoise = 1.0", "margin.noise: no binding row"),
+        ("iq = 80.0\n", "", "margin.iq: missing"),
+        ("cc_pf = [3.0, 3.2]", "cc_pf = { from = 3.2, to = 3.0, step = 0.2 }", "below its start"),
+        ("cc_pf = [3.0, 3.2]", 'cc_pf = "3 pF"', "expected a list or a range"),
+        ("rz_kohm = [4.0, 4.5]", "rz_kohm = [4.0, 4.0]", "repeated"),
         ("bias_finger = 10.0", "bias_finger = 7.5", "not one of the allowed finger widths"),
     ],
 )
@@ -88,11 +90,27 @@ def test_garbled_choices_fail(tmp_path, spec):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("pair = [1.0]", "pair = [12.0]", "12 um is outside the tables of sg13_hv_pmos, 0.4 to 10 um"),
+    ("pair = [2.0]", "pair = [12.0]", "12 um is outside the tables of sg13_hv_pmos, 0.4 to 10 um"),
     ("mirror = [4.0]", "mirror = [0.42]", "0.42 um is outside the tables of sg13_hv_nmos, 0.45 to 10 um"),
-    ("stage = [0.5]", "stage = [0.502]", "off the 0.005 um grid"),
+    ("tail = [1.0]", "tail = [0.395]", "0.395 um is outside the tables of sg13_hv_pmos, 0.4 to 10 um"),
+    ("stage = [1.0]", "stage = [1.002]", "off the 0.005 um grid"),
 ])
 def test_length_outside_tables_fails(root, tmp_path, spec, models, old, new, message):
+    choices = sizing.load_choices(_edited(tmp_path, root / SMALL, old, new), spec)
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.check_lengths(choices, models)
+
+
+def test_length_on_a_grid_line_passes(small, models):
+    assert small.lengths["stage"] == (1.0,) and small.lengths["mirror"] == (4.0,)
+    sizing.check_lengths(small, models)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("stage = [1.0]", "stage = [0.55]", "length.stage: 0.55 um is not a grid line of the tables of sg13_hv_nmos, which hold L = 0.45, 0.5, 0.6,"),
+    ("pair = [2.0]", "pair = [1.25]", "length.pair: 1.25 um is not a grid line of the tables of sg13_hv_pmos, which hold L = 0.4, 0.6,"),
+])
+def test_length_between_grid_lines_fails(root, tmp_path, spec, models, old, new, message):
     choices = sizing.load_choices(_edited(tmp_path, root / SMALL, old, new), spec)
     with pytest.raises(sizing.SizingError, match=message):
         sizing.check_lengths(choices, models)
@@ -109,6 +127,40 @@ def test_split_takes_the_widest_finger():
     assert sizing.split(40.0, (2.5, 5.0, 10.0), 8) == (8, 5.0)
     assert sizing.split(5.0, (2.5, 5.0, 10.0), 2) == (2, 2.5)
     assert sizing.split(30.0, (2.5, 5.0, 10.0), 8) is None
+
+
+# 10 % of each limit, the least margin that the choices may give
+LEAST = {"dc_gain": 7.0, "ugf": 1.0, "phase_margin": 6.0, "slew_rise": 0.5, "slew_fall": 0.5,
+         "slew_rise_phase": 0.5, "slew_fall_phase": 0.5, "hd3": 6.0, "iq": 80.0}
+
+
+def _with_margins(tmp_path, source, margins):
+    text = source.read_text()
+    head = text[:text.index("[margin]")]
+    path = tmp_path / "choices.toml"
+    path.write_text(head + "[margin]\n" + "".join(f"{name} = {value!r}\n" for name, value in margins.items()))
+    return path
+
+
+def test_least_margins_are_a_tenth_of_each_limit(spec):
+    assert set(LEAST) == {row.name for row in spec.rows}
+    for row in spec.rows:
+        limit = row.minimum if row.minimum is not None else row.maximum
+        assert LEAST[row.name] == pytest.approx(sizing.LEAST_MARGIN * abs(limit), rel=1e-12)
+
+
+def test_margins_of_exactly_ten_percent_load(root, tmp_path, spec):
+    choices = sizing.load_choices(_with_margins(tmp_path, root / SMALL, LEAST), spec)
+    assert choices.margins == LEAST
+
+
+@pytest.mark.parametrize("row", sorted(LEAST))
+def test_margin_just_under_ten_percent_fails(root, tmp_path, spec, row):
+    short = round(LEAST[row] - 0.01, 6)
+    path = _with_margins(tmp_path, root / SMALL, {**LEAST, row: short})
+    with pytest.raises(sizing.SizingError, match=f"margin.{row}: {short:g} .* is less than 10% of the limit") as caught:
+        sizing.load_choices(path, spec)
+    assert "\n" not in str(caught.value)
 
 
 # grid
@@ -134,7 +186,7 @@ def test_stage_rests_n1_near_n2(small, models, spec):
     design = sizer.build_design(small, chosen, models, sizer.passive_grid(small, models)[0])
     op = predict.CornerModel(design, models, spec.corner("tt")).op
     assert abs(op.nodes["n1"] - op.nodes["n2"]) < 0.05
-    assert design.devices["M5"].fingers == 8 and design.devices["M7"].fingers == 70
+    assert design.devices["M5"].fingers == 16 and design.devices["M7"].fingers == 120
 
 
 # targets
@@ -159,6 +211,32 @@ def test_worse_and_better_in_both_orders(spec, row, pair, worse, better):
     assert goal.better(*pair) == better
     assert np.isnan(goal.worse(math.nan, pair[0]))
     assert goal.better(math.nan, pair[0]) == pair[0]
+
+
+# with margins of 10 %: the candidate just past the target and the one just inside
+AT_LEAST_MARGIN = {
+    "dc_gain": (76.99, 77.01),
+    "ugf": (10.99, 11.01),
+    "phase_margin": (65.99, 66.01),
+    "slew_rise": (5.49, 5.51),
+    "slew_fall": (5.49, 5.51),
+    "slew_rise_phase": (5.49, 5.51),
+    "slew_fall_phase": (5.49, 5.51),
+    "hd3": (-65.99, -66.01),
+    "iq": (720.01, 719.99),
+}
+
+
+@pytest.mark.parametrize("row", sorted(AT_LEAST_MARGIN))
+def test_candidate_just_past_a_ten_percent_target_is_refused(root, tmp_path, spec, row):
+    choices = sizing.load_choices(_with_margins(tmp_path, root / SMALL, LEAST), spec)
+    goal = sizer.targets(spec, choices)[row]
+    past, inside = AT_LEAST_MARGIN[row]
+    assert goal.meets([past, inside]).tolist() == [False, True]
+    # the specification's own limit is left as it is
+    limit = spec.row(row).minimum if spec.row(row).minimum is not None else spec.row(row).maximum
+    assert goal.row.minimum == spec.row(row).minimum and goal.row.maximum == spec.row(row).maximum
+    assert abs(goal.bound - limit) == pytest.approx(LEAST[row])
 
 
 # one candidate
@@ -227,23 +305,25 @@ def test_chosen_sizing_meets_every_target(small_search):
 
 def test_size_writes_loadable_sizing_and_views(root, tmp_path, capsys):
     out = tmp_path / "ota"
-    code = sizer.main(["--choices", SMALL, "--out", str(out), "--jobs", "1"])
+    code = sizer.main(["--choices", SMALL, "--out", str(out), "--jobs", "1", "--schematic"])
     assert code == 0
     text = (out / "sizing.toml").read_text()
     assert text.startswith(sizing.HEADER)
     design = sizing.load(out / "sizing.toml")
-    assert design.i_tail_ua == 20.0
+    assert design.i_tail_ua == 40.0
     assert {path.name for path in out.iterdir()} >= {"sizing.toml", "ota.spice", "ota.sch", "ota.sym"}
     assert "[prediction.ss_3v0_125c]" in text and "[fault.tail_halved.ss_3v0_125c]" in text
     assert "device sets" in capsys.readouterr().err
 
 
-def test_out_of_reach_row_is_named_and_nothing_written(root, capsys):
+def test_out_of_reach_row_is_named_and_nothing_written(root, tmp_path, capsys):
+    # the UGF's margin grows with its limit, to 10 % of 1000 MHz
+    path = _edited(tmp_path, root / SMALL, "ugf = 1.0", "ugf = 100.0")
     before = _folder_digest(root / "design" / "ota")
-    code = sizer.main(["--choices", SMALL, "--limits", OUT_OF_REACH, "--jobs", "1"])
+    code = sizer.main(["--choices", str(path), "--limits", OUT_OF_REACH, "--jobs", "1", "--schematic"])
     error = capsys.readouterr().err
     assert code == 1
-    assert "ugf never met: best" in error and "target of 1000.5 MHz" in error
+    assert "ugf never met: best" in error and "target of 1100.0 MHz" in error
     assert "dc_gain never met" not in error
     assert _folder_digest(root / "design" / "ota") == before
 
@@ -253,7 +333,7 @@ def test_out_of_reach_row_is_named_and_nothing_written(root, capsys):
     ("--tables=build/nowhere", "build/nowhere"),
 ])
 def test_unreadable_input_fails_in_one_line(root, capsys, argument, message):
-    assert sizer.main([argument, "--out", "build/unused", "--jobs", "1"]) == 2
+    assert sizer.main([argument, "--out", "build/unused", "--jobs", "1", "--schematic"]) == 2
     lines = capsys.readouterr().err.strip().splitlines()
     assert len(lines) == 1 and message in lines[0]
 
@@ -279,8 +359,60 @@ def test_committed_sizing_meets_every_target(root, spec, models):
 
 
 def test_hd3_out_of_reach_is_named(root, tmp_path, capsys):
-    path = _edited(tmp_path, root / SMALL, "hd3 = 3.0", "hd3 = 40.0")
-    assert sizer.main(["--choices", str(path), "--out", str(tmp_path / "ota"), "--jobs", "1"]) == 1
+    path = _edited(tmp_path, root / SMALL, "hd3 = 6.0", "hd3 = 40.0")
+    assert sizer.main(["--choices", str(path), "--out", str(tmp_path / "ota"), "--jobs", "1", "--schematic"]) == 1
     error = capsys.readouterr().err
-    assert "hd3 never met: best -6" in error and "target of -100.0 dBc" in error
+    assert "hd3 never met: best -7" in error and "target of -100.0 dBc" in error
     assert not (tmp_path / "ota").exists()
+
+
+# the drawn sizing
+
+DRAWN = "tests/cases/sizing_small.toml"
+EXTRACTED = "tests/cases/extracted_small.spice"
+
+
+def _parasitics_of(tmp_path, design):
+    """parasitics.toml as truslew parasitics writes it after drawing design."""
+    found = parasitics.from_netlist(EXTRACTED)
+    path = tmp_path / "parasitics.toml"
+    path.write_text(parasitics.to_text(found, design, (2000.0, 180.0)))
+    return parasitics.load(path)
+
+
+def test_drawn_sizing_is_kept_when_it_was_extracted(root, tmp_path):
+    design = sizing.load(DRAWN)
+    wiring = _parasitics_of(tmp_path, design)
+    assert wiring.drawn == parasitics.drawn_table(design)
+    assert sizer.drawn_sizing(DRAWN, wiring) == design
+
+
+@pytest.mark.parametrize("old, new", [
+    ('[device.M6]\nmodel = "sg13_hv_nmos"\nw = 12.0', '[device.M6]\nmodel = "sg13_hv_nmos"\nw = 15.0'),
+    ("ibias_ua = 5.0", "ibias_ua = 6.0"),
+])
+def test_drawn_sizing_is_dropped_when_the_sizing_moved_on(root, tmp_path, old, new):
+    wiring = _parasitics_of(tmp_path, sizing.load(DRAWN))
+    text = (root / DRAWN).read_text()
+    assert text.count(old) == 1
+    moved = tmp_path / "sizing.toml"
+    moved.write_text(text.replace(old, new))
+    assert sizing.load(moved) != sizing.load(DRAWN)
+    assert sizer.drawn_sizing(moved, wiring) is None
+
+
+def test_drawn_sizing_that_does_not_load_is_dropped(root, tmp_path):
+    wiring = _parasitics_of(tmp_path, sizing.load(DRAWN))
+    assert sizer.drawn_sizing(tmp_path / "missing.toml", wiring) is None
+
+
+def test_search_counts_are_read_back(root, tmp_path):
+    path = tmp_path / "sizing.toml"
+    path.write_text((root / DRAWN).read_text() + "\n[search]\ndevice_sets = 12\ncandidates = 96\n")
+    assert sizer.search_counts(path) == (12, 96)
+
+
+def test_search_counts_without_a_search_table_fail(root):
+    assert "[search]" not in (root / DRAWN).read_text()
+    with pytest.raises(sizer.SizerError, match="no search counts to keep"):
+        sizer.search_counts(DRAWN)

@@ -93,7 +93,7 @@ def tt(models):
 @pytest.mark.parametrize("m7, m6", [(1.0, 2.0), (2.0, 1.0)], ids=["m7_least", "m6_least"])
 def test_each_edge_takes_its_output_stage_limit_where_that_is_least(tt, monkeypatch, m7, m6):
     model, rz, cc = tt
-    monkeypatch.setattr(predict, "slew_limits", lambda devices, op, cc_farad: (m7, m6))
+    monkeypatch.setattr(predict, "slew_limits", lambda devices, op, cc_farad, load_f=predict.LOAD_F: (m7, m6))
     found = predict.slew_rates(model.devices, model.op, model.slew_lines(cc), rz, cc, 15.0)
     for row, limit in (("slew_rise", m7), ("slew_rise_phase", m7), ("slew_fall", m6), ("slew_fall_phase", m6)):
         assert found[row] == pytest.approx(limit, rel=1e-9)
@@ -115,7 +115,7 @@ def test_the_rising_edge_needs_a_ugf(tt, ugf):
 
 def test_an_output_stage_that_cannot_drive_the_load_fails(tt, monkeypatch):
     model, rz, cc = tt
-    monkeypatch.setattr(predict, "slew_limits", lambda devices, op, cc_farad: (-1.0, 5.0))
+    monkeypatch.setattr(predict, "slew_limits", lambda devices, op, cc_farad, load_f=predict.LOAD_F: (-1.0, 5.0))
     with pytest.raises(PredictError, match="cannot drive the load"):
         model.slew(rz, cc, 15.0)
 

@@ -13,6 +13,7 @@ COMMANDS = {
     "predict-check": ("truslew.compare", "predict_check"),
     "bench-check": ("truslew.compare", "bench_check"),
     "size": ("truslew.sizer", "main"),
+    "parasitics": ("truslew.parasitics", "main"),
 }
 
 

@@ -38,6 +38,18 @@ TOLERANCES = {
     "hd3": ("dBc", 3.0, False),
     "iq": ("uA", 0.10, True),
 }
+# the extracted block against predictions with its parasitics
+EXTRACTED_TOLERANCES = {
+    "dc_gain": ("dB", 0.5, False),
+    "ugf": ("MHz", 0.02, True),
+    "phase_margin": ("deg", 1.0, False),
+    "slew_rise": ("V/us", 0.20, True),
+    "slew_fall": ("V/us", 0.20, True),
+    "slew_rise_phase": ("V/us", 0.20, True),
+    "slew_fall_phase": ("V/us", 0.20, True),
+    "hd3": ("dBc", 3.0, False),
+    "iq": ("uA", 0.01, True),
+}
 BENCH_FIGURES = tuple(TOLERANCES)
 OPEN_PREFIX = "open_"
 OPEN_LOOP_FIGURES = tuple(OPEN_PREFIX + name for name in ("dc_gain", "ugf", "phase_margin"))
@@ -77,10 +89,10 @@ def check_units(specification, figures=BENCH_FIGURES):
 
 # comparison
 
-def compare(predicted, simulated, figures):
+def compare(predicted, simulated, figures, tolerances=TOLERANCES):
     rows = []
     for name in figures:
-        _, tolerance, relative = TOLERANCES[row_of(name)]
+        _, tolerance, relative = tolerances[row_of(name)]
         for source, values in (("predicted", predicted), ("simulated", simulated)):
             if name not in values:
                 raise spice.SpiceError(f"{name}: no {source} value")
@@ -174,11 +186,11 @@ def check_predictions(predicted, corners, figures, sizing_path):
                                        f"{values.get(name)!r}, not a finite number")
 
 
-def compare_corners(predicted, simulated, corners, figures, where):
+def compare_corners(predicted, simulated, corners, figures, where, tolerances=TOLERANCES):
     results = []
     for corner in corners:
         try:
-            rows = compare(predicted[corner], simulated[corner], figures)
+            rows = compare(predicted[corner], simulated[corner], figures, tolerances)
         except spice.SpiceError as error:
             raise spice.SpiceError(f"{where}: {corner}: {error}") from None
         results.append((corner, rows))
@@ -334,8 +346,10 @@ def bench_check(argv=None, predictor=None):
     parser.add_argument("--netlist", default="schematic")
     parser.add_argument("--tables", default="build/tables")
     parser.add_argument("--passives", default="build/passives")
+    parser.add_argument("--parasitics", help="parasitics.toml of the extracted layout; the tighter tolerances apply")
     parser.add_argument("--out", help="also write the table as reStructuredText")
     args = parser.parse_args(argv)
+    tolerances = TOLERANCES if args.parasitics is None else EXTRACTED_TOLERANCES
 
     try:
         specification = limits.load(args.limits)
@@ -343,13 +357,15 @@ def bench_check(argv=None, predictor=None):
         keys = pending.keys(args.pending)
         measured = read_values(args.values, specification, args.netlist)
         try:
+            # sign-off's netlist has no well on tail, so neither has the prediction held against it
             predicted = (predictor or predict.predict)(
-                args.sizing, args.limits, tables=args.tables, passive_folder=args.passives)
+                args.sizing, args.limits, tables=args.tables, passive_folder=args.passives,
+                parasitics_path=args.parasitics, well=False)
         except predict.PredictError as error:
             raise spice.SpiceError(f"truslew predict: {error}") from None
         corners = [corner.name for corner in specification.corners]
         check_predictions(predicted, corners, BENCH_FIGURES, args.sizing)
-        results = compare_corners(predicted, measured, corners, BENCH_FIGURES, args.values)
+        results = compare_corners(predicted, measured, corners, BENCH_FIGURES, args.values, tolerances)
         if args.out:
             Path(args.out).write_text(restructured(results, keys, args.values))
     except (spice.SpiceError, pending.PendingError, limits.LimitsError, OSError) as error:

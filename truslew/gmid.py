@@ -160,7 +160,7 @@ def read_raw(path):
     return plots
 
 
-def pack(raw_path, table_file, grid_file, device, corner):
+def pack(raw_path, table_file, grid_file, device, corner, pre_layout=1):
     plots = read_raw(raw_path)
     rows = []
     for names, data in plots:
@@ -174,6 +174,7 @@ def pack(raw_path, table_file, grid_file, device, corner):
         "generator": "tables/run.sh and truslew.gmid pack, from the sweep of make tables",
         "device": device,
         "corner": corner,
+        "pre_layout": pre_layout,
         "axes": {name: table.grid[name].tolist() for name in AXES},
         "measured": list(MEASURED),
     }
@@ -471,9 +472,10 @@ def main(argv=None):
     packing.add_argument("grid")
     packing.add_argument("device", choices=DEVICES)
     packing.add_argument("corner", choices=CORNERS)
+    packing.add_argument("--pre-layout", type=int, choices=(0, 1), default=1)
     args = parser.parse_args(argv)
     try:
-        table = pack(args.raw, args.table, args.grid, args.device, args.corner)
+        table = pack(args.raw, args.table, args.grid, args.device, args.corner, args.pre_layout)
     except TableError as error:
         print(f"truslew.gmid pack: {error}", file=sys.stderr)
         return 1

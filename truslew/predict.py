@@ -10,6 +10,7 @@ from the same operating point. Nothing here runs SPICE.
 
 import math
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
@@ -38,6 +39,9 @@ HD3_SAMPLES = 64
 FREQUENCIES = np.logspace(0, 9, 9 * 40 + 1)
 # a search first solves every fourth frequency (10 per decade)
 COARSE_STEP = 4
+
+# tables of the devices with pre_layout=0, as Magic writes them into the extracted netlist
+POST_FOLDER = "post"
 
 ROWS = ("dc_gain", "ugf", "phase_margin", "slew_rise", "slew_fall", "slew_rise_phase", "slew_fall_phase", "hd3", "iq")
 
@@ -126,25 +130,83 @@ class Models:
 
     tables: dict
     passives: object
+    well: object = None
+    post: dict = field(default_factory=dict)
 
     @classmethod
-    def load(cls, tables="build/tables", passive_folder="build/passives", processes=("tt", "ss", "ff")):
-        loaded = {}
+    def load(cls, tables="build/tables", passive_folder="build/passives", processes=("tt", "ss", "ff"), post=False):
+        """With post, also the tables of the devices as the extracted netlist sets them (pre_layout=0)."""
+        loaded, extracted = {}, {}
         try:
             for model in gmid.DEVICES:
                 for process in processes:
                     loaded[model, process] = gmid.load(tables, model, process)
+                    if post:
+                        extracted[model, process] = gmid.load(Path(tables) / POST_FOLDER, model, process)
             values = passives.load(passive_folder)
         except gmid.TableError as error:
             raise PredictError(str(error)) from None
         except passives.PassiveError as error:
             raise PredictError(str(error)) from None
-        return cls(loaded, values)
+        return cls(loaded, values, post=extracted)
 
-    def table(self, model, process):
-        if (model, process) not in self.tables:
-            raise PredictError(f"no table of {model} at process {process!r}")
-        return self.tables[model, process]
+    def table(self, model, process, post=False):
+        tables = self.post if post else self.tables
+        if (model, process) not in tables:
+            kind = "post-layout table" if post else "table"
+            raise PredictError(f"no {kind} of {model} at process {process!r}")
+        return tables[model, process]
+
+    def well_capacitance(self, area_um2, perimeter_um, well_v, temp_c):
+        """The pair's n-well to the substrate in F, from the kit's junction data, loaded once."""
+        from truslew import well
+        try:
+            if self.well is None:
+                self.well = well.WellModel()
+            return self.well.capacitance(area_um2, perimeter_um, well_v, temp_c)
+        except well.WellError as error:
+            raise PredictError(f"the pair's well: {error}") from None
+
+
+# what the layout adds
+
+@dataclass(frozen=True)
+class Wiring:
+    """Capacitance in F that the layout adds to ground per net and between nets, the pair's well on tail
+    apart, and the series resistance of the R_Z and C_C branch."""
+
+    ground: dict = field(default_factory=dict)
+    coupling: dict = field(default_factory=dict)
+    well: float = 0.0
+    series_ohm: float = 0.0
+
+    def total(self, net):
+        own = self.ground.get(net, 0.0) + (self.well if net == "tail" else 0.0)
+        return own + sum(value for pair, value in self.coupling.items() if net in pair)
+
+    def between(self, a, b):
+        return self.coupling.get(tuple(sorted((a, b))), 0.0)
+
+    def stamp(self, network, node):
+        for net, value in self.ground.items():
+            network.capacitance(node(net), "VSS", value)
+        if self.well:
+            network.capacitance(node("tail"), "VSS", self.well)
+        for (a, b), value in self.coupling.items():
+            network.capacitance(node(a), node(b), value)
+
+
+NO_WIRING = Wiring()
+
+
+def layout_wiring(parasitics, well_um, models, corner, tail_v):
+    """The wiring of parasitics.toml unscaled, and the pair's well of (area, perimeter) at tail_v and the corner."""
+    if parasitics is None:
+        return NO_WIRING
+    well = 0.0
+    if well_um is not None:
+        well = models.well_capacitance(well_um[0], well_um[1], tail_v, corner.temp)
+    return Wiring(dict(parasitics.ground), dict(parasitics.coupling), well, parasitics.series_ohm)
 
 
 # operating point
@@ -220,7 +282,7 @@ def operating_point(devices, vdd, vin, ibias, vcm):
 
 # nodal model of the OTA
 
-def build_network(op, rz_ohm, cc_farad, config, connections=None):
+def build_network(op, rz_ohm, cc_farad, config, connections=None, wiring=NO_WIRING):
     """config: 'loop' (INN apart from OUT for the probe), 'open' (INN at AC ground), 'gain' (gain of 10).
 
     With rz_ohm None the network leaves out R_Z and C_C.
@@ -247,6 +309,7 @@ def build_network(op, rz_ohm, cc_farad, config, connections=None):
         network.capacitance(*sizing.PASSIVE_CONNECTIONS["cc"], cc_farad)
     network.conductance("OUT", "VCM", 1 / LOAD_OHM)
     network.capacitance("OUT", "VSS", LOAD_F)
+    wiring.stamp(network, node)
     if config == "gain":
         network.conductance("OUT", "INN", 1 / FEEDBACK_OHM)
         network.conductance("INN", "VCM", 1 / GROUND_OHM)
@@ -285,10 +348,11 @@ SLEW_SPAN = 1e-6
 GATE_POINTS = 25
 # M6 is taken as nearly off, not off, where the model asks it for no current
 SINK_FLOOR = 0.01
-# The screen counts a quarter of the off device's gate capacitance when on. At half,
-# the full model's falling phase came 3 % above the bound at the cold corners of
-# the chosen sizing, whose IBIAS droop lifts the tail current; at a quarter the
-# full model stays under 0.97 of the bound there, and under 0.81 on the first cut.
+# The screen counts a quarter of the off device's gate capacitance on the rising
+# edge and none on the falling one. IBIAS droops on the falling edge and lifts the
+# tail current, so with a quarter there the full model of the sizing with C_C of
+# 3.2 pF and I_T of 40 uA came up to 8 % above the bound at ff_3v0_m40c. With none
+# it stays under 0.95 of the bound for that sizing and 0.67 for the first cut.
 SCREEN_GATE = 0.25
 # The rising ramp starts once the step's charge has pulled n1 down and cut M6
 # off, and the falling one once n1 has risen to turn M6 on hard. Both delays
@@ -345,7 +409,7 @@ def _charge_at(vgs, axis, charge):
     return np.where(vgs < axis[0], charge[0] + slope * (vgs - axis[0]), np.interp(vgs, axis, charge))
 
 
-def slew_line(devices, vdd, vcm, ibias, cc_farad, rising):
+def slew_line(devices, vdd, vcm, ibias, cc_farad, rising, wiring=NO_WIRING):
     """The charge line of the rising or falling edge of the 1 V step about VCM, without R_Z."""
     low, high = vcm - INPUT_SPAN, vcm + INPUT_SPAN
     start = operating_point(devices, vdd, low if rising else high, ibias, vcm)
@@ -357,14 +421,17 @@ def slew_line(devices, vdd, vcm, ibias, cc_farad, rising):
     out = start.nodes["OUT"] + direction * x
 
     # node capacitances beside C_C and the off device's gate
-    c_tail = points["M1"].cjd + points["M2"].cjd + points["M5"].cjd + points["M5"].cgdol + max(points["M5"].cgd, 0.0)
-    c_n1 = points["M6"].cgg + points["M4"].cdd + points["M2"].cdd
+    c_tail = (points["M1"].cjd + points["M2"].cjd + points["M5"].cjd + points["M5"].cgdol + max(points["M5"].cgd, 0.0)
+              + wiring.total("tail"))
+    c_n1 = points["M6"].cgg + points["M4"].cdd + points["M2"].cdd + wiring.total("n1")
+    load_f = LOAD_F + wiring.total("OUT")
     vgs_axis, gate = gate_charge(devices[off], points[off].vds)
 
     # IBIAS carries the gates of M5, M7 and M8, and the drains of M7 and M5 couple into it
     c_bias = sum(points[name].cgg + points[name].cgsol + points[name].cgdol for name in ("M5", "M7", "M8"))
-    c_m7 = points["M7"].cgd + points["M7"].cgdol
-    c_m5 = points["M5"].cgd + points["M5"].cgdol
+    c_bias += wiring.total("IBIAS")
+    c_m7 = points["M7"].cgd + points["M7"].cgdol + wiring.between("IBIAS", "OUT")
+    c_m5 = points["M5"].cgd + points["M5"].cgdol + wiring.between("IBIAS", "tail")
     vsg8 = devices["M8"].diode(ibias)
 
     rate = np.full(SLEW_POINTS, start.i_tail / (cc_farad + c_tail + points[off].cgg))
@@ -383,8 +450,8 @@ def slew_line(devices, vdd, vcm, ibias, cc_farad, rising):
 
             # M6 carries what M7 gives less the load, CL and C_C
             source = devices["M7"].current(vsg8 + shift[index], vdd - out[index])
-            reach[index] = (source - (out[index] - vcm) / LOAD_OHM) / (LOAD_F + cc_farad)
-            sink = source - (out[index] - vcm) / LOAD_OHM - direction * (LOAD_F * rate[index] + compensation[index])
+            reach[index] = (source - (out[index] - vcm) / LOAD_OHM) / (load_f + cc_farad)
+            sink = source - (out[index] - vcm) / LOAD_OHM - direction * (load_f * rate[index] + compensation[index])
             n1[index] = devices["M6"].vgs(max(sink, SINK_FLOOR * start.i_out), out[index])
 
         # charge that the tail current must pay for each x
@@ -451,43 +518,43 @@ def edge_figures(time, progress, low=SLEW_LEVELS[0], high=SLEW_LEVELS[1]):
     return average, (high - before) * 2 * INPUT_SPAN / SLEW_WINDOW / 1e6
 
 
-def slew_limits(devices, op, cc_farad):
+def slew_limits(devices, op, cc_farad, load_f=LOAD_F):
     """Ramp rates of the fast starts in V/us: M7 against CL, C_C and the load, and M6 pulling down."""
     load_current = (SLEW_LEVELS[1] - 0.5) * 2 * INPUT_SPAN / LOAD_OHM
-    m7 = (op.i_out - load_current) / (LOAD_F + cc_farad)
+    m7 = (op.i_out - load_current) / (load_f + cc_farad)
 
     # M6 can pull down with n1 up to one saturation voltage below the tail of the falling step
     vin_low = op.vin - INPUT_SPAN
     tail_low = vin_low + devices["M2"].vgs(op.i_tail, max(op.nodes["tail"] - op.nodes["n1"], 0.3))
     n1_top = tail_low - op.points["M2"].vdsat
     sink = devices["M6"].current(n1_top, op.nodes["OUT"])
-    m6 = (sink - op.i_out - load_current) / (LOAD_F + cc_farad)
+    m6 = (sink - op.i_out - load_current) / (load_f + cc_farad)
     return m7 / 1e6, m6 / 1e6
 
 
 SLEW_ROWS = ("slew_rise", "slew_fall", "slew_rise_phase", "slew_fall_phase")
 
 
-def slew_bounds(devices, op, cc_farad):
+def slew_bounds(devices, op, cc_farad, load_f=LOAD_F):
     """Bounds of the slewing phases in V/us for the search's screen: the tail current into C_C and part of the off gate.
 
     cc_farad may be an array, which gives arrays. The full model adds the tail's junctions,
     n1's drift, IBIAS's droop and the lag of the rising edge; the droop raises the falling
-    edge's current, so the bound holds only through SCREEN_GATE, which a test checks.
+    edge's current, so the bound holds only with SCREEN_GATE on the rising edge alone, which a test checks.
     """
-    gates = {name: op.points[name].cgg - op.points[name].cgd + op.points[name].cgsol for name in ("M1", "M2")}
-    m7, m6 = slew_limits(devices, op, cc_farad)
-    rise = np.minimum(op.i_tail / (cc_farad + SCREEN_GATE * gates["M2"]) / 1e6, m7)
-    fall = np.minimum(op.i_tail / (cc_farad + SCREEN_GATE * gates["M1"]) / 1e6, m6)
+    gate = op.points["M2"].cgg - op.points["M2"].cgd + op.points["M2"].cgsol
+    m7, m6 = slew_limits(devices, op, cc_farad, load_f)
+    rise = np.minimum(op.i_tail / (cc_farad + SCREEN_GATE * gate) / 1e6, m7)
+    fall = np.minimum(op.i_tail / cc_farad / 1e6, m6)
     return {"slew_rise_phase": rise, "slew_fall_phase": fall}
 
 
-def slew_rates(devices, op, lines, rz_ohm, cc_farad, ugf_mhz):
+def slew_rates(devices, op, lines, rz_ohm, cc_farad, ugf_mhz, load_f=LOAD_F):
     """The four slew figures in V/us, each as the least of the pair's line and the output stage's limit.
 
     lines holds the rising and falling SlewLine for cc_farad; ugf_mhz sets the lag of the rising edge.
     """
-    m7, m6 = slew_limits(devices, op, cc_farad)
+    m7, m6 = slew_limits(devices, op, cc_farad, load_f)
     if not (m7 > 0 and m6 > 0):
         raise PredictError(f"the output stage cannot drive the load: M7 gives {m7:.3g} V/us and M6 {m6:.3g} V/us")
     if not (math.isfinite(ugf_mhz) and ugf_mhz > 0):
@@ -513,12 +580,12 @@ def third_harmonic(samples):
     return 2 * abs(spectrum[3])
 
 
-def hd3_terms(devices, op, rz_ohm, cc_farad, vdd, vcm, frequency=HD3_HZ, amplitude=HD3_AMPLITUDE):
+def hd3_terms(devices, op, rz_ohm, cc_farad, vdd, vcm, frequency=HD3_HZ, amplitude=HD3_AMPLITUDE, wiring=NO_WIRING):
     """Pair and second-stage third harmonic at the output of the gain-of-10 stage, as fractions of E.
 
     E is the output's amplitude; the defaults are the specification's point.
     """
-    network = build_network(op, rz_ohm, cc_farad, "gain")
+    network = build_network(op, rz_ohm, cc_farad, "gain", wiring=wiring)
     frequencies = np.array([frequency, 3 * frequency])
     drive = network.solve(frequencies, {}, extra=[("INP", None, 1.0)])
     out, inn, inp = network.index["OUT"], network.index["INN"], network.index["INP"]
@@ -552,7 +619,7 @@ def hd3_terms(devices, op, rz_ohm, cc_farad, vdd, vcm, frequency=HD3_HZ, amplitu
     for t in theta:
         vout = op.nodes["OUT"] + amplitude * math.sin(t)
         source = m7.current(vsg7, vdd - vout)
-        sink = source - (vout - vcm) / load - (LOAD_F + cc_farad) * omega * amplitude * math.cos(t)
+        sink = source - (vout - vcm) / load - (LOAD_F + wiring.total("OUT") + cc_farad) * omega * amplitude * math.cos(t)
         try:
             gate.append(m6.curve(vout).smooth_vgs([sink / m6.mos.w])[0])
         except gmid.TableError as error:
@@ -581,10 +648,10 @@ class Prediction:
     headroom: dict = field(default_factory=dict)
 
 
-def corner_devices(design, models, corner):
+def corner_devices(design, models, corner, post=False):
     devices = {}
     for name, mos in design.devices.items():
-        devices[name] = Device(mos, models.table(mos.model, corner.process), corner.temp)
+        devices[name] = Device(mos, models.table(mos.model, corner.process, post), corner.temp)
     return devices
 
 
@@ -628,13 +695,18 @@ class CornerModel:
     and tries many R_Z and C_C values on it.
     """
 
-    def __init__(self, design, models, corner):
+    def __init__(self, design, models, corner, parasitics=None, well_um=None):
         self.design = design
         self.models = models
         self.corner = corner
         self.vcm = corner.vdd / 2
-        self.devices = corner_devices(design, models, corner)
+        # the extracted block's devices carry less overlap charge, since the wiring brings its own
+        self.devices = corner_devices(design, models, corner, post=parasitics is not None)
         self.op = operating_point(self.devices, corner.vdd, self.vcm, design.ibias_ua * 1e-6, self.vcm)
+        if parasitics is not None and well_um is None and parasitics.well_area_um2 is not None:
+            well_um = (parasitics.well_area_um2, parasitics.well_perimeter_um)
+        self.wiring = layout_wiring(parasitics, well_um, models, corner, self.op.nodes["tail"])
+        self.load_f = LOAD_F + self.wiring.total("OUT")
         self.iq = (self.op.i_tail + self.op.i_out + self.op.ibias) * 1e6
         self._headroom = None
         self._hd3 = {}
@@ -646,7 +718,7 @@ class CornerModel:
             cc_farad = self.models.passives.capacitance(self.corner.cap, self.corner.temp, cc.w, cc.l)
         except passives.PassiveError as error:
             raise PredictError(str(error)) from None
-        return rz_ohm, cc_farad
+        return rz_ohm + self.wiring.series_ohm, cc_farad
 
     @property
     def headroom(self):
@@ -656,7 +728,7 @@ class CornerModel:
 
     def dc_gain(self):
         """Loop gain at the lowest frequency, where C_C is an open circuit."""
-        network = build_network(self.op, 1.0, 0.0, "loop")
+        network = build_network(self.op, 1.0, 0.0, "loop", wiring=self.wiring)
         return 20 * math.log10(abs(tian_loop(network, FREQUENCIES[:1])[0]))
 
     def loops(self, rz_ohm, cc_farad):
@@ -667,7 +739,7 @@ class CornerModel:
         unless the gain dips through 0 dB and back between two coarse points.
         """
         rz_ohm, cc_farad = np.atleast_1d(rz_ohm), np.atleast_1d(cc_farad)
-        network = build_network(self.op, None, None, "loop")
+        network = build_network(self.op, None, None, "loop", wiring=self.wiring)
         added = (
             (1 / rz_ohm)[:, None, None] * network.pattern(*sizing.PASSIVE_CONNECTIONS["rz"]),
             cc_farad[:, None, None] * network.pattern(*sizing.PASSIVE_CONNECTIONS["cc"]),
@@ -702,18 +774,21 @@ class CornerModel:
         key = float(cc_farad)
         if key not in self._lines:
             ibias = self.design.ibias_ua * 1e-6
-            self._lines[key] = {rising: slew_line(self.devices, self.corner.vdd, self.vcm, ibias, key, rising)
+            self._lines[key] = {rising: slew_line(self.devices, self.corner.vdd, self.vcm, ibias, key, rising, self.wiring)
                                 for rising in (True, False)}
         return self._lines[key]
 
     def slew(self, rz_ohm, cc_farad, ugf_mhz):
-        return slew_rates(self.devices, self.op, self.slew_lines(cc_farad), rz_ohm, cc_farad, ugf_mhz)
+        return slew_rates(self.devices, self.op, self.slew_lines(cc_farad), rz_ohm, cc_farad, ugf_mhz, self.load_f)
+
+    def slew_bounds(self, cc_farad):
+        return slew_bounds(self.devices, self.op, cc_farad, self.load_f)
 
     def hd3(self, rz_ohm, cc_farad):
         # kept per R_Z and C_C, since a search asks for HD3 before the full prediction does
         key = (rz_ohm, cc_farad)
         if key not in self._hd3:
-            terms = hd3_terms(self.devices, self.op, rz_ohm, cc_farad, self.corner.vdd, self.vcm)
+            terms = hd3_terms(self.devices, self.op, rz_ohm, cc_farad, self.corner.vdd, self.vcm, wiring=self.wiring)
             terms["total"] = terms["pair"] + terms["stage"]
             self._hd3[key] = terms
         return dict(self._hd3[key])
@@ -721,8 +796,8 @@ class CornerModel:
     def prediction(self, rz, cc):
         rz_ohm, cc_farad = self.passive_values(rz, cc)
         op = self.op
-        loop = loop_figures(FREQUENCIES, tian_loop(build_network(op, rz_ohm, cc_farad, "loop"), FREQUENCIES))
-        opened = build_network(op, rz_ohm, cc_farad, "open")
+        loop = loop_figures(FREQUENCIES, tian_loop(build_network(op, rz_ohm, cc_farad, "loop", wiring=self.wiring), FREQUENCIES))
+        opened = build_network(op, rz_ohm, cc_farad, "open", wiring=self.wiring)
         response = opened.solve(FREQUENCIES, {}, extra=[("INP", None, 1.0)])
         open_loop = loop_figures(FREQUENCIES, response[:, opened.index["OUT"]], "open-loop")
         slew = self.slew(rz_ohm, cc_farad, loop.ugf)
@@ -743,8 +818,8 @@ class CornerModel:
         return prediction
 
 
-def predict_corner(design, models, corner):
-    return CornerModel(design, models, corner).prediction(design.rz, design.cc)
+def predict_corner(design, models, corner, parasitics=None):
+    return CornerModel(design, models, corner, parasitics).prediction(design.rz, design.cc)
 
 
 # all corners
@@ -755,19 +830,33 @@ def check_rows(spec):
             raise PredictError(f"{spec.path}: binding row {row.name!r} has no prediction")
 
 
-def predictions(design, spec, models, corners=None):
-    """A Prediction at each named corner, or at every corner of the limits."""
+def predictions(design, spec, models, corners=None, parasitics=None):
+    """A Prediction at each named corner, or at every corner of the limits; with parasitics, of the extracted block."""
     check_rows(spec)
     chosen = spec.corners if corners is None else [spec.corner(name) for name in corners]
-    return [predict_corner(design, models, corner) for corner in chosen]
+    return [predict_corner(design, models, corner, parasitics) for corner in chosen]
+
+
+def load_parasitics(path, well=True):
+    """parasitics.toml, without the pair's well where sign-off's netlist, which has none, is the reference."""
+    if path is None:
+        return None
+    from truslew import parasitics
+    try:
+        found = parasitics.load(path)
+    except parasitics.ParasiticsError as error:
+        raise PredictError(str(error)) from None
+    return found if well else found.without_well()
 
 
 def predict(sizing_path="design/ota/sizing.toml", limits_path="signoff/ota.toml", corners=None,
-            tables="build/tables", passive_folder="build/passives", models=None):
+            tables="build/tables", passive_folder="build/passives", models=None, parasitics_path=None, well=True):
     """{corner: {row: value}} of the binding rows."""
     design, spec = load_inputs(sizing_path, limits_path)
-    models = models or Models.load(tables, passive_folder)
-    return {prediction.corner: dict(prediction.rows) for prediction in predictions(design, spec, models, corners)}
+    models = models or Models.load(tables, passive_folder, post=parasitics_path is not None)
+    wiring = load_parasitics(parasitics_path, well)
+    found = predictions(design, spec, models, corners, wiring)
+    return {prediction.corner: dict(prediction.rows) for prediction in found}
 
 
 def load_inputs(sizing_path, limits_path):

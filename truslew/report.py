@@ -17,9 +17,9 @@ class Report:
     faults: list
 
 
-def evaluate(design, spec, models, corners=None, faults=True):
-    predictions = predict.predictions(design, spec, models, corners)
-    return Report(design, spec, predictions, fault_margins(design, models, spec) if faults else [])
+def evaluate(design, spec, models, corners=None, faults=True, parasitics=None):
+    predictions = predict.predictions(design, spec, models, corners, parasitics)
+    return Report(design, spec, predictions, fault_margins(design, models, spec, parasitics) if faults else [])
 
 
 # faults
@@ -38,20 +38,20 @@ def cut_compensation(design):
     return dataclasses.replace(design, cc=cc)
 
 
-def fault_margins(design, models, spec):
+def fault_margins(design, models, spec, parasitics=None):
     """Slew and UGF with the tail halved at the ss corners, phase margin with C_C cut to a third at ff, -40 C."""
     results = []
     halved = halved_tail(design)
     for corner in spec.corners:
         if corner.process == "ss":
-            prediction = predict.predict_corner(halved, models, corner)
+            prediction = predict.predict_corner(halved, models, corner, parasitics)
             for row in ("slew_rise", "slew_fall", "ugf"):
                 results.append(("tail halved", corner.name, row, prediction.rows[row]))
     cut = cut_compensation(design)
     for corner in spec.corners:
         if corner.process == "ff" and corner.vdd == min(c.vdd for c in spec.corners) and corner.temp == min(c.temp for c in spec.corners):
             try:
-                value = predict.predict_corner(cut, models, corner).rows["phase_margin"]
+                value = predict.predict_corner(cut, models, corner, parasitics).rows["phase_margin"]
             except predict.PredictError:
                 value = -math.inf
             results.append(("C_C cut to a third", corner.name, "phase_margin", value))
@@ -128,12 +128,15 @@ def main(argv=None):
     parser.add_argument("--limits", default="signoff/ota.toml")
     parser.add_argument("--tables", default="build/tables")
     parser.add_argument("--passives", default="build/passives")
+    parser.add_argument("--parasitics", help="parasitics.toml of the extracted layout, whose wiring and well are added")
+    parser.add_argument("--no-well", action="store_true", help="leave out the pair's well, as sign-off's netlist does")
     parser.add_argument("--no-faults", action="store_true", help="leave out the fault margins")
     args = parser.parse_args(argv)
     try:
         design, spec = predict.load_inputs(args.sizing, args.limits)
-        models = predict.Models.load(args.tables, args.passives)
-        report = evaluate(design, spec, models, faults=not args.no_faults)
+        models = predict.Models.load(args.tables, args.passives, post=args.parasitics is not None)
+        wiring = predict.load_parasitics(args.parasitics, well=not args.no_well)
+        report = evaluate(design, spec, models, faults=not args.no_faults, parasitics=wiring)
     except predict.PredictError as error:
         print(f"truslew predict: {error}", file=sys.stderr)
         return 2

@@ -12,12 +12,14 @@ import math
 import multiprocessing
 import os
 import sys
+import tempfile
+import tomllib
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 
-from truslew import gmid, limits, predict, render, report, sizing
+from truslew import gmid, limits, parasitics, predict, render, report, sizing, well
 
 OUT = "design/ota"
 HEADROOM = "headroom"
@@ -235,8 +237,11 @@ def choose(best, outcomes):
     return best
 
 
-def evaluate(chosen, choices, spec, models, grid, goals):
-    """Screen every R_Z and C_C of the grid on one device set, corner by corner."""
+def evaluate(chosen, choices, spec, models, grid, goals, wiring=None, wells=None):
+    """Screen every R_Z and C_C of the grid on one device set, corner by corner.
+
+    wiring is parasitics.toml, added unscaled; wells gives the pair's drawn well by (width, length).
+    """
     count = len(grid)
     outcome = Outcome(chosen, count)
     names = list(goals)
@@ -268,9 +273,10 @@ def evaluate(chosen, choices, spec, models, grid, goals):
     except predict.PredictError as error:
         return close(f"M6: {error}")
 
+    well_um = None if wiring is None else wells[chosen.pair_w, chosen.pair_l]
     for corner in corner_order(spec):
         try:
-            model = predict.CornerModel(design, models, corner)
+            model = predict.CornerModel(design, models, corner, wiring, well_um)
             gain = model.dc_gain()
         except predict.PredictError as error:
             return close(f"{corner.name}: {error}")
@@ -294,7 +300,7 @@ def evaluate(chosen, choices, spec, models, grid, goals):
         cc = np.array([value[1] for value in values])
         try:
             loop = model.loops(rz, cc)
-            bounds = predict.slew_bounds(model.devices, model.op, cc)
+            bounds = model.slew_bounds(cc)
         except predict.PredictError as error:
             return close(f"{corner.name}: {error}")
         # the slewing phases only by their upper bounds here, the full model comes with HD3
@@ -311,7 +317,9 @@ def evaluate(chosen, choices, spec, models, grid, goals):
 
     # most margin first, then HD3 at every corner and the full prediction
     index = np.flatnonzero(alive)
-    least = np.min([goals[name].slack(worst[name][index]) for name in names if name != "hd3"], axis=0)
+    # only the rows that the screen predicted; the others would read as missed everywhere
+    screened = [name for name in names if name != "hd3" and seen[name][index].all()]
+    least = np.min([goals[name].slack(worst[name][index]) for name in screened], axis=0)
     order = sorted(range(len(index)), key=lambda position: (-least[position], index[position]))
     for position in order:
         number = int(index[position])
@@ -378,11 +386,11 @@ class Search:
     outcomes: list
 
 
-def search(choices, spec, models, jobs=1, progress=None):
+def search(choices, spec, models, jobs=1, progress=None, wiring=None, wells=None):
     grid = passive_grid(choices, models)
     goals = targets(spec, choices)
     sets = device_sets(choices)
-    _shared.update(choices=choices, spec=spec, models=models, grid=grid, goals=goals)
+    _shared.update(choices=choices, spec=spec, models=models, grid=grid, goals=goals, wiring=wiring, wells=wells)
     best = None
     evaluated = []
     pool = multiprocessing.get_context("fork").Pool(jobs) if jobs > 1 else None
@@ -425,15 +433,67 @@ def unmet_rows(outcomes, goals):
     return found
 
 
-def write(result, spec, choices, models, out):
+def write(result, spec, choices, models, out, wiring=None):
     best = result.best
-    faults = report.fault_margins(best.design, models, spec)
+    faults = report.fault_margins(best.design, models, spec, wiring)
     text = sizing.to_text(best.design, best.predictions, spec, faults, result.sets, result.candidates)
     try:
         target = sizing.save(text, out)
     except sizing.SizingError as error:
         raise SizerError(f"the chosen sizing does not load: {error}") from None
     return [target] + render.write(sizing.load(target), out), faults
+
+
+# the layout's parasitics
+
+def pair_wells(choices, models, grid, folder):
+    """(area um2, perimeter um) of the pair's drawn n-well for every pair width and length of the choices."""
+    from truslew.layout.__main__ import build
+    from truslew.layout.builder import LayoutError
+
+    found = {}
+    first = {name: values[0] for name, values in choices.lengths.items()}
+    for pair_w, pair_l in itertools.product(choices.pair_widths, choices.lengths["pair"]):
+        chosen = DeviceSet(-1, choices.i_tail_ua[0], choices.i_out_ua[0], pair_l, pair_w, first["mirror"],
+                           choices.mirror_widths[0], first["tail"], first["stage"])
+        try:
+            design = build_design(choices, chosen, models, grid[0])
+            gds = build(design, Path(folder) / f"pair_{pair_w:g}_{pair_l:g}", ["ota_pair"])[0]
+            drawn = well.well_of_gds(gds)
+        except (predict.PredictError, LayoutError, well.WellError, OSError) as error:
+            raise SizerError(f"the pair's well at {pair_w:g}/{pair_l:g} um: {error}") from None
+        found[pair_w, pair_l] = (drawn.area_um2, drawn.perimeter_um)
+    return found
+
+
+def drawn_sizing(path, wiring):
+    """The sizing at path if parasitics.toml was extracted from its layout, else None."""
+    try:
+        design = sizing.load(path)
+    except sizing.SizingError:
+        return None
+    return design if parasitics.drawn_table(design) == wiring.drawn else None
+
+
+def drawn_predictions(design, spec, models, goals, wiring):
+    """The drawn sizing's predictions at every corner with its own parasitics, or None at the first missed target."""
+    found = []
+    for corner in spec.corners:
+        prediction = predict.CornerModel(design, models, corner, wiring).prediction(design.rz, design.cc)
+        rows = dict(prediction.rows, **{HEADROOM: 1e3 * min(prediction.headroom.values())})
+        if not all(goals[name].meets(rows[name]) for name in goals):
+            return None
+        found.append(prediction)
+    return found
+
+
+def search_counts(path):
+    """device_sets and candidates of the search that found the sizing at path."""
+    try:
+        table = tomllib.loads(Path(path).read_text())["search"]
+        return int(table["device_sets"]), int(table["candidates"])
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise SizerError(f"{path}: no search counts to keep ({error})") from None
 
 
 def main(argv=None):
@@ -443,19 +503,44 @@ def main(argv=None):
     parser.add_argument("--tables", default="build/tables")
     parser.add_argument("--passives", default="build/passives")
     parser.add_argument("--out", default=OUT)
+    parser.add_argument("--parasitics", default=parasitics.OUT, help="the extracted layout's wiring, added to every candidate")
+    parser.add_argument("--schematic", action="store_true", help="size on the schematic, without parasitics")
+    parser.add_argument("--drawn", default="design/ota/sizing.toml", help="the sizing that the layout was drawn from")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     args = parser.parse_args(argv)
 
     def say(message):
         print(f"truslew size: {message}", file=sys.stderr, flush=True)
 
+    kept = None
     try:
         spec = limits.load(args.limits)
         choices = sizing.load_choices(args.choices, spec)
-        models = predict.Models.load(args.tables, args.passives)
+        wiring = None if args.schematic else predict.load_parasitics(args.parasitics)
+        models = predict.Models.load(args.tables, args.passives, post=wiring is not None)
         sizing.check_lengths(choices, models)
         predict.check_rows(spec)
-        result = search(choices, spec, models, jobs=max(1, args.jobs), progress=say)
+        goals = targets(spec, choices)
+
+        # the drawn sizing stays while it meets every target with its own parasitics, so the loop ends
+        drawn = None if wiring is None else drawn_sizing(args.drawn, wiring)
+        if drawn is not None:
+            kept = drawn_predictions(drawn, spec, models, goals, wiring)
+            if kept is None:
+                say(f"the drawn sizing of {args.drawn} misses a target with its own parasitics; searching")
+        elif wiring is not None:
+            say(f"{args.parasitics} was not extracted from {args.drawn}; searching")
+
+        if kept is not None:
+            counts = search_counts(args.drawn)
+            outcome = Outcome(None, 0, drawn, kept, max(prediction.rows["iq"] for prediction in kept))
+            result = Search(outcome, *counts, [])
+        else:
+            wells = None
+            if wiring is not None:
+                with tempfile.TemporaryDirectory() as scratch:
+                    wells = pair_wells(choices, models, passive_grid(choices, models), scratch)
+            result = search(choices, spec, models, jobs=max(1, args.jobs), progress=say, wiring=wiring, wells=wells)
     except (SizerError, sizing.SizingError, limits.LimitsError, predict.PredictError, gmid.TableError) as error:
         say(str(error))
         return 2
@@ -469,11 +554,16 @@ def main(argv=None):
         return 1
 
     try:
-        written, faults = write(result, spec, choices, models, args.out)
+        written, faults = write(result, spec, choices, models, args.out, wiring)
     except (SizerError, predict.PredictError) as error:
         say(str(error))
         return 2
     best = result.best
+    if kept is not None:
+        say(f"kept the drawn sizing of {args.drawn}, {best.iq:.1f} uA at its worst corner with its own parasitics")
+        for path in written:
+            print(path)
+        return 0
     say(f"chose device set {best.device_set.index} with R_Z {best.design.rz.value:g} Ohm and C_C {best.design.cc.value:g} pF,"
         f" {best.iq:.1f} uA at its worst corner, from {result.candidates} candidates in {result.sets} device sets")
     for path in written:

@@ -6,33 +6,34 @@ cell = "ota"
 [bias]
 ibias_ua = 10.0
 bias_fingers = 4
-i_tail_ua = [20.0]
-i_out_ua = [175.0, 200.0]
+i_tail_ua = [40.0]
+i_out_ua = [300.0, 325.0]
 
 [length]
-pair = [1.0]
+pair = [2.0]
 mirror = [4.0]
-tail = [2.0]
-stage = [0.5]
+tail = [1.0]
+stage = [1.0]
 
 [width]
 finger = [2.5, 5.0, 10.0]
 bias_finger = 10.0
-pair = [160.0]
+pair = [320.0]
 mirror = [20.0]
 
 [compensation]
-cc_pf = [1.6, 1.8]
-rz_kohm = [5.5, 6.0]
+cc_pf = [3.0, 3.2]
+rz_kohm = [4.0, 4.5]
 rz_width_um = 1.0
 
+# at least 10 % of each limit, as load_choices asks
 [margin]
-dc_gain = 2.0
-ugf = 0.5
-phase_margin = 3.0
+dc_gain = 7.0
+ugf = 1.0
+phase_margin = 6.0
 slew_rise = 0.5
 slew_fall = 1.5
 slew_rise_phase = 0.6
 slew_fall_phase = 0.6
-hd3 = 3.0
-iq = 0.0
+hd3 = 6.0
+iq = 80.0

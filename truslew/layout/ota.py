@@ -103,9 +103,12 @@ def assemble(layout, design, paths):
     load_cell = drawn[mirror.NAME]
     load_n1_height = min(y1 for y1, _ in load_cell.tracks["N1"]) - load_cell.cell.dbbox().bottom
     load = Placed(top, load_cell, column, first_n1[0] - load_n1_height)
-    second = Placed(top, drawn[SECOND], load.box.right + GROUP_GAP, load.box.bottom)
-    bias = Placed(top, drawn[BIAS], 0, input_pair.box.top + GROUP_GAP)
-    jog_x = snap((load.box.right + second.box.left) / 2)
+    # a C_C wider than the mirror pushes R_Z and M6 out, so that R_Z's via stacks clear its plates
+    cc_right = column + capacitor.cell.dbbox().width()
+    gap_left = max(load.box.right, cc_right)
+    second_x = max(load.box.right + GROUP_GAP, cc_right + resistor.extent.width() + 2 * GROUP_GAP)
+    second = Placed(top, drawn[SECOND], second_x, load.box.bottom)
+    jog_x = snap((gap_left + second.box.left) / 2)
 
     # n1 and n2 bridges, pair to mirror
     for net in ("N1", "N2"):
@@ -122,6 +125,14 @@ def assemble(layout, design, paths):
     rz_offset = place_cell(top, resistor.cell, jog_x - resistor.extent.width() / 2, rz_base)
     low_pad, high_pad = (pad.moved(rz_offset) for pad in resistor.ends)
     rz_x = snap(low_pad.center().x)
+
+    # C_C over the mirror, and the bias row above whichever of the pair, R_Z and C_C reaches higher
+    cc_offset = place_cell(top, capacitor.cell, column, rz_base)
+    plate = capacitor.bottom.moved(cc_offset)
+    top_plate = capacitor.top.moved(cc_offset)
+    rz_top = resistor.cell.dbbox().moved(rz_offset).top
+    cc_top = capacitor.cell.dbbox().moved(cc_offset).top
+    bias = Placed(top, drawn[BIAS], 0, max(input_pair.box.top, rz_top, cc_top) + GROUP_GAP)
 
     # n1 jog: mirror, gate of M6 and the low end of R_Z
     load_n1 = load.track("N1")
@@ -152,10 +163,6 @@ def assemble(layout, design, paths):
     for y1, y2 in [pair_tail] + bias_tails:
         build.via("Metal3", "Metal4", db.DBox(tail_x - TRUNK / 2, y1, tail_x + TRUNK / 2, y2))
 
-    # C_C over the mirror, below the bias row
-    cc_offset = place_cell(top, capacitor.cell, column, rz_base)
-    plate = capacitor.bottom.moved(cc_offset)
-    top_plate = capacitor.top.moved(cc_offset)
     if plate.top + GROUP_GAP > bias.box.bottom + 1e-9:
         raise LayoutError(f"{NAME}: C_C reaches y = {plate.top:g} um, into the bias row")
     if top_plate.right > low_landing.left:
