@@ -220,51 +220,51 @@ and prints vos_mv only if OUT follows within 1 %.
 Figures after extraction
 ------------------------
 
-The CI run on a fresh clone of 6ff76b5 gave these figures on the extracted
-netlist. Every binding row and both of our slewing-phase rows pass at all 9
-corners. The sizing document compares the worst corners with those of the
-previous sizing (section After extraction).
+The CI run on a fresh clone of 91bdf64 gave these figures on the extracted
+netlist. Every binding row and both of our slewing-phase rows keep at least
+10 % of their limit at all 9 corners. The layout document gives each row's
+worst corner beside the schematic and the prediction (section Rows after
+extraction).
 
 =============  =========  ========  ========  ===========  ===========  ========  ========
 corner         dc_gain    ugf       pm        slew_rise    slew_fall    hd3       iq
                (dB)       (MHz)     (deg)     (V/us)       (V/us)       (dBc)     (uA)
 =============  =========  ========  ========  ===========  ===========  ========  ========
-tt             75.33      16.35     74.09     8.409        10.55        -73.88    231.19
-ss_3v0_m40c    77.32      21.74     80.57     7.886        10.12        -75.99    230.93
-ss_3v0_125c    72.86      11.10     75.95     7.539        9.076        -66.33    231.05
-ss_3v6_m40c    77.53      21.86     80.70     7.932        10.11        -77.63    231.22
-ss_3v6_125c    73.17      11.14     76.10     7.581        9.072        -68.77    231.31
-ff_3v0_m40c    76.87      21.96     70.69     9.365        12.19        -77.78    231.13
-ff_3v0_125c    72.36      12.36     64.79     8.935        10.88        -68.15    231.25
-ff_3v6_m40c    77.05      22.05     70.84     9.418        12.19        -79.31    231.41
-ff_3v6_125c    72.62      12.41     64.92     8.983        10.87        -70.42    231.51
+tt             80.53      17.77     77.97     8.574        12.37        -78.95    380.26
+ss_3v0_m40c    82.18      25.49     72.60     7.958        11.73        -78.64    379.24
+ss_3v0_125c    77.91      11.70     84.17     7.687        10.60        -70.04    379.39
+ss_3v6_m40c    82.48      25.79     72.43     8.032        11.77        -81.96    380.67
+ss_3v6_125c    78.30      11.79     84.32     7.749        10.62        -75.43    380.52
+ff_3v0_m40c    81.89      23.39     69.44     9.436        14.25        -80.57    380.11
+ff_3v0_125c    77.52      12.45     72.75     9.149        12.80        -72.10    380.21
+ff_3v6_m40c    82.16      23.62     69.45     9.514        14.31        -83.60    381.57
+ff_3v6_125c    77.86      12.53     72.91     9.216        12.83        -77.09    381.36
 limit          >= 70      >= 10     >= 60     >= 5         >= 5         <= -60    <= 800
 =============  =========  ========  ========  ===========  ===========  ========  ========
 
-The DC gain at ff_3v0_125c, 2.36 dB above its limit, and the phase margin at
-the same corner, 4.79 degrees above it, are the tightest figures. The UGF at
-ss_3v0_125c keeps 1.10 MHz.
+The DC gain at ff_3v0_125c, 7.52 dB above its limit, is the tightest figure,
+then the phase margin at ff_3v0_m40c, 9.44 degrees above it.
 
 =============  ===============  ===============
 corner         slew_rise_phase  slew_fall_phase
                (V/us)           (V/us)
 =============  ===============  ===============
-tt             7.938            10.70
-ss_3v0_m40c    7.496            10.05
-ss_3v0_125c    7.158            9.488
-ss_3v6_m40c    7.534            10.07
-ss_3v6_125c    7.192            9.508
-ff_3v0_m40c    8.663            11.96
-ff_3v0_125c    8.306            11.23
-ff_3v6_m40c    8.702            11.98
-ff_3v6_125c    8.343            11.25
+tt             7.103            9.964
+ss_3v0_m40c    6.754            9.216
+ss_3v0_125c    6.470            8.885
+ss_3v6_m40c    6.808            9.254
+ss_3v6_125c    6.513            8.920
+ff_3v0_m40c    7.612            10.95
+ff_3v0_125c    7.398            10.49
+ff_3v6_m40c    7.669            10.99
+ff_3v6_125c    7.443            10.53
 limit          >= 5             >= 5
 =============  ===============  ===============
 
-Both slewing phases are slowest at ss_3v0_125c, the rising one at 7.16 V/us
-and the falling one at 9.49 V/us. The rising phase lies 0.4 to 0.7 V/us below
-the rising average at every corner, and the falling phase within 0.5 V/us of
-the falling average.
+Both slewing phases are slowest at ss_3v0_125c, the rising one at 6.47 V/us
+and the falling one at 8.89 V/us. The rising phase lies 1.2 to 1.9 V/us below
+the rising average at every corner, and the falling phase 1.7 to 3.3 V/us
+below the falling average.
 
 The hd2 and e_out columns below are not in ``values.csv``. They come from the
 hd3 bench's post log of a local sign-off run on the tree of 6ff76b5, whose
@@ -457,26 +457,25 @@ The sizing faults patch the loader of ``design/ota/sizing.toml``
 never runs the sizer, so each fault is judged on the extracted netlist of the
 layout it implies. The layout fault patches the top cell's script to leave
 out the via stack under the low end of R_Z, which opens the compensation node
-in the layout alone. In a local sign-off run on the tree of 6ff76b5 every
-entry was caught, and the two entries that follow the slew model's fault
-margins (slew_fall and our rising slewing-phase row with the tail halved)
-were caught in a run of ``signoff run signoff/ota.toml --only faults`` on the
-same tree with them added:
+in the layout alone. In a local sign-off run on the tree of 91bdf64 every entry
+was caught, as in the CI run on a fresh clone of it:
 
 ====================  ====================  ===================================================
 fault                 entry                 caught by
 ====================  ====================  ===================================================
-tail halved           spec:ugf              6.06 MHz at ss_3v0_125c, 5 corners outside
-tail halved           spec:slew_rise        3.82 V/us at ss_3v0_125c, all 9 outside
-tail halved           spec:slew_fall        4.34 V/us at ss_3v0_125c, 5 corners outside
-tail halved           spec:slew_rise_phase  3.77 V/us at ss_3v0_125c, all 9 outside
-C_C cut to a third    spec:phase_margin     25.16 deg at ff_3v0_125c, all 9 outside
+tail halved           spec:ugf              5.90 MHz at ss_3v0_125c, 5 corners outside
+tail halved           spec:slew_rise        3.79 V/us at ss_3v0_125c, all 9 outside
+tail halved           spec:slew_fall        4.82 V/us at ss_3v0_125c, 2 corners outside
+tail halved           spec:slew_rise_phase  3.45 V/us at ss_3v0_125c, all 9 outside
+C_C cut to a third    spec:phase_margin     21.20 deg at ff_3v0_m40c, all 9 outside
 nz opened             lvs:ota               n1 split from the low end of R_Z
-nz opened             spec:phase_margin     -32.30 deg at ss_3v0_m40c, all 9 outside
+nz opened             spec:phase_margin     -44.54 deg at ff_3v6_m40c, all 9 outside
 ====================  ====================  ===================================================
 
-The halved tail's slew_fall entry came with the present slew model, which
-puts that edge at 4.77 to 4.96 V/us at the ss corners (the sizing document,
-section The chosen sizing). A deleted guard ring is not planted yet, because
+The halved tail's slew_fall entry is caught at only two corners, and the
+predictor, which puts that edge at 5.43 to 5.84 V/us at the ss corners with
+the layout's parasitics, expects it to pass (the sizing document, section The
+chosen sizing). The slew model's falling average is the figure that it gets
+least right (section Slew against the bench there). A deleted guard ring is not planted yet, because
 it needs the guard-ring check of our rule scripts. It stands in the pending
 list as ``truslew:faults/guard_ring``.

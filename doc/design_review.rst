@@ -299,13 +299,12 @@ with 76.33 dB. The 5/1 um case predicts 71.20 dB and ngspice gives 71.20 dB
 for the netlist rendered from it, so it does not fall below 70 dB as the test
 expects and stands as the listed miss ``truslew:miss/dr7-mirror-5-1``. The
 review's 69.5 dB came from a sizing of its own. At ff_3v0_125c the same
-mirror predicts 70.76 dB, less than the 2 dB that the sizer keeps. The first
+mirror predicts 70.76 dB, 0.76 dB over the limit, where the sizer now keeps 7.3 dB. The first
 cut reads 75.84 dB at its worst corner (ff_3v0_125c), and ngspice agreed
 within 0.01 dB at the second simulation's three corners. The chosen sizing
-has a 20/4 um mirror and keeps the sizer's 2 dB at every corner (the sizing
-document, section The chosen sizing), so the cascode was not needed, and the
-loop bench meets the row on the schematic at all 9 corners. The row is not
-held after extraction yet.
+has a 20/4 um mirror and 325 uA in the second stage, and keeps 7.52 dB over
+the limit after extraction at ff_3v0_125c (the layout document, section Rows
+after extraction), so the cascode was not needed.
 
 .. _DR8:
 

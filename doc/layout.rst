@@ -243,9 +243,9 @@ their limit after extraction at all 9 corners. The table gives each row at
 its worst corner after extraction, beside the schematic figure, the
 prediction with the layout's parasitics and the pair's well (``sizing.toml``,
 written by ``truslew size``), and the margin after extraction in % of the
-limit. The extracted column is from a local ``signoff run signoff/ota.toml``
-on the committed tree and the schematic one from a local run of ``signoff sim
---schematic`` of the loop, slew, supply and hd3 benches on the same tree.
+limit. The extracted column is from the CI run on a fresh clone of 91bdf64
+and the schematic one from a local run of ``signoff sim --schematic`` of the
+loop, slew, supply and hd3 benches on the same tree.
 
 ===============  ============  ===========  ==========  ===========  ======
 row              worst corner  schematic    predicted   extracted    margin

@@ -89,13 +89,11 @@ one. The res corners move only the sheet. The cap corners scale only the
 area, by 0.9 and 1.1. The perimeter term of 40 aF/um is the same at every
 corner, and the capacitor moves by less than 0.05 % between -40 and 125 C.
 
-For the chosen sizing in ``design/ota/sizing.toml`` (rppd 1 x 21.075 um,
-cap_cmim 34.59 x 34.59 um), ``passives.load()`` on this fit gives R_Z from
-4915 Ohm (bcs, -40 C) through 5501 Ohm (typ, 27 C) to 6160 Ohm (wcs, 125 C),
-and C_C from 1.620 pF (bcs) through 1.800 pF (typ) to 1.980 pF (wcs). Note
-that R_Z is a little longer than the longest strip measured (20 um). The
-resistor form is linear in L, but that length has no measured point of its
-own.
+For the chosen sizing in ``design/ota/sizing.toml`` (rppd 1 x 15.25 um,
+cap_cmim 46.135 x 46.135 um), ``passives.load()`` on this fit gives R_Z from
+3577 Ohm (bcs, -40 C) through 4000 Ohm (typ, 27 C) to 4475 Ohm (wcs, 125 C),
+and C_C from 2.881 pF (bcs) through 3.200 pF (typ) to 3.519 pF (wcs). R_Z
+lies between the measured strips of 10 and 20 um.
 
 Use
 ---

@@ -8,16 +8,28 @@ reads the rows from ``signoff/ota.toml``, which includes the specification
 short file of design choices, ``design/ota/choices.toml``. It keeps the
 candidate with the least supply current that meets every binding row at every
 corner with our margins. Each candidate is judged by the predictor,
-``truslew predict``, which works from the gm/ID tables and the passive values
-alone and runs no SPICE.
+``truslew predict``, which works from the gm/ID tables, the passive values
+and the extracted layout's wiring (``design/ota/parasitics.toml``) alone and
+runs no SPICE.
 
 .. code-block:: console
 
    $ .venv/bin/truslew size
+   truslew size: the drawn sizing of design/ota/sizing.toml misses a target with its own parasitics; searching
    truslew size: 180 uA nominal: 288 of 30240 device sets, 38880 candidates, best none
    ...
-   truslew size: 230 uA nominal: 4032 of 30240 device sets, 544320 candidates, best 231.2 uA
-   truslew size: chose device set 646 with R_Z 5500 Ohm and C_C 1.6 pF, 231.2 uA at its worst corner, from 544320 candidates in 4032 device sets
+   truslew size: 375 uA nominal: 15552 of 30240 device sets, 2099520 candidates, best 380.3 uA
+   truslew size: 380 uA nominal: 16128 of 30240 device sets, 2177280 candidates, best 380.3 uA
+   truslew size: chose device set 19545 with R_Z 4000 Ohm and C_C 3.2 pF, 380.3 uA at its worst corner, from 2177280 candidates in 16128 device sets
+
+Once the layout of a sizing has been drawn and extracted, and it still meets
+every target with its own parasitics, the command keeps it and searches no
+more (see Sizing against the extracted block):
+
+.. code-block:: console
+
+   $ .venv/bin/truslew size
+   truslew size: kept the drawn sizing of design/ota/sizing.toml, 380.3 uA at its worst corner with its own parasitics
 
 It writes ``design/ota/sizing.toml`` and renders the netlists, the xschem
 schematic ``ota.sch`` and the symbol ``ota.sym`` beside it. All of them say in
@@ -71,16 +83,22 @@ swing (see Headroom).
    ===============  ===========  ==================================================================
    row              margin       reason
    ===============  ===========  ==================================================================
-   dc_gain          2 dB         the loss in extraction
-   ugf              0.5 MHz      capacitance from ``n1`` to OUT after extraction adds to C_C
-   phase_margin     6 deg        extraction took 4.4 degrees on the first re-size
-   slew_rise        0.5 V/us     extraction and the slew model's error on the average
-   slew_fall        0.5 V/us     extraction and the slew model's error on the average
-   slew_rise_phase  0.6 V/us     the phase lost up to 10 % in extraction on the first laid-out sizing
-   slew_fall_phase  0.6 V/us     as for the rising edge
-   hd3              3 dB         the prediction reads a little above the hd3 bench
-   iq               0 uA         supply current is exact against the supply bench
+   dc_gain          7.3 dB       10 % of 70 dB, and the prediction reads up to 0.2 dB high
+   ugf              1.4 MHz      10 % of 10 MHz, and up to 3 % high at -40 C
+   phase_margin     6.5 deg      10 % of 60 deg, and up to 0.9 deg high
+   slew_rise        1.3 V/us     10 % of 5 V/us, and the falling average up to 14 % high
+   slew_fall        1.3 V/us     as for slew_rise
+   slew_rise_phase  0.85 V/us    10 % of 5 V/us, and the slewing phases up to 5 % high
+   slew_fall_phase  0.85 V/us    as for slew_rise_phase
+   hd3              6.5 dB       10 % of -60 dBc, and the prediction reads up to 0.5 dB low
+   iq               80 uA        10 % of 800 uA; the supply current agrees within 1 %
    ===============  ===========  ==================================================================
+
+Each margin is 10 % of its row's limit, which the block must keep after
+extraction, plus what the prediction with the layout's parasitics missed
+sign-off's figures by on the sizing of 6ff76b5 (``truslew bench-check
+--parasitics`` on a local sign-off run of that tree). ``truslew size`` refuses
+a choices file with a margin below 10 % of its limit.
 
 A margin is a target of ours. It moves no limit, and ``sizing.toml`` reports
 every margin against the limit itself. The limit of the two slewing-phase rows
@@ -129,145 +147,157 @@ The same choices give the same file byte for byte, whatever the number of
 worker processes (``--jobs``, one per core by default), because the outcomes of
 each current level are merged in grid order. On two cores the whole search
 took 122 s (one run of the whole process at 6ff76b5, wall time), and its
-files came out equal to the committed ones.
+files came out equal to the committed ones. The search of the second pass
+below, whose output is shown at the top, took 56 s on eight cores (one run,
+wall time). It ran before two mends of the search. The falling edge's screen
+bound now counts none of the off gate (section Screen and check in the
+search). The order of candidates within a device set now counts only the rows
+that the screen predicted, where slew_rise and slew_fall had read as missed
+for every candidate. A search with the present code was not run, since the sizer keeps
+the drawn sizing.
+
+Sizing against the extracted block
+----------------------------------
+
+Every row binds after extraction, so the sizer predicts the extracted block.
+``design/ota/parasitics.toml`` is an input beside the choices. It holds the
+wiring capacitance of every net of the nodal model to ground and to each other
+net, the series resistance of the wiring along the R_Z and C_C branch, the
+area and perimeter of the pair's drawn n-well and the sizing it was extracted
+from (the layout document, section Parasitics). ``make parasitics`` writes a
+fresh copy from the layout of every CI run, and sign-off holds the two equal.
+
+For every candidate the predictor then does four things:
+
+- It adds the wiring unscaled, because the routes follow the floorplan and not
+  the device widths.
+- It adds the wiring's resistance to R_Z.
+- It adds the pair's n-well from ``tail`` to ground, valued from the kit's
+  n-well junction (``isolbox`` in ``diodes.lib``) at ``tail``'s voltage and
+  the corner's temperature. Magic's extraction gives the well no capacitance,
+  so sign-off's netlist does not hold it, but the silicon does. For a
+  candidate the sizer draws the candidate's own pair with ``truslew.layout``
+  and measures its well.
+- It takes every device from the post-layout tables (``pre_layout=0``, as
+  Magic writes the extracted devices; see the tables document).
+
+The wiring of one layout is a guess for another, so the loop must end. If
+``parasitics.toml`` names the sizing of ``design/ota/sizing.toml`` and that
+sizing meets every target with its own parasitics at every corner, ``truslew
+size`` keeps it and writes it again with the new predictions. Otherwise it
+searches. A layout of a new sizing gives new wiring, and the next run either
+keeps that sizing or searches once more.
+
+The passes
+~~~~~~~~~~
+
+The first search used the wiring of the layout of 6ff76b5 (a 160/1 um pair).
+Each pass below was drawn, extracted and predicted with its own parasitics
+(``truslew predict --parasitics``, local runs), and the last one was signed
+off.
+
+.. list-table:: The passes of the sizing against its own extracted wiring
+   :header-rows: 1
+
+   * - pass
+     - sizing
+     - iq
+     - worst margins with its own parasitics
+   * - 1
+     - I_T 30 uA, I6 325 uA, pair 480/1, M6 112.5/1, M7 1300/2, R_Z 4 kOhm,
+       C_C 2.6 pF
+     - 367.0 uA
+     - phase_margin 62.88 deg at ff_3v0_m40c (target 66.5), slew_rise
+       5.70 V/us and slew_rise_phase 5.73 V/us at ss_3v0_125c (targets 6.3
+       and 5.85); searched again
+   * - 2
+     - I_T 40 uA, I6 325 uA, pair 320/2, M6 90/1, M7 1300/1, R_Z 4 kOhm,
+       C_C 3.2 pF
+     - 380.3 uA
+     - dc_gain 77.69 dB at ff_3v0_125c (target 77.3), headroom 58 mV at
+       ss_3v0_m40c (50 mV), ugf 11.89 MHz at ss_3v0_125c (11.4); kept
+
+The first pass missed because its 480 um pair tripled the pair's area. Its
+wiring on ``tail`` rose from 212 to 528 fF, on n1 from 96 to 249 fF and on n2
+from 107 to 219 fF, and its well from 2014 to 3960 um2. With that wiring the second
+search moved to a 320/2 um pair, 40 uA of tail current and 3.2 pF, and its
+own layout met every target, so the third run of ``truslew size`` kept it.
+The supply current came out at 380 uA, about 50 uA above the 330 uA that a
+schematic run of I6 = 300 uA with a 4 um mirror had suggested. DC gain at the
+hot corners is what costs it. The second stage must reach 77.3 dB at
+ff_3v0_125c with 10 kOhm of load, and the pair must slew C_C of 3.2 pF, which
+holds the phase margin against the wiring.
 
 The chosen sizing
 -----------------
 
-.. table:: The sizing chosen by ``truslew size`` at 6ff76b5
+.. table:: The sizing kept by ``truslew size``
 
    ======  ============  ========  =======  =======  ==============================
    device  model         W (um)    L (um)   fingers  role
    ======  ============  ========  =======  =======  ==============================
-   M1, M2  sg13_hv_pmos  160       1        16       input pair, gm/ID 18.3 at tt
+   M1, M2  sg13_hv_pmos  320       2        32       input pair
    M3, M4  sg13_hv_nmos  20        4        2        mirror load
-   M5      sg13_hv_pmos  80        2        8        tail, I_T = 20 uA
-   M6      sg13_hv_nmos  37.5      0.5      15       second stage
-   M7      sg13_hv_pmos  800       2        80       second-stage source, I6 = 200 uA
-   M8      sg13_hv_pmos  40        2        4        bias diode on IBIAS
-   R_Z     rppd          1         21.075   1        5.5 kOhm at typ
-   C_C     cap_cmim      32.605    32.605   1        1.6 pF at typ
+   M5      sg13_hv_pmos  160       1        16       tail, I_T = 40 uA
+   M6      sg13_hv_nmos  90        1        9        second stage
+   M7      sg13_hv_pmos  1300      1        130      second-stage source, I6 = 325 uA
+   M8      sg13_hv_pmos  40        1        4        bias diode on IBIAS
+   R_Z     rppd          1         15.25    1        4 kOhm at typ
+   C_C     cap_cmim      46.135    46.135   1        3.2 pF at typ
    ======  ============  ========  =======  =======  ==============================
 
-The search evaluated 544320 candidates in 4032 of the 30240 device sets and
-chose device set 646. The supply current is 231 uA at its worst corner, set by
-the second stage. I_T and C_C both sit at the bottom of their ranges. The
-slewing phase goes with I_T over C_C and the pair's gate capacitance, and a
-small C_C and a short, narrow pair buy it more cheaply than tail current. The
-160/1 um pair has a quarter of the gate area of the previous 320/2 um pair. R_Z
-is about ten times 1/gm6 (521 Ohm at tt), which places a left-half-plane zero
-near the UGF and holds 67.95 degrees of phase margin at ff_3v0_125c. The simple
-mirror, now 4 um long, still gives the DC-gain target at every corner, if only
-by 0.46 dB at ff_3v0_125c, so the low-voltage cascode that the amplifier allows
-was not needed.
+The second search evaluated 2177280 candidates in 16128 of the 30240 device
+sets and chose device set 19545. The supply current is 380 uA at its worst
+corner, set by the second stage.
 
-Most leaner device sets miss the DC-gain target, and the last of them fall to
-the rising edge's slewing phase and to HD3, both at ss_3v0_125c. Of the 3456
-device sets below 230 uA of nominal current, 3215 miss the DC-gain target, 34
-the headroom and 145 the loop or the slew bounds. Of the 62 left, 47 lose
-every candidate to the full slew model, mostly on the rising edge's slewing
-phase. In the other 15 every candidate that holds the slew model misses the
-HD3 target, the best by 0.13 dB at -62.87 dBc (a search of the same grid at
-6ff76b5 that logged why each device set was dropped).
-
-.. table:: Predictions of the chosen sizing, from ``truslew predict`` at 6ff76b5
+.. table:: Predictions of the chosen sizing with its own parasitics and the pair's well, from ``truslew size`` (``sizing.toml``)
 
    ============  =======  =====  =====  =========  =========  ==========  ==========  ======  =====  ========
    corner        dc_gain  ugf    pm     slew_rise  slew_fall  rise phase  fall phase  hd3     iq     headroom
    ============  =======  =====  =====  =========  =========  ==========  ==========  ======  =====  ========
    (unit)        dB       MHz    deg    V/us       V/us       V/us        V/us        dBc     uA     mV
-   tt            75.42    16.87  77.59  9.062      10.84      7.966       11.14       -73.55  230.9  336
-   ss_3v0_m40c   77.37    22.66  84.02  8.815      10.17      7.701       10.43       -75.17  230.6  82
-   ss_3v0_125c   72.97    11.39  79.28  7.527      9.672      7.299       9.917       -66.12  230.8  226
-   ss_3v6_m40c   77.57    22.79  84.17  8.881      10.17      7.728       10.44       -76.79  230.8  381
-   ss_3v6_125c   73.28    11.44  79.44  7.587      9.691      7.331       9.953       -68.49  231.0  528
-   ff_3v0_m40c   76.91    22.71  73.89  10.66      12.16      8.140       12.49       -77.46  230.7  192
-   ff_3v0_125c   72.46    12.72  67.95  9.191      11.57      7.939       11.86       -68.31  231.0  232
-   ff_3v6_m40c   77.08    22.81  74.04  10.74      12.18      8.106       12.52       -79.08  231.0  492
-   ff_3v6_125c   72.72    12.77  68.08  9.263      11.59      7.942       11.88       -70.60  231.2  407
+   tt            80.75    18.27  77.81  7.600      12.49      6.770       11.14       -78.16  379.0  307
+   ss_3v0_m40c   82.41    26.48  71.31  7.398      10.91      6.457       10.42       -77.63  377.8  58
+   ss_3v0_125c   78.10    11.89  84.56  6.654      9.987      6.260       9.797       -69.58  378.4  183
+   ss_3v6_m40c   82.71    26.78  71.15  7.489      10.79      6.517       10.37       -80.85  379.2  357
+   ss_3v6_125c   78.48    11.99  84.71  6.729      9.878      6.311       9.822       -74.61  379.5  485
+   ff_3v0_m40c   82.13    24.11  69.13  8.618      15.58      7.303       12.66       -80.14  378.7  165
+   ff_3v0_125c   77.69    12.62  73.16  7.790      13.98      7.028       11.57       -72.11  379.2  192
+   ff_3v6_m40c   82.40    24.34  69.16  8.721      15.45      7.366       12.70       -83.35  380.1  464
+   ff_3v6_125c   78.03    12.70  73.32  7.875      13.79      7.080       11.60       -77.00  380.3  456
    ============  =======  =====  =====  =========  =========  ==========  ==========  ======  =====  ========
 
-.. table:: Worst corner of every row for the chosen sizing, same run
-
-   ===============  ==========  ============  ===========  =========  ============
-   row              limit       worst corner  value        margin     our target
-   ===============  ==========  ============  ===========  =========  ============
-   dc_gain          >= 70 dB    ff_3v0_125c   72.46        2.46       72
-   ugf              >= 10 MHz   ss_3v0_125c   11.39        1.39       10.5
-   phase_margin     >= 60 deg   ff_3v0_125c   67.95        7.95       66
-   slew_rise        >= 5 V/us   ss_3v0_125c   7.527        2.53       5.5
-   slew_fall        >= 5 V/us   ss_3v0_125c   9.672        4.67       5.5
-   slew_rise_phase  >= 5 V/us   ss_3v0_125c   7.299        2.30       5.6
-   slew_fall_phase  >= 5 V/us   ss_3v0_125c   9.917        4.92       5.6
-   hd3              <= -60 dBc  ss_3v0_125c   -66.12       6.12       -63
-   iq               <= 800 uA   ff_3v6_125c   231.2        568.8      800
-   headroom         >= 50 mV    ss_3v0_m40c   82 mV (M5)   32 mV      50 mV
-   ===============  ==========  ============  ===========  =========  ============
-
 The fault margins come with the sizing. With the tail halved the rising edge
-falls to 3.51 to 3.96 V/us and the falling edge to 4.77 to 4.96 V/us at every
-ss corner, and the UGF to 6.15 and 6.17 MHz at the hot ss corners, so the
-predictor expects all three rows to catch it. With C_C cut to a third the
-phase margin at ff_3v0_m40c falls to 31.4 degrees. What sign-off caught is
-given in the benches document (section Faults).
+falls to 3.04 to 3.42 V/us at every ss corner and the UGF to 5.93 and 5.97 MHz
+at the hot ss corners. The falling edge keeps 5.43 to 5.84 V/us in the
+prediction, which expects only two of the three rows to catch that fault.
+Sign-off caught all three (4.82 V/us on the falling edge at ss_3v0_125c). With C_C cut to a third
+the phase margin at ff_3v0_m40c falls to 20.6 degrees. What sign-off caught
+is given in the benches document (section Faults).
 
 After extraction
 ~~~~~~~~~~~~~~~~
 
-The layout of the chosen sizing meets every row at all 9 corners after
-extraction, our two slewing-phase rows included. The new sizing costs about
-25 uA of supply current, the step of I6 from 175 to 200 uA, and lifts the worst
-rising slewing phase to 7.16 V/us from the previous 4.08 V/us. The table gives
-the worst corner of each row for both sizings. The previous figures come from
-the CI run on a fresh clone of 993142e and, for the rising edge's slewing
-phase, from the pending list of d8d9e53, whose bench was the first to print it.
-The new ones come from the CI run on a fresh clone of 6ff76b5.
+Every binding row keeps at least 10 % of its limit after extraction at all 9
+corners, in the CI run on a fresh clone of 91bdf64.
+The layout document (section Rows after extraction) gives each row at its
+worst corner on the schematic, predicted and after extraction. The tightest
+row is dc_gain with 77.52 dB at ff_3v0_125c, 10.7 % over its limit. The
+others keep 15.7 % (phase margin, 69.44 degrees at ff_3v0_m40c) or more.
 
-.. table:: Worst figures after extraction, previous sizing against the chosen one
+The previous sizings
+~~~~~~~~~~~~~~~~~~~~
 
-   ===============  ==========================  ==========================  ==========
-   row              previous (corner)           chosen (corner)             limit
-   ===============  ==========================  ==========================  ==========
-   dc_gain          72.13 dB (ff_3v0_125c)      72.36 dB (ff_3v0_125c)      >= 70 dB
-   ugf              10.26 MHz (ss_3v0_125c)     11.10 MHz (ss_3v0_125c)     >= 10 MHz
-   phase_margin     61.70 deg (ff_3v0_m40c)     64.79 deg (ff_3v0_125c)     >= 60 deg
-   slew_rise        6.822 V/us (ss_3v0_125c)    7.539 V/us (ss_3v0_125c)    >= 5 V/us
-   slew_fall        9.198 V/us (ss_3v0_125c)    9.072 V/us (ss_3v6_125c)    >= 5 V/us
-   slew_rise_phase  4.080 V/us (ff_3v0_125c)    7.158 V/us (ss_3v0_125c)    >= 5 V/us
-   slew_fall_phase  not recorded                9.488 V/us (ss_3v0_125c)    >= 5 V/us
-   hd3              -63.68 dBc (ss_3v0_125c)    -66.33 dBc (ss_3v0_125c)    <= -60 dBc
-   iq               206.3 uA (ff_3v6_125c)      231.5 uA (ff_3v6_125c)      <= 800 uA
-   ===============  ==========================  ==========================  ==========
-
-The predicted worst supply current was 206.1 uA for the previous sizing and is
-231.2 uA for the chosen one, and the supply bench reads 0.2 and 0.3 uA more.
-The previous sizing missed our rising-phase row at 4 of the 9 corners. The
-stretch rows stay met as well. The offset band at tt is -2.58 to +2.52 mV,
-the least PSRR is 119.5 dB at ss_3v0_m40c and the block covers 15521 um2,
-against 14052 um2 before.
-
-How the sizing got here
-~~~~~~~~~~~~~~~~~~~~~~~
-
-The previous sizing (pair 320/2 um, mirror 20/3 um, M6 55/0.5 um, I6 of
-175 uA, C_C of 1.8 pF and R_Z of 5.5 kOhm) met every row of the
-specification after extraction, but its rising edge stalled after M7's fast
-start and reached its 80 % level before the pair's slewing phase had settled
-(the analysis document, section The slewing phase). The slew laws of that
-time, I_T/(C_C + C_tail) for the rising edge and I_T/C_C for the falling one,
-could not see this, so the slew model below replaced them and the two
-slewing-phase rows joined the search. The slew_fall margin came down from 1.5
-to 0.5 V/us at the same time.
-
-A first search with the old phase-margin target of 3 degrees chose a
-160/1 um pair, a 20/4 um mirror, M6 of 95/1 um on 38 fingers, R_Z of 7 kOhm
-and C_C of 1.6 pF, at 207.8 uA predicted. Its layout failed the phase margin
-after extraction in a local sign-off run, with 58.79 degrees at ff_3v0_m40c
-and 2 of 9 corners below 60, where the predictor gave 63.16 degrees.
-Extraction had taken 4.4 degrees, more than the target kept. That sizing was
-never committed. With a target of 6 degrees the search chose the present
-sizing, and a target of 7 degrees chooses the same one (a search at 6ff76b5
-with that one value changed).
+The sizing of 6ff76b5 (pair 160/1 um, M6 37.5/0.5 um, I6 of 200 uA, C_C of
+1.6 pF and R_Z of 5.5 kOhm, 231.5 uA) met every row after extraction but kept
+only 2.36 dB of DC gain, 1.10 MHz of UGF and 6.33 dB of HD3 over the limits at
+its worst corners (the CI run on a fresh clone of 6ff76b5). It had been
+chosen on the schematic with margins of 2 dB, 0.5 MHz and 3 dB, and a
+first search with a phase-margin target of 3 degrees had given a layout that
+missed 60 degrees after extraction (58.79 degrees at ff_3v0_m40c, a local
+sign-off run, never committed). Before that, the sizing of d8d9e53 had a
+rising edge that stalled after M7's fast start (the analysis document,
+section The slewing phase).
 
 ===================
 Predicting a sizing
@@ -284,7 +314,7 @@ that the predictor does not know is an error.
    $ .venv/bin/truslew predict
    corner                  dc_gain              ugf     phase_margin ...
                                 dB              MHz              deg ...
-   tt                        75.42            16.87            77.59 ...
+   tt                        80.75            18.35            82.55 ...
 
 The command prints one line per corner and one column per binding row, then
 the worst corner of every row with its margin to the limit, a table of the
@@ -294,6 +324,25 @@ hand-written first cut (``tests/cases/sizing_first_cut.toml``) as their
 example, because the tests of the design review's findings run on it. The
 review's own probes used sizings of their own, neither the first cut nor the
 chosen sizing (Design review of the Miller OTA).
+
+Without options the command predicts the schematic. With ``--parasitics
+design/ota/parasitics.toml`` it predicts the extracted block. Each net's
+wiring capacitance to ground and to the other nets is then stamped into the
+nodal model beside the devices, the wiring of the R_Z and C_C branch is added
+to R_Z, the pair's well is placed from ``tail`` to ground, the devices come
+from the post-layout tables, and the slew model counts the wiring on ``tail``,
+``n1``, OUT and IBIAS. ``--no-well`` leaves the well out, as sign-off's netlist
+does. For the present sizing at tt, the wiring and the post-layout devices
+take the predicted phase margin from 82.55 to 77.81 degrees and the UGF from
+18.35 to 18.27 MHz.
+
+A hand calculation checks the wiring's effect on the loop. On the first cut
+at tt, 100 fF added to ground on ``n1`` lowers the predicted phase margin by
+0.666 degrees. The stage's two poles with its nulling resistor, with the zero
+held (Allen and Holberg), give 0.706 degrees, and a test holds the two within
+10 %. The simpler second pole gm6 C_C / (C1 C2 + C_C (C1 + C2)) alone gives
+0.570 degrees, because R_Z C1 puts a third pole near 150 MHz that the added
+capacitance also moves.
 
 The operating point
 -------------------
@@ -489,16 +538,18 @@ Screen and check in the search
 
 The full model solves a line per edge and C_C at every corner, which would be
 slow over the whole grid. The search screens with an upper bound of each
-slewing phase instead, I_T/(C_C + C_g/4) capped at M7's or M6's limit, where
-C_g is the off device's gate capacitance at the operating point. The full model
+slewing phase instead, I_T/(C_C + C_g/4) for the rising edge and I_T/C_C for the falling
+one, capped at M7's or M6's limit, where C_g is the off device's gate
+capacitance at the operating point. The full model
 only adds to the charge (the whole gate, the tail's junctions, ``n1``'s drift)
 and the lag, so a candidate that misses its target on the bound would miss it
 on the model too. The exception is IBIAS, which the falling OUT pulls down, so
-that M5's current grows during the falling edge. That is why the bound counts
-only a quarter of the gate. With half of it the chosen sizing's falling phase
-came up to 2.6 % above its bound at the cold corners, and with a quarter it
-stays at 0.97 of the bound or less, and at 0.80 or less for the first cut (the
-slew model at 6ff76b5 with both fractions). A bound that read low would only
+that M5's current grows during the falling edge. That is why the rising bound
+counts only a quarter of the gate and the falling one none. With a quarter on
+both edges, the present sizing's falling phase came up to 8 % above its bound
+at ff_3v0_m40c. With none on the falling edge it stays at 0.95 of the bound or
+less, and at 0.67 or less for the first cut (the slew model on the committed
+tree, at all 9 corners). A bound that read low would only
 drop a candidate that the model might have passed, because every survivor gets
 the full model before it is kept. The 20 to 80 % averages are not screened.
 
@@ -612,16 +663,19 @@ with both values. An unlisted miss fails the command, and with it CI.
 
 .. table:: Tolerances of the second simulation
 
-   ===========================================================  =========
-   row                                                          tolerance
-   ===========================================================  =========
-   dc_gain                                                      1.5 dB
-   ugf                                                          10 %
-   phase_margin                                                 5 deg
-   slew_rise, slew_fall, slew_rise_phase, slew_fall_phase       10 %
-   hd3                                                          3 dB
-   iq                                                           10 %
-   ===========================================================  =========
+   ===========================================================  =========  ================
+   row                                                          tolerance  with parasitics
+   ===========================================================  =========  ================
+   dc_gain                                                      1.5 dB     0.5 dB
+   ugf                                                          10 %       2 %
+   phase_margin                                                 5 deg      1 deg
+   slew_rise, slew_fall, slew_rise_phase, slew_fall_phase       10 %       20 %
+   hd3                                                          3 dB       3 dB
+   iq                                                           10 %       1 %
+   ===========================================================  =========  ================
+
+The second column holds when the prediction adds the extracted layout's
+parasitics (``--parasitics``), which is how CI runs ``truslew bench-check``.
 
 The open loop
 ~~~~~~~~~~~~~
@@ -663,154 +717,72 @@ Against the benches
 sign-off measured with the loop, slew, hd3 and supply benches
 (``build/signoff/ota/spec/values.csv``, see the benches document) and holds
 the prediction of every row against them at all 9 corners. Sign-off measures
-only the extracted netlist, so CI runs
-``truslew bench-check --netlist layout``. The prediction still models the
-schematic, and the wiring shows up as a gap. For the chosen sizing the phase margin comes out 3.16 to 3.50
-degrees below the prediction and the UGF 2.6 to 4.3 % below, both inside
-their tolerances. The DC gain agrees within 0.11 dB and the supply current
-within 0.17 %. The slew rows are discussed in Slew against the bench below.
+only the extracted netlist, so CI runs ``truslew bench-check --netlist layout
+--parasitics design/ota/parasitics.toml``, which predicts the extracted block
+with the tighter tolerances. Sign-off's netlist has no well on ``tail``, so
+this comparison leaves the pair's well out of the prediction as well.
 
-.. table:: Predictions against the benches after extraction, from ``truslew bench-check --netlist layout`` at 6ff76b5 on the figures of the CI run on a fresh clone of 6ff76b5
+Before the post-layout tables, the prediction with the wiring read the phase
+margin of the sizing of 6ff76b5 1.5 to 2.1 degrees below the loop bench, and
+without any parasitics it had read 3.2 to 3.5 degrees above (the CI run on a
+fresh clone of 6ff76b5). For the present sizing the phase margin reads 0.10 to
+0.75 degrees and the DC gain 0.17 to 0.24 dB above the benches. The UGF reads 2.0
+to 2.6 % high at the four -40 C corners, just outside its 2 %, and these are
+listed misses (``truslew:miss/predict-ss_3v0_m40c-ugf`` and its three
+siblings). The wiring's resistance, which the nodal model leaves out, is part
+of that. On the layout of 6ff76b5, shorting every wiring resistor of the
+extracted netlist raised the open-loop UGF at tt by 0.4 % (a local run of the
+open-loop deck). The rest is not found yet.
 
-   ============ ================ ========= ======= =========== ===========
-   corner       row              predicted bench   difference  result
-   ============ ================ ========= ======= =========== ===========
-   tt           dc_gain          75.42     75.33   +0.09 dB    pass
-   tt           ugf              16.87     16.35   +3.19 %     pass
-   tt           phase_margin     77.59     74.09   +3.50 deg   pass
-   tt           slew_rise        9.062     8.409   +7.76 %     pass
-   tt           slew_fall        10.84     10.55   +2.73 %     pass
-   tt           slew_rise_phase  7.966     7.938   +0.35 %     pass
-   tt           slew_fall_phase  11.14     10.7    +4.08 %     pass
-   tt           hd3              -73.55    -73.88  +0.33 dBc   pass
-   tt           iq               230.9     231.2   -0.14 %     pass
-   ss_3v0_m40c  dc_gain          77.37     77.32   +0.04 dB    pass
-   ss_3v0_m40c  ugf              22.66     21.74   +4.24 %     pass
-   ss_3v0_m40c  phase_margin     84.02     80.57   +3.46 deg   pass
-   ss_3v0_m40c  slew_rise        8.815     7.886   +11.78 %    listed miss
-   ss_3v0_m40c  slew_fall        10.17     10.12   +0.50 %     pass
-   ss_3v0_m40c  slew_rise_phase  7.701     7.496   +2.72 %     pass
-   ss_3v0_m40c  slew_fall_phase  10.43     10.05   +3.79 %     pass
-   ss_3v0_m40c  hd3              -75.17    -75.99  +0.82 dBc   pass
-   ss_3v0_m40c  iq               230.6     230.9   -0.16 %     pass
-   ss_3v0_125c  dc_gain          72.97     72.86   +0.11 dB    pass
-   ss_3v0_125c  ugf              11.39     11.1    +2.64 %     pass
-   ss_3v0_125c  phase_margin     79.28     75.95   +3.33 deg   pass
-   ss_3v0_125c  slew_rise        7.527     7.539   -0.15 %     pass
-   ss_3v0_125c  slew_fall        9.672     9.076   +6.57 %     pass
-   ss_3v0_125c  slew_rise_phase  7.299     7.158   +1.98 %     pass
-   ss_3v0_125c  slew_fall_phase  9.917     9.488   +4.52 %     pass
-   ss_3v0_125c  hd3              -66.12    -66.33  +0.21 dBc   pass
-   ss_3v0_125c  iq               230.8     231     -0.12 %     pass
-   ss_3v6_m40c  dc_gain          77.57     77.53   +0.04 dB    pass
-   ss_3v6_m40c  ugf              22.79     21.86   +4.27 %     pass
-   ss_3v6_m40c  phase_margin     84.17     80.7    +3.46 deg   pass
-   ss_3v6_m40c  slew_rise        8.881     7.932   +11.96 %    listed miss
-   ss_3v6_m40c  slew_fall        10.17     10.11   +0.56 %     pass
-   ss_3v6_m40c  slew_rise_phase  7.728     7.534   +2.58 %     pass
-   ss_3v6_m40c  slew_fall_phase  10.44     10.07   +3.68 %     pass
-   ss_3v6_m40c  hd3              -76.79    -77.63  +0.84 dBc   pass
-   ss_3v6_m40c  iq               230.8     231.2   -0.16 %     pass
-   ss_3v6_125c  dc_gain          73.28     73.17   +0.10 dB    pass
-   ss_3v6_125c  ugf              11.44     11.14   +2.66 %     pass
-   ss_3v6_125c  phase_margin     79.44     76.1    +3.34 deg   pass
-   ss_3v6_125c  slew_rise        7.587     7.581   +0.07 %     pass
-   ss_3v6_125c  slew_fall        9.691     9.072   +6.83 %     pass
-   ss_3v6_125c  slew_rise_phase  7.331     7.192   +1.93 %     pass
-   ss_3v6_125c  slew_fall_phase  9.953     9.508   +4.68 %     pass
-   ss_3v6_125c  hd3              -68.49    -68.77  +0.28 dBc   pass
-   ss_3v6_125c  iq               231       231.3   -0.12 %     pass
-   ff_3v0_m40c  dc_gain          76.91     76.87   +0.03 dB    pass
-   ff_3v0_m40c  ugf              22.71     21.96   +3.44 %     pass
-   ff_3v0_m40c  phase_margin     73.89     70.69   +3.20 deg   pass
-   ff_3v0_m40c  slew_rise        10.66     9.365   +13.82 %    listed miss
-   ff_3v0_m40c  slew_fall        12.16     12.19   -0.24 %     pass
-   ff_3v0_m40c  slew_rise_phase  8.14      8.663   -6.04 %     pass
-   ff_3v0_m40c  slew_fall_phase  12.49     11.96   +4.41 %     pass
-   ff_3v0_m40c  hd3              -77.46    -77.78  +0.32 dBc   pass
-   ff_3v0_m40c  iq               230.7     231.1   -0.16 %     pass
-   ff_3v0_125c  dc_gain          72.46     72.36   +0.10 dB    pass
-   ff_3v0_125c  ugf              12.72     12.36   +2.89 %     pass
-   ff_3v0_125c  phase_margin     67.95     64.79   +3.16 deg   pass
-   ff_3v0_125c  slew_rise        9.191     8.935   +2.87 %     pass
-   ff_3v0_125c  slew_fall        11.57     10.88   +6.41 %     pass
-   ff_3v0_125c  slew_rise_phase  7.939     8.306   -4.42 %     pass
-   ff_3v0_125c  slew_fall_phase  11.86     11.23   +5.63 %     pass
-   ff_3v0_125c  hd3              -68.31    -68.15  -0.16 dBc   pass
-   ff_3v0_125c  iq               231       231.3   -0.12 %     pass
-   ff_3v6_m40c  dc_gain          77.08     77.05   +0.03 dB    pass
-   ff_3v6_m40c  ugf              22.81     22.05   +3.44 %     pass
-   ff_3v6_m40c  phase_margin     74.04     70.84   +3.20 deg   pass
-   ff_3v6_m40c  slew_rise        10.74     9.418   +14.07 %    listed miss
-   ff_3v6_m40c  slew_fall        12.18     12.19   -0.03 %     pass
-   ff_3v6_m40c  slew_rise_phase  8.106     8.702   -6.84 %     pass
-   ff_3v6_m40c  slew_fall_phase  12.52     11.98   +4.52 %     pass
-   ff_3v6_m40c  hd3              -79.08    -79.31  +0.22 dBc   pass
-   ff_3v6_m40c  iq               231       231.4   -0.17 %     pass
-   ff_3v6_125c  dc_gain          72.72     72.62   +0.10 dB    pass
-   ff_3v6_125c  ugf              12.77     12.41   +2.90 %     pass
-   ff_3v6_125c  phase_margin     68.08     64.92   +3.17 deg   pass
-   ff_3v6_125c  slew_rise        9.263     8.983   +3.11 %     pass
-   ff_3v6_125c  slew_fall        11.59     10.87   +6.58 %     pass
-   ff_3v6_125c  slew_rise_phase  7.942     8.343   -4.81 %     pass
-   ff_3v6_125c  slew_fall_phase  11.88     11.25   +5.54 %     pass
-   ff_3v6_125c  hd3              -70.6     -70.42  -0.19 dBc   pass
-   ff_3v6_125c  iq               231.2     231.5   -0.12 %     pass
-   ============ ================ ========= ======= =========== ===========
-
-Apart from the wiring's share of the loop rows, the prediction meets the
-bench closely. The supply current agrees to a fraction of a percent and HD3
-within 0.84 dB (see HD3 against the bench).
+.. include:: bench_check.rst
 
 Slew against the bench
 ~~~~~~~~~~~~~~~~~~~~~~
 
-After extraction both slewing phases agree with the slew bench at every
-corner, the rising one within 6.9 % and the falling one 3.7 to 5.6 % high. The
-falling average agrees within 6.9 %. The rising average agrees within 7.8 %
-at tt and at the four hot corners, but reads 11.8 to 14.1 % above the bench
-at the four -40 C corners, where the slewing phase of the same edge agrees
-within 7 %. We have not found why yet. The four rows are listed misses
-(``truslew:miss/predict-ss_3v0_m40c-slew_rise`` and its three siblings at
-ss_3v6_m40c, ff_3v0_m40c and ff_3v6_m40c).
+With the layout's parasitics and without the well, the rising slewing phase
+agrees with the slew bench after extraction within 2.8 % at every corner and
+the rising average reads 2.0 to 11.3 % low. The falling slewing phase reads
+9.2 to 12.6 % high and the falling average 13.6 % low to 1.6 % high. All are
+inside the 20 % of the comparison with parasitics. The old listed misses of
+the rising average at the -40 C corners, 11.8 to 14.1 % high on the sizing of
+6ff76b5 without parasitics, no longer stand, because the sizing and the
+tolerance have both changed.
 
 One sizing says little about a model, so ``make slew-study`` holds the slew
 model against the slew bench on the schematic of 13 sizings. These are the
 chosen sizing and the first cut at all 9 corners, 8 sizings drawn from the
 grid of ``design/ota/choices.toml`` with seed 4, and three variants of the
 chosen sizing at tt, ss_3v0_125c and ff_3v0_m40c: tail_halved (M5 halved),
-cc_doubled and pair_long (the pair 4 um long). Each figure is held to its
-row's tolerance of 10 %, and every point outside it is a listed miss named
-``truslew:miss/slew-law-SIZING-CORNER-FIGURE``. The run of
-``make slew-study`` on 6ff76b5 wrote ``doc/slew_study.csv``, whose header
-gives the medians below.
+cc_doubled and pair_long (the pair four times as long, now 8 um). Each figure
+is held to its row's tolerance of 10 %, and every point outside it is a
+listed miss named ``truslew:miss/slew-law-SIZING-CORNER-FIGURE``. A local run
+of ``benches/slew_study.py --jobs 4`` on the tree of 91bdf64 wrote
+``doc/slew_study.csv``, whose header gives the medians below.
 
-.. table:: The slew model against the slew bench on the schematic, from ``make slew-study`` on 6ff76b5
+.. table:: The slew model against the slew bench on the schematic, from ``make slew-study`` on 91bdf64
 
    ===============  ============  ================================  ===================
    figure           median error  worst                             outside 10 %
    ===============  ============  ================================  ===================
-   slew_rise        6.55 %        +35.79 % (drawn_8, ff_3v0_m40c)   16 of 51
-   slew_fall        12.01 %       -35.85 % (drawn_8, ff_3v0_m40c)   32 of 51
-   slew_rise_phase  1.68 %        -53.37 % (pair_long, tt)          6 of 51
-   slew_fall_phase  2.52 %        -33.36 % (drawn_8, ff_3v0_m40c)   6 of 51
+   slew_rise        6.46 %        -47.81 % (pair_long, ss_3v0_125c) 14 of 51
+   slew_fall        10.84 %       -37.92 % (drawn_8, ff_3v0_m40c)   28 of 51
+   slew_rise_phase  1.38 %        -82.07 % (pair_long, tt)          6 of 51
+   slew_fall_phase  3.68 %        -50.85 % (pair_long, tt)          9 of 51
    ===============  ============  ================================  ===================
 
-.. table:: Points outside 10 % by group, same run
+The chosen sizing's slewing phases agree within 10 % at all 9 corners. Its
+falling average reads 10.6 to 12.0 % low at tt and the four -40 C corners, the
+early dip again, which the bench's 20 to 80 % span takes in. The halved tail
+and the doubled C_C now agree within 10 % everywhere. The pair four times as
+long is the model's worst case. Its rising slewing phase reads 47 to 82 % low
+and its falling one up to 51 % low, while the bench's rising phase reads
+14 to 16 V/us. Why is not found yet.
 
-   ===============  ========  ==========  ==========  ========
-   figure           chosen    first cut   drawn       variants
-   ===============  ========  ==========  ==========  ========
-   slew_rise        0 of 9    0 of 9      12 of 24    4 of 9
-   slew_fall        4 of 9    8 of 9      14 of 24    6 of 9
-   slew_rise_phase  0 of 9    0 of 9      3 of 24     3 of 9
-   slew_fall_phase  0 of 9    0 of 9      6 of 24     0 of 9
-   ===============  ========  ==========  ==========  ========
-
-The slewing phases, which our rows hold, are the figures that the model gets
-right. For the chosen sizing and the first cut they agree within 9.3 % at
-every corner, and the rising average within 7.1 %. The falling average is the
-weak figure. It reads 11.7 to 12.8 % high at the chosen sizing's four hot
+The run of the same study on 6ff76b5, with that commit's sizing as the chosen
+one and a pair 4 um long as pair_long, showed the same pattern. The slewing
+phases agreed within 9.3 % at every corner for that sizing and the first cut,
+and the rising average within 7.1 %. The falling average was the weak figure.
+It read 11.7 to 12.8 % high at that sizing's four hot
 corners and 10.8 to 18.3 % high at 8 of the first cut's 9 corners. The
 drawn sizings and the variants show the rest:
 
@@ -830,13 +802,13 @@ The known gaps of the model are these:
 
 - It leaves out the falling edge's early dip and the output's return after
   it. The bench's 20 to 80 % span begins inside that dip, so the falling
-  average can land on either side of the model, below it for the chosen
-  sizing and the first cut and above it for drawn_4, drawn_6 and drawn_8.
+  average can land on either side of the model, below it for the first cut
+  and above it for the present chosen sizing, drawn_4, drawn_6 and drawn_8.
 - The ramp delays, 8 ns rising and 2 ns falling, are fixed numbers set
   against the slew bench of the previous sizing (d8d9e53). They are not a
   model, and the study is what shows how they carry over to other sizings.
-- The screen's quarter of the off gate is an observed fraction too (see
-  Screen and check in the search). A bound that read low would cost
+- The screen's quarter of the off gate on the rising edge is an observed
+  fraction too (see Screen and check in the search). A bound that read low would cost
   candidates, not a wrong choice.
 
 The search holds the slewing phases, where the model is good. For the chosen

@@ -2,7 +2,7 @@
 
 Truslew is a Python sizing tool for the amplifiers inside 3.3 V references on IHP SG13G2. It sizes a PMOS-input two-stage Miller OTA from the specification, writes its netlists and draws its layout. We prove it by signing off the amplifier it sized and by holding its predictions against ngspice.
 
-`truslew size` chooses the sizing, `design/ota/sizing.toml`, from the specification and a short file of design choices. The netlists of the whole OTA (`ota`) and of its matched cells, the input pair (`ota_pair`) and the mirror load (`ota_mirror`), its xschem schematic and its symbol are rendered from that sizing, and a test netlists the schematic with xschem and holds it to `ota.spice` device by device. The layout is assembled from unit devices drawn by Magic's SG13G2 generators, placed common-centroid with end dummies inside guard rings, and wired into the top cell `ota` (162.7 x 95.4 um, 15521 um2 for the sizing of 6ff76b5, see the document Layout). Sign-off passes drc, lvs and pex on `ota`, `ota_pair` and `ota_mirror`, and every binding row of the specification on the extracted netlist at all 9 corners.
+`truslew size` chooses the sizing, `design/ota/sizing.toml`, from the specification and a short file of design choices. The netlists of the whole OTA (`ota`) and of its matched cells, the input pair (`ota_pair`) and the mirror load (`ota_mirror`), its xschem schematic and its symbol are rendered from that sizing, and a test netlists the schematic with xschem and holds it to `ota.spice` device by device. The layout is assembled from unit devices drawn by Magic's SG13G2 generators, placed common-centroid with end dummies inside guard rings, and wired into the top cell `ota` (175.0 x 105.1 um, 18382 um2 for the present sizing, see the document Layout). Sign-off passes drc, lvs and pex on `ota`, `ota_pair` and `ota_mirror`, and every binding row of the specification on the extracted netlist at all 9 corners.
 
 ## Setup
 
@@ -31,23 +31,24 @@ The make targets create their own virtual environment (.venv) from pyproject.tom
 | command | what it does |
 |---|---|
 | `make` | sweeps the gm/ID tables, runs the sizer into build/sizer, renders the netlists, builds the layouts and the benches under build/ and runs `signoff run signoff/ota.toml` |
-| `make tables` | sweeps the gm/ID tables into build/tables, ten ngspice runs in parallel |
+| `make tables` | sweeps the gm/ID tables into build/tables, ten ngspice runs in parallel, and the six post-layout tables (`pre_layout=0`, tt, ss and ff) into build/tables/post |
 | `make passives` | measures rppd and cap_cmim in ngspice at the three passive corners and fits them into build/passives |
 | `make benches` | netlists every xschem testbench under benches/ into build/benches with xschem |
 | `make test` | builds the tables, passive values and benches when they are missing or out of date and runs the tests with pytest |
 | `truslew tables-check` | holds the gm/ID tables against direct operating points in ngspice |
-| `truslew size` | searches design/ota/choices.toml for the sizing with the least supply current that meets every binding row with our margins, and writes design/ota/sizing.toml, the netlists, ota.sch and ota.sym (`make size` writes them into build/sizer instead) |
+| `truslew size` | keeps the drawn sizing while it meets every target with its own parasitics (design/ota/parasitics.toml), else searches design/ota/choices.toml for the sizing with the least supply current that meets every binding row with our margins and the extracted wiring, and writes design/ota/sizing.toml, the netlists, ota.sch and ota.sym (`make size` writes them into build/sizer instead) |
 | `truslew netlist` | renders the netlists of ota_pair, ota_mirror and ota, with ota.sch and ota.sym, from the sizing into build/ota (`make netlist`) |
 | `truslew layout` | draws the GDS of ota_pair, ota_mirror and ota, or of the cells it is given, from the sizing into build/ota (`make layout`) |
 | `make slew-study` | holds the slew model of `truslew predict` against the slew bench on the chosen sizing, the first cut, eight drawn sizings and three off-target variants, and writes doc/slew_study.csv |
 | `make slew-phases` | runs the slew bench with the OTA's devices metered at ss_3v0_125c, ss_3v0_m40c and ff_3v0_m40c, on the chosen sizing and on that of d8d9e53, and draws the plots of doc/analysis.rst |
 | `make floorplan` | draws doc/floorplan.png from build/ota/ota.gds with KLayout |
-| `truslew predict` | predicts each binding row of the sizing at all corners from the tables and passive values, with the fault margins |
+| `make parasitics` | extracts ota with `signoff extract` and writes its wiring per net, the branch resistance and the pair's well into build/parasitics/parasitics.toml with `truslew parasitics`, which sign-off holds equal to design/ota/parasitics.toml |
+| `truslew predict` | predicts each binding row of the sizing at all corners from the tables and passive values, with the fault margins, and of the extracted block with `--parasitics design/ota/parasitics.toml` |
 | `truslew predict-check` | runs our open-loop deck on the whole-OTA netlist in ngspice at tt, ss_3v0_125c and ff_3v0_m40c and compares it with the predicted open loop |
-| `truslew bench-check` | compares the prediction at all nine corners with the figures that sign-off measured with our benches (build/signoff/ota/spec/values.csv), on the extracted netlist with `--netlist layout` as CI runs it, and with `--out` writes the table for the sizing document |
+| `truslew bench-check` | compares the prediction at all nine corners with the figures that sign-off measured with our benches (build/signoff/ota/spec/values.csv), on the extracted netlist with `--netlist layout --parasitics design/ota/parasitics.toml` as CI runs it, and with `--out` writes the table for the sizing document |
 | `truslew equations` | prints the reverse-direction analysis of the input pair and the figures of the column "Are Op Amps Really Linear?" beside our own (doc/analysis.rst) |
 
-`truslew netlist` and `truslew layout` take `--sizing` and `--out` to work from another sizing or into another folder. CI runs `.ci/run`, which calls `make test` and the `truslew` commands, builds everything from source, runs the slew study and sign-off, prints the figures that sign-off measured at every corner (build/signoff/ota/spec/values.csv) and prints signoff/pending. On a fresh clone of 6ff76b5 held to 2 cores, CI took 909 s: 122 s for the tables, 178 s for the tests, 120 s for the search of `truslew size`, 163 s for the slew study and 314 s for sign-off, of which the specification's benches after extraction took 229 s and the five faults 85 s.
+`truslew netlist` and `truslew layout` take `--sizing` and `--out` to work from another sizing or into another folder. CI runs `.ci/run`, which calls `make test` and the `truslew` commands, builds everything from source, runs the slew study and sign-off, prints the figures that sign-off measured at every corner (build/signoff/ota/spec/values.csv) and prints signoff/pending. On a fresh clone of 91bdf64 held to 2 cores, CI took 1405 s: 208 s for the tables (the post-layout tables included), 268 s for the tests, 5 s for `truslew size`, which kept the drawn sizing, 13 s for the extraction of `make parasitics`, 186 s for the slew study and 711 s for sign-off, of which the specification's benches after extraction took 427 s and the seven faults 283 s.
 
 ## Sign-off
 
