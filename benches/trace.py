@@ -8,6 +8,8 @@ from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from truslew.parasitics import net_of
+from truslew.spice import statements
 from variant import (CONFIG, ROOT, StudyError, from_root, load_config, number, run_study, signoff, simulate,
                      write_variant)
 
@@ -17,11 +19,6 @@ EXTRACTED = "build/extracted/{cell}.spice"
 
 
 # netlist
-
-def net_of(node):
-    """The net of an extracted node; Magic's pieces are NET__labelNxtM."""
-    return node.split("__", 1)[0]
-
 
 def element_nodes(words):
     kind = words[0][0].lower()
@@ -58,22 +55,6 @@ class Netlist:
         if name.lower() not in self.spelling:
             raise StudyError(f"{self.path}: no net {name}")
         return self.spelling[name.lower()]
-
-
-def statements(lines):
-    """Each statement as (first line, end line, words), with '+' lines joined to the one above."""
-    start = None
-    words = []
-    for index, line in enumerate(lines):
-        text = line.strip()
-        if text.startswith("+") and start is not None:
-            words += text[1:].split()
-            continue
-        if start is not None:
-            yield start, index, words
-        start, words = (index, text.split()) if text and not text.startswith("*") else (None, [])
-    if start is not None:
-        yield start, len(lines), words
 
 
 def read_netlist(path):

@@ -9,7 +9,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from truslew import kit
+from truslew import kit, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/ota.toml"
@@ -19,11 +19,6 @@ KEY = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 TABLES = ("library", "cell")
-
-# SPICE scale suffixes
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-          "p": 1e-12, "f": 1e-15}
-VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpf])?$", re.IGNORECASE)
 
 
 class StudyError(RuntimeError):
@@ -66,10 +61,7 @@ def load_config(path):
 
 def number(text):
     """A SPICE value with its scale suffix; ValueError if it is not one."""
-    found = VALUE.match(text)
-    if not found:
-        raise ValueError(text)
-    return float(found.group(1)) * SUFFIX.get((found.group(2) or "").lower(), 1.0)
+    return spice.value(text)
 
 
 def from_root(path):

@@ -294,7 +294,7 @@ def _lines(bench=BENCH, netlist="schematic"):
 def _predictor(changes=None):
     """Predictions equal to the bench figures, except for {(corner, row): value}."""
 
-    def predict(sizing_path, limits_path, tables, passive_folder, parasitics_path=None, well=True):
+    def predict(sizing_path, limits_path, tables, passive_folder, parasitics_path=None, with_well=True):
         assert (sizing_path, limits_path, tables, passive_folder) == ("design/ota/sizing.toml", LIMITS, "tables", "passives")
         assert parasitics_path is None
         figures = {corner: dict(BENCH) for corner in CORNERS}

@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from truslew import parasitics, sizing
+from truslew import parasitics, predict, sizing
 from truslew.parasitics import ParasiticsError
 
 EXTRACTED = "tests/cases/extracted_small.spice"
@@ -70,8 +70,8 @@ def test_coupling_is_summed_over_pieces(found):
 
 @pytest.mark.parametrize("first, second", [("n1", "tail"), ("tail", "n1"), ("n1", "OUT"), ("OUT", "n1")])
 def test_coupling_is_the_same_in_both_orders_of_the_nets(found, first, second):
-    key = tuple(sorted((first, second)))
-    assert found.between(first, second) == found.between(second, first) == found.coupling[key]
+    wiring = predict.Wiring(found.ground, found.coupling)
+    assert wiring.between(first, second) == wiring.between(second, first) == found.coupling[tuple(sorted((first, second)))]
 
 
 def test_coupling_is_the_same_with_every_capacitor_turned_round(tmp_path, text, found):
@@ -86,11 +86,11 @@ def test_coupling_is_the_same_with_every_capacitor_turned_round(tmp_path, text, 
 def test_coupling_reads_back_through_the_file(tmp_path, found):
     loaded = parasitics.load(written(tmp_path, found))
     assert {pair: value / FEMTO for pair, value in loaded.coupling.items()} == pytest.approx(COUPLING_FF, abs=0.01)
-    assert loaded.between("tail", "n1") == loaded.between("n1", "tail")
+    assert ("n1", "tail") in loaded.coupling and ("tail", "n1") not in loaded.coupling
 
 
 def test_total_of_a_net_is_its_ground_and_its_couplings(found):
-    assert found.total("n1") / FEMTO == pytest.approx(15.87 + 7.5 + 1.5)
+    assert predict.Wiring(found.ground, found.coupling).total("n1") / FEMTO == pytest.approx(15.87 + 7.5 + 1.5)
 
 
 def test_floating_metal_is_reported_apart(found):

@@ -1,6 +1,10 @@
 import subprocess
 import sys
 
+import pytest
+
+from truslew import spice
+
 DIVIDER = """* divider
 v1 in 0 1
 r1 in out 1k
@@ -65,3 +69,23 @@ def test_missing_deck_fails_with_one_line(root, tmp_path):
     assert result.returncode != 0
     assert result.stderr.splitlines() == [f"truslew.spice: {deck}: deck not found"]
     assert not (tmp_path / ".spiceinit").exists()
+
+
+# values and statements of netlist text
+
+@pytest.mark.parametrize("text, expected", [("10k", 1e4), ("2.5MEG", 2.5e6), ("1.31037e-14", 1.31037e-14),
+                                            ("3.4p", 3.4e-12), ("-4m", -4e-3), ("1mil", 25.4e-6)])
+def test_value_reads_a_scale_suffix(text, expected):
+    assert spice.value(text) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "k", "1x", "1e", "1.2.3", "10 k", "nan"])
+def test_garbled_value_fails(text):
+    with pytest.raises(ValueError):
+        spice.value(text)
+
+
+def test_statements_join_continuations_and_skip_comments():
+    lines = ["* title", "C1 a b", "+ 1f", "", "R1 a 0 1k", "* note", "X1 a b", "+ c model"]
+    assert list(spice.statements(lines)) == [(1, 3, ["C1", "a", "b", "1f"]), (4, 5, ["R1", "a", "0", "1k"]),
+                                             (6, 8, ["X1", "a", "b", "c", "model"])]

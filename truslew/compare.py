@@ -38,18 +38,10 @@ TOLERANCES = {
     "hd3": ("dBc", 3.0, False),
     "iq": ("uA", 0.10, True),
 }
-# the extracted block against predictions with its parasitics
-EXTRACTED_TOLERANCES = {
-    "dc_gain": ("dB", 0.5, False),
-    "ugf": ("MHz", 0.02, True),
-    "phase_margin": ("deg", 1.0, False),
-    "slew_rise": ("V/us", 0.20, True),
-    "slew_fall": ("V/us", 0.20, True),
-    "slew_rise_phase": ("V/us", 0.20, True),
-    "slew_fall_phase": ("V/us", 0.20, True),
-    "hd3": ("dBc", 3.0, False),
-    "iq": ("uA", 0.01, True),
-}
+# the extracted block against predictions with its parasitics, in the same units
+EXTRACTED = {"dc_gain": 0.5, "ugf": 0.02, "phase_margin": 1.0, "slew_rise": 0.20, "slew_fall": 0.20,
+             "slew_rise_phase": 0.20, "slew_fall_phase": 0.20, "hd3": 3.0, "iq": 0.01}
+EXTRACTED_TOLERANCES = {row: (unit, EXTRACTED[row], relative) for row, (unit, _, relative) in TOLERANCES.items()}
 BENCH_FIGURES = tuple(TOLERANCES)
 OPEN_PREFIX = "open_"
 OPEN_LOOP_FIGURES = tuple(OPEN_PREFIX + name for name in ("dc_gain", "ugf", "phase_margin"))
@@ -360,7 +352,7 @@ def bench_check(argv=None, predictor=None):
             # sign-off's netlist has no well on tail, so neither has the prediction held against it
             predicted = (predictor or predict.predict)(
                 args.sizing, args.limits, tables=args.tables, passive_folder=args.passives,
-                parasitics_path=args.parasitics, well=False)
+                parasitics_path=args.parasitics, with_well=False)
         except predict.PredictError as error:
             raise spice.SpiceError(f"truslew predict: {error}") from None
         corners = [corner.name for corner in specification.corners]

@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import re
 import sys
 import tomllib
 from dataclasses import dataclass, field, replace
@@ -10,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from truslew import sizing
+from truslew import sizing, spice, well
 
 NETLIST = "build/extracted/ota.spice"
 PAIR_GDS = "build/ota/ota_pair.gds"
@@ -30,8 +29,6 @@ FLOATING_OHM = 1e12
 BRANCH = (("n1", "rppd", "devices"), ("nz", "rppd", "cap_cmim"), ("OUT", "cap_cmim", "devices"))
 PASSIVE_PINS = {"rppd": (0, 1), "cap_cmim": (0, 1)}
 
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
 FEMTO = 1e-15
 
 
@@ -45,10 +42,10 @@ def net_of(node):
 
 
 def value(text, where):
-    found = VALUE.match(text)
-    if not found:
-        raise ParasiticsError(f"{where}: {text!r} is not a SPICE value")
-    return float(found.group(1)) * SCALE.get((found.group(2) or "").lower(), 1.0)
+    try:
+        return spice.value(text)
+    except ValueError:
+        raise ParasiticsError(f"{where}: {text!r} is not a SPICE value") from None
 
 
 # the extracted netlist
@@ -71,23 +68,11 @@ def read_netlist(path):
     except (OSError, UnicodeDecodeError) as error:
         raise ParasiticsError(f"{path}: cannot read ({error})") from None
 
-    lines = []
-    for number, text in enumerate(raw, 1):
-        text = text.strip()
-        if not text or text.startswith("*"):
-            continue
-        if text.startswith("+"):
-            if not lines:
-                raise ParasiticsError(f"{path}:{number}: a continuation line without a line before it")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + text[1:])
-            continue
-        lines.append((number, text))
-
     extracted = None
     ended = False
-    for number, text in lines:
-        where = f"{path}:{number}"
-        words = text.split()
+    for start, _, words in spice.statements(raw):
+        where = f"{path}:{start + 1}"
+        text = " ".join(words)
         head = words[0].lower()
         if head == ".subckt":
             if extracted is not None:
@@ -140,13 +125,6 @@ class Parasitics:
     @property
     def series_ohm(self):
         return sum(self.branch_ohm.values())
-
-    def total(self, net):
-        """Everything that the wiring hangs on one net."""
-        return self.ground[net] + sum(value for pair, value in self.coupling.items() if net in pair)
-
-    def between(self, a, b):
-        return self.coupling.get(tuple(sorted((a, b))), 0.0)
 
 
 def _floating_nets(extracted):
@@ -382,7 +360,6 @@ def main(argv=None):
     parser.add_argument("--out", default=OUT)
     args = parser.parse_args(argv)
 
-    from truslew import well
     try:
         design = sizing.load(args.sizing)
         found = from_netlist(args.netlist)

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from truslew import gmid, limits, passives, sizing
+from truslew import gmid, limits, parasitics, passives, sizing, well
 from truslew.network import LOW_PHASE_LIMIT, Loop, Network, PredictError, crossing, loop_figures
 
 # bench facts: load, bias, gain-of-10 network and the HD3 point
@@ -130,7 +130,7 @@ class Models:
 
     tables: dict
     passives: object
-    well: object = None
+    well_model: object = None
     post: dict = field(default_factory=dict)
 
     @classmethod
@@ -159,11 +159,10 @@ class Models:
 
     def well_capacitance(self, area_um2, perimeter_um, well_v, temp_c):
         """The pair's n-well to the substrate in F, from the kit's junction data, loaded once."""
-        from truslew import well
         try:
-            if self.well is None:
-                self.well = well.WellModel()
-            return self.well.capacitance(area_um2, perimeter_um, well_v, temp_c)
+            if self.well_model is None:
+                self.well_model = well.WellModel()
+            return self.well_model.capacitance(area_um2, perimeter_um, well_v, temp_c)
         except well.WellError as error:
             raise PredictError(f"the pair's well: {error}") from None
 
@@ -199,14 +198,14 @@ class Wiring:
 NO_WIRING = Wiring()
 
 
-def layout_wiring(parasitics, well_um, models, corner, tail_v):
+def layout_wiring(found, well_um, models, corner, tail_v):
     """The wiring of parasitics.toml unscaled, and the pair's well of (area, perimeter) at tail_v and the corner."""
-    if parasitics is None:
+    if found is None:
         return NO_WIRING
-    well = 0.0
+    junction = 0.0
     if well_um is not None:
-        well = models.well_capacitance(well_um[0], well_um[1], tail_v, corner.temp)
-    return Wiring(dict(parasitics.ground), dict(parasitics.coupling), well, parasitics.series_ohm)
+        junction = models.well_capacitance(well_um[0], well_um[1], tail_v, corner.temp)
+    return Wiring(dict(found.ground), dict(found.coupling), junction, found.series_ohm)
 
 
 # operating point
@@ -837,24 +836,23 @@ def predictions(design, spec, models, corners=None, parasitics=None):
     return [predict_corner(design, models, corner, parasitics) for corner in chosen]
 
 
-def load_parasitics(path, well=True):
+def load_parasitics(path, with_well=True):
     """parasitics.toml, without the pair's well where sign-off's netlist, which has none, is the reference."""
     if path is None:
         return None
-    from truslew import parasitics
     try:
         found = parasitics.load(path)
     except parasitics.ParasiticsError as error:
         raise PredictError(str(error)) from None
-    return found if well else found.without_well()
+    return found if with_well else found.without_well()
 
 
 def predict(sizing_path="design/ota/sizing.toml", limits_path="signoff/ota.toml", corners=None,
-            tables="build/tables", passive_folder="build/passives", models=None, parasitics_path=None, well=True):
+            tables="build/tables", passive_folder="build/passives", models=None, parasitics_path=None, with_well=True):
     """{corner: {row: value}} of the binding rows."""
     design, spec = load_inputs(sizing_path, limits_path)
     models = models or Models.load(tables, passive_folder, post=parasitics_path is not None)
-    wiring = load_parasitics(parasitics_path, well)
+    wiring = load_parasitics(parasitics_path, with_well)
     found = predictions(design, spec, models, corners, wiring)
     return {prediction.corner: dict(prediction.rows) for prediction in found}
 

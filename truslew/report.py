@@ -135,7 +135,7 @@ def main(argv=None):
     try:
         design, spec = predict.load_inputs(args.sizing, args.limits)
         models = predict.Models.load(args.tables, args.passives, post=args.parasitics is not None)
-        wiring = predict.load_parasitics(args.parasitics, well=not args.no_well)
+        wiring = predict.load_parasitics(args.parasitics, with_well=not args.no_well)
         report = evaluate(design, spec, models, faults=not args.no_faults, parasitics=wiring)
     except predict.PredictError as error:
         print(f"truslew predict: {error}", file=sys.stderr)

@@ -15,12 +15,41 @@ from truslew import kit
 
 TIMEOUT_S = 300
 
+# SPICE scale suffixes, as ngspice reads them
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15}
+VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpf])?$", re.IGNORECASE)
+
 # ngspice exits 0 after most errors, so its log is searched as well
 LOG_ERROR = re.compile(r"^\s*(error|fatal)|no such|invalid|singular|timestep too small", re.IGNORECASE)
 
 
 class SpiceError(RuntimeError):
     pass
+
+
+def value(text):
+    """A SPICE value with its scale suffix; ValueError if it is not one."""
+    found = VALUE.match(text)
+    if not found:
+        raise ValueError(text)
+    return float(found.group(1)) * SUFFIX.get((found.group(2) or "").lower(), 1.0)
+
+
+def statements(lines):
+    """Each statement of a netlist as (first line, end line, words), with '+' lines joined to the one above."""
+    start = None
+    words = []
+    for index, line in enumerate(lines):
+        text = line.strip()
+        if text.startswith("+") and start is not None:
+            words += text[1:].split()
+            continue
+        if start is not None:
+            yield start, index, words
+        start, words = (index, text.split()) if text and not text.startswith("*") else (None, [])
+    if start is not None:
+        yield start, len(lines), words
 
 
 def _kit_file(*parts):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from truslew import kit
+from truslew import kit, spice
 from truslew.layout import builder
 
 WELL_LAYER = "NWell.drawing"
@@ -39,8 +39,6 @@ DEFAULTS = {"cj": 0.0, "cjsw": 0.0, "vj": 1.0, "php": 1.0, "mj": 0.5, "mjsw": 0.
 ALIASES = {"cj0": "cj", "cjo": "cj", "pb": "vj", "m": "mj", "cjp": "cjsw", "vjsw": "php"}
 UNHANDLED = ("tm1", "tm2", "cta", "ctp", "tpb", "tphp")
 
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-          "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"(?<![\w.])((?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpf])?(?![\w.])", re.IGNORECASE)
 PAIR = re.compile(r"(\w+)\s*=\s*('[^']*'|\{[^}]*\}|[^\s=']+)")
 WORD = re.compile(r"[^\s=]+(?=\s|$)")
@@ -120,7 +118,7 @@ def evaluate(text, scope, where):
     expression = text.strip().strip("'{}").replace("^", "**")
 
     def number(found):
-        return repr(float(found.group(1)) * SUFFIX.get((found.group(2) or "").lower(), 1.0))
+        return repr(float(found.group(1)) * spice.SUFFIX.get((found.group(2) or "").lower(), 1.0))
 
     expression = NUMBER.sub(number, expression)
     try:
