@@ -6,12 +6,12 @@ VENV := .venv
 BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
 
-.PHONY: all test tables size netlist layout parasitics benches floorplan signoff slew-study slew-phases clean
+.PHONY: all test tables size netlist layout parasitics benches floorplan signoff crossings slew-study slew-phases clean
 
 JOBS ?= $(shell nproc)
 TABLE_RUNS := $(foreach device,sg13_hv_nmos sg13_hv_pmos,$(foreach corner,tt ss ff sf fs,$(device)_$(corner)))
 # the extracted netlist's devices, for predictions with parasitics
-POST_RUNS := $(foreach device,sg13_hv_nmos sg13_hv_pmos,$(foreach corner,tt ss ff,$(device)_$(corner)))
+POST_RUNS := $(foreach device,sg13_hv_nmos sg13_hv_pmos,$(foreach corner,tt ss ff sf fs,$(device)_$(corner)))
 TABLES := $(TABLE_RUNS:%=build/tables/%/table.npy) $(POST_RUNS:%=build/tables/post/%/table.npy)
 BENCHES := $(patsubst benches/%.sch,build/benches/%.spice,$(wildcard benches/*.sch))
 
@@ -68,6 +68,11 @@ build/benches/%.spice: benches/%.sch design/ota/ota.sym | $(STAMP)
 
 signoff: netlist layout parasitics benches
 	signoff run signoff/ota.toml
+
+# every crossing of the corners that the specification's ranges allow, on the extracted
+# netlist, outside CI; rewrites doc/crossings.csv and doc/crossings_table.rst
+crossings: tables passives netlist layout parasitics benches
+	$(BIN)/truslew crossings run --jobs $(JOBS)
 
 # the slew model against the slew bench on the chosen sizing, the first cut, drawn
 # sizings and three off-target variants; rewrites doc/slew_study.csv

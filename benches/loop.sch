@@ -68,6 +68,7 @@ meas ac gain_low find gain_db at=1
 meas ac phase_low find phase_deg at=1
 meas ac ugf_hz when gain_db=0 cross=1
 meas ac phase_ugf find phase_deg when gain_db=0 cross=1
+meas ac gain_300k find gain_db at=300e3
 
 * A loop far from 0 degrees at 1 Hz has its inputs swapped or its
 * compensation opened, so it prints no figures and the rows fail.
@@ -78,6 +79,8 @@ if abs(phase_low) < 20
   echo dc_gain_db = $&dc_gain_db
   echo ugf_mhz = $&ugf_mhz
   echo pm_deg = $&pm_deg
+  let gain_300k_db = gain_300k
+  echo gain_300k_db = $&gain_300k_db
 else
   echo loop phase at 1 Hz is $&phase_low deg, not near 0
 end

@@ -342,10 +342,11 @@ def difference(result):
 
 
 def format_table(results):
-    lines = [f"{'sizing':<13}{'corner':<14}{'figure':<17}{'predicted':>10}{'bench':>10}{'difference':>13}  result"]
+    column = max([14] + [len(result.corner) + 2 for result in results])
+    lines = [f"{'sizing':<13}{'corner':<{column}}{'figure':<17}{'predicted':>10}{'bench':>10}{'difference':>13}  result"]
     for result in results:
         row = result.row
-        lines.append(f"{result.sizing:<13}{result.corner:<14}{row.name:<17}{row.predicted:>10.4g}{row.simulated:>10.4g}"
+        lines.append(f"{result.sizing:<13}{result.corner:<{column}}{row.name:<17}{row.predicted:>10.4g}{row.simulated:>10.4g}"
                      f"{difference(result):>+11.2f} %  {result.status}")
     return "\n".join(lines)
 

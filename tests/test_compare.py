@@ -491,7 +491,7 @@ def test_missing_tables_exit_2(command, tmp_path, capsys):
 @pytest.mark.parametrize(
     "figures, message",
     [
-        ({corner: {**BENCH} for corner in CORNERS[:-1]}, "no prediction at corner ff_3v6_125c"),
+        ({corner: {**BENCH} for corner in CORNERS[:-1]}, f"no prediction at corner {CORNERS[-1]}"),
         ({corner: {**BENCH, "iq": float("nan")} for corner in CORNERS}, "the prediction of iq at tt is nan"),
         ({corner: {**BENCH, "ugf": None} for corner in CORNERS}, "the prediction of ugf at tt is None"),
         ([], "the prediction is list"),
@@ -522,7 +522,7 @@ def test_table_is_written_as_restructured_text(command, tmp_path, capsys):
     for line in body:
         assert all(line[start - 1] == " " for start in starts)
     assert body[1].split() == ["tt", "ugf", "20", "16", "+25.00", "%", "listed", "miss"]
-    assert "ff_3v0_m40c  iq" in next(line for line in body if line.endswith("  miss"))
+    assert next(line for line in body if line.endswith("  miss")).split()[:2] == ["ff_3v0_m40c", "iq"]
 
 
 def test_command_is_registered(root, tmp_path, capsys):

@@ -35,8 +35,8 @@ def no_magic(monkeypatch):
 # real design
 def test_real_pair_plan(design):
     found = pair.plan(design)
-    assert found.rows == ["D" + "ABBA" * 4 + "D"] * 4
-    assert (found.unit.w, found.unit.l) == (10.0, 2.0)
+    assert found.rows == ["D" + "ABBA" * 2 + "D"] * 4
+    assert (found.unit.w, found.unit.l) == (10.0, 1.0)
 
 
 def test_real_mirror_plan(design):
@@ -131,7 +131,7 @@ def test_real_bias_row(design):
     for row in group.rows:
         centre = [index for index, letter in enumerate(row) if letter == "C"]
         assert abs(sum(centre) / len(centre) - (len(row) - 1) / 2) <= 0.5
-    assert {letter: "".join(group.rows).count(letter) for letter in "ABC"} == {"A": 130, "B": 16, "C": 4}
+    assert {letter: "".join(group.rows).count(letter) for letter in "ABC"} == {"A": 150, "B": 12, "C": 4}
     assert group.rail == "VDD"
     assert group.nets["B"]["D"] == "TAIL"
 
@@ -148,7 +148,7 @@ def test_bias_row_refuses_mixed_sizes(design):
 
 def test_real_second_stage(design):
     group = ota.second_plan(design)
-    assert group.rows == ["D" + "A" * 9 + "D"]
+    assert group.rows == ["D" + "A" * 28 + "D"]
     assert group.nets["A"] == {"D": "OUT", "G": "N1", "S": "VSS"}
 
 

@@ -50,7 +50,7 @@ def test_committed_choices_load(root, spec):
 
 
 def test_range_includes_both_ends(small, root, tmp_path, spec):
-    path = _edited(tmp_path, root / SMALL, "i_out_ua = [300.0, 325.0]", "i_out_ua = { from = 275.0, to = 375.0, step = 25.0 }")
+    path = _edited(tmp_path, root / SMALL, "i_out_ua = [350.0, 375.0]", "i_out_ua = { from = 275.0, to = 375.0, step = 25.0 }")
     assert sizing.load_choices(path, spec).i_out_ua == (275.0, 300.0, 325.0, 350.0, 375.0)
 
 
@@ -58,15 +58,15 @@ def test_range_includes_both_ends(small, root, tmp_path, spec):
     "old, new, message",
     [
         ('kit = "ihp-sg13g2"', 'kit = "nokit"', "unknown kit 'nokit'"),
-        ("i_tail_ua = [40.0]", "i_tail_ua = [42.5]", "odd number of bias fingers"),
-        ("i_out_ua = [300.0, 325.0]", "i_out_ua = [301.0]", "not a whole number"),
-        ("pair = [320.0]", "pair = [150.0]", "does not split"),
+        ("i_tail_ua = [30.0]", "i_tail_ua = [42.5]", "odd number of bias fingers"),
+        ("i_out_ua = [350.0, 375.0]", "i_out_ua = [301.0]", "not a whole number"),
+        ("pair = [160.0]", "pair = [150.0]", "does not split"),
         ("dc_gain = 7.0", "dc_gain = 6.9", "margin.dc_gain: 6.9 dB is less than 10% of the limit, 7 dB"),
         ("iq = 80.0", "iq = 80.0\nnoise = 1.0", "margin.noise: no binding row"),
         ("iq = 80.0\n", "", "margin.iq: missing"),
-        ("cc_pf = [3.0, 3.2]", "cc_pf = { from = 3.2, to = 3.0, step = 0.2 }", "below its start"),
-        ("cc_pf = [3.0, 3.2]", 'cc_pf = "3 pF"', "expected a list or a range"),
-        ("rz_kohm = [4.0, 4.5]", "rz_kohm = [4.0, 4.0]", "repeated"),
+        ("cc_pf = [2.0, 2.2]", "cc_pf = { from = 3.2, to = 3.0, step = 0.2 }", "below its start"),
+        ("cc_pf = [2.0, 2.2]", 'cc_pf = "3 pF"', "expected a list or a range"),
+        ("rz_kohm = [3.5, 4.0]", "rz_kohm = [4.0, 4.0]", "repeated"),
         ("bias_finger = 10.0", "bias_finger = 7.5", "not one of the allowed finger widths"),
     ],
 )
@@ -90,7 +90,7 @@ def test_garbled_choices_fail(tmp_path, spec):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("pair = [2.0]", "pair = [12.0]", "12 um is outside the tables of sg13_hv_pmos, 0.4 to 10 um"),
+    ("pair = [1.0]", "pair = [12.0]", "12 um is outside the tables of sg13_hv_pmos, 0.4 to 10 um"),
     ("mirror = [4.0]", "mirror = [0.42]", "0.42 um is outside the tables of sg13_hv_nmos, 0.45 to 10 um"),
     ("tail = [1.0]", "tail = [0.395]", "0.395 um is outside the tables of sg13_hv_pmos, 0.4 to 10 um"),
     ("stage = [1.0]", "stage = [1.002]", "off the 0.005 um grid"),
@@ -108,7 +108,7 @@ def test_length_on_a_grid_line_passes(small, models):
 
 @pytest.mark.parametrize("old, new, message", [
     ("stage = [1.0]", "stage = [0.55]", "length.stage: 0.55 um is not a grid line of the tables of sg13_hv_nmos, which hold L = 0.45, 0.5, 0.6,"),
-    ("pair = [2.0]", "pair = [1.25]", "length.pair: 1.25 um is not a grid line of the tables of sg13_hv_pmos, which hold L = 0.4, 0.6,"),
+    ("pair = [1.0]", "pair = [1.25]", "length.pair: 1.25 um is not a grid line of the tables of sg13_hv_pmos, which hold L = 0.4, 0.6,"),
 ])
 def test_length_between_grid_lines_fails(root, tmp_path, spec, models, old, new, message):
     choices = sizing.load_choices(_edited(tmp_path, root / SMALL, old, new), spec)
@@ -186,7 +186,7 @@ def test_stage_rests_n1_near_n2(small, models, spec):
     design = sizer.build_design(small, chosen, models, sizer.passive_grid(small, models)[0])
     op = predict.CornerModel(design, models, spec.corner("tt")).op
     assert abs(op.nodes["n1"] - op.nodes["n2"]) < 0.05
-    assert design.devices["M5"].fingers == 16 and design.devices["M7"].fingers == 120
+    assert design.devices["M5"].fingers == 12 and design.devices["M7"].fingers == 140
 
 
 # targets
@@ -245,14 +245,17 @@ def test_candidate_just_past_a_ten_percent_target_is_refused(root, tmp_path, spe
 def test_candidate_just_past_one_target_is_refused(small_search, models, step, kept):
     spec, choices, result = small_search
     best = result.best
-    value = min(prediction.rows["ugf"] for prediction in best.predictions)
-    margins = dict(choices.margins, ugf=value - 10.0 + step)
+    least = min(best.predictions, key=lambda prediction: prediction.rows["ugf"])
+    margins = dict(choices.margins, ugf=least.rows["ugf"] - 10.0 + step)
     goals = sizer.targets(spec, dataclasses.replace(choices, margins=margins))
     grid = [(best.design.rz, best.design.cc)]
     outcome = sizer.evaluate(best.device_set, choices, spec, models, grid, goals)
     assert (outcome.design is not None) == kept
     if not kept:
-        assert outcome.refused.endswith("loop or slew") and outcome.met["ugf"] is False
+        # a corner of our own is tried after the screen, one candidate at a time
+        own = spec.corner(least.corner).own
+        assert outcome.refused == f"{least.corner}: ugf" if own else outcome.refused.endswith("loop or slew")
+        assert outcome.met["ugf"] is False
 
 
 # ranking
@@ -310,9 +313,10 @@ def test_size_writes_loadable_sizing_and_views(root, tmp_path, capsys):
     text = (out / "sizing.toml").read_text()
     assert text.startswith(sizing.HEADER)
     design = sizing.load(out / "sizing.toml")
-    assert design.i_tail_ua == 40.0
+    assert design.i_tail_ua == 30.0
     assert {path.name for path in out.iterdir()} >= {"sizing.toml", "ota.spice", "ota.sch", "ota.sym"}
     assert "[prediction.ss_3v0_125c]" in text and "[fault.tail_halved.ss_3v0_125c]" in text
+    assert 'ugf = { corner = "ss_rbcs_cwcs_3v0_125c"' in text
     assert "device sets" in capsys.readouterr().err
 
 
@@ -416,3 +420,58 @@ def test_search_counts_without_a_search_table_fail(root):
     assert "[search]" not in (root / DRAWN).read_text()
     with pytest.raises(sizer.SizerError, match="no search counts to keep"):
         sizer.search_counts(DRAWN)
+
+
+# corners of our own
+
+def _with_own(spec, *corners):
+    return dataclasses.replace(spec, corners=spec.corners + tuple(corners))
+
+
+HOT_LOW_RZ = limits.Corner("ss_rbcs_cwcs_3v0_125c", "ss", 3.0, 125.0, "bcs", "wcs", own=True)
+
+
+def outside(nine, name):
+    """True for a corner that the specification's file lacks."""
+    return name not in {corner.name for corner in nine.corners}
+
+
+@pytest.fixture
+def nine(spec):
+    """Our configuration at the specification's corners alone."""
+    return dataclasses.replace(spec, corners=tuple(corner for corner in spec.corners if not corner.own))
+
+
+def test_own_corners_come_after_the_specifications(nine):
+    theirs, ours = sizer.corner_order(_with_own(nine, HOT_LOW_RZ))
+    assert [corner.name for corner in theirs[:3]] == list(sizer.FIRST_CORNERS)
+    assert len(theirs) == 9 and ours == [HOT_LOW_RZ]
+
+
+def test_a_candidate_that_misses_only_at_an_own_corner_is_refused(small_search, models, nine):
+    _, choices, result = small_search
+    best = result.best
+    own = predict.CornerModel(best.design, models, HOT_LOW_RZ).prediction(best.design.rz, best.design.cc).rows["ugf"]
+    least = min(prediction.rows["ugf"] for prediction in best.predictions if not outside(nine, prediction.corner))
+    assert own < least
+    grid = [(best.design.rz, best.design.cc)]
+    for target, kept in ((own - 1e-3, True), (own + 1e-3, False)):
+        goals = sizer.targets(nine, dataclasses.replace(choices, margins=dict(choices.margins, ugf=target - 10.0)))
+        outcome = sizer.evaluate(best.device_set, choices, _with_own(nine, HOT_LOW_RZ), models, grid, goals)
+        assert (outcome.design is not None) == kept
+        if kept:
+            assert [prediction.corner for prediction in outcome.predictions][-1] == HOT_LOW_RZ.name
+        else:
+            assert outcome.refused == f"{HOT_LOW_RZ.name}: ugf"
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_corner_that_sets_each_margin_in_both_orders(spec, order):
+    rows = {row.name: 0.0 for row in spec.rows}
+    found = [
+        predict.Prediction("cold", dict(rows, ugf=12.0, iq=500.0), *[None] * 7),
+        predict.Prediction("hot", dict(rows, ugf=11.0, iq=400.0), *[None] * 7),
+    ]
+    setting = sizing.setting_corners(spec, [found[index] for index in order])
+    assert setting["ugf"] == ("hot", pytest.approx(1.0))
+    assert setting["iq"] == ("cold", pytest.approx(300.0))

@@ -72,7 +72,7 @@ def test_real_input_pair_is_matched(root):
 
 def test_real_input_pair_fingers_are_in_range(root):
     devices = sizing.load("design/ota/sizing.toml").devices
-    assert [(devices[name].fingers, devices[name].finger_w) for name in ("M1", "M2")] == [(32, 10.0)] * 2
+    assert [(devices[name].fingers, devices[name].finger_w) for name in ("M1", "M2")] == [(16, 10.0)] * 2
 
 
 def test_small_sizing_loads(root):

@@ -14,6 +14,7 @@ COMMANDS = {
     "bench-check": ("truslew.compare", "bench_check"),
     "size": ("truslew.sizer", "main"),
     "parasitics": ("truslew.parasitics", "main"),
+    "crossings": ("truslew.crossings", "main"),
 }
 
 

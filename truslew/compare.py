@@ -129,12 +129,13 @@ def shown_difference(row):
 
 
 def format_table(results, keys, measured):
-    lines = [f"{'corner':<14}{'row':<19}{'predicted':>11}{measured:>11}{'difference':>14}  result"]
+    column = max([14] + [len(corner) + 2 for corner, _ in results])
+    lines = [f"{'corner':<{column}}{'row':<19}{'predicted':>11}{measured:>11}{'difference':>14}  result"]
     for corner, rows in results:
         for row in rows:
             shown, unit = shown_difference(row)
             lines.append(
-                f"{corner:<14}{row.name:<19}{row.predicted:>11.4g}{row.simulated:>11.4g}"
+                f"{corner:<{column}}{row.name:<19}{row.predicted:>11.4g}{row.simulated:>11.4g}"
                 f"{shown:>+9.2f} {unit:<4}  {status(keys, corner, row)}"
             )
     return "\n".join(lines)

@@ -22,6 +22,7 @@ class Corner:
     temp: float
     res: str
     cap: str
+    own: bool = False
 
 
 @dataclass(frozen=True)
@@ -100,24 +101,30 @@ def _read(path):
         raise LimitsError(f"{path}: not valid TOML ({error})") from None
 
 
-def _merged(path):
-    """The file's kit, corners and rows after those of its include, whose path is given from the project's root."""
+def _merged(path, chain=()):
+    """The file's kit, corners and rows after those of its includes, whose paths are given from the project's root.
+
+    Corners of the innermost file, the specification's, come first; those of our own files are marked own.
+    """
     data = _read(path)
     included = data.get("include")
     if included is None:
-        return data
+        merged = dict(data)
+        merged["corner"] = [dict(entry, own=False) for entry in data.get("corner", [])]
+        return merged
     if not isinstance(included, str) or not included:
         raise LimitsError(f"{path}: include = {included!r} is not a path")
-    # the configuration lives in signoff/, one folder below the root
-    inner = _read(path.resolve().parent.parent / included)
-    if "include" in inner:
-        raise LimitsError(f"{path}: {included} includes a file of its own")
+    # every configuration lives in a folder one below the root
+    inner_path = (path.resolve().parent.parent / included).resolve()
+    if inner_path in chain:
+        raise LimitsError(f"{path}: {included} is included twice")
+    inner = _merged(inner_path, chain + (path.resolve(),))
     for key in ("kit", "kind"):
         if key in data and key in inner:
             raise LimitsError(f"{path}: {key} is given here and in {included}")
     merged = dict(inner)
     merged.update({key: value for key, value in data.items() if key not in ("corner", "spec", "include")})
-    merged["corner"] = list(inner.get("corner", [])) + list(data.get("corner", []))
+    merged["corner"] = list(inner.get("corner", [])) + [dict(entry, own=True) for entry in data.get("corner", [])]
     merged["spec"] = list(inner.get("spec", [])) + list(data.get("spec", []))
     return merged
 
@@ -144,7 +151,7 @@ def load(path="signoff/ota.toml"):
                 raise LimitsError(f"{path}: {name}: unknown {key} corner {passives[key]!r}")
         vdd = _number(path, name, entry, "vdd")
         temp = _number(path, name, entry, "temp")
-        corners.append(Corner(name, process, vdd, temp, passives["res"], passives["cap"]))
+        corners.append(Corner(name, process, vdd, temp, passives["res"], passives["cap"], entry.get("own", False) is True))
     if not corners:
         raise LimitsError(f"{path}: no corners")
     names = [corner.name for corner in corners]

@@ -134,7 +134,7 @@ class Models:
     post: dict = field(default_factory=dict)
 
     @classmethod
-    def load(cls, tables="build/tables", passive_folder="build/passives", processes=("tt", "ss", "ff"), post=False):
+    def load(cls, tables="build/tables", passive_folder="build/passives", processes=gmid.CORNERS, post=False):
         """With post, also the tables of the devices as the extracted netlist sets them (pre_layout=0)."""
         loaded, extracted = {}, {}
         try:
@@ -351,8 +351,11 @@ SINK_FLOOR = 0.01
 # edge and none on the falling one. IBIAS droops on the falling edge and lifts the
 # tail current, so with a quarter there the full model of the sizing with C_C of
 # 3.2 pF and I_T of 40 uA came up to 8 % above the bound at ff_3v0_m40c. With none
-# it stays under 0.95 of the bound for that sizing and 0.67 for the first cut.
+# it stayed under 0.95 of the bound for that sizing and 0.67 for the first cut, but
+# the sizing with C_C of 2.2 pF and I_T of 30 uA, whose M5 is 1 um long, reaches
+# 1.10 I_T/C_C at ff_3v0_m40c, so the falling bound also allows the droop a quarter.
 SCREEN_GATE = 0.25
+SCREEN_DROOP = 1.25
 # The rising ramp starts once the step's charge has pulled n1 down and cut M6
 # off, and the falling one once n1 has risen to turn M6 on hard. Both delays
 # are fixed numbers, set against the slew bench of the sizing committed in
@@ -539,12 +542,13 @@ def slew_bounds(devices, op, cc_farad, load_f=LOAD_F):
 
     cc_farad may be an array, which gives arrays. The full model adds the tail's junctions,
     n1's drift, IBIAS's droop and the lag of the rising edge; the droop raises the falling
-    edge's current, so the bound holds only with SCREEN_GATE on the rising edge alone, which a test checks.
+    edge's current, so the bound holds only with SCREEN_GATE on the rising edge alone and
+    SCREEN_DROOP on the falling one, which a test checks.
     """
     gate = op.points["M2"].cgg - op.points["M2"].cgd + op.points["M2"].cgsol
     m7, m6 = slew_limits(devices, op, cc_farad, load_f)
     rise = np.minimum(op.i_tail / (cc_farad + SCREEN_GATE * gate) / 1e6, m7)
-    fall = np.minimum(op.i_tail / cc_farad / 1e6, m6)
+    fall = np.minimum(SCREEN_DROOP * op.i_tail / cc_farad / 1e6, m6)
     return {"slew_rise_phase": rise, "slew_fall_phase": fall}
 
 

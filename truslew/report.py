@@ -84,41 +84,42 @@ def format_report(report):
     spec = report.spec
     names = [row.name for row in spec.rows]
     width = max(13, 2 + max(len(name) for name in names))
-    lines = [f"{'corner':<14}" + "".join(f"{name:>{width}}" for name in names) + f"{'headroom':>{width}}"]
-    lines.append(f"{'':<14}" + "".join(f"{spec.row(name).unit:>{width}}" for name in names) + f"{'mV':>{width}}")
+    column = max(14, 2 + max(len(corner.name) for corner in spec.corners))
+    lines = [f"{'corner':<{column}}" + "".join(f"{name:>{width}}" for name in names) + f"{'headroom':>{width}}"]
+    lines.append(f"{'':<{column}}" + "".join(f"{spec.row(name).unit:>{width}}" for name in names) + f"{'mV':>{width}}")
     for prediction in report.predictions:
         missed = unmet(spec, prediction.rows)
         cells = [f"{prediction.rows[name]:.4g}{'*' if name in missed else ''}".rjust(width) for name in names]
         room = min(prediction.headroom.values())
         cells.append(f"{1e3 * room:.0f}{'' if headroom_met(prediction.headroom) else '*'}".rjust(width))
-        lines.append(f"{prediction.corner:<14}" + "".join(cells))
+        lines.append(f"{prediction.corner:<{column}}" + "".join(cells))
 
-    lines += ["", f"{'row':<16}{'limit':>12}  {'worst corner':<14}{'value':>11}{'margin':>11}"]
+    lines += ["", f"{'row':<16}{'limit':>12}  {'worst corner':<{column}}{'value':>11}{'margin':>11}"]
     for name in names:
         row = spec.row(name)
         prediction, margin = worst(spec, report.predictions, name)
         bound = f">= {row.minimum:g}" if row.minimum is not None else f"<= {row.maximum:g}"
         mark = "" if margin >= 0 else "  unmet"
-        lines.append(f"{name:<16}{bound:>12}  {prediction.corner:<14}{prediction.rows[name]:>11.4g}{margin:>11.4g}{mark}")
+        lines.append(f"{name:<16}{bound:>12}  {prediction.corner:<{column}}{prediction.rows[name]:>11.4g}{margin:>11.4g}{mark}")
     room = [(min(p.headroom.values()), p.corner, min(p.headroom, key=p.headroom.get)) for p in report.predictions]
     least, corner, device = min(room)
     mark = "" if least >= predict.SATURATION_MARGIN else "  unmet"
-    lines.append(f"{'headroom':<16}{'>= 50 mV':>12}  {corner:<14}{1e3 * least:>9.0f}mV  {device} over the input range and swing{mark}")
+    lines.append(f"{'headroom':<16}{'>= 50 mV':>12}  {corner:<{column}}{1e3 * least:>9.0f}mV  {device} over the input range and swing{mark}")
 
-    lines += ["", f"{'corner':<14}{'I_T uA':>9}{'I6 uA':>9}{'R_Z Ohm':>9}{'C_C pF':>8}{'C_tail fF':>10}"
+    lines += ["", f"{'corner':<{column}}{'I_T uA':>9}{'I6 uA':>9}{'R_Z Ohm':>9}{'C_C pF':>8}{'C_tail fF':>10}"
               f"{'HD3 pair':>10}{'HD3 M6':>9}{'OL gain':>9}{'OL UGF':>8}{'OL PM':>7}"]
     for prediction in report.predictions:
         op, hd3, opened = prediction.op, prediction.hd3, prediction.open_loop
         lines.append(
-            f"{prediction.corner:<14}{op.i_tail * 1e6:>9.2f}{op.i_out * 1e6:>9.1f}{prediction.rz_ohm:>9.0f}"
+            f"{prediction.corner:<{column}}{op.i_tail * 1e6:>9.2f}{op.i_out * 1e6:>9.1f}{prediction.rz_ohm:>9.0f}"
             f"{prediction.cc_farad * 1e12:>8.3f}{prediction.slew['c_tail'] * 1e15:>10.0f}"
             f"{predict.decibels(hd3['pair']):>10.1f}{predict.decibels(hd3['stage']):>9.1f}{opened.dc_gain:>9.2f}{opened.ugf:>8.2f}{opened.phase_margin:>7.1f}"
         )
     if report.faults:
-        lines += ["", f"{'fault':<20}{'corner':<14}{'row':<14}{'value':>9}  caught"]
+        lines += ["", f"{'fault':<20}{'corner':<{column}}{'row':<{column}}{'value':>9}  caught"]
         for fault, corner, row, value in report.faults:
             caught = "yes" if not spec.row(row).meets(value) else "no"
-            lines.append(f"{fault:<20}{corner:<14}{row:<14}{value:>9.4g}  {caught}")
+            lines.append(f"{fault:<20}{corner:<{column}}{row:<{column}}{value:>9.4g}  {caught}")
     return "\n".join(lines)
 
 

@@ -198,8 +198,10 @@ def targets(spec, choices):
 
 
 def corner_order(spec):
-    first = [spec.corner(name) for name in FIRST_CORNERS if name in {corner.name for corner in spec.corners}]
-    return first + [corner for corner in spec.corners if corner not in first]
+    """The specification's corners, those where rows bind first, and then the corners of our own configuration."""
+    theirs = [corner for corner in spec.corners if not corner.own]
+    first = [corner for name in FIRST_CORNERS for corner in theirs if corner.name == name]
+    return first + [corner for corner in theirs if corner not in first], [corner for corner in spec.corners if corner.own]
 
 
 # one device set
@@ -249,6 +251,7 @@ def evaluate(chosen, choices, spec, models, grid, goals, wiring=None, wells=None
     seen = {name: np.zeros(count, dtype=bool) for name in names}
     alive = np.ones(count, dtype=bool)
     models_at = []
+    own_models = {}
 
     def record(name, values, where):
         values = np.broadcast_to(np.asarray(values, dtype=float), (count,))
@@ -274,7 +277,8 @@ def evaluate(chosen, choices, spec, models, grid, goals, wiring=None, wells=None
         return close(f"M6: {error}")
 
     well_um = None if wiring is None else wells[chosen.pair_w, chosen.pair_l]
-    for corner in corner_order(spec):
+    theirs, ours = corner_order(spec)
+    for corner in theirs:
         try:
             model = predict.CornerModel(design, models, corner, wiring, well_um)
             gain = model.dc_gain()
@@ -315,12 +319,13 @@ def evaluate(chosen, choices, spec, models, grid, goals, wiring=None, wells=None
         if not alive.any():
             return close(f"{corner.name}: loop or slew")
 
-    # most margin first, then HD3 at every corner and the full prediction
+    # most margin first, then HD3 at every corner and the full prediction, and the corners of our own last
     index = np.flatnonzero(alive)
     # only the rows that the screen predicted; the others would read as missed everywhere
     screened = [name for name in names if name != "hd3" and seen[name][index].all()]
     least = np.min([goals[name].slack(worst[name][index]) for name in screened], axis=0)
     order = sorted(range(len(index)), key=lambda position: (-least[position], index[position]))
+    refusal = "hd3"
     for position in order:
         number = int(index[position])
         candidate = replace(design, rz=grid[number][0], cc=grid[number][1])
@@ -333,13 +338,25 @@ def evaluate(chosen, choices, spec, models, grid, goals, wiring=None, wells=None
             record("hd3", value, np.arange(count) == number)
         if predictions is None:
             continue
+        try:
+            added = own_predictions(candidate, ours, own_models, goals, (models, wiring, well_um))
+        except predict.PredictError as error:
+            return close(f"{error}")
+        for rows in added:
+            for name, value in rows.items():
+                record(name, value, np.arange(count) == number)
+        missed = [name for name, value in added[-1].items() if not goals[name].meets(value)] if added else []
+        if missed:
+            refusal = f"{added[-1].prediction.corner}: {missed[0]}"
+            continue
+        predictions = predictions + [rows.prediction for rows in added]
         outcome.design = candidate
         outcome.predictions = predictions
         outcome.iq = max(prediction.rows["iq"] for prediction in predictions)
         outcome.least = float(least[position])
         outcome.passive = number
         return close("")
-    return close("hd3")
+    return close(refusal)
 
 
 def full_predictions(design, models_at, goals, hd3):
@@ -366,6 +383,31 @@ def full_predictions(design, models_at, goals, hd3):
             if not goals[name].meets(value):
                 return None
         found.append(prediction)
+    return found
+
+
+class OwnRows(dict):
+    """The rows and headroom of one corner of our own, and the prediction that gave them."""
+
+    def __init__(self, prediction):
+        super().__init__(prediction.rows, **{HEADROOM: 1e3 * min(prediction.headroom.values())})
+        self.prediction = prediction
+
+
+def own_predictions(design, corners, models_at, goals, inputs):
+    """The full prediction at each corner of our own, kept per device set, up to the first that misses a target."""
+    models, wiring, well_um = inputs
+    found = []
+    for corner in corners:
+        try:
+            if corner.name not in models_at:
+                models_at[corner.name] = predict.CornerModel(design, models, corner, wiring, well_um)
+            rows = OwnRows(models_at[corner.name].prediction(design.rz, design.cc))
+        except predict.PredictError as error:
+            raise predict.PredictError(f"{corner.name}: {error}") from None
+        found.append(rows)
+        if not all(goals[name].meets(value) for name, value in rows.items()):
+            break
     return found
 
 
@@ -559,6 +601,8 @@ def main(argv=None):
         say(str(error))
         return 2
     best = result.best
+    for name, (corner, margin) in sizing.setting_corners(spec, best.predictions).items():
+        say(f"{name}: margin {sizing.number_text(margin)} {spec.row(name).unit} at {corner}")
     if kept is not None:
         say(f"kept the drawn sizing of {args.drawn}, {best.iq:.1f} uA at its worst corner with its own parasitics")
         for path in written:

@@ -487,6 +487,15 @@ def _plain(value):
     return f"{value:.3f}".rstrip("0").rstrip(".") if value != int(value) else f"{value:.1f}"
 
 
+def setting_corners(spec, predictions):
+    """{row: (corner, margin)} of the corner with the least margin of each binding row, the first of equals."""
+    found = {}
+    for row in spec.rows:
+        margins = [(row.margin(prediction.rows[row.name]), prediction.corner) for prediction in predictions]
+        found[row.name] = min(margins, key=lambda item: item[0])[::-1]
+    return found
+
+
 def to_text(design, predictions, spec, faults, device_sets, candidates):
     """sizing.toml of a chosen design, its predictions at every corner and its fault margins."""
     lines = [HEADER, f'kit = "{design.kit}"', f'cell = "{design.cell}"', ""]
@@ -512,6 +521,11 @@ def to_text(design, predictions, spec, faults, device_sets, candidates):
             lines.append(f"{row.name} = {{ value = {number_text(value)}, margin = {number_text(row.margin(value))} }}")
         lines.append(f"headroom_mv = {number_text(1e3 * min(prediction.headroom.values()))}")
         lines.append("")
+
+    lines += ["# the corner that sets each row's margin", "[worst]"]
+    for name, (corner, margin) in setting_corners(spec, predictions).items():
+        lines.append(f'{name} = {{ corner = "{corner}", margin = {number_text(margin)} }}')
+    lines.append("")
 
     lines.append("# the tail halved at the ss corners and C_C cut to a third at ff, -40 C")
     tables = {}

@@ -6,11 +6,11 @@ cell = "ota"
 [bias]
 ibias_ua = 10.0
 bias_fingers = 4
-i_tail_ua = [40.0]
-i_out_ua = [300.0, 325.0]
+i_tail_ua = [30.0]
+i_out_ua = [350.0, 375.0]
 
 [length]
-pair = [2.0]
+pair = [1.0]
 mirror = [4.0]
 tail = [1.0]
 stage = [1.0]
@@ -18,12 +18,12 @@ stage = [1.0]
 [width]
 finger = [2.5, 5.0, 10.0]
 bias_finger = 10.0
-pair = [320.0]
+pair = [160.0]
 mirror = [20.0]
 
 [compensation]
-cc_pf = [3.0, 3.2]
-rz_kohm = [4.0, 4.5]
+cc_pf = [2.0, 2.2]
+rz_kohm = [3.5, 4.0]
 rz_width_um = 1.0
 
 # at least 10 % of each limit, as load_choices asks
