@@ -39,7 +39,8 @@ M6_OFF = 0.1
 SLOPE_SPAN_S = 5e-9
 SLOPE_STEP_S = 0.5e-9
 PEAK_LEVEL = 0.9
-DIP_SPAN_S = 20e-9
+DIP_LEAST_V = 10e-3
+DIP_HOLD_S = 2e-9
 BEFORE_S = 10e-9
 TAIL_STILL_VUS = 0.5
 
@@ -344,49 +345,94 @@ def phase_slope(time, out, edge, window):
 
 
 def m6_off(time, m6, m7, start, stop):
-    """The first span after start in which M6 sinks less than a tenth of M7's current."""
-    found = crossings(time, m6 - M6_OFF * m7, 0.0, start, stop)
+    """The first span after start in which M6 sinks less than a tenth of M7's current, None if it never does."""
+    margin = m6 - M6_OFF * m7
+    if at(time, margin, start) <= 0:
+        raise StudyError("M6 is below a tenth of M7 already at the rising edge")
+    found = crossings(time, margin, 0.0, start, stop)
+    if not found:
+        return None
     if len(found) < 2:
-        raise StudyError("M6 does not turn off and back on after the rising edge")
+        raise StudyError("M6 turns off after the rising edge and stays off through the phase window")
     return found[0], found[1]
 
 
+def m6_least(time, m6, m7, start, stop):
+    """The sample from start to stop at which M6 carries the least share of M7's current."""
+    inside = np.flatnonzero((time >= start) & (time <= stop))
+    index = inside[int(np.argmin(m6[inside] / m7[inside]))]
+    return float(time[index]), float(m6[index]), float(m6[index] / m7[index])
+
+
 def rise_markers(record, edge, window):
-    """M7's phase while M6 is off, the stall after it and the highest slope after the stall."""
-    time, out = record["time"], record["out"]
-    begin, end = m6_off(time, record["M6"], record["M7"], edge.time, window.stop)
-    grid, slopes = running_slope(time, out, end, window.stop)
+    """M6's least current, M7's phase while M6 is off, the stall after it and the highest slope after the stall.
+
+    An edge on which M6 never falls below a tenth of M7 has no M7 phase, so its markers are NaN and
+    the stall is looked for from M6's least share on.
+    """
+    time, out, m6, m7 = record["time"], record["out"], record["M6"], record["M7"]
+    least_time, least, share = m6_least(time, m6, m7, edge.time, window.stop)
+    alone = m6_off(time, m6, m7, edge.time, window.stop)
+    markers = {"m6_least": least, "m6_least_share": share, "m6_least_time": least_time}
+    if alone is None:
+        markers.update(m7_begin=math.nan, m7_end=math.nan, m7_slope=math.nan, m7_reach=math.nan)
+        after = least_time
+    else:
+        begin, after = alone
+        markers.update(m7_begin=begin, m7_end=after, m7_slope=slope(time, out, begin, after),
+                       m7_reach=edge.reach(at(time, out, after)))
+
+    # stall and recovery
+    grid, slopes = running_slope(time, out, after, window.stop)
     stall = int(np.argmin(slopes))
     top = crossing(time, out, edge.level(PEAK_LEVEL), edge.time, edge.time + EDGE_SPAN_S, last=True)
     later, later_slopes = running_slope(time, out, grid[stall], top)
     peak = int(np.argmax(later_slopes))
     half = SLOPE_SPAN_S / 2
-    return {
-        "m7_begin": begin,
-        "m7_end": end,
-        "m7_slope": slope(time, out, begin, end),
-        "m7_reach": edge.reach(at(time, out, end)),
+    markers.update({
         "stall_slope": float(slopes[stall]),
         "stall_time": float(grid[stall]),
-        "stall_m6": mean(time, record["M6"], grid[stall] - half, grid[stall] + half),
+        "stall_m6": mean(time, m6, grid[stall] - half, grid[stall] + half),
         "peak_slope": float(later_slopes[peak]),
         "peak_time": float(later[peak]),
         "peak_reach": edge.reach(at(time, out, later[peak])),
-    }
+    })
+    return markers
+
+
+def dip(time, out, before, start, stop):
+    """Index of the output's first dip before stop, None if it has none.
+
+    A dip is a low at least DIP_LEAST_V under the level before the edge that the output then stays above
+    for DIP_HOLD_S. The hold must be longer than the bench's largest time step (1 ns), or a steady fall
+    would count as a dip at every sample. It also skips the feedthrough of the step, which can lift OUT
+    by 2 mV for under a nanosecond on the way down.
+    """
+    inside = np.flatnonzero((time >= start) & (time <= stop))
+    times, values = time[inside], out[inside]
+    lows = np.flatnonzero(values <= np.minimum.accumulate(values))
+    held = np.diff(np.append(times[lows], times[-1]))
+    found = np.flatnonzero((held >= DIP_HOLD_S) & (values[lows] < before - DIP_LEAST_V))
+    if not found.size:
+        return None
+    return int(inside[lows[found[0]]])
 
 
 def fall_markers(record, edge, window):
-    """The early dip of the falling edge, M6's peak in it, and the output's return before the window."""
+    """The early dip of the falling edge, M6's peak up to the output's return, and that return before the window."""
     time, out = record["time"], record["out"]
-    inside = (time >= edge.time) & (time <= edge.time + DIP_SPAN_S)
-    dip = int(np.argmin(np.where(inside, out, np.inf)))
-    back = (time >= time[dip]) & (time <= window.start)
+    lowest = dip(time, out, edge.before, edge.time, window.start)
+    if lowest is None:
+        return dict.fromkeys(("dip_depth", "dip_time", "m6_peak", "rebound", "rebound_time"), math.nan)
+
+    back = (time >= time[lowest]) & (time <= window.start)
     rebound = int(np.argmax(np.where(back, out, -np.inf)))
+    inside = (time >= edge.time) & (time <= time[rebound])
     return {
-        "dip_depth": edge.before - float(out[dip]),
-        "dip_time": float(time[dip]),
+        "dip_depth": edge.before - float(out[lowest]),
+        "dip_time": float(time[lowest]),
         "m6_peak": float(np.max(record["M6"][inside])),
-        "rebound": float(out[rebound] - out[dip]),
+        "rebound": float(out[rebound] - out[lowest]),
         "rebound_time": float(time[rebound]),
     }
 
@@ -501,9 +547,13 @@ def phases(run, resistance, capacitance):
         currents, slopes, balance = window_figures(record, window, resistance, capacitance, vdd / 2, edge.rising)
         if edge.rising:
             markers = rise_markers(record, edge, window)
-            alone = Window(markers["m7_begin"], markers["m7_end"], False)
-            shares = window_figures(record, alone, resistance, capacitance, vdd / 2)[0]
-            markers.update({f"m7 {name}": shares[name] for name in ("M7", "M6", "load", "C_L", "C_C")})
+            names = ("M7", "M6", "load", "C_L", "C_C")
+            if math.isnan(markers["m7_begin"]):
+                shares = dict.fromkeys(names, math.nan)
+            else:
+                alone = Window(markers["m7_begin"], markers["m7_end"], False)
+                shares = window_figures(record, alone, resistance, capacitance, vdd / 2)[0]
+            markers.update({f"m7 {name}": shares[name] for name in names})
             markers["m7_law"] = (shares["M7"] - shares["M6"] - shares["load"]) / (capacitance + balance["c_c"])
         else:
             markers = fall_markers(record, edge, window)
@@ -552,6 +602,12 @@ def table(items):
                                                                         for item in items]))
 
     if edge.rising:
+        lines += ["", "M6 at its least share of M7, up to the window's end"]
+        lines += [
+            line("M6", "uA", lambda item: item.markers["m6_least"] * uA),
+            line("share of M7", "%", lambda item: item.markers["m6_least_share"] * 100, "{:.0f}"),
+            line("at", "ns", after_edge("m6_least_time"), "{:.1f}"),
+        ]
         lines += ["", "M7 alone (M6 below a tenth of M7)"]
         lines += [
             line("from", "ns", after_edge("m7_begin"), "{:.1f}"),
@@ -562,7 +618,7 @@ def table(items):
         for name in ("M7", "M6", "load", "C_L", "C_C"):
             lines.append(line(f"mean {name}", "uA", lambda item, name=name: item.markers[f"m7 {name}"] * uA))
         lines.append(line("(M7 - M6 - load) / (C_L + C_C)", "V/us", lambda item: item.markers["m7_law"] * Vus))
-        lines += ["", "stall and recovery (5 ns slopes)"]
+        lines += ["", "stall and recovery (5 ns slopes after M6 is back or at its least)"]
         lines += [
             line("lowest slope", "V/us", lambda item: item.markers["stall_slope"] * Vus),
             line("lowest slope at", "ns", after_edge("stall_time"), "{:.1f}"),
@@ -640,6 +696,7 @@ PLOT_STEP_S = 0.25e-9
 PLOT_MEAN_S = 2e-9
 RISE_SPAN_S = (-10e-9, 190e-9)
 FALL_SPAN_S = (-10e-9, 140e-9)
+HEADROOM = 0.05
 
 
 def interval_mean(time, values, grid, span=PLOT_MEAN_S):
@@ -648,6 +705,13 @@ def interval_mean(time, values, grid, span=PLOT_MEAN_S):
     ahead = np.interp(grid + span / 2, time, integral)
     behind = np.interp(grid - span / 2, time, integral)
     return (ahead - behind) / span
+
+
+def current_limits(values, least, headroom=HEADROOM):
+    """The least range of a current axis, widened to hold the values with headroom."""
+    low, high = float(np.min(values)), float(np.max(values))
+    room = headroom * (high - low)
+    return min(least[0], low - room), max(least[1], high + room)
 
 
 def plot(path, items, netlist, span):
@@ -660,19 +724,22 @@ def plot(path, items, netlist, span):
 
     rising = items[0].edge.rising
     on, off = ("M1", "M2") if rising else ("M2", "M1")
+    # label, curves and the least range of a current axis
     panels = [
-        ("OUT (V)", ["out"]),
-        ("n1, nz (V)", ["n1", "nz"]),
-        ("tail (V)", ["tail"]),
-        ("uA", ["M5", on, f"{off} gate"]),
-        ("uA", ["M7", "M6"]),
+        ("OUT (V)", ["out"], None),
+        ("n1, nz (V)", ["n1", "nz"], None),
+        ("tail (V)", ["tail"], None),
+        ("uA", ["M5", on, f"{off} gate"], (-2.0, 30.0)),
+        ("uA", ["M7", "M6"], (-20.0, 420.0)),
     ]
     figure, axes = plt.subplots(len(panels), 1, figsize=(6.4, 8.4), sharex=True)
+    held = [[] for _ in panels]
     for colour, item in zip(COLOURS, items):
         record, edge = item.run.record, item.edge
         grid = np.arange(edge.time + span[0], edge.time + span[1], PLOT_STEP_S)
         shown = (grid - edge.time) * 1e9
-        for axis, (_, names) in zip(axes, panels):
+        steady = (grid + PLOT_MEAN_S / 2 <= edge.time) | ((grid >= item.window.start) & (grid <= item.window.stop))
+        for axis, (_, names, _), kept in zip(axes, panels, held):
             for style, name in zip(STYLES, names):
                 # The meters ring from step to step under the trapezoidal rule, so currents are drawn as 2 ns means.
                 if name in NETS:
@@ -680,21 +747,27 @@ def plot(path, items, netlist, span):
                 else:
                     values = interval_mean(record["time"], record[name], grid) * 1e6
                 axis.plot(shown, values, color=colour, linestyle=style, linewidth=1.0)
+                kept.append(values[steady])
         window = np.linspace(item.window.start, item.window.stop, 20)
         axes[0].plot((window - edge.time) * 1e9, np.interp(window, record["time"], record["out"]), color=colour,
                      linewidth=5, alpha=0.4)
 
     corners = [Line2D([], [], color=colour, label=item.run.corner.name) for colour, item in zip(COLOURS, items)]
     axes[0].legend(handles=corners, fontsize="small", loc="lower right" if rising else "upper right")
-    for axis, (label, names) in zip(axes, panels):
+    for axis, (label, names, _) in zip(axes, panels):
         axis.set_ylabel(label)
         axis.grid(alpha=0.3)
         if len(names) > 1:
             styles = [Line2D([], [], color="black", linestyle=style, linewidth=1.0, label=name)
                       for style, name in zip(STYLES, names)]
             axis.legend(handles=styles, fontsize="small", loc="upper right", ncol=len(names))
-    axes[3].set_ylim(-2, 30)
-    axes[4].set_ylim(-20, 420)
+
+    # The current axes are scaled to the rest before the edge and to the phase windows only, so the
+    # spikes of the switching pair and of M6 on the falling edge run off the axis instead of flattening
+    # the phases.
+    for axis, (_, _, least), kept in zip(axes, panels, held):
+        if least:
+            axis.set_ylim(*current_limits(np.concatenate(kept), least))
     axes[-1].set_xlabel(f"time after the {items[0].edge.name} input edge (ns)")
     figure.suptitle(f"{items[0].edge.name.capitalize()} edge of the slew bench, phase windows drawn thick\n"
                     f"generated by {SCRIPT} from {netlist}", fontsize="medium")

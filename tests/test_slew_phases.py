@@ -164,24 +164,122 @@ def test_m7_phase_stall_and_recovery_of_a_known_edge():
 def test_m6_counts_as_off_below_a_tenth_of_m7(fraction, off):
     found = rising_record(m6_low=fraction * 170 * UA)
     window = phases.phase_window(found["time"], found["out"], edge())
-    if off:
-        assert phases.rise_markers(found, edge(), window)["m7_end"] > EDGE
-    else:
-        with pytest.raises(variant.StudyError, match="M6 does not turn off"):
-            phases.rise_markers(found, edge(), window)
+    markers = phases.rise_markers(found, edge(), window)
+    assert markers["m6_least_share"] == pytest.approx(fraction)
+    assert (markers["m6_least_time"] - EDGE) / NS == pytest.approx(2.0, abs=0.63)
+    assert math.isfinite(markers["m7_end"]) is off
+    assert math.isfinite(markers["m7_slope"]) is off
+
+    # the stall is found either way
+    assert markers["stall_slope"] * US == pytest.approx(2.0, rel=1e-3)
+    assert markers["peak_slope"] * US == pytest.approx(5.0, rel=1e-3)
+
+
+def test_m6_off_at_the_edge_fails():
+    found = rising_record()
+    found["M6"][found["time"] <= EDGE + 2 * NS] = 0.0
+    window = phases.phase_window(found["time"], found["out"], edge())
+    with pytest.raises(variant.StudyError, match="already at the rising edge"):
+        phases.rise_markers(found, edge(), window)
+
+
+def test_m6_that_stays_off_fails():
+    found = rising_record()
+    found["M6"][found["time"] > EDGE + 2 * NS] = 0.0
+    window = phases.phase_window(found["time"], found["out"], edge())
+    with pytest.raises(variant.StudyError, match="stays off through the phase window"):
+        phases.rise_markers(found, edge(), window)
+
+
+# markers of the falling edge
+
+FALL = 1.5e-6
+
+
+def falling_edge(early=()):
+    """A falling edge from 2 V with a dip to 1.70 V at 6 ns, a return to 1.74 V at 12 ns, then 6 V/us to 1 V.
+
+    early holds (ns, V) points before the dip.
+    """
+    points = [(0.0, 2.0), (FALL, 2.0)] + [(FALL + ns * NS, volts) for ns, volts in early]
+    points += [(FALL + 6 * NS, 1.70), (FALL + 12 * NS, 1.74), (FALL + 12 * NS + 0.74 / 6 * US, 1.0), (2.5e-6, 1.0)]
+    return ramp(points)
+
+
+def fall_markers(time, out, m6=None):
+    found = record(time, out, M6=np.full_like(time, 300 * UA) if m6 is None else m6)
+    falling = edge(2.0, 1.0, FALL)
+    return phases.fall_markers(found, falling, phases.phase_window(time, out, falling))
 
 
 def test_falling_dip_and_its_return():
-    start = 1.5e-6
-    time, out = ramp([(0.0, 2.0), (start, 2.0), (start + 5 * NS, 1.5), (start + 15 * NS, 1.55),
-                      (start + 15 * NS + 0.55 / 6 * US, 1.0), (2.5e-6, 1.0)])
-    m6 = np.where((time > start) & (time < start + 6 * NS), 2.5e-3, 300 * UA)
-    found = record(time, out, M6=m6)
-    falling = edge(2.0, 1.0, start)
-    markers = phases.fall_markers(found, falling, phases.phase_window(time, out, falling))
-    assert markers["dip_depth"] == pytest.approx(0.5, abs=1e-3)
-    assert markers["rebound"] == pytest.approx(0.05, abs=1e-3)
+    # The output is lower 20 ns after the edge than in the dip, so only the turn tells the dip apart.
+    time, out = falling_edge()
+    assert np.interp(FALL + 20 * NS, time, out) < 1.70
+    m6 = np.where((time > FALL) & (time < FALL + 4 * NS), 2.5e-3, 300 * UA)
+    markers = fall_markers(time, out, m6)
+    assert markers["dip_depth"] == pytest.approx(0.30, abs=1e-9)
+    assert (markers["dip_time"] - FALL) / NS == pytest.approx(6.0)
+    assert markers["rebound"] == pytest.approx(0.04, abs=1e-9)
+    assert (markers["rebound_time"] - FALL) / NS == pytest.approx(12.0)
     assert markers["m6_peak"] == pytest.approx(2.5e-3)
+
+
+@pytest.mark.parametrize("early, dip_ns", [
+    ([(3.0, 1.90), (3.95, 1.905), (4.9, 1.90)], 6.0),
+    ([(3.0, 1.90), (4.05, 1.905), (5.1, 1.90)], 3.0),
+    ([(3.0, 1.9901), (4.0, 1.995), (5.5, 1.9901)], 6.0),
+    ([(3.0, 1.9899), (4.0, 1.995), (5.5, 1.9899)], 3.0),
+])
+def test_dip_needs_2_ns_above_a_low_10_mv_down(early, dip_ns):
+    time, out = falling_edge(early)
+    assert (fall_markers(time, out)["dip_time"] - FALL) / NS == pytest.approx(dip_ns)
+
+
+def test_falling_edge_without_a_dip_has_no_markers():
+    time, out = ramp([(0.0, 2.0), (FALL, 2.0), (FALL + 1.0 / 6 * US, 1.0), (2.5e-6, 1.0)])
+    markers = fall_markers(time, out)
+    assert all(math.isnan(value) for value in markers.values())
+
+
+# report of both edges
+
+def bench_run(m6_low):
+    time, out = ramp([(0.0, 1.0), (EDGE, 1.0), (EDGE + 30 * NS, 1.45), (EDGE + 50 * NS, 1.49),
+                      (EDGE + 152 * NS, 2.0), (FALL, 2.0), (FALL + 6 * NS, 1.70), (FALL + 12 * NS, 1.74),
+                      (FALL + 12 * NS + 0.74 / 6 * US, 1.0), (2.5e-6, 1.0)])
+    m6 = np.where((time > EDGE + 2 * NS) & (time < EDGE + 30 * NS), m6_low, 100 * UA)
+    corner = phases.limits.Corner("ss_3v0_125c", "ss", 3.0, 125.0, "wcs", "wcs")
+    figures = dict.fromkeys(phases.BENCH_FIGURES, 5.0)
+    return phases.Run(corner, figures, record(time, out, M6=m6, M7=np.full_like(time, 170 * UA)))
+
+
+def cells(text, label):
+    rows = [line[phases.LABEL:].split()[:-1] for line in text.splitlines() if line[:phases.LABEL].strip() == label]
+    assert len(rows) == 1
+    return rows[0]
+
+
+@pytest.mark.parametrize("fraction, blank", [(0.0, False), (0.2, True)])
+def test_report_leaves_m7_markers_blank_when_m6_stays_on(fraction, blank):
+    rising, falling = phases.phases(bench_run(fraction * 170 * UA), 1e4, 1e-11)
+    text = phases.table([rising])
+    for label in ("from", "to", "slope", "mean M7", "(M7 - M6 - load) / (C_L + C_C)"):
+        assert (cells(text, label) == ["-"]) is blank
+    assert cells(text, "share of M7") == [f"{fraction * 100:.0f}"]
+    assert cells(text, "lowest slope") == ["2.00"]
+    assert cells(phases.table([falling]), "return after the dip") == ["0.040"]
+
+
+# plots
+
+@pytest.mark.parametrize("values, expected", [
+    ([0.0, 25.0], (-2.0, 30.0)),
+    ([0.0, 40.0], (-2.0, 42.0)),
+    ([-10.0, 10.0], (-11.0, 30.0)),
+])
+def test_current_axis_widens_past_its_least_range(values, expected):
+    assert phases.current_limits(np.array(values), (-2.0, 30.0)) == pytest.approx(expected)
 
 
 # balances
