@@ -183,13 +183,14 @@ before the last crossing of the 80 % level, which our own rows
 slew_rise_phase and slew_fall_phase hold to 5 V/us. The two differ because
 each edge starts with a phase that the pair does not set.
 
-The figures below come from a local run of ``make slew-phases`` on 6ff76b5. It
-runs the slew bench on the schematic at ss_3v0_125c, ss_3v0_m40c and
-ff_3v0_m40c with a 0 V source in series with the drain of each device, the
-gates of M1, M2 and M6 and C_C, and prints the mean currents and slopes over
-each phase window (build/slew_phases). It does so twice: for the sizing of
-d8d9e53 (pair 320/2, C_C 1.8 pF, I_T 20 uA, I6 175 uA) and for the present one
-(pair 160/1, C_C 1.6 pF, I6 200 uA). The measured C_C includes the corner's
+``make slew-phases`` runs the slew bench on the schematic at ss_3v0_125c,
+ss_3v0_m40c and ff_3v0_m40c with a 0 V source in series with the drain of
+each device, the gates of M1, M2 and M6 and C_C, and prints the mean currents
+and slopes over each phase window (build/slew_phases). It does so twice: for
+the sizing of d8d9e53 (pair 320/2, C_C 1.8 pF, I_T 20 uA, I6 175 uA) and for
+the present one. The figures of d8d9e53's sizing and of the sizing of 6ff76b5
+(pair 160/1, C_C 1.6 pF, I6 200 uA) come from a local run on 6ff76b5, those
+of the present sizing from the run named with them. The measured C_C includes the corner's
 cap_cmim, so it reads 1.98 pF for d8d9e53's sizing at the ss corners and 1.62
 pF at ff_3v0_m40c.
 
@@ -213,17 +214,17 @@ is 3.1 to 3.8 V/us, 53 to 64 ns after the edge.
 Only then does the pair-limited slewing phase follow. At ss_3v0_125c the mean
 currents over its window are:
 
-===========================  ==========  ============
-current                       d8d9e53     6ff76b5
-===========================  ==========  ============
-M5 before the edge            20.07 uA    20.07 uA
-M5 in the window              18.44 uA    18.09 uA
-M1                            12.35 uA    15.71 uA
-M2 (the off device)            0.72 uA     0.59 uA
-M2's gate                      5.57 uA     2.02 uA
-C_C                           11.27 uA    14.97 uA
-OUT slope                      5.07 V/us   7.38 V/us
-===========================  ==========  ============
+===================  =========  =========
+current              d8d9e53    6ff76b5
+===================  =========  =========
+M5 before the edge   20.07 uA   20.07 uA
+M5 in the window     18.44 uA   18.09 uA
+M1                   12.35 uA   15.71 uA
+M2 (the off device)  0.72 uA    0.59 uA
+M2's gate            5.57 uA    2.02 uA
+C_C                  11.27 uA   14.97 uA
+OUT slope            5.07 V/us  7.38 V/us
+===================  =========  =========
 
 The tail node follows OUT at 5.1 V/us, so the off device's gate, which holds
 1.09 pF in d8d9e53's sizing, takes 5.6 uA of the tail current. What M1 passes
@@ -245,16 +246,28 @@ gate held 0.28 pF. The tail took 2.0 uA, C_C received 15.0 uA and the
 slewing phase read 7.38, 7.71 and 8.90 V/us. The M7 phase ended after 8 to
 14 ns at 8 to 20 % of the step, and no stall followed it.
 
-The present sizing (pair 320/2 um, I_T of 40 uA, C_C of 3.2 pF) was drawn
-for the layout's wiring, and its rising edge looks different again (a local
-run of ``make slew-phases`` on the tree of 91bdf64, on the schematic). M5 gives
-only 33 to 34 uA in the slewing phase, against 40 uA at rest, because IBIAS
-rises by 12 to 16 mV and M5's VSD falls to 0.36 to 0.55 V. Of that, the
-tail node takes 6.3 to 7.4 uA (1.0 pF, junctions and M1's gate side) and the
-off gate of M2 7.0 uA (1.1 pF), so C_C receives 22 to 25 uA and the slewing
-phase reads 6.36, 6.62 and 7.35 V/us. M7 drives OUT alone for the first 10
-to 14 ns at 21 V/us, and a shallow stall (4.9 to 5.8 V/us over 5 ns) follows
-before the line sets in.
+The present sizing keeps the pair of 6ff76b5 (160/1 um) with an I_T of
+30 uA, an I6 of 375 uA and a C_C of 2.2 pF. Its figures and plots below come
+from a local run of ``make slew-phases`` on the working tree after cf6b15f,
+on the schematic. The script of cf6b15f stopped on this sizing, because it
+needed M6 to fall below a tenth of M7's current after the rising edge. The
+script of that run leaves the markers of M7's lone phase blank where M6
+never does.
+
+On the rising edge M5 gives only 22.6 to 24.3 uA in the slewing phase,
+against 30 uA at rest, because IBIAS rises by 15 to 20 mV and M5's VSD falls
+to 0.39 to 0.58 V. What M1 and M2 leave of it, 1.8 to 2.1 uA, charges the
+tail node (0.23 to 0.24 pF). The off gate of M2 draws 2.0 to 2.4 uA of that
+(0.26 to 0.28 pF), and M1's gate gives a little back. C_C receives 19 to
+21 uA and the slewing phase reads 7.74, 7.88 and 8.95 V/us.
+
+M6 no longer turns off at every corner. At ss_3v0_125c it falls no lower
+than 81 uA, 23 % of M7, 5.8 ns after the edge, so that corner has no M7
+phase. At the two -40 C corners M6 stays below a tenth of M7 for only about
+2 ns (3.7 to 6.0 ns after the edge), while OUT climbs at 30 V/us to 9 to 10 %
+of the step. A shallow stall (6.10 to 8.70 V/us over 5 ns, 15.5 to 20.3 ns
+after the edge) follows at every corner before the line sets in. At
+ss_3v0_125c the stall is searched for from M6's least current on.
 
 .. figure:: slew_rise.png
 
@@ -277,9 +290,13 @@ rises to 21.6 to 22.2 uA, because OUT's fall pulls IBIAS down by 7 to 10 mV.
 The slope is close to ``I5/(C_C + C_gs1)``, 6.9 V/us against the measured 6.6
 V/us at ss_3v0_125c. In the sizing of 6ff76b5 M1's gate held 0.28 to 0.31 pF
 and drew 2.9 to 3.6 uA, the dip was 0.31 to 0.42 V, and the slewing phase
-read 9.69, 10.31 and 12.31 V/us. In the present sizing M5 rises to 48 to 51
-uA, M1's gate draws 10.4 to 13.0 uA, C_C takes 36 to 38 uA, the dip is 0.48
-to 0.66 V, and the slewing phase reads 9.56, 10.08 and 12.18 V/us.
+read 9.69, 10.31 and 12.31 V/us.
+
+In the present sizing M5 rises to 37 to 40 uA, M1's gate draws 3.8 to 4.9
+uA, C_C takes 31 to 33 uA, and the slewing phase reads 12.40, 13.35 and
+16.27 V/us. M6 peaks at 1.3 to 2.2 mA, and OUT drops by 0.26 to 0.32 V within
+5.5 to 7.9 ns. It then comes back by only 5 to 47 mV, so the 20 to 80 %
+average (10.96, 12.04 and 14.38 V/us) now reads below the slewing phase.
 
 .. figure:: slew_fall.png
 
@@ -307,12 +324,12 @@ numbers that were set against the bench of d8d9e53's sizing, not modelled.
 The laws leave out the falling edge's dip and the output's return after it.
 
 After extraction, and with the layout's parasitics in the prediction, the
-rising slewing phase of the present sizing agrees with the bench within 2.8 %
-at every corner and the falling one reads 9.2 to 12.6 % high (``truslew
+rising slewing phase of the present sizing agrees with the bench within 1.2 %
+at every corner and the falling one reads 4.3 to 6.6 % high (``truslew
 bench-check --netlist layout --parasitics`` on the figures of the CI run on
-a fresh clone of 91bdf64). On 13 sizings on the schematic (``make slew-study``
-on the tree of 91bdf64) the median error of the slewing phases is 1.4 % on the rising
-edge and 3.7 % on the falling one, while the falling average, which starts
-inside the dip, has a median error of 10.8 %. The document Sizing gives the comparison in full
+a fresh clone of cf6b15f). On 13 sizings on the schematic (``make
+slew-study`` in the same CI run) the median error of the slewing phases is
+2.35 % on the rising edge and 3.37 % on the falling one, while the falling
+average, which starts inside the dip, has a median error of 12.05 %. The document Sizing gives the comparison in full
 (section Slew against the bench), and every miss stands in the pending list
 with both values.

@@ -5,7 +5,8 @@ The sized OTA is measured by testbenches drawn in xschem around its symbol
 (``design/ota/ota.sym``). ``make benches`` netlists every schematic under
 ``benches/`` with xschem into ``build/benches/NAME.spice``, and
 ``signoff run signoff/ota.toml`` runs each deck at the 9 corners of the
-specification. Sign-off supplies the models, the temperature, ``.param vdd``
+specification and at the two crossings of its ranges that we added where rows
+bind (see the document Corner crossings). Sign-off supplies the models, the temperature, ``.param vdd``
 and the OTA's netlist, and drops the copy of the OTA that xschem expands into
 the deck. Every row is held on the netlist that Magic extracts from the
 layout, with wiring resistance and capacitance (the layout document).
@@ -29,9 +30,10 @@ figure is printed as ``name = number``.
 ========  =====================================================  ==========================================
 bench     circuit                                                prints
 ========  =====================================================  ==========================================
-loop      unity feedback through INN, Tian's probe in the loop    dc_gain_db, ugf_mhz, pm_deg
+loop      unity feedback through INN, Tian's probe in the loop    dc_gain_db, ugf_mhz, pm_deg,
+                                                                  gain_300k_db
 slew      unity-gain follower, 1 V steps about VCM, 1 ns edges    sr_rise_vus, sr_fall_vus,
-                                                                 sr_rise_phase_vus, sr_fall_phase_vus
+                                                                  sr_rise_phase_vus, sr_fall_phase_vus
 supply    follower at VCM, operating point                        iq_ua
 hd3       non-inverting gain of 10, 2 Vpp out at 100 kHz          hd3_dbc, hd2_dbc, e_out_v
 psrr      follower at VCM, 1 V of AC on VDD                       psrr_db
@@ -91,7 +93,8 @@ which holds whatever the impedances on either side of the probe. dc_gain_db is
 :math:`|T|` at 1 Hz, ugf_mhz the first 0 dB crossing, and pm_deg is 180 degrees
 plus the phase there. The phase is unwrapped from 1 Hz up (ngspice's ``cph``),
 so a loop that has passed -180 degrees at its crossing reads a negative margin
-and never a large positive one.
+and never a large positive one. gain_300k_db is :math:`|T|` at 300 kHz, which
+no row holds. The corner crossings run the hd3 bench where it is least.
 
 Two loops print no figure, so their rows fail. If the phase at 1 Hz is more
 than 20 degrees away from 0, the inputs are swapped or the compensation path
@@ -220,81 +223,94 @@ and prints vos_mv only if OUT follows within 1 %.
 Figures after extraction
 ------------------------
 
-The CI run on a fresh clone of 91bdf64 gave these figures on the extracted
-netlist. Every binding row and both of our slewing-phase rows keep at least
-10 % of their limit at all 9 corners. The layout document gives each row's
+The CI run on a fresh clone of cf6b15f gave these figures on the extracted
+netlist at the 9 corners of the specification and at the two crossings of
+our own (ss_rbcs_cwcs_3v0_125c and ff_rwcs_cbcs_3v6_m40c, see Corner
+crossings). Every binding row and both of our slewing-phase rows keep at
+least 10 % of their limit at all 11. The layout document gives each row's
 worst corner beside the schematic and the prediction (section Rows after
 extraction).
 
-=============  =========  ========  ========  ===========  ===========  ========  ========
-corner         dc_gain    ugf       pm        slew_rise    slew_fall    hd3       iq
-               (dB)       (MHz)     (deg)     (V/us)       (V/us)       (dBc)     (uA)
-=============  =========  ========  ========  ===========  ===========  ========  ========
-tt             80.53      17.77     77.97     8.574        12.37        -78.95    380.26
-ss_3v0_m40c    82.18      25.49     72.60     7.958        11.73        -78.64    379.24
-ss_3v0_125c    77.91      11.70     84.17     7.687        10.60        -70.04    379.39
-ss_3v6_m40c    82.48      25.79     72.43     8.032        11.77        -81.96    380.67
-ss_3v6_125c    78.30      11.79     84.32     7.749        10.62        -75.43    380.52
-ff_3v0_m40c    81.89      23.39     69.44     9.436        14.25        -80.57    380.11
-ff_3v0_125c    77.52      12.45     72.75     9.149        12.80        -72.10    380.21
-ff_3v6_m40c    82.16      23.62     69.45     9.514        14.31        -83.60    381.57
-ff_3v6_125c    77.86      12.53     72.91     9.216        12.83        -77.09    381.36
-limit          >= 70      >= 10     >= 60     >= 5         >= 5         <= -60    <= 800
-=============  =========  ========  ========  ===========  ===========  ========  ========
+=====================  =========  =========  =========  =========  =========  =========  =========
+corner                 dc_gain    ugf        pm         slew_rise  slew_fall  hd3        iq
+                       (dB)       (MHz)      (deg)      (V/us)     (V/us)     (dBc)      (uA)
+=====================  =========  =========  =========  =========  =========  =========  =========
+tt                     79.92      18.90      79.60      8.91       12.57      -82.47     421.28
+ss_3v0_m40c            81.28      25.88      79.97      8.18       11.91      -81.92     420.24
+ss_3v0_125c            77.49      12.73      83.86      8.20       10.94      -73.80     420.25
+ss_3v6_m40c            81.59      26.18      79.89      8.25       11.95      -85.66     421.82
+ss_3v6_125c            77.88      12.83      84.00      8.26       10.98      -79.28     421.49
+ff_3v0_m40c            81.12      24.74      72.54      9.63       14.28      -83.50     421.20
+ff_3v0_125c            77.23      14.01      72.46      9.71       13.06      -75.56     421.15
+ff_3v6_m40c            81.42      24.95      72.61      9.71       14.34      -86.88     422.82
+ff_3v6_125c            77.59      14.09      72.59      9.78       13.10      -80.63     422.41
+ss_rbcs_cwcs_3v0_125c  77.49      11.68      79.68      8.23       10.63      -73.79     420.25
+ff_rwcs_cbcs_3v6_m40c  81.42      29.57      70.65      9.74       14.86      -86.88     422.82
+limit                  >= 70      >= 10      >= 60      >= 5       >= 5       <= -60     <= 800
+=====================  =========  =========  =========  =========  =========  =========  =========
 
-The DC gain at ff_3v0_125c, 7.52 dB above its limit, is the tightest figure,
-then the phase margin at ff_3v0_m40c, 9.44 degrees above it.
+The DC gain at ff_3v0_125c, 7.23 dB above its limit, is the tightest figure,
+then the UGF at ss_rbcs_cwcs_3v0_125c, 1.68 MHz above it. The two crossings
+set the worst UGF, phase margin (70.65 degrees at ff_rwcs_cbcs_3v6_m40c),
+falling slew and HD3.
 
-=============  ===============  ===============
-corner         slew_rise_phase  slew_fall_phase
-               (V/us)           (V/us)
-=============  ===============  ===============
-tt             7.103            9.964
-ss_3v0_m40c    6.754            9.216
-ss_3v0_125c    6.470            8.885
-ss_3v6_m40c    6.808            9.254
-ss_3v6_125c    6.513            8.920
-ff_3v0_m40c    7.612            10.95
-ff_3v0_125c    7.398            10.49
-ff_3v6_m40c    7.669            10.99
-ff_3v6_125c    7.443            10.53
-limit          >= 5             >= 5
-=============  ===============  ===============
+=====================  ===============  ===============
+corner                 slew_rise_phase  slew_fall_phase
+                       (V/us)           (V/us)
+=====================  ===============  ===============
+tt                     8.82             13.17
+ss_3v0_m40c            8.23             12.23
+ss_3v0_125c            8.04             11.59
+ss_3v6_m40c            8.29             12.30
+ss_3v6_125c            8.09             11.64
+ff_3v0_m40c            9.50             14.77
+ff_3v0_125c            9.38             13.87
+ff_3v6_m40c            9.57             14.85
+ff_3v6_125c            9.44             13.93
+ss_rbcs_cwcs_3v0_125c  8.06             11.56
+ff_rwcs_cbcs_3v6_m40c  9.56             14.87
+limit                  >= 5             >= 5
+=====================  ===============  ===============
 
-Both slewing phases are slowest at ss_3v0_125c, the rising one at 6.47 V/us
-and the falling one at 8.89 V/us. The rising phase lies 1.2 to 1.9 V/us below
-the rising average at every corner, and the falling phase 1.7 to 3.3 V/us
-below the falling average.
+The rising slewing phase is slowest at ss_3v0_125c (8.04 V/us) and the
+falling one at ss_rbcs_cwcs_3v0_125c (11.56 V/us). The rising phase lies
+within 0.35 V/us of the rising average at every corner, while the falling
+phase lies up to 0.93 V/us above the falling average, because the falling
+average starts inside the edge's dip (the analysis document, section The
+slewing phase).
 
 The hd2 and e_out columns below are not in ``values.csv``. They come from the
-hd3 bench's post log of a local sign-off run on the tree of 6ff76b5, whose
-hd3 figures are those above.
+hd3 bench's post log of the same CI run.
 
-=============  =========  =========  =========  ========
-corner         hd3        hd2        e_out      psrr
-               (dBc)      (dBc)      (V)        (dB)
-=============  =========  =========  =========  ========
-tt             -73.88     -64.60     0.9964     123.57
-ss_3v0_m40c    -75.99     -67.88     0.9970     119.52
-ss_3v0_125c    -66.33     -59.80     0.9938     121.27
-ss_3v6_m40c    -77.63     -67.21     0.9971     123.81
-ss_3v6_125c    -68.77     -58.73     0.9939     125.36
-ff_3v0_m40c    -77.78     -70.05     0.9976     121.62
-ff_3v0_125c    -68.15     -61.69     0.9952     123.81
-ff_3v6_m40c    -79.31     -69.33     0.9976     125.46
-ff_3v6_125c    -70.42     -60.64     0.9953     127.69
-limit          <= -60     none       none       >= 60
-=============  =========  =========  =========  ========
+=====================  =========  =========  =========  =========
+corner                 hd3        hd2        e_out      psrr
+                       (dBc)      (dBc)      (V)        (dB)
+=====================  =========  =========  =========  =========
+tt                     -82.47     -70.71     0.9972     118.67
+ss_3v0_m40c            -81.92     -72.08     0.9975     115.45
+ss_3v0_125c            -73.80     -67.28     0.9950     115.60
+ss_3v6_m40c            -85.66     -71.58     0.9976     119.72
+ss_3v6_125c            -79.28     -66.26     0.9951     119.43
+ff_3v0_m40c            -83.50     -74.43     0.9982     117.65
+ff_3v0_125c            -75.56     -69.47     0.9964     117.69
+ff_3v6_m40c            -86.88     -73.98     0.9982     121.34
+ff_3v6_125c            -80.63     -68.50     0.9965     121.04
+ss_rbcs_cwcs_3v0_125c  -73.79     -67.28     0.9951     115.60
+ff_rwcs_cbcs_3v6_m40c  -86.88     -73.99     0.9982     121.34
+limit                  <= -60     none       none       >= 60
+=====================  =========  =========  =========  =========
 
-HD3 is worst at ss_3v0_125c, 6.33 dB inside its limit, and every hot corner
-sits within 10.5 dB of it. The second harmonic is not a row of the
+
+HD3 is worst at ss_rbcs_cwcs_3v0_125c, 13.79 dB inside its limit, and
+ss_3v0_125c reads the same within 0.01 dB, since the third harmonic does not
+depend on R_Z at 100 kHz. The second harmonic is not a row of the
 specification, but it is the larger one at every corner and reaches
--58.7 dBc at ss_3v6_125c. The psrr stretch row is met by 59.5 dB or more at
+-66.26 dBc at ss_3v6_125c. The psrr stretch row is met by 55.45 dB or more at
 every corner.
 
 The offset stretch row takes the 40 samples at tt. The 3-sigma band about
-their mean runs from -2.58 to +2.52 mV, so the mean is -0.03 mV and the
-standard deviation 0.85 mV. Sign-off judges the upper end, 2.52 mV, against
+their mean runs from -2.22 to +2.01 mV, so the mean is -0.10 mV and the
+standard deviation 0.71 mV. Sign-off judges the upper end, 2.01 mV, against
 the 5 mV limit. The lower end is within 5 mV in magnitude as well.
 
 Second simulations
@@ -437,17 +453,20 @@ ce47c92. It includes about half a second of sign-off's own work per call.
 =======  ========  ============  ============  ===========================
 bench    tt        ss_3v0_125c   ff_3v0_m40c   runs in ``signoff run``
 =======  ========  ============  ============  ===========================
-loop     1.2       1.0           0.8           9
-slew     3.8       4.0           4.0           9
-supply   0.9       1.1           0.9           9
-hd3      15.8      15.1          15.3          9
-psrr     0.9       0.9           0.8           9
+loop     1.2       1.0           0.8           11
+slew     3.8       4.0           4.0           11
+supply   0.9       1.1           0.9           11
+hd3      15.8      15.1          15.3          11
+psrr     0.9       0.9           0.8           11
 offset   33.3                                  40 samples at tt, one call
 =======  ========  ============  ============  ===========================
 
-The hd3 bench dominates, at about 140 s of processor time over the 9
+The hd3 bench dominates, at about 170 s of processor time over the 11
 corners, and the offset bench's 40 samples take about 0.8 s each. Each fault
-runs the loop or the slew bench again at every corner.
+runs the loop or the slew bench again at every corner. With the two
+crossings added, sign-off took 740 s in the CI run of cf6b15f (426 s for the
+specification's benches, 313 s for the faults), against 685 s in the CI run
+of 07b8293 at 9 corners (432 s and 252 s), both on 2 cores.
 
 Faults
 ------
@@ -457,25 +476,29 @@ The sizing faults patch the loader of ``design/ota/sizing.toml``
 never runs the sizer, so each fault is judged on the extracted netlist of the
 layout it implies. The layout fault patches the top cell's script to leave
 out the via stack under the low end of R_Z, which opens the compensation node
-in the layout alone. In a local sign-off run on the tree of 91bdf64 every entry
-was caught, as in the CI run on a fresh clone of it:
+in the layout alone. In the CI run on a fresh clone of cf6b15f six of the seven
+entries were caught:
 
-====================  ====================  ===================================================
-fault                 entry                 caught by
-====================  ====================  ===================================================
-tail halved           spec:ugf              5.90 MHz at ss_3v0_125c, 5 corners outside
-tail halved           spec:slew_rise        3.79 V/us at ss_3v0_125c, all 9 outside
-tail halved           spec:slew_fall        4.82 V/us at ss_3v0_125c, 2 corners outside
-tail halved           spec:slew_rise_phase  3.45 V/us at ss_3v0_125c, all 9 outside
-C_C cut to a third    spec:phase_margin     21.20 deg at ff_3v0_m40c, all 9 outside
-nz opened             lvs:ota               n1 split from the low end of R_Z
-nz opened             spec:phase_margin     -44.54 deg at ff_3v6_m40c, all 9 outside
-====================  ====================  ===================================================
+=====================  ====================  =========================================================
+fault                  entry                 caught by
+=====================  ====================  =========================================================
+tail halved            spec:ugf              6.40 MHz at ss_rbcs_cwcs_3v0_125c, 6 of 11 corners outside
+tail halved            spec:slew_rise        4.40 V/us at ss_3v0_125c, 6 of 11 outside
+tail halved            spec:slew_fall        not caught, 5.007 V/us at ss_rbcs_cwcs_3v0_125c
+tail halved            spec:slew_rise_phase  4.33 V/us at ss_3v0_125c, 6 of 11 outside
+C_C cut to a third     spec:phase_margin     25.03 deg at ff_3v0_m40c, all 11 outside
+nz opened              lvs:ota               n1 split from the low end of R_Z
+nz opened              spec:phase_margin     -26.29 deg at ss_3v6_m40c, all 11 outside
+=====================  ====================  =========================================================
 
-The halved tail's slew_fall entry is caught at only two corners, and the
-predictor, which puts that edge at 5.43 to 5.84 V/us at the ss corners with
-the layout's parasitics, expects it to pass (the sizing document, section The
-chosen sizing). The slew model's falling average is the figure that it gets
-least right (section Slew against the bench there). A deleted guard ring is not planted yet, because
+The halved tail leaves the falling edge at 5.007 V/us at its worst corner,
+above the 5 V/us limit. The present sizing slews that edge at 10.63 V/us
+there, more than twice the limit, so half of the tail current is not enough
+to fail it. The predictor expected it to pass (5.88 to 6.16 V/us at the ss
+corners with the layout's parasitics, in ``sizing.toml``). The entry stands in the pending
+list as ``ota:faults:tail_halved_slew_fall`` and sign-off ends in SIGNOFF OPEN,
+because we do not make the design slower so that the fault fails it. In the
+sizing of 91bdf64 it was caught at two corners (4.82 V/us), with 10.60 V/us on
+the healthy edge. A deleted guard ring is not planted yet, because
 it needs the guard-ring check of our rule scripts. It stands in the pending
 list as ``truslew:faults/guard_ring``.

@@ -42,8 +42,8 @@ extraction. Figures in the failing-case column come from the review's probes.
      - Model the missing loads, place a left-half-plane zero with R_Z
      - ``test_dr2_long_pair_misses_phase_margin_at_ff_cold``, the search's
        phase-margin target at every corner and the loop bench, held after
-       extraction (64.79 degrees at ff_3v0_125c in the CI run on a fresh
-       clone of 6ff76b5)
+       extraction (70.65 degrees at ff_rwcs_cbcs_3v6_m40c in the CI run on
+       a fresh clone of cf6b15f)
    * - `DR3`_, long pair against the slew law
      - high
      - Rising edge at 19.5 V/us against a law of 12.8 V/us, tail-halved fault
@@ -74,8 +74,8 @@ extraction. Figures in the failing-case column come from the review's probes.
      - 69.5 dB at ss_3v0_125c and 68.4 dB at ff_3v0_125c
      - Mirror 2 um long or more, short pair, 2 dB kept for extraction
      - ``test_dr7_mirror_length_sets_the_dc_gain`` (a listed miss at 5/1 um)
-       and the loop bench, held after extraction (72.36 dB at ff_3v0_125c
-       in the CI run on a fresh clone of 6ff76b5)
+       and the loop bench, held after extraction (77.23 dB at ff_3v0_125c
+       in the CI run on a fresh clone of cf6b15f)
    * - `DR8`_, HD3 from the second stage
      - medium
      - -82 dBc at tt and -76 dBc at ss, 125 C, against -100 to -108 dBc from
@@ -148,15 +148,15 @@ Covered in part.
 gives the predictor the review's 800/3 um pair with I6 near 300 uA and
 requires less than 60 degrees at ff_3v0_m40c. The first cut reads
 58.1 degrees there in the predictor and 58.0 degrees in the loop-gain probe of
-``truslew predict-check`` at commit c0bd498. ``truslew size`` keeps 6 degrees
-over the limit at every corner, and its choice (a 160/1 um pair, I6 of 200 uA
-and R_Z of 5.5 kOhm) is predicted at 67.95 degrees at its worst corner,
-ff_3v0_125c (``truslew predict`` at 6ff76b5). Its R_Z is larger than 1 to
-2 kOhm because I6 is lower. The loop bench meets the row on the schematic at
-all 9 corners and after extraction, where its worst is 64.79 degrees at
-ff_3v0_125c in the CI run on a fresh clone of 6ff76b5, and C_C cut to a third
-fails it (the benches document, sections Figures after extraction and
-Faults). The proof study is not run yet.
+``truslew predict-check`` at commit c0bd498. ``truslew size`` keeps 6.5
+degrees over the limit at every corner, ff_rwcs_cbcs_3v6_m40c included, where
+the transistors are ff at 3.6 V and -40 C, rppd is at wcs and cap_cmim at bcs.
+Its choice (a 160/1 um pair, I6 of 375 uA and R_Z of 4 kOhm) is predicted at
+70.36 degrees there with its own parasitics (``sizing.toml`` of cf6b15f). The
+loop bench meets the row after extraction at all 11 corners, where its worst
+is 70.65 degrees at ff_rwcs_cbcs_3v6_m40c in the CI run on a fresh clone of
+cf6b15f, and C_C cut to a third fails it (the benches document, sections
+Figures after extraction and Faults). The proof study is not run yet.
 
 .. _DR3:
 
@@ -182,11 +182,15 @@ gives the predictor the review's long pair at tt and requires a C_tail more
 than twice that of the first cut, a rising slewing phase within 15 % of
 I_T/(C_C + C_tail) and below 0.75 of the first cut's. The predicted slew with
 the tail halved is given in the sizing document (sections The chosen sizing
-and The first cut), and sign-off's faults check catches the halved tail
-(the benches document, section Faults). ``make slew-study`` holds the slew
-model against the slew bench on 13 sizings, among them the chosen one with
-the pair 4 um long, and its misses are listed (the sizing document, section
-Slew against the bench). The proof study's slew comparison is not run yet.
+and The first cut). Sign-off's faults check catches the halved tail on its
+ugf, slew_rise and slew_rise_phase entries (the benches document, section
+Faults). The falling edge keeps 5.007 V/us at ss_rbcs_cwcs_3v0_125c with the
+tail halved in the CI run on a fresh clone of cf6b15f, so the slew_fall entry
+is not caught. As planned above, it stands in the pending list and the design
+is left alone. ``make slew-study`` holds the slew model against the slew
+bench on 13 sizings, among them the chosen one with its pair four times as
+long (4 um), and its misses are listed (the sizing document, section Slew
+against the bench). The proof study's slew comparison is not run yet.
 
 .. _DR4:
 
@@ -302,9 +306,10 @@ review's 69.5 dB came from a sizing of its own. At ff_3v0_125c the same
 mirror predicts 70.76 dB, 0.76 dB over the limit, where the sizer now keeps 7.3 dB. The first
 cut reads 75.84 dB at its worst corner (ff_3v0_125c), and ngspice agreed
 within 0.01 dB at the second simulation's three corners. The chosen sizing
-has a 20/4 um mirror and 325 uA in the second stage, and keeps 7.52 dB over
-the limit after extraction at ff_3v0_125c (the layout document, section Rows
-after extraction), so the cascode was not needed.
+has a 20/4 um mirror and 375 uA in the second stage, and keeps 7.23 dB over
+the limit after extraction at ff_3v0_125c (the CI run on a fresh clone of
+cf6b15f, and the layout document, section Rows after extraction), so the
+cascode was not needed.
 
 .. _DR8:
 
@@ -326,8 +331,10 @@ ss_3v0_m40c and ss_3v0_125c. The two terms of the first cut and of the chosen
 sizing, and the chosen sizing against the hd3 bench at 100, 500 and 700 kHz,
 are given in the sizing document (sections HD3 and HD3 against the bench).
 The summed law reads high at 500 and 700 kHz, where the pair term catches up,
-and both tones are listed misses. The row after extraction and the proof
-study are still to come.
+by 1.98 and 1.12 dB for the present sizing (a local run of ``pytest -s`` on
+the tree of cf6b15f), inside the test's 3 dB. After extraction the hd3 row
+reads -73.79 dBc at its worst corner, ss_rbcs_cwcs_3v0_125c, in the CI run on
+a fresh clone of cf6b15f. The proof study is still to come.
 
 .. _DR9:
 

@@ -10,8 +10,8 @@ places exactly those cells.
 
 .. figure:: floorplan.png
 
-   Floorplan of ``ota`` for the present sizing (175.0 x 105.1 um,
-   18382 um2), drawn from the GDS by ``doc/floorplan.py`` (``make
+   Floorplan of ``ota`` for the present sizing (191.6 x 97.2 um,
+   18618 um2), drawn from the GDS by ``doc/floorplan.py`` (``make
    floorplan``), which writes the PNG.
 
 The package keeps one job per module:
@@ -49,24 +49,24 @@ its well tie.
 =============  =========================================  ======================================
 group          devices and pattern                        ring and well
 =============  =========================================  ======================================
-ota_pair       M1, M2: 32 + 32 fingers of 10/2 um, four   own n-well, n+ ring and channel taps
-               rows of ``DABBAABBAABBAABBAD``             on ``tail``
+ota_pair       M1, M2: 16 + 16 fingers of 10/1 um, four   own n-well, n+ ring and channel taps
+               rows of ``DABBAABBAD``                     on ``tail``
 ota_mirror     M3, M4: 2 + 2 fingers of 10/4 um, one      p+ ring on VSS
                row ``DABBAD``
-ota_bias       M7, M5, M8: 130 + 16 + 4 fingers of 10/1   n-well, n+ ring and channel tap on VDD
-               um in two rows of 77 facing one channel,
+ota_bias       M7, M5, M8: 150 + 12 + 4 fingers of 10/1   n-well, n+ ring and channel tap on VDD
+               um in two rows of 85 facing one channel,
                M8 central, M5 beside it, M7 outside
-ota_m6         M6: 9 fingers of 10/1 um in one row        p+ ring on VSS
+ota_m6         M6: 28 fingers of 5/1 um in one row        p+ ring on VSS
 R_Z            rppd, 1 x 15.25 um, ``bar 0``              EXTBlock over its implant, added to
                                                           Magic's GDS
-C_C            cap_cmim, 46.135 x 46.135 um, ``guard 0``  bottom plate (Metal5) on OUT, top plate
+C_C            cap_cmim, 38.245 x 38.245 um, ``guard 0``  bottom plate (Metal5) on OUT, top plate
                                                           (TopMetal1) on nz
 =============  =========================================  ======================================
 
 Dummies tie every terminal to their group's rail (``tail``, VSS or VDD), so
-LVS drops them. Each bias row holds half of every device, 65 fingers of M7, 8
+LVS drops them. Each bias row holds half of every device, 75 fingers of M7, 6
 of M5 and 2 of M8, with M7 and M5 split evenly to both sides of M8, so all
-three share one centroid. When a half is odd, as M7's 65 are, the placer puts
+three share one centroid. When a half is odd, as M7's 75 are, the placer puts
 its extra finger left in one row and right in the other.
 
 Wiring
@@ -87,11 +87,14 @@ bottom plate up to the lower M7 track, and a Metal4 trunk at the right edge
 brings the drains of M6 up to the same track. nz is a TopMetal1 tab from
 C_C's top plate to a via stack on the high end of R_Z.
 
-The present C_C (3.2 pF) is wider than the mirror it sits over. M6 and R_Z
-then move right, so that R_Z stands clear of C_C's plates, because its via
-stack from Metal2 to TopMetal1 would otherwise cross the Metal5 bottom plate
-and short nz to OUT. The bias row sits above whichever of the pair, R_Z and
-C_C reaches highest.
+R_Z must stand clear of C_C's plates, because its via stack from Metal2 to
+TopMetal1 would otherwise cross the Metal5 bottom plate and short nz to OUT.
+The present C_C (2.2 pF, 39.45 um across) is narrower than the mirror it sits
+over (41.38 um), but C_C with R_Z and a gap on each side of it still reaches
+further than the mirror and one gap. M6 therefore sits 3.5 um further right
+than the mirror alone would put it, and R_Z stands in the gap between them.
+The bias row sits above whichever of the pair, R_Z and C_C reaches highest,
+which is now C_C.
 
 The ports INP, INN, OUT, IBIAS, VDD and VSS and the inner nets n1, n2, tail
 and nz are labelled on metal in the top cell, so benches and faults can probe
@@ -103,14 +106,14 @@ allows 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5 and 0.4 mA per Via1 cut
 (it names no temperature). The narrowest supply paths are listed below. The
 bias ring carries the whole supply current, taken at its worst after
 extraction (iq at ff_3v6_m40c), and the track under M6 carries the sizing's
-325 uA output branch.
+375 uA output branch.
 
 ==========================================  ======  ========  =============
 path                                        width   current   density
 ==========================================  ======  ========  =============
-a side of the bias ring (Metal1)            1 um    381.6 uA  0.38 mA/um
-the source track under M6 (Metal3)          0.6 um  325 uA    0.54 mA/um
-Via1 cuts from the bias ring to its riser   4 cuts  381.6 uA  95 uA per cut
+a side of the bias ring (Metal1)            1 um    422.8 uA  0.42 mA/um
+the source track under M6 (Metal3)          0.6 um  375 uA    0.63 mA/um
+Via1 cuts from the bias ring to its riser   4 cuts  422.8 uA  106 uA per cut
 ==========================================  ======  ========  =============
 
 Parasitics
@@ -132,24 +135,25 @@ CI. The table gives the present figures.
 ======  ==========  ======  ==================================
 net     wiring fF   ground  largest couplings (fF)
 ======  ==========  ======  ==================================
-n1      167.7       30.8    tail 93.6, INP 23.3, n2 12.7
-n2      164.9       34.2    tail 93.3, INN 21.2, n1 12.7
-tail    459.7       46.7    INP 109.2, INN 104.8, n1 93.6
-nz      11.8        7.8     OUT 3.6
-OUT     498.1       427.1   IBIAS 61.1, n1 4.0, nz 3.6
-IBIAS   363.4       292.5   OUT 61.1, tail 9.8
+n1      128.6       49.2    tail 52.5, INP 10.0, n2 9.3
+n2      107.3       34.5    tail 54.5, n1 9.3, INN 7.7
+tail    229.5       40.0    n2 54.5, n1 52.5, INP 34.0
+nz      10.1        6.8     OUT 3.1
+OUT     578.2       494.2   IBIAS 70.1, n1 6.5, tail 4.4
+IBIAS   402.1       321.2   OUT 70.1, tail 10.8
 ======  ==========  ======  ==================================
 
-The wiring along the R_Z and C_C branch adds 33.9 Ohm to R_Z (16.8 Ohm on
+The wiring along the R_Z and C_C branch adds 33.2 Ohm to R_Z (16.7 Ohm on
 n1 from R_Z's pin to the device pins, 13.5 Ohm on nz between the passives
-and 3.6 Ohm on OUT), each worked out as the resistance from the passive's pin
+and 3.0 Ohm on OUT), each worked out as the resistance from the passive's pin
 to the other pins of its net tied together.
 
 The pair's well is not in that netlist (below). ``truslew parasitics`` takes
-its drawn area and perimeter from ``ota_pair.gds``, 4040.0 um2 and 255.1 um,
+its drawn area and perimeter from ``ota_pair.gds``, 2013.6 um2 and 185.8 um,
 and the predictor values it from the kit's n-well junction at ``tail``'s
-voltage. That gives 207 fF at tt (``tail`` at 2.35 V), 193 fF at ff_3v0_m40c
-and 151 fF at ss_3v0_125c.
+voltage. That gives 123 fF at tt (``tail`` at 2.32 V), 112 fF at
+ff_rwcs_cbcs_3v6_m40c, where the phase margin binds, and 95.5 fF at
+ss_rbcs_cwcs_3v0_125c, where the UGF binds.
 
 The layout of 6ff76b5
 ~~~~~~~~~~~~~~~~~~~~~
@@ -239,44 +243,49 @@ Rows after extraction
 ---------------------
 
 Every binding row and our own two slewing-phase rows keep at least 10 % of
-their limit after extraction at all 9 corners. The table gives each row at
+their limit after extraction at all 11 corners of sign-off, the
+specification's 9 and the two crossings of its ranges where rows bind
+(ss_rbcs_cwcs_3v0_125c and ff_rwcs_cbcs_3v6_m40c). The table gives each row at
 its worst corner after extraction, beside the schematic figure, the
 prediction with the layout's parasitics and the pair's well (``sizing.toml``,
 written by ``truslew size``), and the margin after extraction in % of the
-limit. The extracted column is from the CI run on a fresh clone of 91bdf64
+limit. The extracted column is from the CI run on a fresh clone of cf6b15f
 and the schematic one from a local run of ``signoff sim --schematic`` of the
 loop, slew, supply and hd3 benches on the same tree.
 
-===============  ============  ===========  ==========  ===========  ======
-row              worst corner  schematic    predicted   extracted    margin
-===============  ============  ===========  ==========  ===========  ======
-dc_gain          ff_3v0_125c   77.69 dB     77.69 dB    77.52 dB     10.7 %
-ugf              ss_3v0_125c   11.78 MHz    11.89 MHz   11.70 MHz    17.0 %
-phase_margin     ff_3v0_m40c   73.76 deg    69.13 deg   69.44 deg    15.7 %
-slew_rise        ss_3v0_125c   7.574 V/us   6.654 V/us  7.687 V/us   53.7 %
-slew_fall        ss_3v0_125c   10.57 V/us   9.987 V/us  10.60 V/us   112 %
-slew_rise_phase  ss_3v0_125c   6.360 V/us   6.260 V/us  6.470 V/us   29.4 %
-slew_fall_phase  ss_3v0_125c   9.560 V/us   9.797 V/us  8.885 V/us   77.7 %
-hd3              ss_3v0_125c   -70.68 dBc   -69.58 dBc  -70.04 dBc   16.7 %
-iq               ff_3v6_m40c   380.1 uA     380.1 uA    381.6 uA     52.3 %
-===============  ============  ===========  ==========  ===========  ======
+===============  =====================  ===========  ==========  ===========  ======
+row              worst corner           schematic    predicted   extracted    margin
+===============  =====================  ===========  ==========  ===========  ======
+dc_gain          ff_3v0_125c            77.47 dB     77.47 dB    77.23 dB     10.3 %
+ugf              ss_rbcs_cwcs_3v0_125c  11.57 MHz    11.78 MHz   11.68 MHz    16.8 %
+phase_margin     ff_rwcs_cbcs_3v6_m40c  75.24 deg    70.36 deg   70.65 deg    17.8 %
+slew_rise        ss_3v0_m40c            7.901 V/us   7.811 V/us  8.181 V/us   63.6 %
+slew_fall        ss_rbcs_cwcs_3v0_125c  10.69 V/us   11.99 V/us  10.63 V/us   113 %
+slew_rise_phase  ss_3v0_125c            7.739 V/us   7.936 V/us  8.041 V/us   60.8 %
+slew_fall_phase  ss_rbcs_cwcs_3v0_125c  12.35 V/us   12.30 V/us  11.56 V/us   131 %
+hd3              ss_rbcs_cwcs_3v0_125c  -74.58 dBc   -73.49 dBc  -73.79 dBc   23.0 %
+iq               ff_3v6_m40c            420.8 uA     420.8 uA    422.8 uA     47.1 %
+===============  =====================  ===========  ==========  ===========  ======
 
-The stretch rows hold too, with an offset from -1.89 to 1.66 mV (3 sigma of
-40 samples at tt), psrr 115.9 dB at ss_3v0_125c and an area of 18382 um2.
+The stretch rows hold too, with an offset from -2.22 to 2.01 mV (3 sigma of
+40 samples at tt), psrr 115.5 dB at ss_3v0_m40c and an area of 18618 um2.
 
 The predicted rising edge reads below the bench because the prediction holds
-the pair's well and sign-off's netlist does not. Without the well the
-predictor gives 6.89 V/us for slew_rise and 6.40 V/us for slew_rise_phase at
-ss_3v0_125c, and 70.11 degrees of phase margin at ff_3v0_m40c.
+the pair's well and sign-off's netlist does not. Without the well (``truslew
+predict --parasitics design/ota/parasitics.toml --no-well``, run locally) the
+predictor gives 8.144 V/us for slew_rise at ss_3v0_m40c, 8.134 V/us for
+slew_rise_phase at ss_3v0_125c and 71.57 degrees of phase margin at
+ff_rwcs_cbcs_3v6_m40c.
 
-Extraction takes 4.3 degrees of phase margin at ff_3v0_m40c, 0.17 dB of DC
-gain at ff_3v0_125c and 0.08 MHz of UGF at ss_3v0_125c from the schematic.
-Two effects pull against each other, as local runs of the open-loop deck of
-``truslew predict-check`` (``tests/cases/open_loop_gain.sp``) at ff_3v0_m40c
-show. That deck reads 74.99 degrees on the schematic and 71.73 on the
-extracted netlist. With every wiring capacitor taken out of the extracted
-netlist it reads 75.98, and with the capacitors kept but ``pre_layout=0``
-taken off the devices 70.09. The wiring thus costs about 4.3 degrees, and
-the kit's ``pre_layout=0``, which Magic writes on every extracted device and
-which takes overlap charge off the devices, gives about 1.6 back (see the
-tables document, section Post-layout tables).
+Extraction takes 4.6 degrees of phase margin at ff_rwcs_cbcs_3v6_m40c and
+0.24 dB of DC gain at ff_3v0_125c from the schematic, and it adds 0.10 MHz of
+UGF at ss_rbcs_cwcs_3v0_125c. Two effects pull against each other, as local
+runs of the open-loop deck of ``truslew predict-check``
+(``tests/cases/open_loop_gain.sp``) at ff_rwcs_cbcs_3v6_m40c show. That deck
+reads 75.69 degrees on the schematic and 72.44 on the extracted netlist. With
+every wiring capacitor taken out of the extracted netlist it reads 75.66, and
+with the capacitors kept but ``pre_layout=0`` taken off the devices 71.44.
+The wiring thus costs about 3.2 degrees, and the kit's ``pre_layout=0``,
+which Magic writes on every extracted device and which takes overlap charge
+off the devices, gives about 1.0 back (see the tables document, section
+Post-layout tables).

@@ -3,40 +3,54 @@ Sizing the Miller OTA
 =====================
 
 ``truslew size`` chooses every device, I_T, I6, R_Z and C_C of the OTA. It
-reads the rows from ``signoff/ota.toml``, which includes the specification
-(``signoff/ota.limits.toml``) and adds our own two slewing-phase rows, and a
-short file of design choices, ``design/ota/choices.toml``. It keeps the
-candidate with the least supply current that meets every binding row at every
-corner with our margins. Each candidate is judged by the predictor,
-``truslew predict``, which works from the gm/ID tables, the passive values
-and the extracted layout's wiring (``design/ota/parasitics.toml``) alone and
-runs no SPICE.
-
-.. code-block:: console
-
-   $ .venv/bin/truslew size
-   truslew size: the drawn sizing of design/ota/sizing.toml misses a target with its own parasitics; searching
-   truslew size: 180 uA nominal: 288 of 30240 device sets, 38880 candidates, best none
-   ...
-   truslew size: 375 uA nominal: 15552 of 30240 device sets, 2099520 candidates, best 380.3 uA
-   truslew size: 380 uA nominal: 16128 of 30240 device sets, 2177280 candidates, best 380.3 uA
-   truslew size: chose device set 19545 with R_Z 4000 Ohm and C_C 3.2 pF, 380.3 uA at its worst corner, from 2177280 candidates in 16128 device sets
+reads the rows and corners from ``signoff/ota.toml``. That file includes the
+specification (``signoff/ota.limits.toml``) with its 9 corners and adds our
+own two slewing-phase rows and two corners of our own, the crossings of the
+specification's ranges where rows bind (see Corner crossings). The command
+also reads a short file of design choices, ``design/ota/choices.toml``. It
+keeps the candidate with the least supply current that meets every binding
+row at all 11 corners with our margins. Each candidate is judged by the
+predictor, ``truslew predict``, which works from the gm/ID tables, the
+passive values and the extracted layout's wiring
+(``design/ota/parasitics.toml``) alone and runs no SPICE.
 
 Once the layout of a sizing has been drawn and extracted, and it still meets
 every target with its own parasitics, the command keeps it and searches no
-more (see Sizing against the extracted block):
+more (see Sizing against the extracted block). It then names, for every row,
+the corner that sets the row's margin over its limit:
 
 .. code-block:: console
 
    $ .venv/bin/truslew size
-   truslew size: kept the drawn sizing of design/ota/sizing.toml, 380.3 uA at its worst corner with its own parasitics
+   truslew size: dc_gain: margin 7.466 dB at ff_3v0_125c
+   truslew size: ugf: margin 1.779 MHz at ss_rbcs_cwcs_3v0_125c
+   truslew size: phase_margin: margin 10.36 deg at ff_rwcs_cbcs_3v6_m40c
+   truslew size: slew_rise: margin 1.948 V/us at ss_rbcs_cwcs_3v0_125c
+   truslew size: slew_fall: margin 6.948 V/us at ss_3v6_125c
+   truslew size: hd3: margin 13.49 dBc at ss_rbcs_cwcs_3v0_125c
+   truslew size: iq: margin 379.0 uA at ff_3v6_125c
+   truslew size: slew_rise_phase: margin 2.936 V/us at ss_rbcs_cwcs_3v0_125c
+   truslew size: slew_fall_phase: margin 7.291 V/us at ss_3v0_125c
+   truslew size: kept the drawn sizing of design/ota/sizing.toml, 421.0 uA at its worst corner with its own parasitics
 
-It writes ``design/ota/sizing.toml`` and renders the netlists, the xschem
-schematic ``ota.sch`` and the symbol ``ota.sym`` beside it. All of them say in
-their first line that they are generated. ``make size`` runs the same search
-into ``build/sizer``, and sign-off holds the fresh ``sizing.toml`` equal to the
-committed one, so a change to the tables, the predictor or the choices that
-moves the sizing shows up in CI.
+That run, on the tree of cf6b15f with ``--out`` set to a scratch folder, took
+4.7 s (one local run, wall time) and wrote files equal to the committed ones.
+``make size`` in the CI run on a fresh clone of cf6b15f printed the same
+lines. If the drawn sizing misses a target, or ``parasitics.toml`` was extracted from
+another sizing, the command searches. It then prints a line for each level of
+nominal current with the device sets visited so far, the candidates tried and
+the least worst-corner current found, and ends with the same margin lines and
+the device set it chose. The figures of every search so far are in section The
+passes.
+
+The command writes ``design/ota/sizing.toml`` and renders the netlists, the
+xschem schematic ``ota.sch`` and the symbol ``ota.sym`` beside it. All of
+them say in their first line that they are generated. ``sizing.toml`` holds
+the predictions at every corner, the ``[worst]`` table with the corner that
+sets each row's margin, and the fault margins. ``make size`` runs the same
+command into ``build/sizer``, and sign-off holds the fresh ``sizing.toml``
+equal to the committed one, so a change to the tables, the predictor or the
+choices that moves the sizing shows up in CI.
 
 The search
 ----------
@@ -53,25 +67,32 @@ and the search visits every combination.
    I6                     150 to 500 uA in steps of 25 uA             M7
    pair                   L of 1 or 2 um, 80, 160, 320 or 480 um      M1, M2
    mirror                 L of 2, 3 or 4 um, 5, 10 or 20 um           M3, M4
-   tail and bias          L of 1 or 2 um                              M5, M7, M8
+   tail and bias          L of 1 um                                   M5, M7, M8
    second stage           L of 0.5 or 1 um                            M6
    C_C                    1.6 to 3.2 pF in steps of 0.2 pF            cap_cmim
    R_Z                    1 to 8 kOhm in steps of 0.5 kOhm            rppd, 1 um wide
    =====================  ==========================================  ===========================
 
+That gives 15120 device sets. The tail and bias devices had a choice of 1 or
+2 um in the first three passes (30240 device sets). Section The passes
+explains why they are now held at 1 um.
+
 The rest follows from these values. M8 takes IBIAS on four fingers of 10 um,
 and M5 and M7 repeat that finger at the same L, so I_T and I6 are whole
 multiples of 2.5 uA and M5 always has an even number of fingers for the
-tail-halved fault. A total width is split into the widest allowed finger
-(2.5, 5 or 10 um) that gives a multiple of eight fingers for the pair, whose
-layout has four rows of ABBA groups, and a multiple of two for the mirror. M6
-is made as wide as gives, at tt and with OUT at VCM, the mirror's gate voltage
-at I6, so ``n1`` rests where ``n2`` does and M4 copies M3 without a systematic
-offset. C_C is a square plate and R_Z a 1 um wide strip, both drawn on the
-5 nm grid for their value at typ and 27 C. A length outside the tables or the
-model's valid range, a width that does not split, an odd number of tail
-fingers or a kit other than ihp-sg13g2 stops the command with a one-line
-message before it searches.
+tail-halved fault. The layout places the bias devices in two rows, so the
+halved M5 must also split into two equal rows. I_T of 30 uA (12 fingers,
+halved to 6) does. I_T of 25, 35 or 45 uA would not, and the choices loader
+does not check for it yet. A total width is split into the widest allowed
+finger (2.5, 5 or 10 um) that gives a multiple of eight fingers for the pair,
+whose layout has four rows of ABBA groups, and a multiple of two for the
+mirror. M6 is made as wide as gives, at tt and with OUT at VCM, the mirror's
+gate voltage at I6, so ``n1`` rests where ``n2`` does and M4 copies M3 without
+a systematic offset. C_C is a square plate and R_Z a 1 um wide strip, both
+drawn on the 5 nm grid for their value at typ and 27 C. A length outside the
+tables or the model's valid range, a width that does not split, an odd number
+of tail fingers or a kit other than ihp-sg13g2 stops the command with a
+one-line message before it searches.
 
 A candidate is a device set with one R_Z and one C_C. It must meet every
 binding row at every corner with the margins below, and every device must
@@ -107,20 +128,28 @@ of each edge, which hides a slow slewing phase behind a fast start, so we hold
 the slope of that phase as well.
 
 Device sets are visited in order of their nominal current, IBIAS + I_T + I6.
-At each corner one operating point is solved per device set, since it does not
-depend on the passives, and the loop of every R_Z and C_C of the grid is then
-solved at once on every fourth frequency, with the fine points added only
-around the coarse crossing. The slewing phases are screened at the same time,
-by their upper bounds (see Slew), which are quick to work out for the whole
-grid. A candidate leaves at the first row that misses its target. The corners
-where rows bind come first (ss_3v0_125c for DC gain, UGF and the slew rows,
+The screen runs at the specification's 9 corners only. At each of them one
+operating point is solved per device set, since it does not depend on the
+passives, and the loop of every R_Z and C_C of the grid is then solved at
+once on every fourth frequency, with the fine points added only around the
+coarse crossing. The slewing phases are screened at the same time, by their
+upper bounds (see Slew), which are quick to work out for the whole grid. A
+candidate leaves at the first row that misses its target. The corners where
+rows bind come first (ss_3v0_125c for DC gain, UGF and the slew rows,
 ff_3v0_m40c for phase margin and ss_3v0_m40c for M5's headroom), so most
 device sets are dropped after one or two operating points.
 
 The survivors of the screen are tried one at a time. Each first gets the full
-slew model at every corner, which must meet all four slew rows, then HD3, the
-slowest figure, at every corner, and then the whole prediction once more
-before it is kept.
+slew model at the 9 corners, which must meet all four slew rows, then HD3, the
+slowest figure, at the 9 corners, and then the whole prediction once more.
+Only a candidate that has come through all of that is predicted at our own
+two corners, in the order of ``signoff/ota.toml``. A target missed there
+sends the search on to the next candidate of the same device set, and the
+first candidate that meets every target at all 11 corners is kept for the
+device set. The operating point at each of our corners is solved once per
+device set and reused for its other candidates. For the sizing it chooses, or
+keeps, the command names the corner with the least margin of each row, on
+stderr and in the ``[worst]`` table of ``sizing.toml``.
 
 Among the candidates of one device set, which all draw the same current, the
 one with the largest least margin (each row's distance to its target over its
@@ -133,28 +162,54 @@ command checks for the chosen one.
 
 If no candidate meets every row, nothing is written. The command exits with
 1 and names each row that no candidate met wherever it was predicted, with
-the best figure reached at its worst corner:
+the best figure reached at its worst corner. In the example below the small
+grid of the tests is held to a UGF limit of 1000 MHz
+(``tests/cases/limits_ugf_1000.toml``), and the copy of
+``tests/cases/choices_small.toml`` has a UGF margin of 100 MHz, since the
+command refuses less than 10 % of the limit:
 
 .. code-block:: console
 
-   $ .venv/bin/truslew size --choices tests/cases/choices_small.toml --limits tests/cases/limits_ugf_1000.toml
-   truslew size: 205 uA nominal: 1 of 2 device sets, 4 candidates, best none
-   truslew size: 230 uA nominal: 2 of 2 device sets, 8 candidates, best none
+   $ .venv/bin/truslew size --choices /tmp/sz_doc/choices_small_ugf100.toml --limits tests/cases/limits_ugf_1000.toml --schematic --jobs 1
+   truslew size: 390 uA nominal: 1 of 2 device sets, 4 candidates, best none
+   truslew size: 415 uA nominal: 2 of 2 device sets, 8 candidates, best none
    truslew size: no candidate meets every row; 8 candidates in 2 device sets
-   truslew size: ugf never met: best 11.82 MHz against a target of 1000.5 MHz
+   truslew size: ugf never met: best 13.49 MHz against a target of 1100.0 MHz
 
 The same choices give the same file byte for byte, whatever the number of
-worker processes (``--jobs``, one per core by default), because the outcomes of
-each current level are merged in grid order. On two cores the whole search
-took 122 s (one run of the whole process at 6ff76b5, wall time), and its
-files came out equal to the committed ones. The search of the second pass
-below, whose output is shown at the top, took 56 s on eight cores (one run,
-wall time). It ran before two mends of the search. The falling edge's screen
-bound now counts none of the off gate (section Screen and check in the
-search). The order of candidates within a device set now counts only the rows
-that the screen predicted, where slew_rise and slew_fall had read as missed
-for every candidate. A search with the present code was not run, since the sizer keeps
-the drawn sizing.
+worker processes (``--jobs``, one per core by default), because the outcomes
+of each current level are merged in grid order. On two cores the whole search
+took 122 s at 6ff76b5 (one run, wall time), and its files came out equal to
+the committed ones.
+
+Time of the search
+~~~~~~~~~~~~~~~~~~
+
+The table gives the wall time of the whole ``truslew size`` process on two
+cores, the median of three runs with ``farm-bench --pin 2,3`` on this
+machine. A forced search is one with ``--drawn`` pointing at no file, so that
+no drawn sizing can be kept. The tree of 07b8293 is the 9-corner round, and
+the working tree after cf6b15f holds the two added corners.
+
+=====================================================  ========  ===============  ==========
+run                                                    corners   device sets      wall time
+=====================================================  ========  ===============  ==========
+07b8293, drawn sizing kept                             9                          3.9 s
+cf6b15f, drawn sizing kept                             11                         5.2 s
+07b8293, forced search                                 9         16128 of 30240   150.3 s
+cf6b15f, forced search, choices and wiring of 07b8293  11        17280 of 30240   188.4 s
+cf6b15f, forced search                                 11        8640 of 15120    104.7 s
+=====================================================  ========  ===============  ==========
+
+CI runs the first kind, since the drawn sizing is kept, and it takes 1.3 s
+more with the two corners, most of it the full prediction there. With the
+same choices and wiring a forced search takes 25 % longer. Most of that is
+the 1152 device sets more that it visits, since the two corners raise the
+least current from 380.3 to 397.1 uA and the search stops only past it, and
+about 17 % per device set is the price of the corners themselves and of the
+falling bound's allowance for IBIAS's droop. With the present choices, whose
+tail is held at 1 um, the grid is half as large and the forced search takes
+104.7 s.
 
 Sizing against the extracted block
 ----------------------------------
@@ -191,10 +246,13 @@ keeps that sizing or searches once more.
 The passes
 ~~~~~~~~~~
 
-The first search used the wiring of the layout of 6ff76b5 (a 160/1 um pair).
-Each pass below was drawn, extracted and predicted with its own parasitics
-(``truslew predict --parasitics``, local runs), and the last one was signed
-off.
+Each pass below searched with the wiring of the layout before it, and its own
+layout was then drawn, extracted and predicted with its own parasitics
+(``truslew predict --parasitics``, local runs). Passes 1 and 2 were the
+9-corner round. They were searched at the specification's corners before our
+own two existed, and pass 2 was signed off there. Passes 3 and 4 were
+searched against all 11.
+The first pass used the wiring of the layout of 6ff76b5 (a 160/1 um pair).
 
 .. list-table:: The passes of the sizing against its own extracted wiring
    :header-rows: 1
@@ -216,22 +274,169 @@ off.
      - 380.3 uA
      - dc_gain 77.69 dB at ff_3v0_125c (target 77.3), headroom 58 mV at
        ss_3v0_m40c (50 mV), ugf 11.89 MHz at ss_3v0_125c (11.4); kept
+   * - 3
+     - I_T 35 uA, I6 350 uA, pair 320/1, M5 140/2, M6 110/1, M7 1400/2,
+       M8 40/2, R_Z 3 kOhm, C_C 2.8 pF
+     - 397.1 uA
+     - every target met at the 11 corners and kept, but drawn at
+       26974 um2, and the halved tail could not be built
+   * - 4
+     - I_T 30 uA, I6 375 uA, pair 160/1, M5 120/1, M6 140/1, M7 1500/1,
+       M8 40/1, R_Z 4 kOhm, C_C 2.2 pF
+     - 421.0 uA
+     - dc_gain 77.47 dB at ff_3v0_125c (target 77.3), ugf 11.78 MHz at
+       ss_rbcs_cwcs_3v0_125c (11.4), phase_margin 70.36 deg at
+       ff_rwcs_cbcs_3v6_m40c (66.5); kept
 
 The first pass missed because its 480 um pair tripled the pair's area. Its
 wiring on ``tail`` rose from 212 to 528 fF, on n1 from 96 to 249 fF and on n2
-from 107 to 219 fF, and its well from 2014 to 3960 um2. With that wiring the second
-search moved to a 320/2 um pair, 40 uA of tail current and 3.2 pF, and its
-own layout met every target, so the third run of ``truslew size`` kept it.
-The supply current came out at 380 uA, about 50 uA above the 330 uA that a
-schematic run of I6 = 300 uA with a 4 um mirror had suggested. DC gain at the
-hot corners is what costs it. The second stage must reach 77.3 dB at
+from 107 to 219 fF, and its well from 2014 to 3960 um2. With that wiring the
+second search moved to a 320/2 um pair, 40 uA of tail current and 3.2 pF, and
+its own layout met every target, so the third run of ``truslew size`` kept
+it. The supply current came out at 380 uA, about 50 uA above the 330 uA that
+a schematic run of I6 = 300 uA with a 4 um mirror had suggested. DC gain at
+the hot corners is what costs it. The second stage must reach 77.3 dB at
 ff_3v0_125c with 10 kOhm of load, and the pair must slew C_C of 3.2 pF, which
-holds the phase margin against the wiring.
+holds the phase margin against the wiring. That sizing was signed off at the
+9 corners (section The previous sizings).
+
+We then ran the OTA of pass 2 at every crossing of the specification's ranges
+on its extracted netlist (see Corner crossings). Two rows came closer to
+their limits there than at any of the 9 corners. The UGF fell to 10.30 MHz
+at ss_rbcs_cwcs_3v0_125c, against 11.70 MHz at ss_3v0_125c, and the phase
+margin to 63.47 degrees at ff_rwcs_cbcs_3v6_m40c, against 69.44 degrees at
+ff_3v0_m40c. Neither missed its limit, but both fell inside the 10 % that we
+keep, so both crossings became corners of ``signoff/ota.toml`` and the
+sizer searched again.
+
+Pass 3 searched with the wiring of pass 2's layout (the layout of 07b8293).
+It chose device set 15371 at 397.1 uA, from 2332800 candidates in 17280 of
+the 30240 device sets, with M5, M7 and M8 all 2 um long (M5 140/2 um on 14
+fingers, M7 1400/2 um, M8 40/2 um). Its own layout met every target, the
+next run of ``truslew size`` kept it, and a local sign-off passed every
+binding row at the 11 corners. Two things ruled it out. The drawn block took
+26974 um2, past the 20000 um2 of the specification's stretch row on area.
+The tail-halved faults could not be built either, because halving M5's 14
+fingers leaves 7, which the two bias rows cannot share.
+
+We therefore allow only 1 um for the tail and bias devices (M5, M7 and M8) in
+``design/ota/choices.toml``. At 1 um every bias finger carries the same 2.5 uA
+on half the gate area that it takes at 2 um. The price is supply current. The
+least current of the 11-corner search rose from 397.1 to 421.0 uA.
+
+Pass 4 searched with the wiring of pass 3's layout and the tail at 1 um. It
+chose device set 5651 at 421.0 uA, from 1302480 candidates in 9648 of the
+15120 device sets. Its layout takes 18618 um2, and with its own wiring it
+meets every target at the 11 corners, so the next run of ``truslew size``
+kept it (the run at the top of this document repeats that on cf6b15f). DC
+gain at ff_3v0_125c is again the tightest row, 0.17 dB over its target, and
+our two corners set the next two, the UGF and the phase margin.
 
 The chosen sizing
 -----------------
 
 .. table:: The sizing kept by ``truslew size``
+
+   ======  ============  ========  =======  =======  ==============================
+   device  model         W (um)    L (um)   fingers  role
+   ======  ============  ========  =======  =======  ==============================
+   M1, M2  sg13_hv_pmos  160       1        16       input pair
+   M3, M4  sg13_hv_nmos  20        4        2        mirror load
+   M5      sg13_hv_pmos  120       1        12       tail, I_T = 30 uA
+   M6      sg13_hv_nmos  140       1        28       second stage
+   M7      sg13_hv_pmos  1500      1        150      second-stage source, I6 = 375 uA
+   M8      sg13_hv_pmos  40        1        4        bias diode on IBIAS
+   R_Z     rppd          1         15.25    1        4 kOhm at typ
+   C_C     cap_cmim      38.245    38.245   1        2.2 pF at typ
+   ======  ============  ========  =======  =======  ==============================
+
+It is device set 5651 of pass 4. The supply current is 421.0 uA at its worst
+corner, ff_3v6_125c.
+
+.. table:: Predictions of the chosen sizing with its own parasitics and the pair's well, from ``truslew size`` (``sizing.toml`` of cf6b15f)
+
+   =====================  =======  =====  =====  =========  =========  ==========  ==========  ======  =====  ========
+   corner                 dc_gain  ugf    pm     slew_rise  slew_fall  rise phase  fall phase  hd3     iq     headroom
+   =====================  =======  =====  =====  =========  =========  ==========  ==========  ======  =====  ========
+   (unit)                 dB       MHz    deg    V/us       V/us       V/us        V/us        dBc     uA     mV
+   tt                     80.20    19.30  80.18  8.096      13.59      8.528       13.91       -81.73  419.6  339.9
+   ss_3v0_m40c            81.59    26.86  79.81  7.811      12.59      7.999       12.85       -80.92  418.3  87.22
+   ss_3v0_125c            77.73    12.90  84.48  7.149      11.97      7.936       12.29       -73.50  418.9  217.4
+   ss_3v6_m40c            81.90    27.16  79.74  7.896      12.61      8.070       12.89       -84.61  419.9  386.8
+   ss_3v6_125c            78.12    12.99  84.64  7.219      11.95      7.999       12.29       -78.54  420.1  519.1
+   ff_3v0_m40c            81.43    25.38  73.05  9.108      15.47      9.206       15.87       -83.19  419.2  196.6
+   ff_3v0_125c            77.47    14.18  73.06  8.366      14.48      9.136       14.87       -75.80  419.7  224.8
+   ff_3v6_m40c            81.72    25.60  73.12  9.205      15.56      9.284       15.90       -86.94  420.8  496.4
+   ff_3v6_125c            77.82    14.26  73.20  8.447      14.56      9.205       14.91       -80.80  421.0  440.5
+   ss_rbcs_cwcs_3v0_125c  77.73    11.78  80.32  6.948      11.99      7.936       12.30       -73.49  418.9  217.4
+   ff_rwcs_cbcs_3v6_m40c  81.72    30.67  70.36  9.492      15.54      9.277       15.88       -86.94  420.8  496.4
+   =====================  =======  =====  =====  =========  =========  ==========  ==========  ======  =====  ========
+
+The ``[worst]`` table of ``sizing.toml`` names the corner that sets each
+row's margin over its limit:
+
+.. table:: The corner that sets each row's margin, from ``sizing.toml`` of cf6b15f
+
+   ===============  =====================  ==========
+   row              corner                 margin
+   ===============  =====================  ==========
+   dc_gain          ff_3v0_125c            7.466 dB
+   ugf              ss_rbcs_cwcs_3v0_125c  1.779 MHz
+   phase_margin     ff_rwcs_cbcs_3v6_m40c  10.36 deg
+   slew_rise        ss_rbcs_cwcs_3v0_125c  1.948 V/us
+   slew_fall        ss_3v6_125c            6.948 V/us
+   hd3              ss_rbcs_cwcs_3v0_125c  13.49 dB
+   iq               ff_3v6_125c            379.0 uA
+   slew_rise_phase  ss_rbcs_cwcs_3v0_125c  2.936 V/us
+   slew_fall_phase  ss_3v0_125c            7.291 V/us
+   ===============  =====================  ==========
+
+Our two corners set five of the nine rows. The slewing phase of the rising
+edge reads 7.936 V/us at ss_3v0_125c as well, since the two corners differ
+only in rppd. The least headroom is 87 mV, M5's at ss_3v0_m40c.
+
+The fault margins come with the sizing (the ``[fault]`` tables of
+``sizing.toml``). With the tail halved, the rising edge falls to 4.10 to
+4.28 V/us at the five ss corners and the UGF to 6.44 to 6.67 MHz at the three
+hot ones. The falling edge keeps 5.88 to 6.16 V/us, so the prediction
+expects the slew_fall entry not to catch that fault. With C_C cut to a third
+the phase margin at ff_3v0_m40c falls to 24.78 degrees.
+
+In the CI run on a fresh clone of cf6b15f, sign-off's faults check caught 6
+of its 7 entries. The halved tail left slew_fall at 5.007 V/us at
+ss_rbcs_cwcs_3v0_125c, just above its 5 V/us limit, so that entry was not
+caught. It stands in the pending list (``ota:faults:tail_halved_slew_fall``),
+because we do not make the design weaker so that a fault can fail it. The
+halved tail is still caught by the UGF, the rising edge and its slewing
+phase. The benches document gives every catch (section Faults).
+
+After extraction
+~~~~~~~~~~~~~~~~
+
+Every binding row keeps at least 10 % of its limit after extraction at all 11
+corners in the CI run on a fresh clone of cf6b15f. The layout document
+(section Rows after extraction) gives each row at its worst corner on the
+schematic, predicted and after extraction. The tightest row is dc_gain with
+77.23 dB at ff_3v0_125c, 10.3 % over its limit. Our two corners set the next
+two, the UGF with 11.675 MHz at ss_rbcs_cwcs_3v0_125c (16.8 %) and the phase
+margin with 70.65 degrees at ff_rwcs_cbcs_3v6_m40c (17.8 %). On the layout of
+pass 2 these crossings had read 10.30 MHz and 63.47 degrees. The supply
+current is 422.8 uA at ff_3v6_m40c. The stretch rows are met too, with an
+offset of 2.01 mV (3 sigma of 40 samples at tt), 115.45 dB of PSRR at
+ss_3v0_m40c and an area of 18618 um2.
+
+The previous sizings
+~~~~~~~~~~~~~~~~~~~~
+
+The sizing of pass 2, committed in 91bdf64 and kept through 07b8293, is
+below.
+It met every row after extraction at the 9 corners, keeping at least 10 % of
+each limit in the CI run on a fresh clone of 91bdf64. Its tightest row was
+dc_gain with 77.52 dB at ff_3v0_125c, and the phase margin kept 69.44 degrees
+at ff_3v0_m40c. At the two crossings it came closer to the limits (section
+The passes).
+
+.. table:: The sizing of 91bdf64, signed off at the 9 corners
 
    ======  ============  ========  =======  =======  ==============================
    device  model         W (um)    L (um)   fingers  role
@@ -245,48 +450,6 @@ The chosen sizing
    R_Z     rppd          1         15.25    1        4 kOhm at typ
    C_C     cap_cmim      46.135    46.135   1        3.2 pF at typ
    ======  ============  ========  =======  =======  ==============================
-
-The second search evaluated 2177280 candidates in 16128 of the 30240 device
-sets and chose device set 19545. The supply current is 380 uA at its worst
-corner, set by the second stage.
-
-.. table:: Predictions of the chosen sizing with its own parasitics and the pair's well, from ``truslew size`` (``sizing.toml``)
-
-   ============  =======  =====  =====  =========  =========  ==========  ==========  ======  =====  ========
-   corner        dc_gain  ugf    pm     slew_rise  slew_fall  rise phase  fall phase  hd3     iq     headroom
-   ============  =======  =====  =====  =========  =========  ==========  ==========  ======  =====  ========
-   (unit)        dB       MHz    deg    V/us       V/us       V/us        V/us        dBc     uA     mV
-   tt            80.75    18.27  77.81  7.600      12.49      6.770       11.14       -78.16  379.0  307
-   ss_3v0_m40c   82.41    26.48  71.31  7.398      10.91      6.457       10.42       -77.63  377.8  58
-   ss_3v0_125c   78.10    11.89  84.56  6.654      9.987      6.260       9.797       -69.58  378.4  183
-   ss_3v6_m40c   82.71    26.78  71.15  7.489      10.79      6.517       10.37       -80.85  379.2  357
-   ss_3v6_125c   78.48    11.99  84.71  6.729      9.878      6.311       9.822       -74.61  379.5  485
-   ff_3v0_m40c   82.13    24.11  69.13  8.618      15.58      7.303       12.66       -80.14  378.7  165
-   ff_3v0_125c   77.69    12.62  73.16  7.790      13.98      7.028       11.57       -72.11  379.2  192
-   ff_3v6_m40c   82.40    24.34  69.16  8.721      15.45      7.366       12.70       -83.35  380.1  464
-   ff_3v6_125c   78.03    12.70  73.32  7.875      13.79      7.080       11.60       -77.00  380.3  456
-   ============  =======  =====  =====  =========  =========  ==========  ==========  ======  =====  ========
-
-The fault margins come with the sizing. With the tail halved the rising edge
-falls to 3.04 to 3.42 V/us at every ss corner and the UGF to 5.93 and 5.97 MHz
-at the hot ss corners. The falling edge keeps 5.43 to 5.84 V/us in the
-prediction, which expects only two of the three rows to catch that fault.
-Sign-off caught all three (4.82 V/us on the falling edge at ss_3v0_125c). With C_C cut to a third
-the phase margin at ff_3v0_m40c falls to 20.6 degrees. What sign-off caught
-is given in the benches document (section Faults).
-
-After extraction
-~~~~~~~~~~~~~~~~
-
-Every binding row keeps at least 10 % of its limit after extraction at all 9
-corners, in the CI run on a fresh clone of 91bdf64.
-The layout document (section Rows after extraction) gives each row at its
-worst corner on the schematic, predicted and after extraction. The tightest
-row is dc_gain with 77.52 dB at ff_3v0_125c, 10.7 % over its limit. The
-others keep 15.7 % (phase margin, 69.44 degrees at ff_3v0_m40c) or more.
-
-The previous sizings
-~~~~~~~~~~~~~~~~~~~~
 
 The sizing of 6ff76b5 (pair 160/1 um, M6 37.5/0.5 um, I6 of 200 uA, C_C of
 1.6 pF and R_Z of 5.5 kOhm, 231.5 uA) met every row after extraction but kept
@@ -305,16 +468,17 @@ Predicting a sizing
 
 ``truslew predict`` takes a sizing (``design/ota/sizing.toml`` by default) and
 predicts every binding row at every corner of ``signoff/ota.toml``, that is
-the specification's rows and our own two slewing-phase rows. The corners,
-limits and units all come from that file and its include, and a binding row
-that the predictor does not know is an error.
+the specification's rows and our own two slewing-phase rows at the
+specification's 9 corners and our own two. The corners, limits and units all
+come from that file and its include, and a binding row that the predictor
+does not know is an error.
 
 .. code-block:: console
 
    $ .venv/bin/truslew predict
-   corner                  dc_gain              ugf     phase_margin ...
-                                dB              MHz              deg ...
-   tt                        80.75            18.35            82.55 ...
+   corner                           dc_gain              ugf     phase_margin ...
+                                         dB              MHz              deg ...
+   tt                                  80.2            18.94            84.13 ...
 
 The command prints one line per corner and one column per binding row, then
 the worst corner of every row with its margin to the limit, a table of the
@@ -332,9 +496,10 @@ nodal model beside the devices, the wiring of the R_Z and C_C branch is added
 to R_Z, the pair's well is placed from ``tail`` to ground, the devices come
 from the post-layout tables, and the slew model counts the wiring on ``tail``,
 ``n1``, OUT and IBIAS. ``--no-well`` leaves the well out, as sign-off's netlist
-does. For the present sizing at tt, the wiring and the post-layout devices
-take the predicted phase margin from 82.55 to 77.81 degrees and the UGF from
-18.35 to 18.27 MHz.
+does. For the present sizing at tt, the wiring, the well and the
+post-layout devices take the predicted phase margin from 84.13 to
+80.18 degrees and move the UGF from 18.94 to 19.30 MHz (``truslew predict``
+with and without ``--parasitics`` at cf6b15f).
 
 A hand calculation checks the wiring's effect on the loop. On the first cut
 at tt, 100 fF added to ground on ``n1`` lowers the predicted phase margin by
@@ -512,8 +677,9 @@ the figure. A sizing whose M7 or M6 cannot drive the load at all is an error.
 .. table:: Inside the slew model, from the predictor at 6ff76b5
 
    ===============================  ===========  ===========  ============
-   figure                           first cut    chosen, tt   chosen,
-                                    at tt                     ss_3v0_125c
+   figure                           first cut    sizing of    sizing of
+                                    at tt        6ff76b5, tt  6ff76b5,
+                                                              ss_3v0_125c
    ===============================  ===========  ===========  ============
    I_T (uA)                         30.04        20.02        20.02
    C_C at the corner (pF)           2.806        1.600        1.760
@@ -530,28 +696,31 @@ the figure. A sizing whose M7 or M6 cannot drive the load at all is an error.
    ===============================  ===========  ===========  ============
 
 The ``C_tail`` column of ``truslew predict`` gives the tail's own capacitance
-and the off device's whole gate capacitance together (2.80 pF for the first
-cut at tt, 0.47 pF for the chosen sizing).
+and the off device's whole gate capacitance together. At tt it reads
+2.80 pF for the first cut and 0.52 pF for the present sizing, or 0.81 pF with
+the layout's wiring and the pair's well (``truslew predict`` at cf6b15f).
 
 Screen and check in the search
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The full model solves a line per edge and C_C at every corner, which would be
 slow over the whole grid. The search screens with an upper bound of each
-slewing phase instead, I_T/(C_C + C_g/4) for the rising edge and I_T/C_C for the falling
-one, capped at M7's or M6's limit, where C_g is the off device's gate
-capacitance at the operating point. The full model
+slewing phase instead, I_T/(C_C + C_g/4) for the rising edge and
+1.25 I_T/C_C for the falling one, capped at M7's or M6's limit, where C_g is
+the off device's gate capacitance at the operating point. The full model
 only adds to the charge (the whole gate, the tail's junctions, ``n1``'s drift)
 and the lag, so a candidate that misses its target on the bound would miss it
 on the model too. The exception is IBIAS, which the falling OUT pulls down, so
 that M5's current grows during the falling edge. That is why the rising bound
-counts only a quarter of the gate and the falling one none. With a quarter on
-both edges, the present sizing's falling phase came up to 8 % above its bound
-at ff_3v0_m40c. With none on the falling edge it stays at 0.95 of the bound or
-less, and at 0.67 or less for the first cut (the slew model on the committed
-tree, at all 9 corners). A bound that read low would only
-drop a candidate that the model might have passed, because every survivor gets
-the full model before it is kept. The 20 to 80 % averages are not screened.
+counts only a quarter of the gate, the falling one none of it, and why the
+falling bound allows the tail current a quarter more (``SCREEN_DROOP`` in
+``truslew.predict``). Without that allowance the present sizing's falling
+phase comes up to 1.10 I_T/C_C at ff_3v0_m40c on the schematic and 1.05 with
+the layout's parasitics (``truslew predict`` at cf6b15f). Earlier, with a
+quarter of the gate on both edges, the sizing of 91bdf64 had come up to 8 %
+above its bound at ff_3v0_m40c. A bound that read low would only drop a
+candidate that the model might have passed, because every survivor gets the
+full model before it is kept. The 20 to 80 % averages are not screened.
 
 HD3
 ---
@@ -618,7 +787,8 @@ existed, meets the DC gain, slew, HD3 and supply current rows at every corner.
 It misses the UGF at the two hot ss corners and the phase margin at the two
 cold ff corners, and M5 is left 41 mV beyond its saturation voltage at the top
 of the input range at ss_3v0_m40c. The chosen sizing fixes all three with a
-smaller pair, a larger R_Z and about half the supply current. The first cut
+smaller pair, a smaller C_C, a larger R_Z and a little less supply current
+(421.0 against 444.4 uA at the worst corner). The first cut
 stays in ``tests/cases/sizing_first_cut.toml`` for the tests of the design
 review's findings.
 
@@ -656,7 +826,7 @@ The predictions are held against ngspice in two ways, both in
 ``truslew.compare``. ``truslew predict-check`` runs our own open-loop deck at
 tt, ss_3v0_125c and ff_3v0_m40c, the one testbench that the benches do not
 have, and ``truslew bench-check`` reads the figures that sign-off measured
-with the benches at all 9 corners. Both hold each difference to the tolerance
+with the benches at all 11 corners. Both hold each difference to the tolerance
 of its row below. A figure outside its tolerance is a miss named
 ``truslew:miss/predict-CORNER-FIGURE``, which is listed in the pending list
 with both values. An unlisted miss fails the command, and with it CI.
@@ -691,24 +861,24 @@ row. The rows themselves, in unity feedback, are held against the loop bench.
 The deck sets rshunt as the benches do (the benches document, section Shunt
 resistance).
 
-.. table:: Open loop of the chosen sizing, from ``truslew predict-check`` at 6ff76b5
+.. table:: Open loop of the chosen sizing, from ``truslew predict-check`` in the CI run on a fresh clone of cf6b15f
 
    ============  ============  =========  =======  ==========  ======
    corner        figure        predicted  ngspice  difference  result
    ============  ============  =========  =======  ==========  ======
-   tt            DC gain       75.42      75.47    -0.06 dB    pass
-   tt            UGF           17.07      17.10    -0.15 %     pass
-   tt            phase margin  78.18      78.15    +0.03 deg   pass
-   ss_3v0_125c   DC gain       72.97      72.98    -0.01 dB    pass
-   ss_3v0_125c   UGF           11.48      11.47    +0.13 %     pass
-   ss_3v0_125c   phase margin  79.79      79.64    +0.16 deg   pass
-   ff_3v0_m40c   DC gain       76.91      77.04    -0.14 dB    pass
-   ff_3v0_m40c   UGF           23.08      23.26    -0.76 %     pass
-   ff_3v0_m40c   phase margin  74.54      74.87    -0.33 deg   pass
+   tt            DC gain       80.20      80.21    -0.01 dB    pass
+   tt            UGF           19.07      19.02    +0.23 %     pass
+   tt            phase margin  84.63      84.38    +0.25 deg   pass
+   ss_3v0_125c   DC gain       77.73      77.73    -0.00 dB    pass
+   ss_3v0_125c   UGF           12.68      12.66    +0.21 %     pass
+   ss_3v0_125c   phase margin  87.99      87.75    +0.24 deg   pass
+   ff_3v0_m40c   DC gain       81.43      81.44    -0.01 dB    pass
+   ff_3v0_m40c   UGF           25.35      25.29    +0.24 %     pass
+   ff_3v0_m40c   phase margin  77.89      77.62    +0.27 deg   pass
    ============  ============  =========  =======  ==========  ======
 
-The small-signal model agrees with ngspice to within 0.8 % on UGF and a third
-of a degree on phase margin.
+The small-signal model agrees with ngspice to within 0.3 % on UGF and
+0.3 degrees on phase margin.
 
 Against the benches
 ~~~~~~~~~~~~~~~~~~~
@@ -716,7 +886,7 @@ Against the benches
 ``truslew bench-check`` runs in CI after sign-off. It reads the figures that
 sign-off measured with the loop, slew, hd3 and supply benches
 (``build/signoff/ota/spec/values.csv``, see the benches document) and holds
-the prediction of every row against them at all 9 corners. Sign-off measures
+the prediction of every row against them at all 11 corners. Sign-off measures
 only the extracted netlist, so CI runs ``truslew bench-check --netlist layout
 --parasitics design/ota/parasitics.toml``, which predicts the extracted block
 with the tighter tolerances. Sign-off's netlist has no well on ``tail``, so
@@ -725,14 +895,25 @@ this comparison leaves the pair's well out of the prediction as well.
 Before the post-layout tables, the prediction with the wiring read the phase
 margin of the sizing of 6ff76b5 1.5 to 2.1 degrees below the loop bench, and
 without any parasitics it had read 3.2 to 3.5 degrees above (the CI run on a
-fresh clone of 6ff76b5). For the present sizing the phase margin reads 0.10 to
-0.75 degrees and the DC gain 0.17 to 0.24 dB above the benches. The UGF reads 2.0
-to 2.6 % high at the four -40 C corners, just outside its 2 %, and these are
-listed misses (``truslew:miss/predict-ss_3v0_m40c-ugf`` and its three
-siblings). The wiring's resistance, which the nodal model leaves out, is part
-of that. On the layout of 6ff76b5, shorting every wiring resistor of the
-extracted netlist raised the open-loop UGF at tt by 0.4 % (a local run of the
-open-loop deck). The rest is not found yet.
+fresh clone of 6ff76b5).
+
+The table below is written by the same command with ``--out``, from the
+figures of the CI run on a fresh clone of cf6b15f (copied to
+``build/ci_cf6b15f/values.csv``), and its rows equal what the command printed
+in that run. For the present sizing the DC gain reads 0.23 to 0.31 dB and the
+phase margin 0.80 to 1.19 degrees above the benches. The phase margin lies
+just outside its 1 degree at tt, ff_3v0_m40c and ff_3v6_m40c. The UGF reads
+0.43 to 2.19 % high and lies just outside its 2 % at ss_3v0_m40c, ss_3v6_m40c
+and ff_rwcs_cbcs_3v6_m40c. These six are listed misses
+(``truslew:miss/predict-tt-phase_margin``,
+``truslew:miss/predict-ss_3v0_m40c-ugf`` and their siblings). The wiring's
+resistance, which the nodal model leaves out, is part of the UGF's error. On
+the layout of 6ff76b5, shorting every wiring resistor of the extracted netlist
+raised the open-loop UGF at tt by 0.4 % (a local run of the open-loop deck).
+The rest of it, and the phase margin's error, are not found yet. With the
+well, as the sizer predicts it, the phase margin at ff_rwcs_cbcs_3v6_m40c
+reads 70.36 degrees, 0.29 degrees below the bench, so the row is held on the
+cautious side where it binds.
 
 .. include:: bench_check.rst
 
@@ -740,79 +921,82 @@ Slew against the bench
 ~~~~~~~~~~~~~~~~~~~~~~
 
 With the layout's parasitics and without the well, the rising slewing phase
-agrees with the slew bench after extraction within 2.8 % at every corner and
-the rising average reads 2.0 to 11.3 % low. The falling slewing phase reads
-9.2 to 12.6 % high and the falling average 13.6 % low to 1.6 % high. All are
-inside the 20 % of the comparison with parasitics. The old listed misses of
-the rising average at the -40 C corners, 11.8 to 14.1 % high on the sizing of
-6ff76b5 without parasitics, no longer stand, because the sizing and the
-tolerance have both changed.
+agrees with the slew bench after extraction within 1.2 % at every corner and
+the falling one reads 4.3 to 6.6 % high. The rising average reads 12.9 % low
+to 2.3 % high and the falling average 3.1 to 11.9 % high. All are inside the
+20 % of the comparison with parasitics.
 
 One sizing says little about a model, so ``make slew-study`` holds the slew
 model against the slew bench on the schematic of 13 sizings. These are the
-chosen sizing and the first cut at all 9 corners, 8 sizings drawn from the
+chosen sizing and the first cut at all 11 corners, 8 sizings drawn from the
 grid of ``design/ota/choices.toml`` with seed 4, and three variants of the
 chosen sizing at tt, ss_3v0_125c and ff_3v0_m40c: tail_halved (M5 halved),
-cc_doubled and pair_long (the pair four times as long, now 8 um). Each figure
+cc_doubled and pair_long (the pair four times as long, now 4 um). Each figure
 is held to its row's tolerance of 10 %, and every point outside it is a
-listed miss named ``truslew:miss/slew-law-SIZING-CORNER-FIGURE``. A local run
-of ``benches/slew_study.py --jobs 4`` on the tree of 91bdf64 wrote
-``doc/slew_study.csv``, whose header gives the medians below.
+listed miss named ``truslew:miss/slew-law-SIZING-CORNER-FIGURE``. The study
+in the CI run on a fresh clone of cf6b15f wrote a ``doc/slew_study.csv``
+equal to the committed one, whose header gives the medians below.
 
-.. table:: The slew model against the slew bench on the schematic, from ``make slew-study`` on 91bdf64
+.. table:: The slew model against the slew bench on the schematic, from ``make slew-study`` in the CI run on a fresh clone of cf6b15f
 
    ===============  ============  ================================  ===================
    figure           median error  worst                             outside 10 %
    ===============  ============  ================================  ===================
-   slew_rise        6.46 %        -47.81 % (pair_long, ss_3v0_125c) 14 of 51
-   slew_fall        10.84 %       -37.92 % (drawn_8, ff_3v0_m40c)   28 of 51
-   slew_rise_phase  1.38 %        -82.07 % (pair_long, tt)          6 of 51
-   slew_fall_phase  3.68 %        -50.85 % (pair_long, tt)          9 of 51
+   slew_rise        6.98 %        +37.82 % (drawn_8, ff_3v0_m40c)   13 of 55
+   slew_fall        12.05 %       -37.92 % (drawn_8, ff_3v0_m40c)   38 of 55
+   slew_rise_phase  2.35 %        +32.23 % (drawn_3, ff_3v0_m40c)   3 of 55
+   slew_fall_phase  3.37 %        +41.47 % (drawn_8, ss_3v0_125c)   9 of 55
    ===============  ============  ================================  ===================
 
-The chosen sizing's slewing phases agree within 10 % at all 9 corners. Its
-falling average reads 10.6 to 12.0 % low at tt and the four -40 C corners, the
-early dip again, which the bench's 20 to 80 % span takes in. The halved tail
-and the doubled C_C now agree within 10 % everywhere. The pair four times as
-long is the model's worst case. Its rising slewing phase reads 47 to 82 % low
-and its falling one up to 51 % low, while the bench's rising phase reads
-14 to 16 V/us. Why is not found yet.
+The chosen sizing's slewing phases read 1.3 to 3.9 % high at all 11 corners,
+and its rising average agrees within 9.1 %. Its falling average reads 6.2 to
+13.8 % high, outside 10 % at 8 of the 11 corners. The first cut shows the same
+pattern, with its other figures within 9.4 % and its falling average 9.6 to
+18.3 % high, outside 10 % at 10 corners. The variants agree within 10 % on
+every figure but two. The falling average reads 17.7 to 18.6 % high with the
+tail halved and 12.7 to 14.4 % high with C_C doubled, and the rising average
+of pair_long reads 16.0 % low at ss_3v0_125c. With the tail halved the bench's
+falling average sits just above 5 V/us (5.009 V/us at ss_3v0_125c), as it
+does after extraction in sign-off's faults check (section The chosen sizing).
 
-The run of the same study on 6ff76b5, with that commit's sizing as the chosen
-one and a pair 4 um long as pair_long, showed the same pattern. The slewing
-phases agreed within 9.3 % at every corner for that sizing and the first cut,
-and the rising average within 7.1 %. The falling average was the weak figure.
-It read 11.7 to 12.8 % high at that sizing's four hot
-corners and 10.8 to 18.3 % high at 8 of the first cut's 9 corners. The
-drawn sizings and the variants show the rest:
+The drawn sizings show the rest:
 
-- drawn_8's falling edge ends within 40 ns at 16.4 to 22.3 V/us, faster than
-  its I_T/C_C of 14.3 V/us allows, so the early dip carries it and both of
-  the model's falling figures read 30 to 36 % low. The dip also makes the
-  falling average of drawn_4 and drawn_6 read 16 to 24 % low.
-- drawn_3's rising phase reads 19 to 25 % high, pair_long's rising phase
-  53 % low at tt, 11 % low at ss_3v0_125c and 24 % high at ff_3v0_m40c, and
-  the falling phase of drawn_2 and drawn_4 12 to 24 % high at three points.
-  Why is not found yet.
-- The rising average misses on six of the drawn sizings and on all three
-  variants at one corner or more, 10.7 to 35.8 % away and in both
-  directions. Why is not found yet either.
+- drawn_8's falling edge ends within 40 ns at tt and ff_3v0_m40c, at 19.6 and
+  23.1 V/us, so the early dip carries it and both of the model's falling
+  figures read 33 to 38 % low there. drawn_6's edge does the same at those two
+  corners, and its falling phase reads 16 to 17 % low. The dip also makes the
+  falling average of drawn_4 and drawn_6 read 16 to 25 % low.
+- drawn_3's rising phase reads 27 to 32 % high, the falling phase of drawn_4
+  16 to 30 % high, that of drawn_2 13 % high at ss_3v0_125c, and that of
+  drawn_8 41 % high at ss_3v0_125c. Why is not found yet.
+- The rising average misses on six of the drawn sizings at one corner or
+  more, 11.1 to 37.8 % away and in both directions, and the falling average
+  of drawn_1 and drawn_2 reads 10.8 to 12.8 % high at five points. Why is
+  not found yet either.
+
+Earlier runs of the study moved with the sizing. On 91bdf64 (a local run of
+``benches/slew_study.py --jobs 4``) the pair_long of that sizing, 8 um long,
+was the model's worst case, with its rising slewing phase 47 to 82 % low, and
+the chosen sizing's falling average read 10.6 to 12.0 % low. On 6ff76b5 that
+figure had read 11.7 to 12.8 % high.
 
 The known gaps of the model are these:
 
 - It leaves out the falling edge's early dip and the output's return after
-  it. The bench's 20 to 80 % span begins inside that dip, so the falling
-  average can land on either side of the model, below it for the first cut
-  and above it for the present chosen sizing, drawn_4, drawn_6 and drawn_8.
+  it. The bench's 20 to 80 % span begins inside that dip, so the bench's
+  falling average can land on either side of the model, below it for the
+  chosen sizing, the first cut and the variants, and above it for drawn_4,
+  drawn_6 and drawn_8.
 - The ramp delays, 8 ns rising and 2 ns falling, are fixed numbers set
   against the slew bench of the previous sizing (d8d9e53). They are not a
   model, and the study is what shows how they carry over to other sizings.
-- The screen's quarter of the off gate on the rising edge is an observed
-  fraction too (see Screen and check in the search). A bound that read low would cost
-  candidates, not a wrong choice.
+- The screen's quarter of the off gate on the rising edge and its quarter of
+  droop on the falling one are observed fractions too (see Screen and check
+  in the search). A bound that read low would cost candidates, not a wrong
+  choice.
 
 The search holds the slewing phases, where the model is good. For the chosen
-sizing the averages keep 2.5 V/us or more over their limits after extraction
+sizing the averages keep 3.1 V/us or more over their limits after extraction
 (section After extraction), well beyond the model's error on them. Every miss
 of the study and of the bench check stands in the pending list with both
 values.
@@ -820,46 +1004,48 @@ values.
 HD3 against the bench
 ~~~~~~~~~~~~~~~~~~~~~
 
-The HD3 prediction lies between 0.19 dB below and 0.84 dB above the hd3 bench
-after extraction (the bench check above), so it errs on the cautious side at
-all but two corners. At tt and at ss_3v0_125c, where HD3 binds the search, the
-two terms are these (the bench figures themselves are in the benches document):
+The HD3 prediction lies between 0.24 dB below and 1.05 dB above the hd3
+bench after extraction (the bench check above), so it errs on the cautious
+side at all but four corners, ff_3v0_125c, ff_3v6_m40c, ff_3v6_125c and
+ff_rwcs_cbcs_3v6_m40c. At tt and at ss_rbcs_cwcs_3v0_125c, where HD3 sets its
+margin, the two terms are these (the bench figures themselves are in the
+benches document):
 
-.. table:: HD3 at 100 kHz and 2 Vpp, predicted terms at 6ff76b5 against the hd3 bench after extraction
+.. table:: HD3 at 100 kHz and 2 Vpp, predicted terms with the layout's parasitics at cf6b15f against the hd3 bench after extraction in the CI run on a fresh clone of cf6b15f
 
-   ===========  ==========  ============  ==========  ==============
-   corner       pair        second stage  predicted   against bench
-   ===========  ==========  ============  ==========  ==============
-   tt           -99.09 dBc  -74.02 dBc    -73.55 dBc  +0.33 dB
-   ss_3v0_125c  -93.54 dBc  -66.50 dBc    -66.12 dBc  +0.21 dB
-   ===========  ==========  ============  ==========  ==============
+   =====================  ===========  ============  ==========  ==============
+   corner                 pair         second stage  predicted   against bench
+   =====================  ===========  ============  ==========  ==============
+   tt                     -101.62 dBc  -82.65 dBc    -81.73 dBc  +0.75 dB
+   ss_rbcs_cwcs_3v0_125c  -96.35 dBc   -74.14 dBc    -73.49 dBc  +0.30 dB
+   =====================  ===========  ============  ==========  ==============
 
-The M6 term sets HD3 at the specification's point, and the pair term lies 25
-to 27 dB below it. The prediction takes E = 1 V at OUT, while the bench
-reached 0.996 V at tt and 0.994 V at ss_3v0_125c after extraction (``e_out_v``
-of the local sign-off run of 6ff76b5's tree), which lowers a term that grows
-with the square of E by 0.06 and 0.11 dB.
+The M6 term sets HD3 at the specification's point, and the pair term lies 19
+to 22 dB below it. The prediction takes E = 1 V at OUT, while the bench
+reached 0.997 V at tt and 0.995 V at ss_rbcs_cwcs_3v0_125c after extraction
+(``e_out_v`` of the hd3 bench in the same CI run), which lowers a term that
+grows with the square of E by 0.05 and 0.08 dB.
 
 The pair term grows with the cube of the frequency, so above 100 kHz it
 catches up with the M6 term. ``tests/test_bench_hd3.py`` runs the hd3 bench at
-tt at 500 and 700 kHz and holds the laws to it at the amplitude that the bench
-reached. That amplitude falls short of 1 V there, because the closed loop's
-bandwidth at tt is only a tenth of the UGF, about 1.7 MHz.
+tt at 500 and 700 kHz and holds the laws to it within 3 dB at the amplitude
+that the bench reached. That amplitude falls short of 1 V there, because the
+closed loop's bandwidth is only about a tenth of the UGF.
 
-.. table:: The laws against the hd3 bench at tt on the schematic, from ``pytest -s`` at 6ff76b5
+.. table:: The laws against the hd3 bench at tt on the schematic of the chosen sizing, from ``pytest -s`` (a local run on the tree of cf6b15f)
 
    =========  =======  ==========  ============  ==========  ==========  ==========
    tone       E        pair        second stage  summed      bench       result
    =========  =======  ==========  ============  ==========  ==========  ==========
-   500 kHz    0.958 V  -59.75 dBc  -62.70 dBc    -55.08 dBc  -60.87 dBc  pair +1.12 dB, summed +5.79 dB
-   700 kHz    0.922 V  -52.76 dBc  -61.34 dBc    -50.01 dBc  -53.70 dBc  pair +0.94 dB, summed +3.69 dB
+   500 kHz    0.959 V  -62.26 dBc  -72.57 dBc    -59.95 dBc  -61.93 dBc  pair -0.33 dB, summed +1.98 dB
+   700 kHz    0.922 V  -55.37 dBc  -72.30 dBc    -54.21 dBc  -55.33 dBc  pair -0.04 dB, summed +1.12 dB
    =========  =======  ==========  ============  ==========  ==========  ==========
 
-The pair law alone lands within 1.2 dB of the bench at both tones. For this
-sizing the pair term at 1 V reaches -60 dBc near 480 kHz and overtakes the M6
-term near 425 kHz, so at 500 kHz the pair leads by 2.9 dB and at 700 kHz by
-8.6 dB. The summed prediction adds the two terms in magnitude and reads 5.79
-and 3.69 dB above the bench, which shows that the two harmonics do not add in
-phase. Both are listed misses (``truslew:miss/hd3-total-law-500k`` and
-``-700k``). At 100 kHz, where the pair term is 25 dB down, the sum and the M6
-term alone differ by only 0.5 dB.
+The pair law alone lands within 0.4 dB of the bench at both tones, where it
+leads the M6 term by 10.3 and 16.9 dB. The summed prediction adds the two
+terms in magnitude and reads 1.98 and 1.12 dB above the bench. On the sizing
+of 6ff76b5, whose two terms lay closer together at these tones, the sum read
+5.79 and 3.69 dB above the bench, which showed that the two harmonics do not
+add in phase, and both tones were listed misses. At 100 kHz, where the pair
+term is 19 to 22 dB down, the sum and the M6 term alone differ by 0.6 to
+0.9 dB.

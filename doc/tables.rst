@@ -164,9 +164,10 @@ the same code reads both devices.
 Running the sweep
 -----------------
 
-``make tables`` starts one ngspice run per device and corner, ten in all, and
-runs them in parallel (``JOBS`` defaults to the number of cores). Each run uses
-one ngspice thread and its own folder ``build/tables/DEVICE_CORNER``, where
+``make tables`` starts one ngspice run per device and corner, ten in all and
+ten more for the post-layout tables below, and runs them in parallel
+(``JOBS`` defaults to the number of cores). Each run uses one ngspice thread
+and its own folder ``build/tables/DEVICE_CORNER``, where
 ``tables/run.sh`` fills in the deck ``tables/sweep.sp`` and runs it through
 the project's ngspice runner (``python -m truslew.spice``), which places the
 kit's ``.spiceinit`` beside it. A run loads the models once and loops over the grid inside
@@ -204,18 +205,23 @@ sg13_hv_nmos and from 34.7 to 10.7 nm for sg13_hv_pmos), drops the fringe
 term ``cfrw`` of sg13_hv_nmos and moves ``dlq`` of sg13_hv_pmos by -100 nm,
 since it expects the extraction to bring that charge as wiring. The drain
 current does not change, but the overlap capacitances do. So ``make tables``
-sweeps sg13_hv_nmos and sg13_hv_pmos a second time at tt, ss and ff with
-``pre_layout=0`` into ``build/tables/post``, and ``grid.json`` records the
-setting. The predictor reads these tables whenever it adds the layout's
-parasitics (see the sizing document, section Sizing against the extracted
-block). Before they existed, the prediction with the extracted wiring read the
-phase margin of the sizing of 6ff76b5 1.5 to 2.1 degrees below the loop bench
-after extraction. With them it reads 0.6 to 0.9 degrees above.
+sweeps sg13_hv_nmos and sg13_hv_pmos a second time at all five corners with
+``pre_layout=0`` into ``build/tables/post``, ten tables more, and
+``grid.json`` records the setting. sf and fs are among them because the
+crossings of the specification's ranges predict the slew figures with the
+layout's parasitics at those corners as well. The predictor reads these
+tables whenever it adds the layout's parasitics (see the sizing document,
+section Sizing against the extracted block). Before they existed, the
+prediction with the extracted wiring read the phase margin of the sizing of
+6ff76b5 1.5 to 2.1 degrees below the loop bench after extraction. With them
+it reads 0.6 to 0.9 degrees above.
 
-A full sweep of the present grid, the post-layout tables included, took 56 s
-of wall clock with ``make tables JOBS=8`` on a machine with 8 cores (timed by
-the shell). Without the post-layout tables it took 71 s with ``JOBS=4``, as
-printed by the target itself. Before
+A full sweep of the present grid, with the post-layout tables then at tt, ss
+and ff only, took 56 s of wall clock with ``make tables JOBS=8`` on a machine
+with 8 cores (timed by the shell). With the post-layout tables at all five
+corners, the CI run on a fresh clone of cf6b15f printed 257 s, held to cores
+0 and 1 of a machine that other jobs were loading. Without the post-layout
+tables it took 71 s with ``JOBS=4``, as printed by the target itself. Before
 sg13_hv_nmos gained the lines at 0.5 and 4 um, it took 56 s with ``JOBS=6``
 on 8 cores, and 154 s in ``.ci/run`` on a fresh clone of commit 414f580 held
 to two cores with ``taskset -c 0,1``. A second ``make tables`` with nothing
