@@ -16,10 +16,12 @@ import os
 import re
 import subprocess
 import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from truslew import kit, limits
+from truslew import kit, limits, predict
 
 PROCESSES = limits.PROCESSES
 PASSIVES = limits.PASSIVE_CORNERS
@@ -277,10 +279,6 @@ def chosen_text(config, corners, bench):
 
 def predicted_slews(crossings_path, parasitics_path, corners, jobs):
     """{corner: {row: value}} of the four predicted slew figures at the named corners, with the layout's wiring."""
-    from concurrent.futures import ProcessPoolExecutor
-
-    from truslew import predict
-
     parts = [corners[start::jobs] for start in range(jobs)]
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         results = pool.map(_predict_part, [(crossings_path, parasitics_path, part) for part in parts if part])
@@ -294,8 +292,6 @@ def predicted_slews(crossings_path, parasitics_path, corners, jobs):
 
 
 def _predict_part(arguments):
-    from truslew import predict
-
     crossings_path, parasitics_path, corners = arguments
     # sign-off's netlist has no well on tail, so neither has the prediction that chooses its runs
     values = predict.predict(limits_path=crossings_path, corners=corners, parasitics_path=parasitics_path, with_well=False)
@@ -474,7 +470,6 @@ def main(argv=None):
             Path(args.out).write_text(generate(args.config, tuple(args.process), args.models))
             print(args.out)
             return 0
-        import time
 
         start = time.monotonic()
         run_name = _run_name()
