@@ -10,8 +10,8 @@ STAMP := $(VENV)/.installed
 
 JOBS ?= $(shell nproc)
 TABLE_RUNS := $(foreach device,sg13_hv_nmos sg13_hv_pmos,$(foreach corner,tt ss ff sf fs,$(device)_$(corner)))
-# the extracted netlist's devices, for predictions with parasitics
-POST_RUNS := $(foreach device,sg13_hv_nmos sg13_hv_pmos,$(foreach corner,tt ss ff sf fs,$(device)_$(corner)))
+# the extracted netlist's devices, for predictions with parasitics, at the same corners
+POST_RUNS := $(TABLE_RUNS)
 TABLES := $(TABLE_RUNS:%=build/tables/%/table.npy) $(POST_RUNS:%=build/tables/post/%/table.npy)
 BENCHES := $(patsubst benches/%.sch,build/benches/%.spice,$(wildcard benches/*.sch))
 

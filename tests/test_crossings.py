@@ -76,40 +76,41 @@ def four(corner, ugf, iq):
 def test_worst_of_a_lower_and_an_upper_limit(tmp_path, spec, order):
     figures = {"a": (9.5, 700.0), "b": (12.0, 801.0)}
     lines = [line for corner in order for line in four(corner, *figures[corner])]
-    values = crossings.read_values(values_file(tmp_path, lines), [name for name, _ in FOUR], list(order))
+    values = crossings.read_values(values_file(tmp_path, lines), spec, [name for name, _ in FOUR], list(order))
     assert crossings.worst(spec.row("ugf"), values) == crossings.Worst("ugf", 9.5, "a")
     assert crossings.worst(spec.row("iq"), values) == crossings.Worst("iq", 801.0, "b")
     assert set(crossings.misses(spec.rows, values)) == {("a", "ugf", 9.5), ("b", "iq", 801.0)}
 
 
 def test_just_inside_is_no_miss(tmp_path, spec):
-    values = crossings.read_values(values_file(tmp_path, four("a", 10.0, 800.0)), [name for name, _ in FOUR], ["a"])
+    values = crossings.read_values(values_file(tmp_path, four("a", 10.0, 800.0)), spec, [name for name, _ in FOUR], ["a"])
     assert crossings.misses(spec.rows, values) == []
 
 
-def test_a_missing_crossing_fails(tmp_path):
+def test_a_missing_crossing_fails(tmp_path, spec):
     path = values_file(tmp_path, four("a", 12, 300))
     with pytest.raises(CrossingsError, match="no dc_gain at b"):
-        crossings.read_values(path, [name for name, _ in FOUR], ["a", "b"])
+        crossings.read_values(path, spec, [name for name, _ in FOUR], ["a", "b"])
 
 
 @pytest.mark.parametrize("line, message", [
     ("ugf,a,twelve,MHz,layout", "'twelve' is not a number"),
     ("ugf,a,12,MHz", "expected 5 fields"),
-    ("ugf,a,nan,MHz,layout", "ugf at a is nan"),
+    ("ugf,a,nan,MHz,layout", "ugf at a: nan is not finite"),
+    ("ugf,a,12,kHz,layout", "ugf at a is in 'kHz'"),
     ("dc_gain,a,81,dB,layout", "dc_gain at a is given twice"),
 ])
-def test_a_garbled_line_fails(tmp_path, line, message):
+def test_a_garbled_line_fails(tmp_path, spec, line, message):
     lines = four("a", 12, 300)
     lines[1 if line.startswith("ugf") else 2] = line
     path = values_file(tmp_path, lines)
     with pytest.raises(CrossingsError, match=message):
-        crossings.read_values(path, [name for name, _ in FOUR], ["a"])
+        crossings.read_values(path, spec, [name for name, _ in FOUR], ["a"])
 
 
-def test_a_missing_values_file_fails(tmp_path):
+def test_a_missing_values_file_fails(tmp_path, spec):
     with pytest.raises(CrossingsError, match="values file not found"):
-        crossings.read_values(tmp_path / "none.csv", ["ugf"], ["a"])
+        crossings.read_values(tmp_path / "none.csv", spec, ["ugf"], ["a"])
 
 
 def test_printed_figures(tmp_path):

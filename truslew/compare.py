@@ -288,8 +288,9 @@ def predict_check(argv=None, predictor=open_loop_predictions):
 
 # sign-off's values
 
-def read_values(path, specification, netlist="schematic"):
-    """{corner: {row: value}} of the compared rows that sign-off measured on one netlist."""
+def read_values(path, specification, netlist="schematic", rows=BENCH_FIGURES, corners=None):
+    """{corner: {row: value}} of the named rows that sign-off measured on one netlist, at every corner of the
+    specification or at the named ones; each must be there once."""
     path = Path(path)
     try:
         with path.open(newline="") as file:
@@ -303,13 +304,13 @@ def read_values(path, specification, netlist="schematic"):
     except (csv.Error, UnicodeDecodeError) as error:
         raise spice.SpiceError(f"{path}: not a readable CSV file ({error})") from None
 
-    corners = [corner.name for corner in specification.corners]
+    corners = [corner.name for corner in specification.corners] if corners is None else list(corners)
     values = {corner: {} for corner in corners}
     for line, entry in entries:
         if None in entry or None in entry.values():
             raise spice.SpiceError(f"{path}: line {line}: expected {len(reader.fieldnames)} fields")
         row, corner = entry["row"].strip(), entry["where"].strip()
-        if entry["netlist"].strip() != netlist or row not in BENCH_FIGURES or corner not in values:
+        if entry["netlist"].strip() != netlist or row not in rows or corner not in values:
             continue
 
         where = f"{path}: line {line}: {row} at {corner}"
@@ -327,7 +328,7 @@ def read_values(path, specification, netlist="schematic"):
         values[corner][row] = value
 
     for corner in corners:
-        for row in BENCH_FIGURES:
+        for row in rows:
             if row not in values[corner]:
                 raise spice.SpiceError(f"{path}: no {row} at {corner} for the {netlist} netlist")
     return values

@@ -6,7 +6,7 @@ import math
 import sys
 from dataclasses import dataclass
 
-from truslew import predict
+from truslew import predict, sizing
 
 
 @dataclass
@@ -72,12 +72,9 @@ def headroom_met(margins):
 
 def worst(spec, predictions, row):
     """Corner with the least margin to the row's limit, and that margin."""
-    limit = spec.row(row)
     if not predictions:
         raise predict.PredictError("no corners to compare")
-    margins = [limit.margin(prediction.rows[row]) for prediction in predictions]
-    index = min(range(len(margins)), key=lambda position: margins[position])
-    return predictions[index], margins[index]
+    return sizing.least_margin(spec.row(row), predictions)
 
 
 def format_report(report):
@@ -116,10 +113,10 @@ def format_report(report):
             f"{predict.decibels(hd3['pair']):>10.1f}{predict.decibels(hd3['stage']):>9.1f}{opened.dc_gain:>9.2f}{opened.ugf:>8.2f}{opened.phase_margin:>7.1f}"
         )
     if report.faults:
-        lines += ["", f"{'fault':<20}{'corner':<{column}}{'row':<{column}}{'value':>9}  caught"]
+        lines += ["", f"{'fault':<20}{'corner':<{column}}{'row':<16}{'value':>9}  caught"]
         for fault, corner, row, value in report.faults:
             caught = "yes" if not spec.row(row).meets(value) else "no"
-            lines.append(f"{fault:<20}{corner:<{column}}{row:<{column}}{value:>9.4g}  {caught}")
+            lines.append(f"{fault:<20}{corner:<{column}}{row:<16}{value:>9.4g}  {caught}")
     return "\n".join(lines)
 
 

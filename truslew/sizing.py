@@ -487,12 +487,19 @@ def _plain(value):
     return f"{value:.3f}".rstrip("0").rstrip(".") if value != int(value) else f"{value:.1f}"
 
 
+def least_margin(row, predictions):
+    """The prediction with the least margin to the row's limit, the first of equals, and that margin."""
+    margins = [row.margin(prediction.rows[row.name]) for prediction in predictions]
+    index = min(range(len(margins)), key=lambda position: margins[position])
+    return predictions[index], margins[index]
+
+
 def setting_corners(spec, predictions):
-    """{row: (corner, margin)} of the corner with the least margin of each binding row, the first of equals."""
+    """{row: (corner, margin)} of the corner with the least margin of each binding row."""
     found = {}
     for row in spec.rows:
-        margins = [(row.margin(prediction.rows[row.name]), prediction.corner) for prediction in predictions]
-        found[row.name] = min(margins, key=lambda item: item[0])[::-1]
+        prediction, margin = least_margin(row, predictions)
+        found[row.name] = (prediction.corner, margin)
     return found
 
 
